@@ -1,0 +1,1 @@
+"""Umbrack transmit clock PLL: benches, measurements and kit tables."""

@@ -1,0 +1,1 @@
+"""Command benches, one module each."""

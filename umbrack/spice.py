@@ -1,0 +1,118 @@
+"""ngspice runs for the benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+COMBINED = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
+
+# Corners of the locked limits file, for runs outside signoff
+CORNERS = {
+    "tt": dict(process="tt", vdd=1.8, temp=27, res="typical", cap="typical"),
+    "ss": dict(process="ss", vdd=1.71, temp=125, res="high", cap="high"),
+    "ff": dict(process="ff", vdd=1.89, temp=-40, res="low", cap="low"),
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """Return the corner this run is at: signoff's, or UMBRACK_CORNER, or tt."""
+    name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("UMBRACK_CORNER", "tt")
+    if "SIGNOFF_VDD" in os.environ:
+        return dict(name=name, process=os.environ.get("SIGNOFF_PROCESS", name),
+                    vdd=float(os.environ["SIGNOFF_VDD"]),
+                    temp=float(os.environ["SIGNOFF_TEMP"]))
+    if name not in CORNERS:
+        raise SimulationError(f"unknown corner {name!r}; expected one of {sorted(CORNERS)}")
+    return dict(name=name, **CORNERS[name])
+
+
+def work_dir():
+    """Return the folder a bench writes its decks in."""
+    path = Path(os.environ.get("SIGNOFF_DIR") or os.environ.get("UMBRACK_DIR", ROOT / "build" / "run"))
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def _local_header(path):
+    """Write a model header like signoff's, for runs outside signoff."""
+    c = corner()
+    process = c["process"]
+    res = CORNERS.get(c["name"], {}).get("res", "typical")
+    cap = CORNERS.get(c["name"], {}).get("cap", "typical")
+    rescap = f"res_{res}__cap_{cap}"
+    parameter_res = "nom" if res == "typical" else res
+    parameter_cap = "nom" if cap == "typical" else cap
+    cont = COMBINED / "continuous"
+    lines = [
+        f"* {c['name']}",
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {cont}/parameters_fet_{process}.spice",
+        f".include {cont}/parameters_res_{parameter_res}.spice",
+        f".include {cont}/parameters_cap_{parameter_cap}.spice",
+    ]
+    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {cont}/models_{part}.spice")
+    lines += [
+        f".include {COMBINED}/corners/{process}.spice",
+        f".include {COMBINED}/corners/{process}/specialized_cells.spice",
+        f".include {COMBINED}/rescap/{rescap}.spice",
+        f".include {COMBINED}/rescap/{rescap}__lin.spice",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+    ]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def header():
+    """Return the path of the model header for this corner."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return Path(os.environ["SIGNOFF_HEADER"])
+    path = work_dir() / f"header_{corner()['name']}.spice"
+    if not path.exists():
+        _local_header(path)
+    return path
+
+
+def netlist(cells):
+    """Return the include lines for the cells, signoff's netlist when it gave one."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return f".include {os.environ['SIGNOFF_NETLIST']}\n"
+    return "".join(f".include {ROOT / 'spice' / (cell + '.spice')}\n" for cell in cells)
+
+
+def run(name, body, cells, timeout=None):
+    """Run one deck in the work folder and return its printed figures and log."""
+    folder = work_dir()
+    deck = folder / f"{name}.spice"
+    text = (f"* {name}\n.include {header()}\n" + netlist(cells) + body.rstrip() + "\n.end\n")
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as out:
+        proc = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT,
+                              cwd=folder, env=env, timeout=timeout)
+    output = log.read_text(errors="replace")
+    if proc.returncode != 0:
+        raise SimulationError(f"ngspice failed on {deck} (exit {proc.returncode}); see {log}")
+    for bad in ("Error:", "error:", "Timestep too small", "could not find a valid modelname"):
+        if bad in output:
+            raise SimulationError(f"ngspice reported '{bad.strip(':')}' in {deck}; see {log}")
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures, output
