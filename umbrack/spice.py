@@ -39,6 +39,9 @@ def work_dir():
     """Return the folder a bench writes its decks in."""
     path = Path(os.environ.get("SIGNOFF_DIR") or os.environ.get("UMBRACK_DIR", ROOT / "build" / "run"))
     path.mkdir(parents=True, exist_ok=True)
+    init = path / ".spiceinit"
+    if not init.exists():
+        init.write_text("set num_threads=1\n")
     return path
 
 
