@@ -1,0 +1,135 @@
+"""Ladder bench."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from umbrack import spice
+
+# Tap sequence of the calibration: code (t1, t0), name
+STEPS = (((0, 0), "mid"), ((0, 1), "a"), ((1, 0), "b"), ((0, 0), "mid"))
+WINDOW_NS = 1500
+TOLERANCE_MV = 2.0
+SETTLE_LIMIT_NS = 256
+# Ctrl hold check point and the pump's unit current
+HOLD_V = 0.85
+PUMP_UNIT_NA = 3700
+
+
+def pwl(bits):
+    """Return a PWL source text for one control bit over the steps."""
+    vdd = spice.corner()["vdd"]
+    points = ["0", f"{bits[0] * vdd}"]
+    for index in range(1, len(bits)):
+        edge = index * WINDOW_NS
+        points += [f"{edge}n", f"{bits[index - 1] * vdd}", f"{edge + 0.1}n", f"{bits[index] * vdd}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def build():
+    """Return the deck body of the ladder bench."""
+    vdd = spice.corner()["vdd"]
+    stop = len(STEPS) * WINDOW_NS
+    lines = [
+        f"vdd vdd 0 {vdd}",
+        f"ven en 0 {vdd}",
+        "xbias vdd 0 en vdd vdd ib_ladder vdd bias",
+        "cw_ib ib_ladder 0 20f",
+        f"vcal cal 0 {vdd}",
+        "vt1 t1 0 " + pwl([code[0] for code, _ in STEPS]),
+        "vt0 t0 0 " + pwl([code[1] for code, _ in STEPS]),
+        "xladder vdd 0 cal t0 t1 ib_ladder ctrl ladder",
+        "xlpf vdd 0 ctrl cal lpf",
+    ]
+
+    # Second copy held at ctrl by a source with the buffer off, for leakage
+    lines += [
+        "xbias2 vdd 0 en vdd vdd ib2 vdd bias",
+        f"vhold hold 0 {HOLD_V}",
+        "xladder2 vdd 0 0 0 0 ib2 hold ladder",
+    ]
+
+    control = [".control", "option method=trap"]
+
+    # Hold current and static taps
+    control += [
+        "op",
+        "let leak = -i(vhold) * 1e9",
+        'echo "ctrl_leak_na = $&leak"',
+        "let mid = v(xladder.tm)",
+        "let tapa = v(xladder.ta)",
+        "let tapb = v(xladder.tb)",
+        'echo "tap_mid_v = $&mid"',
+        'echo "tap_a_v = $&tapa"',
+        'echo "tap_b_v = $&tapb"',
+        "let spacing_low = (mid - tapa) * 1000",
+        "let spacing_high = (tapb - mid) * 1000",
+        'echo "spacing_low_mv = $&spacing_low"',
+        'echo "spacing_high_mv = $&spacing_high"',
+        "let isupply = -i(vdd) * 1e6",
+        'echo "supply_cal_ua = $&isupply"',
+    ]
+
+    # Tap steps into the filter
+    control += [
+        f"tran 0.2n {stop}n",
+        "wrdata ladder_settle.txt v(ctrl)",
+    ]
+    control.append(".endc")
+    return "\n".join(lines + control)
+
+
+def settle_times(time, ctrl):
+    """Return the settled level and settle time of each step after the first."""
+    results = []
+    for index in range(1, len(STEPS)):
+        start = index * WINDOW_NS * 1e-9
+        end = (index + 1) * WINDOW_NS * 1e-9
+        window = (time >= start) & (time <= end)
+        if window.sum() < 10:
+            raise spice.SimulationError("ladder transient has no points in a step window")
+        final = ctrl[window][-1]
+        outside = np.abs(ctrl[window] - final) > TOLERANCE_MV * 1e-3
+        late = time[window][outside]
+        settle = (late[-1] - start) if late.size else 0.0
+        results.append((STEPS[index - 1][1], STEPS[index][1], final, settle * 1e9))
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m umbrack.benches.ladder")
+    parser.add_argument("--corner", default=None, help="tt, ss or ff")
+    args = parser.parse_args(argv)
+    if args.corner:
+        os.environ["UMBRACK_CORNER"] = args.corner
+    name = spice.corner()["name"]
+
+    # Run the bench
+    print(f"ladder bench at {name}", file=sys.stderr, flush=True)
+    figures, _ = spice.run(f"ladder_{name}", build(), ["bias", "ladder", "lpf"])
+    for key, value in figures.items():
+        if key.endswith(("_v", "_mv", "_na", "_ua")):
+            print(f"{key} = {value:.4g}", flush=True)
+
+    # Measure settling from each tap to the next
+    data = np.loadtxt(spice.work_dir() / "ladder_settle.txt")
+    failures = []
+    for previous, tap, final, settle in settle_times(data[:, 0], data[:, 1]):
+        print(f"ctrl_{tap}_after_{previous}_v = {final:.4f}", flush=True)
+        print(f"settle_{previous}_{tap}_ns = {settle:.1f}", flush=True)
+        if settle > SETTLE_LIMIT_NS:
+            failures.append(f"{previous} to {tap} settles in {settle:.0f} ns")
+
+    # Check the hold leakage against the pump unit
+    leak = abs(figures.get("ctrl_leak_na", float("inf")))
+    if leak > PUMP_UNIT_NA / 100:
+        failures.append(f"ctrl leakage {leak:.1f} nA with the buffer off")
+    for message in failures:
+        print(f"fail: {message}", file=sys.stderr, flush=True)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
