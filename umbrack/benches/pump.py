@@ -1,0 +1,182 @@
+"""Detector and pump bench."""
+
+import argparse
+import sys
+
+from umbrack import spice
+
+T_REF = 32e-9
+EDGE = 100e-12
+START = 2e-9
+KICK = 0.4e-9
+UNIT = 3.7e-6
+IB_PUMP = 10e-6
+CODES = (1, 16, 31)
+CONTROLS = (0.45, 0.85, 1.25)
+MID = 0.85
+PHASES = (-350, -270, -180, -90, -30, -5, 5, 30, 90, 180, 270, 350)
+SETTLE_CYCLES = 1
+COUNT_CYCLES = 1
+HOLD_TIME = 30e-9
+
+
+def progress(text):
+    print(f"pump: {text}", file=sys.stderr, flush=True)
+
+
+def label(value):
+    """Return a signed number as a name part (-350 gives m350)."""
+    return f"m{-value}" if value < 0 else f"p{value}"
+
+
+def gain_error(charge, ideal, full_scale):
+    """Return the charge error in percent of max(|ideal|, full_scale / 4), a quarter cycle's charge."""
+    return 100.0 * abs(charge - ideal) / max(abs(ideal), full_scale / 4.0)
+
+
+def circuit(vdd):
+    """Return the detector, pump and bench sources."""
+    # Kick both inputs together once before the run so that the detector leaves its
+    # undefined operating point through a reset, not into whichever state the solver chose.
+    half = T_REF / 2 - EDGE
+    return "\n".join([
+        "vdd vdd 0 {vdd}",
+        f"vref ref ref_start pulse(0 {vdd} {START} {EDGE} {EDGE} {half} {T_REF})",
+        f"vfb fb fb_start pulse(0 {vdd} {START} {EDGE} {EDGE} {half} {T_REF})",
+        f"vref_start ref_start 0 pulse(0 {vdd} {KICK} {EDGE} {EDGE} {KICK} 1)",
+        f"vfb_start fb_start 0 pulse(0 {vdd} {KICK} {EDGE} {EDGE} {KICK} 1)",
+        f"ven loop_en 0 {vdd}",
+        *(f"vc{bit} c{bit} 0 0" for bit in range(5)),
+        f"iib ib 0 {IB_PUMP}",
+        f"vctrl ctrl 0 {MID}",
+        "xpfd vdd 0 ref fb up upb dn dnb pfd",
+        "xpump vdd 0 up upb dn dnb loop_en c0 c1 c2 c3 c4 ib ctrl pump",
+        "cw_up up 0 3f",
+        "cw_upb upb 0 3f",
+        "cw_dn dn 0 3f",
+        "cw_dnb dnb 0 3f",
+    ])
+
+
+def set_code(code, vdd):
+    return [f"alter vc{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(5)]
+
+
+def set_edges(vdd, ref_delay, fb_delay, ref_on=True, fb_on=True):
+    half = T_REF / 2 - EDGE
+    return [
+        f"alter @vref[pulse] = [ 0 {vdd if ref_on else 0} {ref_delay} {EDGE} {EDGE} {half} {T_REF} ]",
+        f"alter @vfb[pulse] = [ 0 {vdd if fb_on else 0} {fb_delay} {EDGE} {EDGE} {half} {T_REF} ]",
+    ]
+
+
+def control(vdd):
+    """Return the .control block: held currents, then charge per cycle at each phase."""
+    lines = [".control", "option method=trap"]
+    hold_from = HOLD_TIME - 8e-9
+
+    # Held currents over the control window
+    for code in CODES:
+        lines += set_code(code, vdd)
+        for ctrl in CONTROLS:
+            tag = f"{code}_{int(round(ctrl * 100))}"
+            lines.append(f"alter vctrl dc={ctrl}")
+            for name, ref_on, fb_on in (("up", True, False), ("dn", False, True)):
+                lines += set_edges(vdd, START, START, ref_on, fb_on)
+                lines += [
+                    f"tran 200p {HOLD_TIME}",
+                    f"meas tran held avg i(vctrl) from={hold_from} to={HOLD_TIME}",
+                    f'echo "i_{name}_{tag} = $&held"',
+                    "destroy all",
+                ]
+
+    # Charge per cycle against phase
+    lines.append(f"alter vctrl dc={MID}")
+    window_from = START + SETTLE_CYCLES * T_REF - T_REF / 8
+    window_to = window_from + COUNT_CYCLES * T_REF
+    for code in CODES:
+        lines += set_code(code, vdd)
+        for phase in PHASES:
+            shift = abs(phase) / 360.0 * T_REF
+            ref_delay, fb_delay = (START, START + shift) if phase > 0 else (START + shift, START)
+            lines += set_edges(vdd, ref_delay, fb_delay)
+            lines += [
+                f"tran 20p {window_to} 0 50p",
+                f"meas tran charge integ i(vctrl) from={window_from} to={window_to}",
+                f'echo "q_{code}_{label(phase)} = $&charge"',
+                "destroy all",
+            ]
+
+    # Reset pulse and supply at lock
+    lines += set_code(16, vdd)
+    lines += set_edges(vdd, START, START)
+    half = vdd / 2
+    lines += [
+        f"tran 20p {window_to} 0 50p",
+        f"meas tran reset trig v(up) val={half} rise=1 td={window_from} targ v(up) val={half} fall=1 td={window_from}",
+        f"meas tran supply avg i(vdd) from={window_from} to={window_to}",
+        f"meas tran q_lock integ i(vctrl) from={window_from} to={window_to}",
+        'echo "reset_s = $&reset"',
+        'echo "supply_a = $&supply"',
+        'echo "q_lock = $&q_lock"',
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+def evaluate(raw, vdd):
+    """Return the bench figures from the raw echoed values."""
+    figures = {}
+    missing = [key for key in expected_keys() if key not in raw]
+    if missing:
+        raise spice.SimulationError(f"pump bench lost {len(missing)} measurements, first {missing[0]}")
+
+    # Match over the window
+    worst_match = 0.0
+    for code in CODES:
+        for ctrl in CONTROLS:
+            tag = f"{code}_{int(round(ctrl * 100))}"
+            up, down = raw[f"i_up_{tag}"], -raw[f"i_dn_{tag}"]
+            worst_match = max(worst_match, 100.0 * abs(up - down) / (code * UNIT))
+
+    # Gain against phase
+    worst_gain, worst_point = 0.0, None
+    for code in CODES:
+        current = raw[f"i_up_{code}_{int(round(MID * 100))}"]
+        full_scale = current * T_REF
+        for phase in PHASES:
+            charge = raw[f"q_{code}_{label(phase)}"] / COUNT_CYCLES
+            ideal = full_scale * phase / 360.0
+            error = gain_error(charge, ideal, full_scale)
+            if error >= worst_gain:
+                worst_gain, worst_point = error, (code, phase, charge / full_scale * 360.0)
+    progress("largest gain error at code {}, {} degrees (measured {:.1f} degrees)".format(*worst_point))
+
+    figures["gain_error_pct"] = worst_gain
+    figures["mismatch_pct"] = worst_match
+    figures["i_cp_ua"] = raw[f"i_up_16_{int(round(MID * 100))}"] * 1e6
+    figures["reset_pulse_ps"] = raw["reset_s"] * 1e12
+    figures["lock_charge_fc"] = raw["q_lock"] / COUNT_CYCLES * 1e15
+    figures["power_uw"] = -raw["supply_a"] * vdd * 1e6
+    return figures
+
+
+def expected_keys():
+    keys = [f"i_{name}_{code}_{int(round(ctrl * 100))}"
+            for code in CODES for ctrl in CONTROLS for name in ("up", "dn")]
+    keys += [f"q_{code}_{label(phase)}" for code in CODES for phase in PHASES]
+    return keys + ["reset_s", "supply_a", "q_lock"]
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m umbrack.bench pump")
+    parser.parse_args(argv)
+    vdd = spice.corner()["vdd"]
+    progress(f"corner {spice.corner()['name']}, {len(CODES) * len(PHASES)} phase runs and "
+             f"{2 * len(CODES) * len(CONTROLS)} held-current runs in one deck")
+    raw, _ = spice.run("pump", circuit(vdd) + "\n" + control(vdd), ["pfd", "pump"])
+    progress("simulation done")
+    figures = evaluate(raw, vdd)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
