@@ -21,7 +21,7 @@ signoff:
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Run one bench at one corner
-loop osc pump dcc divider:
+loop osc pump dcc divider ctrl_cap:
 	UMBRACK_CORNER=$(CORNER) UMBRACK_DIR=$(RUN)/$@-$(CORNER) $(PYTHON) -m umbrack.bench $@
 
 # Regenerate the kit tables

@@ -5,7 +5,7 @@ import sys
 
 from umbrack.spice import SimulationError
 
-BENCHES = ("osc", "pump", "dcc", "loop", "divider")
+BENCHES = ("osc", "pump", "dcc", "loop", "divider", "ctrl_cap")
 
 
 def main(argv=None):
