@@ -1,0 +1,211 @@
+"""Oscillator bench."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from umbrack import measure, spice
+
+BANDS = range(16)
+CONTROLS = (0.45, 0.65, 0.85, 1.05, 1.25)
+MID = 0.85
+TAP_A, TAP_B = 0.6, 1.1
+IB_RING = 40e-6
+IB_DCC = 10e-6
+CYCLES = 12
+SETTLE_CYCLES = 4
+STEPS_PER_CYCLE = 50
+LOADS = [cell for cell in ("prescaler", "dcc") if (spice.ROOT / "spice" / f"{cell}.spice").exists()]
+CELLS = ["ring"] + LOADS
+
+
+def guess_period(band, control):
+    """Return a period guess for one point, used only to size its run."""
+    speed = {"ss": 0.7, "ff": 1.25}.get(spice.corner()["name"], 1.0)
+    frequency = speed * 1.56e9 / (1.0 + 0.145 * band) * (1.0 + 0.55 * (control - MID))
+    return 1.0 / frequency
+
+
+def circuit(loads):
+    """Return the ring with its loads and bench sources."""
+    lines = [
+        "vddr vddr 0 {vdd}",
+        "vdd vdd 0 {vdd}",
+        f"vctrl ctrl 0 {MID}",
+        "vb0 b0 0 0",
+        "vb1 b1 0 0",
+        "vb2 b2 0 0",
+        "vb3 b3 0 0",
+        "vbyp bias_bypass 0 0",
+        f"iring ib 0 {IB_RING}",
+        "xring vddr 0 ctrl b0 b1 b2 b3 ib bias_bypass osc ring",
+        "cw_osc osc 0 10f",
+        "cw_ib ib 0 8f",
+    ]
+
+    # Load osc with the prescaler and the corrector input
+    if "prescaler" in loads:
+        lines += ["vmc mc 0 0", "xpre vdd 0 osc mc pre prescaler", "cw_pre pre 0 4f"]
+    else:
+        # Stand in for the prescaler's clocked gates
+        lines += [
+            "xpl1 pl1 osc vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62",
+            "xpl2 pl2 osc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26",
+            "xpl3 pl3 osc 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1",
+            "xpl4 pl3 osc 0 0 sky130_fd_pr__nfet_01v8_lvt w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1",
+            "rpl1 pl1 0 1meg",
+            "rpl2 pl2 0 1meg",
+            "rpl3 pl3 vdd 1meg",
+        ]
+    if "dcc" in loads:
+        # Hold both buffer returns at one level, because only the corrector's input gate matters here
+        lines += [
+            f"idcc ibd 0 {IB_DCC}",
+            "vret ret 0 {vdd/2}",
+            "xdcc vdd 0 osc ibd ret ret dp dn dcc",
+            "cw_dp dp 0 4f",
+            "cw_dn dn 0 4f",
+        ]
+    else:
+        # Stand in for the corrector's input inverter
+        lines += [
+            "xdl1 dl osc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+            "xdl2 dl osc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+            "cw_dl dl 0 2f",
+        ]
+    return "\n".join(lines) + "\n"
+
+
+def deck(points, vdd, tag):
+    """Return a deck that runs every (band, ctrl) point in one ngspice process."""
+    body = circuit(LOADS)
+    body += ".ic v(xring.n1)=0\n.option method=trap\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    body += "option numdgt=9\n"
+    for index, (band, control) in enumerate(points):
+        period = guess_period(band, control)
+        stop = 1.4 * period * (SETTLE_CYCLES + CYCLES)
+        step = period / 1.4 / STEPS_PER_CYCLE
+        body += f"echo \"point {index} band {band} ctrl {control}\"\n"
+        for bit in range(4):
+            level = vdd if (band >> bit) & 1 else 0.0
+            body += f"alter vb{bit} dc={level}\n"
+        body += f"alter vctrl dc={control}\n"
+        body += f"tran {step:.4g} {stop:.4g} 0 {step:.4g}\n"
+        body += f"wrdata {tag}_{index}.txt v(osc) i(vddr)\n"
+        body += "destroy all\n"
+    body += "quit\n.endc\n"
+    return body
+
+
+def measure_point(path, vdd, period):
+    """Return frequency, duty and ring supply current of one waveform file."""
+    t, v, i = measure.load_waveform(path)
+    skip = SETTLE_CYCLES * period
+    frequency = measure.frequency(t, v, vdd / 2, skip=skip)
+    rises = measure.crossings(t, v, vdd / 2, "rise")
+    rises = rises[rises >= skip]
+    if len(rises) < CYCLES // 2:
+        raise ValueError(f"{len(rises)} rising edges after start-up, expected at least {CYCLES // 2}")
+    window = (t >= rises[0]) & (t <= rises[-1])
+    duty = measure.duty_cycle(t[window], v[window], vdd / 2)
+    tw, iw = t[window], i[window]
+    current = -np.sum(np.diff(tw) * (iw[1:] + iw[:-1])) / 2 / (rises[-1] - rises[0])
+    return frequency, duty, current
+
+
+def sweep(points, vdd, tag):
+    """Run the points in one deck and return their figures in order."""
+    print(f"running {len(points)} ring points ({tag})", flush=True)
+    folder = spice.work_dir()
+
+    # Remove old waveforms so that a skipped point cannot pass on stale data
+    for old in folder.glob(f"{tag}_*.txt"):
+        old.unlink()
+    spice.run(tag, deck(points, vdd, tag), CELLS)
+    results = []
+    for index, (band, control) in enumerate(points):
+        try:
+            results.append(measure_point(folder / f"{tag}_{index}.txt", vdd, 1.4 * guess_period(band, control)))
+        except ValueError as error:
+            raise spice.SimulationError(f"band {band} at ctrl {control} V gave no clean oscillation: {error}")
+    return results
+
+
+def nearest(table, target):
+    """Return the key of table whose frequency lies nearest target."""
+    return min(table, key=lambda key: abs(table[key][0] - target))
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="osc")
+    parser.add_argument("--bands", type=int, nargs="*", default=list(BANDS))
+    parser.add_argument("--no-divider", action="store_true")
+    args = parser.parse_args(argv)
+    vdd = spice.corner()["vdd"]
+    bands = args.bands
+    print(f"osc bench at corner {spice.corner()['name']}, vdd {vdd} V", flush=True)
+
+    # Sweep bands and control points
+    points = [(band, control) for band in bands for control in CONTROLS]
+    points.append((0, vdd))
+    results = sweep(points, vdd, "osc")
+    table = dict(zip(points[:-1], results[:-1]))
+    f_max = results[-1][0]
+    for band in bands:
+        row = " ".join(f"{table[(band, control)][0] / 1e9:.3f}" for control in CONTROLS)
+        print(f"band {band:2d}: {row} GHz", flush=True)
+
+    # Reduce bands to ranges and reach
+    ranges = []
+    reach_low = []
+    reach_high = []
+    for band in bands:
+        values = [table[(band, control)][0] for control in CONTROLS]
+        middle = table[(band, MID)][0]
+        ranges.append((min(values), max(values)))
+        reach_low.append(100.0 * (1.0 - table[(band, CONTROLS[0])][0] / middle))
+        reach_high.append(100.0 * (table[(band, CONTROLS[-1])][0] / middle - 1.0))
+
+    # Measure gain near 1 GHz between the calibration taps
+    gain_band = min(bands, key=lambda band: abs(table[(band, MID)][0] - 1e9))
+    slope = sweep([(gain_band, TAP_A), (gain_band, TAP_B)], vdd, "osc_gain")
+    kvco = (slope[1][0] - slope[0][0]) / (TAP_B - TAP_A)
+    print(f"gain measured in band {gain_band}", flush=True)
+
+    # Take duty and power at the points nearest 0.5 and 1.0 GHz
+    duties = []
+    for target in (0.5e9, 1.0e9):
+        key = nearest(table, target)
+        duties.append(table[key][1])
+        print(f"nearest to {target / 1e9:.1f} GHz: band {key[0]} ctrl {key[1]} V, "
+              f"{table[key][0] / 1e9:.3f} GHz, duty {table[key][1]:.2f} %", flush=True)
+    key = nearest(table, 1.0e9)
+    power = table[key][2] * vdd
+
+    print(f"f_low_ghz = {min(low for low, _ in ranges) / 1e9:.4f}")
+    print(f"f_high_ghz = {max(high for _, high in ranges) / 1e9:.4f}")
+    if len(ranges) > 1:
+        print(f"overlap_pct = {measure.band_overlap(ranges):.2f}")
+    print(f"reach_low_pct = {min(reach_low):.2f}")
+    print(f"reach_high_pct = {min(reach_high):.2f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"kvco_per_v = {kvco / table[(gain_band, MID)][0]:.3f}")
+    print(f"f_max_ghz = {f_max / 1e9:.4f}")
+    print(f"ring_duty_min_pct = {min(duties):.2f}")
+    print(f"ring_duty_max_pct = {max(duties):.2f}")
+    print(f"ring_power_mw = {power * 1e3:.3f}")
+    sys.stdout.flush()
+
+    # Check the divider above the ring's top
+    if args.no_divider:
+        return 0
+    try:
+        from umbrack.benches import divider
+    except ImportError:
+        print("divider bench not present, divider check skipped", flush=True)
+        return 0
+    print(f"divider check at {1.1 * f_max / 1e9:.3f} GHz", flush=True)
+    for name, value in divider.check(1.1 * f_max / 1e9).items():
+        print(f"{name} = {value:g}")
+    return 0
