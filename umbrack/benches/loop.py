@@ -17,10 +17,11 @@ TARGET = N * F_REF
 STEP = 1e-9
 EDGE = 300e-12
 PUMP_CODE = 16
-BYPASS_OFF = 0.3e-6
-LOOP_ON = 0.45e-6
-ALIGN_STOP = 0.5e-6
-STOP = 6.0e-6
+KVCO_NOMINAL = 450e6
+BYPASS_OFF = 0.1e-6
+LOOP_ON = 0.25e-6
+ALIGN_STOP = 0.3e-6
+STOP = 2.8e-6
 MAX_STEP = 20e-12
 LOCK_CYCLES = 32
 CONTROLS = (0.65, 0.85, 1.05)
@@ -43,7 +44,7 @@ vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
 vb3 b3 0 0
-vbyp bias_bypass 0 pwl(0 {vdd} 200n {vdd} 201n 0)
+vbyp bias_bypass 0 pwl(0 {vdd} 50n {vdd} 51n 0)
 vmc mc 0 0
 vret ret 0 {vdd/2}
 xbias vdd 0 en ib_pump ib_ring ib_ladder ib_dcc bias
@@ -63,12 +64,12 @@ cw_dn dn 0 4f
 
 def preset_sweep(points, vdd, tag):
     """Return the frequency at each (band, ctrl) point, the ring fed by the bias block."""
-    body = preset_circuit() + ".option method=trap\n.control\nset wr_singlescale\noption numdgt=9\n"
+    body = preset_circuit() + ".option method=trap\n.control\noption numdgt=9\n"
     for index, (band, control) in enumerate(points):
         for bit, level in enumerate(levels(band, 4, vdd)):
             body += f"alter vb{bit} dc={level}\n"
         body += f"alter vctrl dc={control}\n"
-        body += f"tran 10p 260n 0 10p\nwrdata {tag}_{index}.txt v(osc)\ndestroy all\n"
+        body += f"tran 20p 130n 0 20p\nwrdata {tag}_{index}.txt v(osc)\ndestroy all\n"
     body += "quit\n.endc\n"
     print(f"running {len(points)} preset points ({tag})", flush=True)
     spice.run(tag, body, ["bias", "ring", "prescaler", "dcc"])
@@ -76,7 +77,7 @@ def preset_sweep(points, vdd, tag):
     for index, point in enumerate(points):
         t, v = measure.load_waveform(spice.work_dir() / f"{tag}_{index}.txt")
         try:
-            frequencies.append(measure.frequency(t, v, vdd / 2, skip=220e-9))
+            frequencies.append(measure.frequency(t, v, vdd / 2, skip=80e-9))
         except ValueError as error:
             raise spice.SimulationError(f"preset point {point} gave no oscillation: {error}")
     return frequencies
@@ -85,18 +86,23 @@ def preset_sweep(points, vdd, tag):
 def presets(vdd):
     """Choose band and ctrl for the target from the corner's own ring."""
     middle = preset_sweep([(band, 0.85) for band in range(16)], vdd, "preset_bands")
-    band = min(range(16), key=lambda b: abs(middle[b] - TARGET))
-    frequencies = preset_sweep([(band, control) for control in CONTROLS], vdd, "preset_ctrl")
-    for control, frequency in zip(CONTROLS, frequencies):
-        print(f"band {band} ctrl {control:.2f} V: {frequency / 1e9:.4f} GHz", flush=True)
-    control = float(np.interp(TARGET, frequencies, CONTROLS))
-    kvco = (frequencies[-1] - frequencies[0]) / (CONTROLS[-1] - CONTROLS[0])
-    if not CONTROLS[0] <= control <= CONTROLS[-1]:
-        raise spice.SimulationError(f"band {band} cannot reach {TARGET / 1e9} GHz inside the preset sweep")
-    return band, control, kvco
+    for band in sorted(range(16), key=lambda b: abs(middle[b] - TARGET))[:3]:
+        frequencies = preset_sweep([(band, control) for control in CONTROLS], vdd, f"preset_ctrl{band}")
+        for control, frequency in zip(CONTROLS, frequencies):
+            print(f"band {band} ctrl {control:.2f} V: {frequency / 1e9:.4f} GHz", flush=True)
+        if frequencies[0] <= TARGET <= frequencies[-1]:
+            control = float(np.interp(TARGET, frequencies, CONTROLS))
+            kvco = (frequencies[-1] - frequencies[0]) / (CONTROLS[-1] - CONTROLS[0])
+            return band, control, kvco
+    raise spice.SimulationError(f"no band reaches {TARGET / 1e9} GHz between ctrl {CONTROLS[0]} and {CONTROLS[-1]} V")
 
 
-def loop_deck(vdd, band, control, delay, stop, loop_on, tag):
+def pump_code(kvco):
+    """Return the code that calibration would choose: I_cp R K_vco / N held at its nominal product."""
+    return max(1, min(31, round(PUMP_CODE * KVCO_NOMINAL / kvco)))
+
+
+def loop_deck(vdd, band, code, control, delay, stop, loop_on, tag):
     """Return the whole transistor loop with its bench sources."""
     high = f"{vdd}"
     sources = [
@@ -113,7 +119,7 @@ def loop_deck(vdd, band, control, delay, stop, loop_on, tag):
         "cload_p clk_p 0 100f",
         "cload_n clk_n 0 100f",
     ]
-    for name, value, width in (("b", band, 4), ("c", PUMP_CODE, 5), ("p", P, 5), ("s", S, 1)):
+    for name, value, width in (("b", band, 4), ("c", code, 5), ("p", P, 5), ("s", S, 1)):
         for bit, level in enumerate(levels(value, width, vdd)):
             label = name if width == 1 else f"{name}{bit}"
             sources.append(f"v{label} {label} 0 {level}")
@@ -121,17 +127,17 @@ def loop_deck(vdd, band, control, delay, stop, loop_on, tag):
                 "c0 c1 c2 c3 c4 p0 p1 p2 p3 p4 s clk_p clk_n umbrack_core")
     body = f".include {CORE}\n" + "\n".join(sources) + "\n" + instance + "\n"
     body += f".ic v(xcore.ctrl)={control:.4f} v(xcore.xlpf.mid)={control:.4f}\n"
-    body += ".option method=trap\n.control\nset wr_singlescale\noption numdgt=9\n"
+    body += ".option method=trap\n.control\noption numdgt=9\n"
     body += f"tran 1p {stop:.6e} 0 {MAX_STEP:.3g}\n"
     body += f"wrdata {tag}.txt v(xcore.ref) v(xcore.fb) v(xcore.ctrl) v(clk_p) i(vdd)\n"
     body += "quit\n.endc\n"
     return body
 
 
-def run_loop(vdd, band, control, delay, stop, loop_on, tag):
+def run_loop(vdd, band, code, control, delay, stop, loop_on, tag):
     """Run the loop deck and return its waveforms and CPU seconds."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(tag, loop_deck(vdd, band, control, delay, stop, loop_on, tag), CELLS)
+    spice.run(tag, loop_deck(vdd, band, code, control, delay, stop, loop_on, tag), CELLS)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     t, ref, fb, ctrl, clk, current = measure.load_waveform(spice.work_dir() / f"{tag}.txt")
     return dict(t=t, ref=ref, fb=fb, ctrl=ctrl, clk=clk, current=current), cpu
@@ -147,15 +153,27 @@ def main(argv):
 
     # Preset band and ctrl from the corner's ring
     band, control, kvco = presets(vdd)
-    print(f"preset band {band}, ctrl {control:.4f} V, pump code {PUMP_CODE}, "
+    code = pump_code(kvco)
+    print(f"preset band {band}, ctrl {control:.4f} V, pump code {code}, "
           f"gain {kvco / 1e6:.1f} MHz/V", flush=True)
 
+    # Correct ctrl from the feedback frequency of the whole deck with the pump off
+    waves, cpu = run_loop(vdd, band, code, control, 0.0, ALIGN_STOP, 1.0, "loop_trim")
+    print(f"trim run took {cpu:.1f} s of CPU", flush=True)
+    fb_edges = measure.crossings(waves["t"], waves["fb"], vdd / 2)
+    fb_edges = fb_edges[fb_edges > BYPASS_OFF]
+    if len(fb_edges) < 3:
+        raise spice.SimulationError("fewer than three feedback edges in the trim run")
+    frequency = N * (len(fb_edges) - 1) / (fb_edges[-1] - fb_edges[0])
+    control += (TARGET - frequency) / kvco
+    print(f"whole deck runs at {frequency / 1e9:.4f} GHz, ctrl trimmed to {control:.4f} V", flush=True)
+
     # Find the feedback phase with the pump off
-    waves, cpu = run_loop(vdd, band, control, 0.0, ALIGN_STOP, 1.0, "loop_align")
+    waves, cpu = run_loop(vdd, band, code, control, 0.0, ALIGN_STOP, 1.0, "loop_align")
     print(f"alignment run took {cpu:.1f} s of CPU", flush=True)
     ref_edges = measure.crossings(waves["t"], waves["ref"], vdd / 2)
     fb_edges = measure.crossings(waves["t"], waves["fb"], vdd / 2)
-    fb_after = fb_edges[fb_edges > LOOP_ON]
+    fb_after = fb_edges[fb_edges > LOOP_ON + 2 * STEP]
     if len(fb_after) == 0 or len(ref_edges) == 0:
         raise spice.SimulationError("no feedback or reference edge in the alignment run")
     latency = ref_edges[0]
@@ -168,7 +186,7 @@ def main(argv):
 
     # Close the loop and let it settle
     started = time.time()
-    waves, cpu = run_loop(vdd, band, control, delay, stop, LOOP_ON, "loop")
+    waves, cpu = run_loop(vdd, band, code, control, delay, stop, LOOP_ON, "loop")
     print(f"loop run took {cpu / 60:.2f} min of CPU ({(time.time() - started) / 60:.2f} min wall)",
           flush=True)
     t = waves["t"]
@@ -211,6 +229,8 @@ def main(argv):
     print(f"ripple_mv = {ripple * 1e3:.4f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"pump_code = {code}")
+    print(f"band = {band}")
     print(f"ctrl_final_v = {float(np.mean(waves['ctrl'][window])):.4f}")
     print(f"cpu_minutes = {cpu / 60:.2f}")
     sys.stdout.flush()
