@@ -75,3 +75,85 @@ Findings on the plan
      - medium
      - C2 totals 1.47 pF with the measured ctrl parasitics, and f_ugb is 1.55 MHz nominal.
      - C2 trim against the measured ctrl parasitics (see below). The phase_margin row belongs to the model, not built yet.
+
+Runs that cover the findings
+----------------------------
+
+RUNS_TABLE
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification gave four cases. Each was taken to the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 48
+
+   * - #
+     - Case
+     - Outcome
+     - What was done
+   * - S1
+     - The band search starts while the ring's 100 kHz bias filter is still charging, so a cold start at ff and N = 16 counts band 8 short and ends with band_fail.
+     - not built yet
+     - The ring has a port ``bias_bypass`` that shorts the filter resistor. The controller must hold it from enable until the bias has settled and before the first count, and the cold-start model must include the filter, its switch and the bias start-up. Both parts are not built yet, and the case stands in ``signoff/pending`` (``bias-filter-settling``). In the loop bench the bypass is held for the first 100 ns, after which the trim run finds the ring at its settled frequency.
+   * - S2
+     - A band chosen at one end of the temperature range loses lock at the other, because the ring current follows the constant-gm current.
+     - still open
+     - At tt, band 4 at ctrl = 0.85 V runs at 0.722 GHz at -40 C, 0.772 GHz at 27 C and 0.809 GHz at 125 C, a rise of 12 % from cold to hot. With K_vco / f of 0.66 per volt at ss, a band left 15 % fast by the search needs ctrl 0.23 V below the mid tap, and a further 12 % takes ctrl below the 0.45 V window. The case needs the model with a drift row, and stands in ``signoff/pending`` (``band-drift-temperature``).
+   * - S3
+     - The transistor divider is only run at N = 32, so a late mc that turns N = 17 into 16, or a miscount at overspeed, passes every row.
+     - fixed
+     - The osc bench runs prescaler and counter for every N from 16 to 32 at 1.1 times the ring's frequency with ctrl = vdd in band 0, at every corner, and checks the exact ratio (row ``divider_overspeed``).
+   * - S4
+     - Nothing measures the ring's own duty cycle, which a one-sided starved ring can push to 61 %, outside the corrector's 40 to 60 % input range.
+     - fixed
+     - The osc bench measures the ring's output duty cycle at the points nearest 0.5 and 1.0 GHz at every corner (rows ``ring_duty_low`` and ``ring_duty_high``).
+
+Review of the first-cut changes
+-------------------------------
+
+The first-cut design changed the plan in seven places: the oscillator gain (the V-to-I carries about half of the ring current, so K_vco is about 0.9 f per volt), the ladder's mid tap (a res_high_po divider of vdd, with only the A to B spacing a copy of the pump's reference), the corrector's integrator (clk_p against clk_n), the counter's P = 16 (a 4-bit count that wraps, so p4 drives no device), the ring's bias filter bypass, the detector's reset delay (gate delays only), and the loop bench's presets. These were read against the specification by a reviewer with no part in them, who worked the cases below at the typical corner with three short runs (the osc bench, ``.noise`` of the ring's bias path, and a linear loop model with the sampling delay).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - D1
+     - At ss the reset pulse is 430 ps and the detector is blind for at least 0.89 ns, so a phase error of 350 degrees loses an edge and the charge per cycle is that of about 40 degrees, an error of 89 % against the 10 % of detector_gain.
+     - high
+     - Starve the reset delay from a constant-gm current so that it tracks the corners, with a blind time under 0.7 ns at ss.
+     - Open. The pump bench shows it at ss, and the row stands in ``signoff/pending``.
+   * - D2
+     - The unfiltered summing mirror of the ring (W 1.25 um, L 0.3 um) carries 94 % of the bias path's noise, about 400 nV/rtHz referred to ctrl at 1 MHz, which integrates to 50 to 65 ps rms at 945 MHz/V. These are estimates from ``.noise`` at the DC point.
+     - high
+     - Give the summing mirror and the V-to-I mirror 50 to 100 times the gate area, keep their pole above ten times f_ugb, and give them their own lines in the jitter budget.
+     - Open. The jitter bench is not built yet and stands in ``signoff/pending``.
+   * - D3
+     - With K_vco doubled, the plan's 1.6 mV ripple gives -30.9 dBc at ff (1112 MHz/V), above the -32 dBc limit.
+     - medium
+     - Hold the ripple under 1.4 mV at ff, with its leakage and injection shares budgeted apart.
+     - The loop bench measures the spur and its narrowband-FM prediction at every corner.
+   * - D4
+     - With G at 460 and dc of 47 to 79 at tt, the pump code is 6 to 10, and rounding alone is worth up to 7.7 % of bandwidth against the 3 % line.
+     - medium
+     - Halve the pump's unit current to 1.85 uA and double G to about 920, which brings the codes back to 12 to 20.
+     - Open, for the logic and the model. The pump keeps 3.7 uA a unit in this cut.
+   * - D5
+     - A preset code of 16 x 450 MHz/V over K_vco leaves out the I_cp R factor that calibration removes, so the transistor runs at ss and ff had 25 % too much or too little pump current.
+     - medium
+     - Preset as calibration would, from the band's frequencies at the corner's own ladder taps.
+     - Fixed. The loop bench measures the ladder taps on ctrl, takes dc from the chosen band at taps A and B over 128 reference cycles, and sets the code to the nearest of 460 / dc.
+   * - D6
+     - Nothing drives ``bias_bypass`` yet, and releasing it early keeps the ring more than 1 % slow for about 7 us. The comment on the bypass PMOS had its reason reversed.
+     - low
+     - Drive it from the logic from enable until close, and correct the comment.
+     - Comment corrected. The logic's output is part of S1, not built yet.
+
+The reviewer found these to hold: the loop's bandwidth and margin after calibration (1.55 MHz and 62 degrees, with the local gain within 0.95 to 1.06 of the tap chord over the lock range at tt), the ladder's taps inside the window at ss (0.478 and 1.10 V on ctrl), the corrector's choice of comparing clk_p with clk_n (a common stretch of 0.8 to 1.0 % at ss stays, where comparing one output with vdd/2 would leave the other twice as far off), the counter's 16-state wrap for P = 16, and the effect of the 430 ps pulse on the static phase error budget (43.5 ps against 100 ps).

@@ -11,7 +11,7 @@ xmref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 p
 xrfilt ib pbf vss sky130_fd_pr__res_high_po_0p35 l=170 $ about 160 kOhm at 325 ohm/sq
 xcfilt vdd pbf sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pF, corner 100 kHz with the resistor
 xmbyn ib bias_bypass pbf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kOhm, settles the 10 pF within 50 ns
-xmbyp ib bypass_b pbf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pbf sits near vdd - 1.2 V, where the NMOS alone is weak at ss
+xmbyp ib bypass_b pbf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ completes the pair, although at pbf of 0.5 to 0.6 V the NMOS carries most of the current
 xmbip bypass_b bias_bypass vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmbin bypass_b bias_bypass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -16,15 +16,14 @@ P, S = N // 2, N % 2
 TARGET = N * F_REF
 STEP = 1e-9
 EDGE = 300e-12
-PUMP_CODE = 16
-KVCO_NOMINAL = 450e6
-BYPASS_OFF = 0.1e-6
-LOOP_ON = 0.25e-6
-ALIGN_STOP = 0.3e-6
+GAIN_CONSTANT = 460
+TAP_CYCLES = 128
+TRIM_FROM = 0.35e-6
+LOOP_ON = 0.6e-6
 STOP = 2.8e-6
 MAX_STEP = 20e-12
 LOCK_CYCLES = 32
-CONTROLS = (0.65, 0.85, 1.05)
+CONTROLS = (0.65, 1.05)
 CELLS = ["bias", "refrx", "pfd", "pump", "lpf", "ladder", "ring", "prescaler", "counter", "dcc", "clkbuf"]
 CORE = spice.ROOT / "spice" / "umbrack_core.spice"
 
@@ -44,7 +43,7 @@ vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
 vb3 b3 0 0
-vbyp bias_bypass 0 pwl(0 {vdd} 50n {vdd} 51n 0)
+vbyp bias_bypass 0 0
 vmc mc 0 0
 vret ret 0 {vdd/2}
 xbias vdd 0 en ib_pump ib_ring ib_ladder ib_dcc bias
@@ -83,28 +82,66 @@ def preset_sweep(points, vdd, tag):
     return frequencies
 
 
+def ladder_taps(vdd):
+    """Return the mid, A and B levels that the ladder's buffer puts on ctrl."""
+    body = """
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vcal cal 0 {vdd}
+vt0 t0 0 0
+vt1 t1 0 0
+xbias vdd 0 en ib_pump ib_ring ib_ladder ib_dcc bias
+xladder vdd 0 cal t0 t1 ib_ladder ctrl ladder
+xlpf vdd 0 ctrl cal lpf
+vpump ib_pump_load 0 {vdd-0.7}
+rpump ib_pump ib_pump_load 1k
+vring ib_ring_load 0 {vdd-0.7}
+rring ib_ring ib_ring_load 1k
+vdcc ib_dcc_load 0 {vdd-0.7}
+rdcc ib_dcc ib_dcc_load 1k
+.control
+"""
+    for name, t0, t1 in (("mid", 0, 0), ("a", vdd, 0), ("b", 0, vdd)):
+        body += f"alter vt0 dc={t0}\nalter vt1 dc={t1}\nop\necho \"tap_{name} = $&v(ctrl)\"\n"
+    body += "quit\n.endc\n"
+    figures, _ = spice.run("ladder_taps", body, ["bias", "ladder", "lpf"])
+    try:
+        return figures["tap_mid"], figures["tap_a"], figures["tap_b"]
+    except KeyError as missing:
+        raise spice.SimulationError(f"ladder tap {missing} was not measured")
+
+
 def presets(vdd):
-    """Choose band and ctrl for the target from the corner's own ring."""
-    middle = preset_sweep([(band, 0.85) for band in range(16)], vdd, "preset_bands")
+    """Choose band, pump code and ctrl as the search and the gain calibration would."""
+    mid, tap_a, tap_b = ladder_taps(vdd)
+    print(f"ladder taps on ctrl: A {tap_a:.4f} V, mid {mid:.4f} V, B {tap_b:.4f} V", flush=True)
+    middle = preset_sweep([(band, mid) for band in range(16)], vdd, "preset_bands")
+    controls = sorted({tap_a, mid, tap_b, *CONTROLS})
     for band in sorted(range(16), key=lambda b: abs(middle[b] - TARGET))[:3]:
-        frequencies = preset_sweep([(band, control) for control in CONTROLS], vdd, f"preset_ctrl{band}")
-        for control, frequency in zip(CONTROLS, frequencies):
-            print(f"band {band} ctrl {control:.2f} V: {frequency / 1e9:.4f} GHz", flush=True)
-        if frequencies[0] <= TARGET <= frequencies[-1]:
-            control = float(np.interp(TARGET, frequencies, CONTROLS))
-            kvco = (frequencies[-1] - frequencies[0]) / (CONTROLS[-1] - CONTROLS[0])
-            return band, control, kvco
-    raise spice.SimulationError(f"no band reaches {TARGET / 1e9} GHz between ctrl {CONTROLS[0]} and {CONTROLS[-1]} V")
-
-
-def pump_code(kvco):
-    """Return the code that calibration would choose: I_cp R K_vco / N held at its nominal product."""
-    return max(1, min(31, round(PUMP_CODE * KVCO_NOMINAL / kvco)))
+        frequencies = preset_sweep([(band, control) for control in controls], vdd, f"preset_ctrl{band}")
+        for control, frequency in zip(controls, frequencies):
+            print(f"band {band} ctrl {control:.3f} V: {frequency / 1e9:.4f} GHz", flush=True)
+        if not frequencies[0] <= TARGET <= frequencies[-1]:
+            continue
+        control = float(np.interp(TARGET, frequencies, controls))
+        above = min(int(np.searchsorted(frequencies, TARGET)), len(controls) - 1)
+        kvco = (frequencies[above] - frequencies[above - 1]) / (controls[above] - controls[above - 1])
+        count = dict(zip(controls, frequencies))
+        difference = round((count[tap_b] - count[tap_a]) * TAP_CYCLES * T_REF / N)
+        if difference < 8:
+            raise spice.SimulationError(f"tap count difference {difference} would set cal_fail")
+        code = max(1, min(31, round(GAIN_CONSTANT / difference)))
+        print(f"calibration count difference {difference}, pump code {code}", flush=True)
+        return band, code, control, kvco
+    raise spice.SimulationError(f"no band reaches {TARGET / 1e9} GHz between ctrl {controls[0]} and {controls[-1]} V")
 
 
 def loop_deck(vdd, band, code, control, delay, stop, loop_on, tag):
     """Return the whole transistor loop with its bench sources."""
     high = f"{vdd}"
+
+    # Keep the ring's bias bypass open: the operating point already holds the filter at its
+    # level, and releasing the switch would kick the bias gate and leave a 1.6 us drift.
     sources = [
         "vdd vdd 0 {vdd}",
         f"vref ref_src 0 pulse(0 {high} {delay:.6e} {EDGE} {EDGE} {T_REF / 2 - EDGE:.6e} {T_REF:.6e})",
@@ -113,7 +150,7 @@ def loop_deck(vdd, band, code, control, delay, stop, loop_on, tag):
         "ven en 0 {vdd}",
         "vcal cal 0 0",
         f"vloop loop_en 0 pwl(0 0 {loop_on:.6e} 0 {loop_on + 100e-12:.6e} {high})",
-        f"vbyp bias_bypass 0 pwl(0 {high} {BYPASS_OFF:.6e} {high} {BYPASS_OFF + 1e-9:.6e} 0)",
+        "vbyp bias_bypass 0 0",
         "vt0 t0 0 0",
         "vt1 t1 0 0",
         "cload_p clk_p 0 100f",
@@ -152,36 +189,32 @@ def main(argv):
     print(f"loop bench at corner {spice.corner()['name']}, vdd {vdd} V, N = {N}", flush=True)
 
     # Preset band and ctrl from the corner's ring
-    band, control, kvco = presets(vdd)
-    code = pump_code(kvco)
+    band, code, control, kvco = presets(vdd)
     print(f"preset band {band}, ctrl {control:.4f} V, pump code {code}, "
           f"gain {kvco / 1e6:.1f} MHz/V", flush=True)
 
-    # Correct ctrl from the feedback frequency of the whole deck with the pump off
-    waves, cpu = run_loop(vdd, band, code, control, 0.0, ALIGN_STOP, 1.0, "loop_trim")
-    print(f"trim run took {cpu:.1f} s of CPU", flush=True)
-    fb_edges = measure.crossings(waves["t"], waves["fb"], vdd / 2)
-    fb_edges = fb_edges[fb_edges > BYPASS_OFF]
-    if len(fb_edges) < 3:
-        raise spice.SimulationError("fewer than three feedback edges in the trim run")
-    frequency = N * (len(fb_edges) - 1) / (fb_edges[-1] - fb_edges[0])
-    control += (TARGET - frequency) / kvco
-    print(f"whole deck runs at {frequency / 1e9:.4f} GHz, ctrl trimmed to {control:.4f} V", flush=True)
-
-    # Find the feedback phase with the pump off
-    waves, cpu = run_loop(vdd, band, code, control, 0.0, ALIGN_STOP, 1.0, "loop_align")
-    print(f"alignment run took {cpu:.1f} s of CPU", flush=True)
+    # Measure the whole deck with the pump off, once it has settled
+    waves, cpu = run_loop(vdd, band, code, control, 0.0, LOOP_ON, 1.0, "loop_open")
+    print(f"open-loop run took {cpu:.1f} s of CPU", flush=True)
     ref_edges = measure.crossings(waves["t"], waves["ref"], vdd / 2)
     fb_edges = measure.crossings(waves["t"], waves["fb"], vdd / 2)
-    fb_after = fb_edges[fb_edges > LOOP_ON + 2 * STEP]
-    if len(fb_after) == 0 or len(ref_edges) == 0:
-        raise spice.SimulationError("no feedback or reference edge in the alignment run")
-    latency = ref_edges[0]
+    late = fb_edges[fb_edges > TRIM_FROM]
+    if len(late) < 3 or len(ref_edges) == 0:
+        raise spice.SimulationError("too few feedback or reference edges in the open-loop run")
+    frequency = N * (len(late) - 1) / (late[-1] - late[0])
+
+    # Trim ctrl to the target and predict where the feedback edges move
+    shift = (TARGET - frequency) / frequency
+    control += (TARGET - frequency) / kvco
+    predicted = late[-1] / (1.0 + shift)
+    print(f"open loop runs at {frequency / 1e9:.4f} GHz, ctrl trimmed to {control:.4f} V", flush=True)
 
     # Put the reference 1 ns ahead of the first feedback edge after the pump starts
-    wanted = fb_after[0] - STEP
-    delay = (wanted - latency) % T_REF
-    print(f"receiver latency {latency * 1e9:.3f} ns, first fb edge {fb_after[0] * 1e9:.3f} ns, "
+    latency = ref_edges[0]
+    while predicted < LOOP_ON + 2 * STEP:
+        predicted += T_REF
+    delay = (predicted - STEP - latency) % T_REF
+    print(f"receiver latency {latency * 1e9:.3f} ns, predicted fb edge {predicted * 1e9:.3f} ns, "
           f"reference delay {delay * 1e9:.3f} ns", flush=True)
 
     # Close the loop and let it settle
@@ -202,6 +235,13 @@ def main(argv):
         offsets.append(near[0] - edge if len(near) == 1 else float("nan"))
     for index in range(0, len(offsets), 8):
         print(f"cycle {index:3d}: phase error {offsets[index] * 1e12:9.1f} ps", flush=True)
+
+    # Keep the response cycle by cycle for the datasheet plots
+    with open(spice.work_dir() / "loop_cycles.csv", "w") as out:
+        out.write("cycle,time_us,phase_error_ps,ctrl_v\n")
+        for index, (edge, offset) in enumerate(zip(ref_edges, offsets)):
+            level = float(np.interp(edge, t, waves["ctrl"]))
+            out.write(f"{index},{edge * 1e6:.5f},{offset * 1e12:.2f},{level:.5f}\n")
 
     # Judge lock over the last reference cycles
     is_locked = measure.locked(ref_edges, fb_edges, cycles=LOCK_CYCLES)

@@ -156,6 +156,12 @@ def main(argv):
         row = " ".join(f"{table[(band, control)][0] / 1e9:.3f}" for control in CONTROLS)
         print(f"band {band:2d}: {row} GHz", flush=True)
 
+    # Keep the tuning curves for the datasheet plots
+    with open(spice.work_dir() / "osc_bands.csv", "w") as out:
+        out.write("band,ctrl_v,f_ghz,duty_pct\n")
+        for (band, control), (frequency, duty, _) in table.items():
+            out.write(f"{band},{control},{frequency / 1e9:.6f},{duty:.3f}\n")
+
     # Reduce bands to ranges and reach
     ranges = []
     reach_low = []

@@ -1,0 +1,4 @@
+* Ring bias load
+
+* Load the ring output of the bias
+rring_load ib_ring bias_load 1k
