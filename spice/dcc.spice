@@ -18,7 +18,7 @@ xrvn srn vss vss sky130_fd_pr__res_high_po_0p35 l=21 $ 20 kOhm, about 50 uA/V
 xmvp vbn vctl srp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short L, long-L pfet thresholds leave no headroom
 xrvp vdd srp vss sky130_fd_pr__res_high_po_0p35 l=21 $ 20 kOhm
 xmdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up reference, heads copy it five times
-xmdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pull-down reference, feet copy it five times
+xmdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down reference shared by all three feet, four times the area for matching, L 0.3 centres the adjust range
 
 * Average the buffer outputs
 xrp clk_p fp vss sky130_fd_pr__res_high_po_0p35 l=43 $ 40 kOhm and 0.5 pF average over 20 ns
