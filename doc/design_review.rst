@@ -79,7 +79,36 @@ Findings on the plan
 Runs that cover the findings
 ----------------------------
 
-RUNS_TABLE
+Each run below is on the schematic with its wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 42 50
+
+   * - Finding
+     - Run
+     - Result
+   * - R3
+     - Ladder bench (``python3 -m umbrack.benches.ladder --corner C``), the ladder holding ctrl into the whole filter with R bypassed, each tap from the previous one, to within 2 mV.
+     - Mid to A, A to B and B to mid settle in 122, 175 and 109 ns at tt, 195, 212 and 156 ns at ss, and 72, 120 and 63 ns at ff, all within the 256 ns of 8 reference cycles.
+   * - R4
+     - The same bench, tap levels on the ladder.
+     - A, mid and B are 0.601, 0.849 and 1.097 V at tt, 0.498, 0.809 and 1.120 V at ss, and 0.682, 0.890 and 1.097 V at ff, inside the 0.45 to 1.25 V window at every corner.
+   * - R7
+     - ``spice/ring.spice``.
+     - The ring's bias gate is filtered inside the ring by 158 kOhm of res_high_po and 9.8 pF of MIM (about 103 kHz), with a transmission gate across the resistor on ``bias_bypass``.
+   * - R8
+     - osc bench at tt, ss and ff, divider check for every N from 16 to 32 at 1.1 times the ring's frequency with ctrl = vdd in band 0.
+     - OSC_R8
+   * - R9
+     - osc bench at ss and ff.
+     - OSC_R9
+   * - R10
+     - Loop bench at tt, CPU time of the settling run.
+     - The first locked run took 26.1 minutes of CPU, so the full settling run was kept (see the note on the loop's run time).
+   * - R12
+     - ctrl load bench (``python3 -m umbrack.bench ctrl_cap``) at tt, pump, ladder (buffer off), ring and top wire on ctrl.
+     - 295 fF at ctrl = 0.85 V (315 fF at 0.45 V, 345 fF at 1.25 V). With the filter's own 63 fF, C2's MIM is 1.11 pF (23.43 um square) for 1.47 pF in all.
 
 Second review of the plan
 -------------------------

@@ -15,6 +15,8 @@ The pull-down reference is now 1/0.3 um.
 Four times the area halves its threshold spread, and the longer channel also moves the transfer curve so that the 50 % input balance sits near 0.9 V with at least 20 % of reserve above it.
 The change was checked on the sample 3 deck first (0.35 %, vctl 1.13 V) and then on all ten samples at tt.
 
+The figures below are from the dcc bench on the schematic, at the three corners and on the ten mismatch samples at tt.
+
 .. list-table:: Corrector bench after the change
    :header-rows: 1
 

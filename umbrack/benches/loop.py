@@ -43,7 +43,7 @@ vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
 vb3 b3 0 0
-vbyp bias_bypass 0 0
+vbyp bias_bypass 0 {vdd}
 vmc mc 0 0
 vret ret 0 {vdd/2}
 xbias vdd 0 en ib_pump ib_ring ib_ladder ib_dcc bias
@@ -136,12 +136,14 @@ def presets(vdd):
     raise spice.SimulationError(f"no band reaches {TARGET / 1e9} GHz between ctrl {controls[0]} and {controls[-1]} V")
 
 
-def loop_deck(vdd, band, code, control, delay, stop, loop_on, tag):
+def loop_deck(vdd, band, code, control, delay, stop, loop_on, tag, bias_gate=None):
     """Return the whole transistor loop with its bench sources."""
     high = f"{vdd}"
 
-    # Keep the ring's bias bypass open: the operating point already holds the filter at its
-    # level, and releasing the switch would kick the bias gate and leave a 1.6 us drift.
+    # Start the ring's bias filter at its running level when it is known, and bypass it otherwise.
+    # The operating point holds the ring still, so its filter would take 1.6 us to reach the
+    # level of the running ring, and opening the bypass later would kick it.
+    bypass = "0" if bias_gate is not None else high
     sources = [
         "vdd vdd 0 {vdd}",
         f"vref ref_src 0 pulse(0 {high} {delay:.6e} {EDGE} {EDGE} {T_REF / 2 - EDGE:.6e} {T_REF:.6e})",
@@ -150,7 +152,7 @@ def loop_deck(vdd, band, code, control, delay, stop, loop_on, tag):
         "ven en 0 {vdd}",
         "vcal cal 0 0",
         f"vloop loop_en 0 pwl(0 0 {loop_on:.6e} 0 {loop_on + 100e-12:.6e} {high})",
-        "vbyp bias_bypass 0 0",
+        f"vbyp bias_bypass 0 {bypass}",
         "vt0 t0 0 0",
         "vt1 t1 0 0",
         "cload_p clk_p 0 100f",
@@ -164,20 +166,22 @@ def loop_deck(vdd, band, code, control, delay, stop, loop_on, tag):
                 "c0 c1 c2 c3 c4 p0 p1 p2 p3 p4 s clk_p clk_n umbrack_core")
     body = f".include {CORE}\n" + "\n".join(sources) + "\n" + instance + "\n"
     body += f".ic v(xcore.ctrl)={control:.4f} v(xcore.xlpf.mid)={control:.4f}\n"
+    if bias_gate is not None:
+        body += f".ic v(xcore.xring.pbf)={bias_gate:.5f}\n"
     body += ".option method=trap\n.control\noption numdgt=9\n"
     body += f"tran 1p {stop:.6e} 0 {MAX_STEP:.3g}\n"
-    body += f"wrdata {tag}.txt v(xcore.ref) v(xcore.fb) v(xcore.ctrl) v(clk_p) i(vdd)\n"
+    body += f"wrdata {tag}.txt v(xcore.ref) v(xcore.fb) v(xcore.ctrl) v(clk_p) i(vdd) v(xcore.xring.pbf)\n"
     body += "quit\n.endc\n"
     return body
 
 
-def run_loop(vdd, band, code, control, delay, stop, loop_on, tag):
+def run_loop(vdd, band, code, control, delay, stop, loop_on, tag, bias_gate=None):
     """Run the loop deck and return its waveforms and CPU seconds."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(tag, loop_deck(vdd, band, code, control, delay, stop, loop_on, tag), CELLS)
+    spice.run(tag, loop_deck(vdd, band, code, control, delay, stop, loop_on, tag, bias_gate), CELLS)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    t, ref, fb, ctrl, clk, current = measure.load_waveform(spice.work_dir() / f"{tag}.txt")
-    return dict(t=t, ref=ref, fb=fb, ctrl=ctrl, clk=clk, current=current), cpu
+    t, ref, fb, ctrl, clk, current, gate = measure.load_waveform(spice.work_dir() / f"{tag}.txt")
+    return dict(t=t, ref=ref, fb=fb, ctrl=ctrl, clk=clk, current=current, gate=gate), cpu
 
 
 def main(argv):
@@ -202,6 +206,9 @@ def main(argv):
     if len(late) < 3 or len(ref_edges) == 0:
         raise spice.SimulationError("too few feedback or reference edges in the open-loop run")
     frequency = N * (len(late) - 1) / (late[-1] - late[0])
+    window = waves["t"] > TRIM_FROM
+    bias_gate = float(np.mean(waves["gate"][window]))
+    print(f"fb periods {np.round(np.diff(late) * 1e9, 4)} ns, ring bias gate {bias_gate:.5f} V", flush=True)
 
     # Trim ctrl to the target and predict where the feedback edges move
     shift = (TARGET - frequency) / frequency
@@ -219,7 +226,7 @@ def main(argv):
 
     # Close the loop and let it settle
     started = time.time()
-    waves, cpu = run_loop(vdd, band, code, control, delay, stop, LOOP_ON, "loop")
+    waves, cpu = run_loop(vdd, band, code, control, delay, stop, LOOP_ON, "loop", bias_gate)
     print(f"loop run took {cpu / 60:.2f} min of CPU ({(time.time() - started) / 60:.2f} min wall)",
           flush=True)
     t = waves["t"]
