@@ -1,5 +1,6 @@
 """ngspice runs for the benches."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -33,6 +34,16 @@ def corner():
     if name not in CORNERS:
         raise SimulationError(f"unknown corner {name!r}; expected one of {sorted(CORNERS)}")
     return dict(name=name, **CORNERS[name])
+
+
+def select_corner(argv, prog):
+    """Parse a block bench's --corner option, set it for this run and return the corner's name."""
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("--corner", default=None, help="tt, ss or ff")
+    args = parser.parse_args(argv)
+    if args.corner:
+        os.environ["UMBRACK_CORNER"] = args.corner
+    return corner()["name"]
 
 
 def work_dir():

@@ -1,7 +1,5 @@
 """Bias bench."""
 
-import argparse
-import os
 import sys
 
 from umbrack import spice
@@ -92,12 +90,7 @@ def build():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m umbrack.benches.bias")
-    parser.add_argument("--corner", default=None, help="tt, ss or ff")
-    args = parser.parse_args(argv)
-    if args.corner:
-        os.environ["UMBRACK_CORNER"] = args.corner
-    name = spice.corner()["name"]
+    name = spice.select_corner(argv, "python3 -m umbrack.benches.bias")
 
     # Run the bench
     print(f"bias bench at {name}", file=sys.stderr, flush=True)

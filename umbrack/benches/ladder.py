@@ -1,7 +1,5 @@
 """Ladder bench."""
 
-import argparse
-import os
 import sys
 
 import numpy as np
@@ -99,12 +97,7 @@ def settle_times(time, ctrl):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m umbrack.benches.ladder")
-    parser.add_argument("--corner", default=None, help="tt, ss or ff")
-    args = parser.parse_args(argv)
-    if args.corner:
-        os.environ["UMBRACK_CORNER"] = args.corner
-    name = spice.corner()["name"]
+    name = spice.select_corner(argv, "python3 -m umbrack.benches.ladder")
 
     # Run the bench
     print(f"ladder bench at {name}", file=sys.stderr, flush=True)
