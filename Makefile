@@ -5,7 +5,7 @@ CORNER ?= tt
 RUN ?= build/run
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: check test signoff loop osc pump dcc divider tables behavioural clean
+.PHONY: check test signoff loop osc pump dcc divider ctrl_cap tables plots clean
 
 # Run the tests and the sign-off
 check: test signoff
@@ -23,6 +23,12 @@ signoff:
 # Run one bench at one corner
 loop osc pump dcc divider ctrl_cap:
 	UMBRACK_CORNER=$(CORNER) UMBRACK_DIR=$(RUN)/$@-$(CORNER) $(PYTHON) -m umbrack.bench $@
+
+# Draw the datasheet plots from the last signoff run
+SIGNOFF_RUNS ?= build/signoff/umbrack/spec
+plots:
+	$(PYTHON) -m umbrack.plots --osc $(SIGNOFF_RUNS)/osc/tt --loop $(SIGNOFF_RUNS)/loop/tt \
+	  --label "schematic, signoff run at tt"
 
 # Regenerate the kit tables
 tables:
