@@ -8,3 +8,5 @@ The preset ctrl (0.805 V) came from a deck that held only bias, ring, prescaler 
 The loop bench now runs the whole deck once with the pump off, measures the feedback frequency and moves ctrl by the error over the measured gain before it aligns the reference. Run: loop bench at tt, first lock (band 1, pump code 16, schematic).
 
 The trim alone did not remove the tail. Every run at tt still settled at ctrl = 0.795 V, below the trimmed value, and the open-loop feedback period was still shrinking by 5 to 8 ps a cycle at 0.6 us. The operating point holds the ring still, so its bias filter (158 kOhm and 9.8 pF, 1.55 us) starts at the level of a ring that does not run and creeps for microseconds to the level of the running one. Releasing the bypass switch later only moved the start of the same creep. The open-loop run now keeps the bypass closed, so the filter follows the running ring within tens of nanoseconds, and the settling run starts with the bypass open and the filter node set to the level measured in the open-loop run.
+
+The tail then proved to come from the ring's bank plates, which drift for microseconds after the operating point (ring-bank-floating-plates). The plates now have keepers.
