@@ -31,7 +31,7 @@ bias (constant gm) --> pump, ring (through an RC filter), ladder, dcc     ladder
 
 ## Results
 
-RESULTS_TABLE
+The results table is filled from the sign-off run of each landing. Until then, `signoff/pending` lists what is not met.
 
 ## Running it
 
