@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from umbrack import spice  # noqa: E402
+from umbrack import measure, spice  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "loop_behavioural.spice"
 WINDOW = 32
@@ -37,47 +37,29 @@ def rising_edges(path, node_count=2):
     return [np.array(times) for times in edges]
 
 
-def pair_edges(ref, fb):
-    """Pair each reference edge with the nearest fb edge; return times and offsets.
-
-    An offset is the fb edge time less the reference edge time, so a positive
-    static phase error means fb lags.
-    """
-    ref = ref[(ref > fb[0] - 1e-9) & (ref < fb[-1] + 1e-9)]
-    nearest = np.searchsorted(fb, ref)
-    nearest = np.clip(nearest, 1, len(fb) - 1)
-    before, after = fb[nearest - 1], fb[nearest]
-    chosen = np.where(np.abs(before - ref) <= np.abs(after - ref), before, after)
-    return ref, chosen - ref
-
-
 def lock_figures(ref, fb, step_time, period):
-    """Return static phase error, settling time and the lock verdict."""
-    times, offsets = pair_edges(ref, fb)
-    after_step = times > step_time
-    times, offsets = times[after_step], offsets[after_step]
-    if len(offsets) < WINDOW + 1:
-        raise spice.SimulationError(f"only {len(offsets)} detector edges after the step")
+    """Return static phase error, settling time and the lock verdict after the step."""
+    ref = ref[(ref > step_time) & (ref < fb[-1] + period / 2)]
+    if len(ref) < WINDOW + 1:
+        raise spice.SimulationError(f"only {len(ref)} reference edges after the step")
+    offsets = measure.edge_offsets(ref, fb)
+    last = ref[-(WINDOW + 1):]
+    static = measure.static_phase_error(last, fb)
 
-    last = offsets[-WINDOW:]
-    static = float(np.mean(last))
-
+    # Settle at the first edge after which every offset stays within the tolerance
     outside = np.nonzero(np.abs(offsets) > OFFSET_TOLERANCE)[0]
     if len(outside) == 0:
         settle = 0.0
     elif outside[-1] == len(offsets) - 1:
         settle = float("nan")
     else:
-        settle = float(times[outside[-1] + 1] - step_time)
+        settle = float(ref[outside[-1] + 1] - step_time)
 
-    fb_last = fb[fb > times[-WINDOW] - period / 2]
-    fb_period = (fb_last[-1] - fb_last[0]) / (len(fb_last) - 1)
-    period_error = abs(fb_period / period - 1)
-    spread = float(np.max(np.abs(last - static)))
-    locked = spread <= OFFSET_TOLERANCE and period_error <= PERIOD_TOLERANCE
+    tail = measure.edge_offsets(last, fb)
+    spread = float(np.max(np.abs(tail - static)))
+    locked = measure.locked(ref, fb, cycles=WINDOW, spread_s=OFFSET_TOLERANCE, ppm=PERIOD_TOLERANCE * 1e6)
     return dict(static_phase_error_ps=static * 1e12, settle_us=settle * 1e6, locked=int(locked),
-                offset_spread_ps=spread * 1e12, fb_period_error_ppm=period_error * 1e6,
-                first_offset_ps=float(offsets[0]) * 1e12)
+                offset_spread_ps=spread * 1e12, first_offset_ps=float(offsets[0]) * 1e12)
 
 
 def main():
