@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 RUN ?= build/run
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: check test signoff loop osc pump dcc divider ctrl_cap tables plots clean
 
