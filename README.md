@@ -52,7 +52,7 @@ Every figure below is from the schematic with estimated wire loads, in one sign-
 | narrowband-FM prediction (dBc) | printed | -54.35 | -49.41 | -53.45 | loop |
 | loop, corrector and buffer power (mW) | at most 24 | 3.219 |  |  | loop |
 
-The rows of the model (bandwidth, phase margin, lock time, model agreement), the jitter estimate, the logic's bench and reset test and its flow are not built yet. The detector's gain error at ss misses its limit because the 430 ps reset pulse blinds the detector at 350 degrees. The loop figures come from a 2.8 us run after a reference step, whose first cycle read 1.28 ns at tt, 2.01 ns at ss and 1.64 ns at ff against the 1 ns aimed for.
+The rows of the model (bandwidth, phase margin, lock time, model agreement), the jitter estimate, the logic's bench and reset test and its flow are not built yet. The detector's gain error at ss misses its limit because the 430 ps reset pulse blinds the detector at 350 degrees. The loop figures come from a 2.8 us run after a reference step, whose first cycle read 1.28 ns at tt, 2.01 ns at ss and 2.15 ns at ff against the 1 ns aimed for.
 
 The last line of that run was `SIGNOFF OPEN umbrack (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`. In that run `make check` also passed the locked limits file to `signoff run` by mistake, which failed it and made `.ci/run` exit non-zero; the Makefile now leaves that file out. Only a last line of `SIGNOFF PASS` is signed off.
 
