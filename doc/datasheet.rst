@@ -65,6 +65,6 @@ Loop values
    * - pump current
      - code x 3.7 uA, code set by the gain calibration as the nearest of 460 / dc
    * - oscillator gain
-     - about 0.9 f per volt at tt (945 MHz/V at 1 GHz in band 1, osc bench)
+     - about 0.8 f per volt at tt (817 MHz/V near 1 GHz, osc bench in the sign-off run of 2026-12-22, schematic)
    * - feedback
      - a pulse one prescaler cycle wide at the reference rate, used on its rising edge

@@ -99,10 +99,10 @@ Each run below is on the schematic with its wire loads.
      - The ring's bias gate is filtered inside the ring by 158 kOhm of res_high_po and 9.8 pF of MIM (about 103 kHz), with a transmission gate across the resistor on ``bias_bypass``.
    * - R8
      - osc bench at tt, ss and ff, divider check for every N from 16 to 32 at 1.1 times the ring's frequency with ctrl = vdd in band 0.
-     - Every N from 16 to 32 divides exactly at 1.815 GHz at tt, 1.452 GHz at ss and 2.365 GHz at ff (1.1 times the ring at ctrl = vdd in band 0). By hand, N = 16, 17 and 31 still divide at 3.34, 2.47 and 4.23 GHz, and above that odd N read N + 1, the direction that would hang the loop (note on divider overspeed).
+     - In the sign-off run of 2026-12-22 every N from 16 to 32 divides exactly at 1.809 GHz at tt, 1.433 GHz at ss and 2.389 GHz at ff (1.1 times the ring at ctrl = vdd in band 0). By hand, N = 16, 17 and 31 still divide at 3.34, 2.47 and 4.23 GHz, and above that odd N read N + 1, the direction that would hang the loop (note on divider overspeed).
    * - R9
      - osc bench at ss and ff.
-     - Band 0 reaches 1.267 GHz at ss against the 1.15 GHz asked, and band 15 goes down to 0.269 GHz at ff against 0.45 GHz. At ss every band reaches at least 27.8 % below and 20.9 % above its mid-tap frequency (ctrl = 0.85 V), and more at tt and ff. The extracted ring is not drawn yet.
+     - In the sign-off run of 2026-12-22, band 0 reaches 1.252 GHz at ss against the 1.15 GHz asked, and band 15 goes down to 0.269 GHz at ff against 0.45 GHz. At ss every band reaches at least 25.4 % below and 19.3 % above its frequency at ctrl = 0.85 V, and more at tt and ff. The extracted ring is not drawn yet.
    * - R10
      - Loop bench at tt, CPU time of the settling run.
      - The first locked run took 26.1 minutes of CPU, so the full settling run was kept (see the note on the loop's run time).
