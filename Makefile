@@ -5,7 +5,7 @@ CORNER ?= tt
 RUN ?= build/run
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff loop osc pump dcc divider ctrl_cap tables plots clean
+.PHONY: check test signoff loop loop-full osc pump dcc divider ctrl_cap tables plots clean
 
 # Run the tests and the sign-off
 check: test signoff
@@ -14,21 +14,26 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	@echo "Open items (signoff/pending):"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \
-	done; \
-	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+	done; exit $$status
 
 # Run one bench at one corner
 loop osc pump dcc divider ctrl_cap:
 	UMBRACK_CORNER=$(CORNER) UMBRACK_DIR=$(RUN)/$@-$(CORNER) $(PYTHON) -m umbrack.bench $@
 
+# Settle the whole transistor loop from the step, in place of the two-run form
+loop-full:
+	UMBRACK_CORNER=$(CORNER) UMBRACK_DIR=$(RUN)/$@-$(CORNER) $(PYTHON) -m umbrack.bench loop --full
+
 # Draw the datasheet plots from the last signoff run
 SIGNOFF_RUNS ?= build/signoff/umbrack/spec
 plots:
 	$(PYTHON) -m umbrack.plots --osc $(SIGNOFF_RUNS)/osc/tt --loop $(SIGNOFF_RUNS)/loop/tt \
-	  --label "schematic, signoff run at tt"
+	  --label "schematic, signoff run at tt" \
+	  --loop-label "signoff run at tt: transistor detector, pump and filter, oscillator and divider models"
 
 # Regenerate the kit tables
 tables:

@@ -104,8 +104,8 @@ Each run below is on the schematic with its wire loads.
      - osc bench at ss and ff.
      - In the sign-off run of 2026-12-22, band 0 reaches 1.252 GHz at ss against the 1.15 GHz asked, and band 15 goes down to 0.269 GHz at ff against 0.45 GHz. At ss every band reaches at least 25.4 % below and 19.3 % above its frequency at ctrl = 0.85 V, and more at tt and ff. The extracted ring is not drawn yet.
    * - R10
-     - Loop bench at tt, CPU time of the settling run.
-     - The first locked run took 26.1 minutes of CPU, so the full settling run was kept (see the note on the loop's run time).
+     - Loop bench at tt, ss and ff, CPU time of the settling run.
+     - The first locked run took 26.1 minutes of CPU at tt, but the sign-off run of 2026-12-22 took 36.1, 33.7 and 41.2 minutes at tt, ss and ff, and the bench at ff came within 3.3 minutes of its time-out. The loop bench now runs the plan's two-run form, and the full settling run stays as ``make loop-full`` (see the note on the loop's run time).
    * - R12
      - ctrl load bench (``python3 -m umbrack.bench ctrl_cap``) at tt, pump, ladder (buffer off), ring and top wire on ctrl.
      - 295 fF at ctrl = 0.85 V (315 fF at 0.45 V, 345 fF at 1.25 V). With the filter's own 63 fF, C2's MIM is 1.11 pF (23.43 um square) for 1.47 pF in all.
@@ -186,3 +186,59 @@ The first-cut design changed the plan in seven places: the oscillator gain (the 
      - Comment corrected. The logic's output is part of S1, not built yet.
 
 The reviewer found these to hold: the loop's bandwidth and margin after calibration (1.55 MHz and 62 degrees, with the local gain within 0.95 to 1.06 of the tap chord over the lock range at tt), the ladder's taps inside the window at ss (0.478 and 1.10 V on ctrl), the corrector's choice of comparing clk_p with clk_n (a common stretch of 0.8 to 1.0 % at ss stays, where comparing one output with vdd/2 would leave the other twice as far off), the counter's 16-state wrap for P = 16, and the effect of the 430 ps pulse on the static phase error budget (43.5 ps against 100 ps).
+
+Review of the loop bench's two-run form
+---------------------------------------
+
+The change to the two-run form was read against the specification and the plan by a reviewer with no part in it. The reviewer ran two decks at tt (the model settling deck to 300 ns, and bias, receiver, detector, pump, filter and ladder with pulse sources for ref and fb and a meter in the pump output) and worked the other cases by hand and with a behavioural loop calculation. The findings were made on the first version of the form, which moved the reference by 300 ps and enabled the pump 3 ns into the run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - L1
+     - The pump's replica loop takes about seven cycles to recover when loop_en rises, with the up side nearly off, so the charge fit read a zero-charge offset of 130 ps where the pump gives about 1 ps.
+     - high
+     - Enable the pump from the operating point with the detector's latches idle.
+     - Fixed (note on the pump enable kick). loop_en is high from the operating point and the latch nodes start idle by ``.ic``.
+   * - L2
+     - Spur, ripple and power were taken from the cycles right after the probe, while the loop was still recovering, which alone reads -32 to -33 dBc in an ideal loop.
+     - high
+     - Take them from quiet cycles in lock, and say that the spur is taken at the ring's output.
+     - Fixed. Spur and ripple come from the first four cycles at zero offset and the power from the last four, once the corrector runs.
+   * - L3
+     - The model's first fb edge came 31 ns before the first reference edge, so the detector saw fb leading by 31 ns in every cycle and the model slipped cycles.
+     - high
+     - Start the divided clock low and put the first reference edge 1 ns ahead of its first edge.
+     - Fixed (note on the model's first edge). The first offset read 994 to 997 ps at the three corners.
+   * - L4
+     - A slope that need only be positive passes a dead pump half the time and a pump at half current always.
+     - medium
+     - Require the slope within 30 % of the nominal pump current.
+     - Changed. The slope must exceed half the nominal current. A pump at half current sits on that line, and the pump bench's detector_gain row holds the gain to 10 %.
+   * - L5
+     - Pump memory gave 0.049 and 0.020 fC/ps for the +300 and -300 ps cycles, so one line through them put the zero 125 ps off.
+     - medium
+     - Probe at 100 ps and fit the cycles around zero, and print the quiet cycles' mean offset beside the fit.
+     - Fixed. The probe is 100 ps, every cycle enters the fit, and the mean offset of the first four cycles is printed.
+   * - L6
+     - The charge estimate from C1 and 1.47 pF matched the integrated pump current within 0.03 fC a cycle, MIM corners move the zero by under 0.1 ps, and the samples fall while the pump is idle.
+     - low
+     - None.
+     - Holds.
+   * - L7
+     - A divider of 31 or 33 and a swapped pump or detector input give locked = 0 in the transistor run. The model run has its own wiring and cannot show them.
+     - low
+     - None.
+     - Holds, by reasoning only.
+   * - L8
+     - The two-run form no longer shows acquisition on transistors, the 32-cycle window with its 50 ps spread, the bias filter with the loop closed, or the output at clk_p with the corrector settled, and model_error_pct has no transistor step response to compare with. The lock rows' description in the locked limits names a transistor loop settled in lock.
+     - medium
+     - Compare the model with the transistor run cycle by cycle, and name both runs in the lock verdict.
+     - Open. ``make loop-full`` keeps the full settling run outside CI, the bench prints ``model_locked``, ``counts_right`` and ``corrects_right`` beside ``locked``, and the model comparison waits for the model (``signoff/pending``).
+

@@ -166,6 +166,52 @@ def test_static_phase_error_rejects_bad_input(ref, fb, message):
         measure.static_phase_error(ref, fb)
 
 
+# zero-charge offset
+
+def pump_charges(offsets, zero, gain):
+    return gain * (np.asarray(offsets) - zero)
+
+
+def test_zero_charge_offset_of_leading_fb():
+    offsets = np.array([0, 300, 300, 300, -300, -300, -300, 0, 0]) * 1e-12 - 20e-12
+    zero, slope = measure.zero_charge_offset(offsets, pump_charges(offsets, -35e-12, 3.7e-5 * 8))
+    assert zero == pytest.approx(-35e-12, abs=1e-16)
+    assert slope == pytest.approx(3.7e-5 * 8)
+
+
+def test_zero_charge_offset_of_lagging_fb_is_not_halved_or_doubled():
+    offsets = np.linspace(-250e-12, 310e-12, 9)
+    zero, _ = measure.zero_charge_offset(offsets, pump_charges(offsets, 60e-12, 1e-4))
+    assert zero == pytest.approx(60e-12, rel=1e-9)
+
+
+def test_zero_charge_offset_reports_a_swapped_pump_as_negative_slope():
+    offsets = np.linspace(-300e-12, 300e-12, 7)
+    zero, slope = measure.zero_charge_offset(offsets, pump_charges(offsets, 40e-12, -1e-4))
+    assert slope < 0
+    assert zero == pytest.approx(40e-12, rel=1e-9)
+
+
+def test_zero_charge_offset_ignores_the_order_of_cycles():
+    offsets = np.array([300, -300, 0, 150, -150]) * 1e-12
+    charges = pump_charges(offsets, -10e-12, 2e-4)
+    forward = measure.zero_charge_offset(offsets, charges)
+    backward = measure.zero_charge_offset(offsets[::-1], charges[::-1])
+    assert forward == pytest.approx(backward)
+
+
+@pytest.mark.parametrize("offsets, charges, message", [
+    ([0.0, 1e-10], [0.0, 1e-15], "3 cycles"),
+    ([0.0, 1e-10, 2e-10], [0.0, 1e-15], "equal 1-D"),
+    ([1e-10, 1e-10, 1e-10], [0.0, 1e-15, 2e-15], "two different offsets"),
+    ([0.0, math.nan, 2e-10], [0.0, 1e-15, 2e-15], "finite"),
+    ([0.0, 1e-10, 2e-10], [1e-15, 1e-15, 1e-15], "does not change"),
+])
+def test_zero_charge_offset_rejects_bad_input(offsets, charges, message):
+    with pytest.raises(ValueError, match=message):
+        measure.zero_charge_offset(offsets, charges)
+
+
 # lock
 
 def lock_edges(cycles=64, offset=30e-12, wobble=20e-12, ppm=0.0):

@@ -199,6 +199,29 @@ def static_phase_error(ref_edges, fb_edges):
     return float(offsets.mean())
 
 
+def zero_charge_offset(offsets, charges):
+    """Offset at which the pump's net charge per cycle is zero, and the charge's slope.
+
+    A straight line is fitted to the charge of each cycle against its offset (fb
+    minus ref). The slope is positive when a late fb draws net up charge, which is
+    the sign that corrects it.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape:
+        raise ValueError(f"offsets and charges must be equal 1-D arrays, got {offsets.shape} and {charges.shape}")
+    if len(offsets) < 3:
+        raise ValueError(f"a charge fit needs 3 cycles, got {len(offsets)}")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise ValueError("offsets and charges must be finite")
+    if np.ptp(offsets) == 0:
+        raise ValueError("a charge fit needs at least two different offsets")
+    if np.ptp(charges) == 0:
+        raise ValueError("the charge does not change with the offset")
+    slope, intercept = np.polyfit(offsets, charges, 1)
+    return float(-intercept / slope), float(slope)
+
+
 def locked(ref_edges, fb_edges, cycles=32, spread_s=50e-12, ppm=100):
     """True when the last cycles reference cycles show a steady offset and equal periods."""
     ref = _edges(ref_edges, "ref_edges")

@@ -63,6 +63,7 @@ def main(argv=None):
     parser.add_argument("--osc", help="folder of an osc bench run")
     parser.add_argument("--loop", help="folder of a loop bench run")
     parser.add_argument("--label", required=True, help="the run and the source, printed in each title")
+    parser.add_argument("--loop-label", help="the source of the lock transient, if it differs")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args(argv)
     out = Path(args.out)
@@ -74,7 +75,7 @@ def main(argv=None):
         tuning(read(Path(args.osc) / "osc_bands.csv"), args.label, out / "tuning.png")
     if args.loop:
         print(f"plotting the lock transient from {args.loop}", flush=True)
-        lock(read(Path(args.loop) / "loop_cycles.csv"), args.label, out / "lock.png")
+        lock(read(Path(args.loop) / "loop_cycles.csv"), args.loop_label or args.label, out / "lock.png")
     if not (args.osc or args.loop):
         parser.error("give --osc, --loop or both")
     return 0

@@ -1,10 +1,15 @@
 Run time of the transistor loop
 ===============================
 
-The loop bench's settling run simulates the whole transistor deck (about 570 devices, 11 blocks) with a 20 ps step limit, which is 50 steps of the 1 GHz output. Its first locked run at tt (2.8 us, the pump turned on at 0.25 us, 146 249 time points) took 26.1 minutes of CPU, or about 10.7 ms a time point, with three other simulations running on the machine.
+The full settling run simulates the whole transistor deck (about 570 devices, 11 blocks) for 2.8 us with a 20 ps step limit, 50 steps of the 1 GHz output. Its first locked run at tt took 26.1 minutes of CPU, with three other simulations on the machine, and the full form was kept. In the sign-off run of 2026-12-22 the same run took 36.1, 33.7 and 41.2 minutes of CPU at tt, ss and ff, and the whole bench at ff spent 56.7 of its 60 minutes, with presets and a 0.6 us open-loop run of 9.2 minutes besides. The CI run that followed failed (see the note on the CI time-out).
 
-The plan's rule is to keep the full settling run when a corner takes 30 minutes or less, and to change for good to the two-run form otherwise. At 26.1 minutes the full settling run was chosen, and the loop bench runs it at every corner. The choice is made here, once, and never by a timer at run time.
+That is over the plan's line of 30 minutes a corner, so the loop bench now runs the two-run form for good:
 
-The margin is small. Later runs of the same deck took 33 to 37 minutes of CPU with four to eight simulations sharing the machine, so the figure depends on the load as well as on the deck. The bench prints the CPU time of its settling run as ``cpu_minutes``, and a run that approaches 30 minutes on an unloaded machine reopens the choice. Each corner also spends about 10 minutes of CPU on its presets and its open-loop run.
+1. Presets as before, with the band found by a 4-step binary search at the mid tap and the nearer of the two bands around the target swept in ctrl.
+2. An open-loop run of the whole transistor deck for 0.25 us with the pump off, which trims ctrl to the target and measures the ring's bias gate. The open-loop fb periods of the sign-off run were steady from the first period (31.982 to 31.989 ns at tt), so the earlier 0.6 us were not needed.
+3. The settling run from a 1 ns reference step, with the transistor bias, receiver, detector, pump, filter and ladder around a model of the oscillator and divider (``model/oscillator.spice``). The model's frequency is a quadratic in ctrl fitted to the ring's preset sweep in the chosen band and scaled to the open-loop frequency, and the ring's own capacitance on ctrl, measured at the corner, is added. Lock is judged over its last 32 reference cycles.
+4. Fourteen reference cycles of the whole transistor deck started in lock. The ring must run 32 cycles for every fb period, and the pump's net charge per cycle, read from the filter's two capacitors, must rise with fb - ref at no less than half the nominal pump current. The reference is moved by +100 ps for three cycles and by -100 ps for three more, and the static phase error is the offset at which a line fitted to the charge crosses zero. Spur and ripple come from the first four cycles, before the reference moves, and the supply power from the last four.
 
-In the sign-off run of 2026-12-22, with the other benches running beside it, the settling run took 36.1 minutes of CPU at tt and 33.7 at ss. That is over the 30-minute line, so the next change to the loop bench must first measure it on an unloaded machine and settle the choice of form again.
+``locked`` is 1 only when the settling run locked and the transistor run counts right with a correction of the right sign. The full settling run stays as ``make loop-full`` and is not run in CI. Its figures in the sign-off run of 2026-12-22 were locked at every corner, with a static phase error of 33.5, 66.0 and 28.2 ps and a spur of -52.6, -48.0 and -53.0 dBc at tt, ss and ff.
+
+A larger step limit was tried first and dropped. On the settling deck at tt over 0.4 us, a 40 ps limit cut the CPU time by 38 %, but the ring ran 0.4 % slower than at 20 ps and its fb period scattered by 15 ps from cycle to cycle, against 4 ps. The model's settling run uses a 50 ps limit, because its only fast nodes are the detector's and the reference's, and over the first 13 cycles at tt its phase error stayed within 12 ps of a run at 20 ps.

@@ -1,4 +1,4 @@
-"""Closed-loop bench on transistors."""
+"""Closed-loop bench."""
 
 import argparse
 import resource
@@ -18,14 +18,27 @@ STEP = 1e-9
 EDGE = 300e-12
 GAIN_CONSTANT = 460
 TAP_CYCLES = 128
-TRIM_FROM = 0.35e-6
+TRIM_FROM = 0.05e-6
+OPEN_STOP = 0.25e-6
 LOOP_ON = 0.6e-6
 STOP = 2.8e-6
 MAX_STEP = 20e-12
+MODEL_MAX_STEP = 50e-12
 LOCK_CYCLES = 32
+PROBE = 100e-12
+PROBE_OFFSETS = (0, 0, 0, 0, PROBE, PROBE, PROBE, -PROBE, -PROBE, -PROBE, 0, 0, 0, 0)
+QUIET_CYCLES = 4
+LEAST_GAIN = 0.5
+PUMP_UNIT = 3.7e-6
+SAMPLE_LEAD = 2e-9
+C1 = 51.0e-12
+C_CTRL = 1.47e-12
 CONTROLS = (0.65, 1.05)
 CELLS = ["bias", "refrx", "pfd", "pump", "lpf", "ladder", "ring", "prescaler", "counter", "dcc", "clkbuf"]
 CORE = spice.ROOT / "spice" / "umbrack_core.spice"
+PFD_IDLE = dict(ra=0, rb=1, rc=0, ub=1, fa=0, fbd=1, fc=0, db=1, rst=1, rsta=0, rstd=1)
+MODEL = spice.ROOT / "model"
+MODEL_CELLS = ["bias", "refrx", "pfd", "pump", "lpf", "ladder"]
 
 
 def levels(value, width, vdd):
@@ -115,9 +128,25 @@ def presets(vdd):
     """Choose band, pump code and ctrl as the search and the gain calibration would."""
     mid, tap_a, tap_b = ladder_taps(vdd)
     print(f"ladder taps on ctrl: A {tap_a:.4f} V, mid {mid:.4f} V, B {tap_b:.4f} V", flush=True)
-    middle = preset_sweep([(band, mid) for band in range(16)], vdd, "preset_bands")
+
+    # Search the bands at the mid tap, slowest first, keeping a band that is still fast enough
+    middle = {}
+    band = 0
+    for bit in (8, 4, 2, 1):
+        trial = band | bit
+        middle[trial] = preset_sweep([(trial, mid)], vdd, f"preset_band{trial}")[0]
+        if middle[trial] >= TARGET:
+            band = trial
+    candidates = [b for b in (band, band + 1) if b < 16]
+    missing = [b for b in candidates if b not in middle]
+    if missing:
+        middle.update(zip(missing, preset_sweep([(b, mid) for b in missing], vdd, "preset_bands")))
+    print("band search at the mid tap: " + ", ".join(f"{b} {middle[b] / 1e9:.4f} GHz" for b in sorted(middle)),
+          flush=True)
+
+    # Sweep ctrl in the nearer band, then in its neighbour
     controls = sorted({tap_a, mid, tap_b, *CONTROLS})
-    for band in sorted(range(16), key=lambda b: abs(middle[b] - TARGET))[:3]:
+    for band in sorted(candidates, key=lambda b: abs(middle[b] - TARGET)):
         frequencies = preset_sweep([(band, control) for control in controls], vdd, f"preset_ctrl{band}")
         for control, frequency in zip(controls, frequencies):
             print(f"band {band} ctrl {control:.3f} V: {frequency / 1e9:.4f} GHz", flush=True)
@@ -132,12 +161,12 @@ def presets(vdd):
             raise spice.SimulationError(f"tap count difference {difference} would set cal_fail")
         code = max(1, min(31, round(GAIN_CONSTANT / difference)))
         print(f"calibration count difference {difference}, pump code {code}", flush=True)
-        return band, code, control, kvco
+        return band, code, control, kvco, controls, frequencies
     raise spice.SimulationError(f"no band reaches {TARGET / 1e9} GHz between ctrl {controls[0]} and {controls[-1]} V")
 
 
-def loop_deck(vdd, band, code, control, delay, stop, loop_on, tag, bias_gate=None):
-    """Return the whole transistor loop with its bench sources."""
+def core_sources(vdd, band, code, reference, loop_on, bias_gate):
+    """Return the bench sources around the core, with the reference source given."""
     high = f"{vdd}"
 
     # Start the ring's bias filter at its running level when it is known, and bypass it otherwise.
@@ -146,59 +175,187 @@ def loop_deck(vdd, band, code, control, delay, stop, loop_on, tag, bias_gate=Non
     bypass = "0" if bias_gate is not None else high
     sources = [
         "vdd vdd 0 {vdd}",
-        f"vref ref_src 0 pulse(0 {high} {delay:.6e} {EDGE} {EDGE} {T_REF / 2 - EDGE:.6e} {T_REF:.6e})",
+        f"vref ref_src 0 {reference}",
         "rref ref_src ref_in 50",
         "cpad ref_in 0 1p",
         "ven en 0 {vdd}",
         "vcal cal 0 0",
-        f"vloop loop_en 0 pwl(0 0 {loop_on:.6e} 0 {loop_on + 100e-12:.6e} {high})",
+        f"vloop loop_en 0 pwl(0 0 {loop_on:.6e} 0 {loop_on + 100e-12:.6e} {high})" if loop_on is not None
+        else "vloop loop_en 0 {vdd}",
         f"vbyp bias_bypass 0 {bypass}",
         "vt0 t0 0 0",
         "vt1 t1 0 0",
-        "cload_p clk_p 0 100f",
-        "cload_n clk_n 0 100f",
     ]
     for name, value, width in (("b", band, 4), ("c", code, 5), ("p", P, 5), ("s", S, 1)):
         for bit, level in enumerate(levels(value, width, vdd)):
             label = name if width == 1 else f"{name}{bit}"
             sources.append(f"v{label} {label} 0 {level}")
+    return "\n".join(sources) + "\n"
+
+
+def pfd_idle(prefix, vdd):
+    """Return an .ic line that starts the detector's latches idle, as two low inputs leave them."""
+    levels = " ".join(f"v({prefix}{node})={vdd * level}" for node, level in PFD_IDLE.items())
+    return f".ic {levels}\n"
+
+
+def pulse_reference(vdd, delay):
+    """Return a reference pulse train whose first rise starts at delay."""
+    return f"pulse(0 {vdd} {delay:.6e} {EDGE} {EDGE} {T_REF / 2 - EDGE:.6e} {T_REF:.6e})"
+
+
+def probe_reference(vdd, starts):
+    """Return a reference whose rises start at the given times, one a cycle."""
+    points = ["0 0"]
+    for start in starts:
+        fall = start + T_REF / 2
+        points += [f"{start:.6e} 0", f"{start + EDGE:.6e} {vdd}", f"{fall:.6e} {vdd}", f"{fall + EDGE:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def loop_deck(vdd, band, code, control, reference, stop, loop_on, tag, bias_gate=None):
+    """Return the whole transistor loop with its bench sources."""
     instance = ("xcore vdd 0 ref_in en cal loop_en bias_bypass t0 t1 b0 b1 b2 b3 "
                 "c0 c1 c2 c3 c4 p0 p1 p2 p3 p4 s clk_p clk_n umbrack_core")
-    body = f".include {CORE}\n" + "\n".join(sources) + "\n" + instance + "\n"
-    body += f".ic v(xcore.ctrl)={control:.4f} v(xcore.xlpf.mid)={control:.4f}\n"
+    body = f".include {CORE}\n" + core_sources(vdd, band, code, reference, loop_on, bias_gate)
+    body += "cload_p clk_p 0 100f\ncload_n clk_n 0 100f\n" + instance + "\n"
+    body += f".ic v(xcore.ctrl)={control:.5f} v(xcore.xlpf.mid)={control:.5f}\n"
     if bias_gate is not None:
         body += f".ic v(xcore.xring.pbf)={bias_gate:.5f}\n"
-    body += ".option method=trap\n.control\noption numdgt=9\n"
-    body += f"tran 1p {stop:.6e} 0 {MAX_STEP:.3g}\n"
-    body += f"wrdata {tag}.txt v(xcore.ref) v(xcore.fb) v(xcore.ctrl) v(clk_p) i(vdd) v(xcore.xring.pbf)\n"
-    body += "quit\n.endc\n"
+    if loop_on is None:
+        body += pfd_idle("xcore.xpfd.", vdd)
+    vectors = ("v(xcore.ref) v(xcore.fb) v(xcore.ctrl) v(clk_p) i(vdd) v(xcore.xring.pbf) v(xcore.xlpf.mid) "
+               "v(xcore.osc)")
+    body += f".option method=trap\n.control\noption numdgt=9\nsave {vectors.replace('i(vdd)', 'vdd#branch')}\n"
+    body += f"tran 1p {stop:.6e} 0 {MAX_STEP:.3g}\nwrdata {tag}.txt {vectors}\nquit\n.endc\n"
     return body
 
 
-def run_loop(vdd, band, code, control, delay, stop, loop_on, tag, bias_gate=None):
-    """Run the loop deck and return its waveforms and CPU seconds."""
+def run_loop(vdd, band, code, control, reference, stop, loop_on, tag, bias_gate=None):
+    """Run the transistor loop deck and return its waveforms and CPU seconds."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(tag, loop_deck(vdd, band, code, control, delay, stop, loop_on, tag, bias_gate), CELLS)
+    spice.run(tag, loop_deck(vdd, band, code, control, reference, stop, loop_on, tag, bias_gate), CELLS)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    t, ref, fb, ctrl, clk, current, gate = measure.load_waveform(spice.work_dir() / f"{tag}.txt")
-    return dict(t=t, ref=ref, fb=fb, ctrl=ctrl, clk=clk, current=current, gate=gate), cpu
+    t, ref, fb, ctrl, clk, current, gate, mid, osc = measure.load_waveform(spice.work_dir() / f"{tag}.txt")
+    return dict(t=t, ref=ref, fb=fb, ctrl=ctrl, clk=clk, current=current, gate=gate, mid=mid, osc=osc), cpu
 
 
-def main(argv):
-    parser = argparse.ArgumentParser(prog="loop")
-    parser.add_argument("--stop-us", type=float, default=STOP * 1e6)
-    args = parser.parse_args(argv)
-    stop = args.stop_us * 1e-6
-    vdd = spice.corner()["vdd"]
-    print(f"loop bench at corner {spice.corner()['name']}, vdd {vdd} V, N = {N}", flush=True)
+def ring_ctrl_load(vdd, band, control):
+    """Return the ring's capacitance on ctrl at the corner, in farads."""
+    sources = "\n".join(f"vb{bit} b{bit} 0 {level}" for bit, level in enumerate(levels(band, 4, vdd)))
+    body = f"""
+vdd vdd 0 {{vdd}}
+vctrl ctrl 0 dc {control:.5f} ac 1
+{sources}
+vbyp bias_bypass 0 0
+iring ib_ring 0 40u
+xring vdd 0 ctrl b0 b1 b2 b3 ib_ring bias_bypass osc ring
+.control
+ac lin 1 1meg 1meg
+let cap = -imag(i(vctrl)) / (2 * pi * 1meg)
+echo "cap = $&cap"
+quit
+.endc
+"""
+    figures, _ = spice.run("ring_ctrl_load", body, ["ring"])
+    if "cap" not in figures or not 0 < figures["cap"] < 1e-12:
+        raise spice.SimulationError(f"ring ctrl load not measured or out of range: {figures.get('cap')}")
+    return figures["cap"]
 
-    # Preset band and ctrl from the corner's ring
-    band, code, control, kvco = presets(vdd)
-    print(f"preset band {band}, ctrl {control:.4f} V, pump code {code}, "
-          f"gain {kvco / 1e6:.1f} MHz/V", flush=True)
 
-    # Measure the whole deck with the pump off, once it has settled
-    waves, cpu = run_loop(vdd, band, code, control, 0.0, LOOP_ON, 1.0, "loop_open")
+def fit_oscillator(controls, frequencies, preset, open_frequency):
+    """Fit f = f_at + k1 (c - v_at) + k2 (c - v_at)^2 to the ring, scaled to the whole deck."""
+    offsets = np.asarray(controls) - preset
+    k2, k1, f_at = np.polyfit(offsets, frequencies, 2)
+
+    # Scale the curve to the frequency that the whole deck ran at
+    scale = open_frequency / f_at
+    fit = dict(f_at=f_at * scale, v_at=preset, k1=k1 * scale, k2=k2 * scale,
+               v_low=min(controls), v_high=max(controls))
+
+    # Solve for the control voltage at the target
+    roots = np.roots([fit["k2"], fit["k1"], fit["f_at"] - TARGET]) + preset
+    real = [float(r.real) for r in roots if abs(r.imag) < 1e-9 and fit["v_low"] <= r.real <= fit["v_high"]]
+    if not real:
+        raise spice.SimulationError("the fitted oscillator does not reach the target in its range")
+    return fit, min(real, key=lambda r: abs(r - preset))
+
+
+def model_deck(vdd, code, control, fit, ring_load, delay, stop, tag):
+    """Return the transistor detector, pump, filter and ladder around the oscillator and divider models."""
+    reference = pulse_reference(vdd, delay)
+    body = f".include {MODEL / 'oscillator.spice'}\n"
+    body += core_sources(vdd, 0, code, reference, None, None)
+    parameters = " ".join(f"{name}={value:.9g}" for name, value in fit.items())
+    body += f"""
+xbias vdd 0 en ib_pump ib_ring ib_ladder ib_dcc bias
+cw_ib_pump ib_pump 0 5f
+cw_ib_ring ib_ring 0 8f
+cw_ib_ladder ib_ladder 0 5f
+cw_ib_dcc ib_dcc 0 8f
+vbias_load bias_load 0 {{vdd - 0.7}}
+rring_load ib_ring bias_load 1k
+rdcc_load ib_dcc bias_load 1k
+xrefrx vdd 0 ref_in ref refrx
+cw_ref ref 0 15f
+xpfd vdd 0 ref fb up upb dn dnb pfd
+cw_up up 0 3f
+cw_upb upb 0 3f
+cw_dn dn 0 3f
+cw_dnb dnb 0 3f
+xpump vdd 0 up upb dn dnb loop_en c0 c1 c2 c3 c4 ib_pump ctrl pump
+xlpf vdd 0 ctrl cal lpf
+xladder vdd 0 cal t0 t1 ib_ladder ctrl ladder
+cw_ctrl ctrl 0 20f
+cring_ctrl ctrl 0 {ring_load:.4e}
+xosc ctrl fb model_oscillator f0={TARGET:.9g} ndiv={N} vdd={vdd} {parameters}
+cw_fb fb 0 10f
+.ic v(ctrl)={control:.5f} v(xlpf.mid)={control:.5f}
+{pfd_idle("xpfd.", vdd)}.option method=trap
+.control
+option numdgt=9
+save v(ref) v(fb) v(ctrl)
+tran 1p {stop:.6e} 0 {MODEL_MAX_STEP:.3g}
+wrdata {tag}.txt v(ref) v(fb) v(ctrl)
+quit
+.endc
+"""
+    return body
+
+
+def settle_report(ref_edges, fb_edges, t, ctrl, vdd):
+    """Print the phase error cycle by cycle, write it for the plots, and return the lock verdict."""
+    offsets = []
+    for edge in ref_edges:
+        near = fb_edges[np.abs(fb_edges - edge) < T_REF / 2]
+        offsets.append(near[0] - edge if len(near) == 1 else float("nan"))
+    for index in range(0, len(offsets), 8):
+        print(f"cycle {index:3d}: phase error {offsets[index] * 1e12:9.1f} ps", flush=True)
+    with open(spice.work_dir() / "loop_cycles.csv", "w") as out:
+        out.write("cycle,time_us,phase_error_ps,ctrl_v\n")
+        for index, (edge, offset) in enumerate(zip(ref_edges, offsets)):
+            level = float(np.interp(edge, t, ctrl))
+            out.write(f"{index},{edge * 1e6:.5f},{offset * 1e12:.2f},{level:.5f}\n")
+    return measure.locked(ref_edges, fb_edges, cycles=LOCK_CYCLES)
+
+
+def output_figures(waves, start, stop, vdd, kvco, output="clk"):
+    """Return spur, ripple and supply power over whole reference cycles from start to stop."""
+    t = waves["t"]
+    window = (t >= start) & (t <= stop)
+    tw = t[window]
+    spur = measure.spur_dbc(tw, waves[output][window], F_REF, TARGET)
+    ripple = measure.ripple_amplitude(tw, waves["ctrl"][window], F_REF)
+    nbfm = measure.nbfm_spur_dbc(ripple, kvco, F_REF)
+    current = waves["current"][window]
+    charge = np.sum(np.diff(tw) * (current[1:] + current[:-1])) / 2
+    power = -charge / (tw[-1] - tw[0]) * vdd
+    return spur, ripple, nbfm, power
+
+
+def open_loop(vdd, band, code, control, kvco):
+    """Run the whole deck with the pump off and return the trimmed ctrl and its edge data."""
+    waves, cpu = run_loop(vdd, band, code, control, pulse_reference(vdd, 0.0), OPEN_STOP, 1.0, "loop_open")
     print(f"open-loop run took {cpu:.1f} s of CPU", flush=True)
     ref_edges = measure.crossings(waves["t"], waves["ref"], vdd / 2)
     fb_edges = measure.crossings(waves["t"], waves["fb"], vdd / 2)
@@ -206,79 +363,166 @@ def main(argv):
     if len(late) < 3 or len(ref_edges) == 0:
         raise spice.SimulationError("too few feedback or reference edges in the open-loop run")
     frequency = N * (len(late) - 1) / (late[-1] - late[0])
-    window = waves["t"] > TRIM_FROM
-    bias_gate = float(np.mean(waves["gate"][window]))
-    print(f"fb periods {np.round(np.diff(late) * 1e9, 4)} ns, ring bias gate {bias_gate:.5f} V", flush=True)
+    bias_gate = float(np.mean(waves["gate"][waves["t"] > TRIM_FROM]))
+    print(f"fb periods {np.round(np.diff(fb_edges) * 1e9, 4)} ns, ring bias gate {bias_gate:.5f} V", flush=True)
+    trimmed = control + (TARGET - frequency) / kvco
+    print(f"open loop runs at {frequency / 1e9:.4f} GHz, ctrl trimmed to {trimmed:.4f} V", flush=True)
+    return dict(frequency=frequency, control=trimmed, bias_gate=bias_gate, latency=ref_edges[0],
+                fb_edges=fb_edges, shift=(TARGET - frequency) / frequency, cpu=cpu)
 
-    # Trim ctrl to the target and predict where the feedback edges move
-    shift = (TARGET - frequency) / frequency
-    control += (TARGET - frequency) / kvco
-    predicted = late[-1] / (1.0 + shift)
-    print(f"open loop runs at {frequency / 1e9:.4f} GHz, ctrl trimmed to {control:.4f} V", flush=True)
 
-    # Put the reference 1 ns ahead of the first feedback edge after the pump starts
-    latency = ref_edges[0]
+def full_settling(vdd, band, code, kvco, opened):
+    """Run the whole transistor deck from a 1 ns step to lock and print its figures."""
+    predicted = opened["fb_edges"][-1] / (1.0 + opened["shift"])
     while predicted < LOOP_ON + 2 * STEP:
         predicted += T_REF
-    delay = (predicted - STEP - latency) % T_REF
-    print(f"receiver latency {latency * 1e9:.3f} ns, predicted fb edge {predicted * 1e9:.3f} ns, "
-          f"reference delay {delay * 1e9:.3f} ns", flush=True)
+    delay = (predicted - STEP - opened["latency"]) % T_REF
+    print(f"predicted fb edge {predicted * 1e9:.3f} ns, reference delay {delay * 1e9:.3f} ns", flush=True)
 
-    # Close the loop and let it settle
     started = time.time()
-    waves, cpu = run_loop(vdd, band, code, control, delay, stop, LOOP_ON, "loop", bias_gate)
-    print(f"loop run took {cpu / 60:.2f} min of CPU ({(time.time() - started) / 60:.2f} min wall)",
-          flush=True)
+    waves, cpu = run_loop(vdd, band, code, opened["control"], pulse_reference(vdd, delay), STOP, LOOP_ON,
+                          "loop", opened["bias_gate"])
+    print(f"loop run took {cpu / 60:.2f} min of CPU ({(time.time() - started) / 60:.2f} min wall)", flush=True)
     t = waves["t"]
     ref_edges = measure.crossings(t, waves["ref"], vdd / 2)
     fb_edges = measure.crossings(t, waves["fb"], vdd / 2)
     ref_edges = ref_edges[ref_edges > LOOP_ON]
     fb_edges = fb_edges[fb_edges > LOOP_ON - T_REF / 2]
-
-    # Report the phase error cycle by cycle
-    offsets = []
-    for edge in ref_edges:
-        near = fb_edges[np.abs(fb_edges - edge) < T_REF / 2]
-        offsets.append(near[0] - edge if len(near) == 1 else float("nan"))
-    for index in range(0, len(offsets), 8):
-        print(f"cycle {index:3d}: phase error {offsets[index] * 1e12:9.1f} ps", flush=True)
-
-    # Keep the response cycle by cycle for the datasheet plots
-    with open(spice.work_dir() / "loop_cycles.csv", "w") as out:
-        out.write("cycle,time_us,phase_error_ps,ctrl_v\n")
-        for index, (edge, offset) in enumerate(zip(ref_edges, offsets)):
-            level = float(np.interp(edge, t, waves["ctrl"]))
-            out.write(f"{index},{edge * 1e6:.5f},{offset * 1e12:.2f},{level:.5f}\n")
-
-    # Judge lock over the last reference cycles
-    is_locked = measure.locked(ref_edges, fb_edges, cycles=LOCK_CYCLES)
+    is_locked = settle_report(ref_edges, fb_edges, t, waves["ctrl"], vdd)
     last = ref_edges[-(LOCK_CYCLES + 1):]
-    window = (t >= last[0]) & (t <= last[-1])
-    tail_fb = fb_edges[fb_edges > last[0] - T_REF / 2]
-    phase = measure.static_phase_error(last, tail_fb)
+    phase = measure.static_phase_error(last, fb_edges[fb_edges > last[0] - T_REF / 2])
+    spur, ripple, nbfm, power = output_figures(waves, last[0], last[-1], vdd, kvco)
+    return dict(locked=int(is_locked), static_phase_error_ps=abs(phase) * 1e12,
+                signed_phase_error_ps=phase * 1e12, spur_dbc=spur, spur_nbfm_dbc=nbfm,
+                ripple_mv=ripple * 1e3, power_mw=power * 1e3,
+                ctrl_final_v=float(np.mean(waves["ctrl"][(t >= last[0]) & (t <= last[-1])])),
+                settling_cpu_minutes=cpu / 60)
 
-    # Reference spur and control ripple over whole reference cycles
-    tw = t[window]
-    spur = measure.spur_dbc(tw, waves["clk"][window], F_REF, TARGET)
-    ripple = measure.ripple_amplitude(tw, waves["ctrl"][window], F_REF)
-    nbfm = measure.nbfm_spur_dbc(ripple, kvco, F_REF)
 
-    # Average supply power over the same cycles
-    current = waves["current"][window]
-    charge = np.sum(np.diff(tw) * (current[1:] + current[:-1])) / 2
-    power = -charge / (tw[-1] - tw[0]) * vdd
+def model_settling(vdd, code, kvco, band, controls, frequencies, preset, opened):
+    """Run the settling from a 1 ns step on the oscillator and divider models and return the verdict."""
+    fit, control = fit_oscillator(controls, frequencies, preset, opened["frequency"])
+    ring_load = ring_ctrl_load(vdd, band, control)
+    print(f"oscillator model: f = {fit['f_at'] / 1e9:.4f} GHz + {fit['k1'] / 1e6:.1f} MHz/V (c - {preset:.4f} V) "
+          f"+ {fit['k2'] / 1e6:.1f} MHz/V^2 (c - {preset:.4f} V)^2, target at ctrl {control:.4f} V; "
+          f"ring load on ctrl {ring_load * 1e15:.1f} fF", flush=True)
 
-    print(f"locked = {int(is_locked)}")
-    print(f"static_phase_error_ps = {abs(phase) * 1e12:.2f}")
-    print(f"signed_phase_error_ps = {phase * 1e12:.2f}")
-    print(f"spur_dbc = {spur:.2f}")
-    print(f"spur_nbfm_dbc = {nbfm:.2f}")
-    print(f"ripple_mv = {ripple * 1e3:.4f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
-    print(f"pump_code = {code}")
-    print(f"band = {band}")
-    print(f"ctrl_final_v = {float(np.mean(waves['ctrl'][window])):.4f}")
-    print(f"cpu_minutes = {cpu / 60:.2f}")
+    # Put the reference 1 ns ahead of the model's first feedback edge and run the pump from the start
+    first_fb = T_REF / 4
+    delay = (first_fb - STEP - opened["latency"]) % T_REF
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    spice.run("loop_model", model_deck(vdd, code, control, fit, ring_load, delay, STOP, "loop_model"), MODEL_CELLS)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    print(f"model settling run took {cpu / 60:.2f} min of CPU", flush=True)
+    t, ref, fb, ctrl = measure.load_waveform(spice.work_dir() / "loop_model.txt")
+    ref_edges = measure.crossings(t, ref, vdd / 2)
+    fb_edges = measure.crossings(t, fb, vdd / 2)
+    is_locked = settle_report(ref_edges, fb_edges, t, ctrl, vdd)
+    last = ref_edges[-(LOCK_CYCLES + 1):]
+    phase = measure.static_phase_error(last, fb_edges[fb_edges > last[0] - T_REF / 2])
+    print(f"model settling: locked {int(is_locked)}, offset over the last {LOCK_CYCLES} cycles "
+          f"{phase * 1e12:.2f} ps", flush=True)
+    return is_locked, cpu
+
+
+def probe_lock(vdd, band, code, kvco, opened):
+    """Run the whole transistor deck for a few cycles started in lock, with the reference moved by PROBE."""
+
+    # Find the first feedback edge of this deck with the reference held low, because the ring's
+    # start from the operating point moves it by a nanosecond or more from the open-loop run's
+    start = opened["fb_edges"][0] + 5e-9
+    waves, cpu = run_loop(vdd, band, code, opened["control"], "0", start, None, "loop_start", opened["bias_gate"])
+    first_edges = measure.crossings(waves["t"], waves["fb"], vdd / 2)
+    if len(first_edges) == 0:
+        raise spice.SimulationError(f"no feedback edge before {start * 1e9:.1f} ns with the reference held low")
+    first = first_edges[0]
+    print(f"first fb edge at {first * 1e9:.3f} ns, {(first - opened['fb_edges'][0]) * 1e12:.0f} ps from the "
+          f"open-loop run's, found in {cpu / 60:.2f} min of CPU", flush=True)
+    predicted = first + T_REF * np.arange(len(PROBE_OFFSETS))
+    starts = predicted - np.asarray(PROBE_OFFSETS) - opened["latency"]
+    stop = predicted[-1] + T_REF - SAMPLE_LEAD / 2
+    waves, lock_cpu = run_loop(vdd, band, code, opened["control"], probe_reference(vdd, starts), stop, None,
+                               "loop_lock", opened["bias_gate"])
+    cpu += lock_cpu
+    print(f"transistor run took {lock_cpu / 60:.2f} min of CPU", flush=True)
+    t = waves["t"]
+    ref_edges = measure.crossings(t, waves["ref"], vdd / 2)
+    fb_edges = measure.crossings(t, waves["fb"], vdd / 2)
+    ring_edges = measure.crossings(t, waves["osc"], vdd / 2)
+    if len(ref_edges) != len(PROBE_OFFSETS) or len(fb_edges) < len(PROBE_OFFSETS):
+        raise spice.SimulationError(f"transistor run gave {len(ref_edges)} reference and {len(fb_edges)} fb edges")
+    offsets = measure.edge_offsets(ref_edges, fb_edges)
+    if len(offsets) != len(ref_edges):
+        raise spice.SimulationError("a reference edge of the transistor run has no feedback edge")
+
+    # Count the ring cycles between feedback edges
+    counts = [int(np.count_nonzero((ring_edges > early) & (ring_edges <= late)))
+              for early, late in zip(fb_edges[:-1], fb_edges[1:])]
+
+    # Charge per cycle from the filter's two capacitors, sampled while the pump is idle
+    samples = np.minimum(ref_edges, ref_edges + offsets) - SAMPLE_LEAD
+    samples = np.append(samples, samples[-1] + T_REF)
+    mid = np.interp(samples, t, waves["mid"])
+    ctrl = np.interp(samples, t, waves["ctrl"])
+    charges = C1 * np.diff(mid) + C_CTRL * np.diff(ctrl)
+    for index, (offset, charge) in enumerate(zip(offsets, charges)):
+        count = counts[index] if index < len(counts) else float("nan")
+        print(f"cycle {index:2d}: reference moved {PROBE_OFFSETS[index] * 1e12:6.0f} ps, fb - ref "
+              f"{offset * 1e12:8.1f} ps, net charge {charge * 1e15:8.3f} fC, {count} ring cycles", flush=True)
+
+    # Fit the charge against the offset
+    zero, slope = measure.zero_charge_offset(offsets, charges)
+    gain = slope / (code * PUMP_UNIT)
+    print(f"zero net charge at fb - ref = {zero * 1e12:.2f} ps, charge slope {slope * 1e3:.3f} fC/ps "
+          f"({gain:.2f} of the nominal pump current), mean fb - ref over the first {QUIET_CYCLES} cycles "
+          f"{np.mean(offsets[:QUIET_CYCLES]) * 1e12:.2f} ps", flush=True)
+
+    # Take spur and ripple before the reference moves, at the ring's output because the corrector
+    # is still starting up, and the power at the end, once the corrector runs
+    quiet = ref_edges[:QUIET_CYCLES + 1]
+    spur, ripple, nbfm, _ = output_figures(waves, quiet[0], quiet[-1], vdd, kvco, output="osc")
+    last = ref_edges[-(QUIET_CYCLES + 1):]
+    _, _, _, power = output_figures(waves, last[0], last[-1], vdd, kvco, output="osc")
+    return dict(count_ok=all(count == N for count in counts), sign_ok=gain > LEAST_GAIN, phase=zero, spur=spur,
+                ripple=ripple, nbfm=nbfm, power=power,
+                ctrl=float(np.mean(np.interp(quiet, t, waves["ctrl"]))), cpu=cpu)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="loop")
+    parser.add_argument("--full", action="store_true",
+                        help="settle the whole transistor deck from the step, in place of the two-run form")
+    args = parser.parse_args(argv)
+    vdd = spice.corner()["vdd"]
+    print(f"loop bench at corner {spice.corner()['name']}, vdd {vdd} V, N = {N}", flush=True)
+
+    # Preset band and ctrl from the corner's ring
+    band, code, control, kvco, controls, frequencies = presets(vdd)
+    print(f"preset band {band}, ctrl {control:.4f} V, pump code {code}, "
+          f"gain {kvco / 1e6:.1f} MHz/V", flush=True)
+
+    # Measure the whole deck with the pump off and trim ctrl to the target
+    opened = open_loop(vdd, band, code, control, kvco)
+
+    if args.full:
+        figures = full_settling(vdd, band, code, kvco, opened)
+    else:
+        # Settle on the oscillator and divider models, then probe the transistor loop in lock
+        settled, model_cpu = model_settling(vdd, code, kvco, band, controls, frequencies, control, opened)
+        probe = probe_lock(vdd, band, code, kvco, opened)
+        print(f"model settling locked {int(settled)}, transistor counts right {int(probe['count_ok'])}, "
+              f"correction of the right sign {int(probe['sign_ok'])}", flush=True)
+        figures = dict(locked=int(settled and probe["count_ok"] and probe["sign_ok"]), model_locked=int(settled),
+                       counts_right=int(probe["count_ok"]), corrects_right=int(probe["sign_ok"]),
+                       static_phase_error_ps=abs(probe["phase"]) * 1e12,
+                       signed_phase_error_ps=probe["phase"] * 1e12, spur_dbc=probe["spur"],
+                       spur_nbfm_dbc=probe["nbfm"], ripple_mv=probe["ripple"] * 1e3,
+                       power_mw=probe["power"] * 1e3, ctrl_final_v=probe["ctrl"],
+                       settling_cpu_minutes=model_cpu / 60, transistor_cpu_minutes=probe["cpu"] / 60)
+
+    figures.update(kvco_mhz_per_v=kvco / 1e6, pump_code=code, band=band,
+                   cpu_minutes=resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     sys.stdout.flush()
     return 0

@@ -63,13 +63,15 @@ The last line of that run was `SIGNOFF OPEN umbrack (not signed off): 1 passed; 
 
 The project needs ngspice (45, with KLU), `signoff`, Python 3.11 with numpy and pytest, and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool: it runs the benches of `signoff/umbrack.toml` at every corner and holds each figure to the specification's locked limits. Only a last line of `SIGNOFF PASS` is signed off. Until then its last line is `SIGNOFF OPEN`, and `signoff/pending` lists every row that is not met and every part that is not built yet, each with its reason.
 
-On a fresh machine, this runs the whole transistor loop at the typical corner and prints its figures:
+On a fresh machine, this runs the loop bench at the typical corner and prints its figures (about 20 minutes of CPU):
 
 ```
 make loop
 ```
 
-This runs the tests, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`:
+The loop bench settles the loop from a 1 ns reference step with the transistor detector, pump, filter and ladder around a model of the oscillator and divider fitted to the ring at the corner, and then runs the whole transistor loop for 14 reference cycles in lock. `make loop-full` settles the whole transistor loop from the step instead, which takes about an hour at one corner.
+
+This runs the tests, prints `signoff/pending`, and then runs `signoff run` on each configuration in `signoff/`:
 
 ```
 make check
