@@ -54,7 +54,7 @@ Findings on the plan
      - If ctrl runs high and the divider drops cycles at the ring's top, fb reads slow and the loop never recovers.
      - high
      - The divider divides correctly up to the ring's frequency at ctrl = vdd in band 0, with 10 % margin.
-     - Row ``divider_overspeed`` of the osc bench at every corner. The model case started at ctrl = vdd is not built yet.
+     - Row ``divider_overspeed`` of the divider bench at every corner. The model case started at ctrl = vdd is not built yet.
    * - R9
      - An extracted ring runs at 0.45 to 0.8 of its bare schematic, so a ring that just reaches 1.0 GHz in schematic misses after layout.
      - high
@@ -98,7 +98,7 @@ Each run below is on the schematic with its wire loads.
      - ``spice/ring.spice``.
      - The ring's bias gate is filtered inside the ring by 158 kOhm of res_high_po and 9.8 pF of MIM (about 103 kHz), with a transmission gate across the resistor on ``bias_bypass``.
    * - R8
-     - osc bench at tt, ss and ff, divider check for every N from 16 to 32 at 1.1 times the ring's frequency with ctrl = vdd in band 0.
+     - Divider check for every N from 16 to 32 at 1.1 times the ring's frequency with ctrl = vdd in band 0, at tt, ss and ff (in the osc bench in the sign-off run of 2026-12-22, in the divider bench since).
      - In the sign-off run of 2026-12-22 every N from 16 to 32 divides exactly at 1.809 GHz at tt, 1.433 GHz at ss and 2.389 GHz at ff (1.1 times the ring at ctrl = vdd in band 0). By hand, N = 16, 17 and 31 still divide at 3.34, 2.47 and 4.23 GHz, and above that odd N read N + 1, the direction that would hang the loop (note on divider overspeed).
    * - R9
      - osc bench at ss and ff.
@@ -134,7 +134,7 @@ A second reading of the plan and the specification gave four cases. Each was tak
    * - S3
      - The transistor divider is only run at N = 32, so a late mc that turns N = 17 into 16, or a miscount at overspeed, passes every row.
      - fixed
-     - The osc bench runs prescaler and counter for every N from 16 to 32 at 1.1 times the ring's frequency with ctrl = vdd in band 0, at every corner, and checks the exact ratio (row ``divider_overspeed``).
+     - The divider bench runs prescaler and counter for every N from 16 to 32 at 1.1 times the ring's frequency with ctrl = vdd in band 0, at every corner, and checks the exact ratio (row ``divider_overspeed``). The check first ran inside the osc bench and became a bench of its own for run time (note on the osc bench's time-out).
    * - S4
      - Nothing measures the ring's own duty cycle, which a one-sided starved ring can push to 61 %, outside the corrector's 40 to 60 % input range.
      - fixed

@@ -14,6 +14,7 @@ FB_PERIODS = 3
 # The counter reaches its first reload within 16 prescaler cycles from any
 # power-up state, which is at most 48 clock cycles.
 START_CYCLES = 48
+OVERSPEED = 1.1
 
 
 def bits(n):
@@ -108,10 +109,20 @@ def check(f_ghz, n_values=range(16, 33)):
 
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m umbrack.bench divider")
-    parser.add_argument("--f-ghz", type=float, default=2.0, help="clock frequency in GHz")
+    parser.add_argument("--f-ghz", type=float,
+                        help="clock frequency in GHz; by default 1.1 times the ring's with ctrl at vdd in band 0")
     parser.add_argument("--n", type=int, nargs="*", default=list(range(16, 33)), help="division ratios")
     args = parser.parse_args(argv)
-    result = check(args.f_ghz, args.n)
+
+    # Take the clock above the ring's top frequency at the corner
+    f_ghz = args.f_ghz
+    if f_ghz is None:
+        from umbrack.benches import osc
+        vdd = spice.corner()["vdd"]
+        f_max = osc.sweep([(0, vdd)], vdd, "ring_top")[0][0]
+        f_ghz = OVERSPEED * f_max / 1e9
+        print(f"f_max_ghz = {f_max / 1e9:.4f}")
+    result = check(f_ghz, args.n)
     for name, value in result.items():
         print(f"{name} = {value:g}")
     return 0

@@ -16,7 +16,7 @@ IB_DCC = 10e-6
 CYCLES = 12
 SETTLE_CYCLES = 4
 STEPS_PER_CYCLE = 50
-LOADS = [cell for cell in ("prescaler", "dcc") if (spice.ROOT / "spice" / f"{cell}.spice").exists()]
+LOADS = ["prescaler", "dcc"]
 CELLS = ["ring"] + LOADS
 
 
@@ -140,7 +140,6 @@ def nearest(table, target):
 def main(argv):
     parser = argparse.ArgumentParser(prog="osc")
     parser.add_argument("--bands", type=int, nargs="*", default=list(BANDS))
-    parser.add_argument("--no-divider", action="store_true")
     args = parser.parse_args(argv)
     vdd = spice.corner()["vdd"]
     bands = args.bands
@@ -202,16 +201,4 @@ def main(argv):
     print(f"ring_duty_max_pct = {max(duties):.2f}")
     print(f"ring_power_mw = {power * 1e3:.3f}")
     sys.stdout.flush()
-
-    # Check the divider above the ring's top
-    if args.no_divider:
-        return 0
-    try:
-        from umbrack.benches import divider
-    except ImportError:
-        print("divider bench not present, divider check skipped", flush=True)
-        return 0
-    print(f"divider check at {1.1 * f_max / 1e9:.3f} GHz", flush=True)
-    for name, value in divider.check(1.1 * f_max / 1e9).items():
-        print(f"{name} = {value:g}")
     return 0

@@ -38,7 +38,7 @@ Every figure below is from the schematic with estimated wire loads, in one sign-
 | lowest frequency, band 15 (GHz) | at most 0.5 | 0.2342 | 0.2111 | 0.2686 | osc |
 | highest frequency, band 0 (GHz) | at least 1.0 | 1.5667 | 1.2516 | 2.0491 | osc |
 | least overlap of adjacent bands (%) | at least 10 | 76.82 | 70.22 | 80.87 | osc |
-| divider exact for N = 16 to 32 at 1.1 x the top frequency | 1 (yes) | 1.0 | 1.0 | 1.0 | osc |
+| divider exact for N = 16 to 32 at 1.1 x the top frequency | 1 (yes) | 1.0 | 1.0 | 1.0 | divider |
 | ring output duty, least (%) | at least 40 | 48.31 | 48.18 | 44.65 | osc |
 | ring output duty, largest (%) | at most 60 | 49.66 | 51.24 | 47.84 | osc |
 | detector gain error over +-2 pi (%) | at most 10 | 1.068 | 88.54 | 1.436 | pump |
