@@ -33,7 +33,7 @@ SIGNOFF_RUNS ?= build/signoff/umbrack/spec
 plots:
 	$(PYTHON) -m umbrack.plots --osc $(SIGNOFF_RUNS)/osc/tt --loop $(SIGNOFF_RUNS)/loop/tt \
 	  --label "schematic, signoff run at tt" \
-	  --loop-label "signoff run at tt: transistor detector, pump and filter, oscillator and divider models"
+	  --loop-label "signoff run at tt, schematic with oscillator and divider models"
 
 # Regenerate the kit tables
 tables:

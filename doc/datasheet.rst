@@ -1,7 +1,7 @@
 Umbrack datasheet
 =================
 
-Umbrack multiplies a 31.25 MHz reference by N = 16 to 32 and gives a differential clock of 0.5 to 1.0 GHz with a corrected duty cycle, from a 1.8 V supply (1.71 to 1.89 V) over -40 to 125 C. The measured figures and the runs that made them are in the results table of the README. Every figure there is from the schematic with estimated wire loads, because no block is drawn yet.
+Umbrack multiplies a 31.25 MHz reference by N = 16 to 32 and gives a differential clock of 0.5 to 1.0 GHz with a corrected duty cycle, from a 1.8 V supply (1.71 to 1.89 V) over -40 to 125 C. The measured figures and the runs that made them are in the results table of the README. Every figure there is from the schematic with estimated wire loads, because no block is drawn yet. The loop's lock verdict also rests on a settling run in which models stand in for the oscillator and divider, as the README describes.
 
 Core ports
 ----------

@@ -10,6 +10,8 @@ That is over the plan's line of 30 minutes a corner, so the loop bench now runs 
 3. The settling run from a 1 ns reference step, with the transistor bias, receiver, detector, pump, filter and ladder around a model of the oscillator and divider (``model/oscillator.spice``). The model's frequency is a quadratic in ctrl fitted to the ring's preset sweep in the chosen band and scaled to the open-loop frequency, and the ring's own capacitance on ctrl, measured at the corner, is added. Lock is judged over its last 32 reference cycles.
 4. Fourteen reference cycles of the whole transistor deck started in lock. The ring must run 32 cycles for every fb period, and the pump's net charge per cycle, read from the filter's two capacitors, must rise with fb - ref at no less than half the nominal pump current. The reference is moved by +100 ps for three cycles and by -100 ps for three more, and the static phase error is the offset at which a line fitted to the charge crosses zero. Spur and ripple come from the first four cycles, before the reference moves, and the supply power from the last four.
 
+In the sign-off run of 2026-12-22 on a clean clone (commit 80c8b3f, eight benches at a time on eight cores) the bench took 25.4, 24.0 and 29.1 minutes of CPU at tt, ss and ff, of which the settling run took 4.4 to 4.5 and the transistor runs 10.2 to 14.3, and the bench at ff ended 29.5 minutes after it started. The transistor runs took 6.2 to 7.5 minutes of CPU when three benches shared the machine, so the load of a whole sign-off run costs about a factor of 1.6.
+
 ``locked`` is 1 only when the settling run locked and the transistor run counts right with a correction of the right sign. The full settling run stays as ``make loop-full`` and is not run in CI. Its figures in the sign-off run of 2026-12-22 were locked at every corner, with a static phase error of 33.5, 66.0 and 28.2 ps and a spur of -52.6, -48.0 and -53.0 dBc at tt, ss and ff.
 
 A larger step limit was tried first and dropped. On the settling deck at tt over 0.4 us, a 40 ps limit cut the CPU time by 38 %, but the ring ran 0.4 % slower than at 20 ps and its fb period scattered by 15 ps from cycle to cycle, against 4 ps. The model's settling run uses a 50 ps limit, because its only fast nodes are the detector's and the reference's, and over the first 13 cycles at tt its phase error stayed within 12 ps of a run at 20 ps.

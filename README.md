@@ -31,30 +31,32 @@ bias (constant gm) --> pump, ring (through an RC filter), ladder, dcc     ladder
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, in one sign-off run (`signoff run signoff/umbrack.toml`, run by `.ci/run` on a clean clone, 2026-12-22). The bench column names the bench that printed it. Rows of the model, the jitter budget, the logic and its flow have no figure yet, because those parts are not built. Their rows, and every row that is missed, stand in `signoff/pending`.
+Every figure below is from the schematic with estimated wire loads, in one sign-off run (`signoff run signoff/umbrack.toml`, run by `.ci/run` on a clean clone, 2026-12-22, commit 80c8b3f). The bench column names the bench that printed it. Rows of the model, the jitter budget, the logic and its flow have no figure yet, because those parts are not built. Their rows, and every row that is missed, stand in `signoff/pending`.
 
 | figure | specification | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | lowest frequency, band 15 (GHz) | at most 0.5 | 0.2342 | 0.2111 | 0.2686 | osc |
 | highest frequency, band 0 (GHz) | at least 1.0 | 1.5667 | 1.2516 | 2.0491 | osc |
 | least overlap of adjacent bands (%) | at least 10 | 76.82 | 70.22 | 80.87 | osc |
-| divider exact for N = 16 to 32 at 1.1 x the top frequency | 1 (yes) | 1.0 | 1.0 | 1.0 | divider |
 | ring output duty, least (%) | at least 40 | 48.31 | 48.18 | 44.65 | osc |
 | ring output duty, largest (%) | at most 60 | 49.66 | 51.24 | 47.84 | osc |
+| divider exact for N = 16 to 32 at 1.1 x the top frequency | 1 (yes) | 1 | 1 | 1 | divider |
 | detector gain error over +-2 pi (%) | at most 10 | 1.068 | 88.54 | 1.436 | pump |
 | pump up/down mismatch (%) | at most 5 | 0.3915 | 0.9991 | 1.141 | pump |
 | pump mismatch, worst of 10 samples (%) | at most 5 | 4.506 |  |  | pump |
 | duty error at the buffer (%) | at most 2 | 0.474 | 1.021 | 0.813 | dcc |
 | duty error, worst of 10 samples (%) | at most 2 | 0.835 |  |  | dcc |
-| transistor loop locked, N = 32 | 1 (yes) | 1.0 | 1.0 | 1.0 | loop |
-| static phase error (ps) | at most 100 | 33.47 | 66.03 | 28.18 | loop |
-| reference spur (dBc) | at most -32 | -52.64 | -48.04 | -53.03 | loop |
-| narrowband-FM prediction (dBc) | printed | -54.35 | -49.41 | -53.45 | loop |
-| loop, corrector and buffer power (mW) | at most 24 | 3.219 |  |  | loop |
+| loop locked, N = 32 | 1 (yes) | 1 | 1 | 1 | loop |
+| static phase error (ps) | at most 100 | 20.42 | 38.38 | 16.19 | loop |
+| reference spur (dBc) | at most -32 | -49.94 | -43.13 | -51.91 | loop |
+| narrowband-FM prediction (dBc) | printed | -58.65 | -53.90 | -64.83 | loop |
+| loop, corrector and buffer power (mW) | at most 24 | 3.218 |  |  | loop |
 
-The rows of the model (bandwidth, phase margin, lock time, model agreement), the jitter estimate, the logic's bench and reset test and its flow are not built yet. The detector's gain error at ss misses its limit because the 430 ps reset pulse blinds the detector at 350 degrees. The loop figures come from a 2.8 us run after a reference step, whose first cycle read 1.28 ns at tt, 2.01 ns at ss and 2.15 ns at ff against the 1 ns aimed for.
+The rows of the model (bandwidth, phase margin, lock time, model agreement), the jitter estimate, the logic's bench and reset test and its flow are not built yet. The detector's gain error at ss misses its limit because the 430 ps reset pulse blinds the detector at 350 degrees.
 
-The last line of that run was `SIGNOFF OPEN umbrack (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`. In that run `make check` also passed the locked limits file to `signoff run` by mistake, which failed it and made `.ci/run` exit non-zero; the Makefile now leaves that file out. Only a last line of `SIGNOFF PASS` is signed off.
+The loop bench runs in two parts. The lock verdict needs both: a settling run from a 1 ns reference step (996, 997 and 994 ps in the first cycle at tt, ss and ff), with the transistor bias, receiver, detector, pump, filter and ladder around a model of the oscillator and divider fitted to the ring at the corner, and 14 reference cycles of the whole transistor loop started in lock, in which the ring runs 32 cycles for every fb period and the pump corrects with the right sign. The static phase error is the offset at which the transistor pump's net charge per cycle is zero. Spur and ripple come from the first four cycles of that run, at the ring's output, while the offset still moves by up to 23 ps towards its static value, and the power from its last four cycles. The full transistor settling run (`make loop-full`) is not part of CI. In the earlier sign-off run of 2026-12-22, which ran the full form, it locked at every corner, with a static phase error of 33.5, 66.0 and 28.2 ps and a spur of -52.6, -48.0 and -53.0 dBc at tt, ss and ff.
+
+The last line of the run was `SIGNOFF OPEN umbrack (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`, and `.ci/run` exited 0 after 39 minutes on 8 cores. Only a last line of `SIGNOFF PASS` is signed off.
 
 ![Ring tuning curves at tt](doc/plots/tuning.png)
 ![Lock from a 1 ns step at tt](doc/plots/lock.png)
