@@ -126,7 +126,7 @@ A second reading of the plan and the specification gave four cases. Each was tak
    * - S1
      - The band search starts while the ring's 100 kHz bias filter is still charging, so a cold start at ff and N = 16 counts band 8 short and ends with band_fail.
      - not built yet
-     - The ring has a port ``bias_bypass`` that shorts the filter resistor. The controller must hold it from enable until the bias has settled and before the first count, and the cold-start model must include the filter, its switch and the bias start-up. Both parts are not built yet, and the case stands in ``signoff/pending`` (``bias-filter-settling``). The loop bench holds the bypass closed in its open-loop run, so that the filter follows the running ring within tens of nanoseconds, and starts its settling run with the bypass open and the filter node at the level it measured.
+     - The ring has a port ``bias_bypass`` that shorts the filter resistor. The controller must hold it from enable until the bias has settled and before the first count, and the cold-start model must include the filter, its switch and the bias start-up. Both parts are not built yet, and the case stands in ``signoff/pending`` (``bias-filter-settling``). The loop bench holds the bypass closed in its open-loop run, so that the filter follows the running ring within tens of nanoseconds, and starts its short transistor runs with the bypass open and the filter node at the level it measured. The settling run on the oscillator model has no ring bias filter.
    * - S2
      - A band chosen at one end of the temperature range loses lock at the other, because the ring current follows the constant-gm current.
      - still open
