@@ -8,8 +8,14 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 p
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends pfd_inv
 
+.subckt pfd_release a y vdd vss
+* strong n so that the reset lets go one short stage after the reset gate
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends pfd_release
+
 .subckt pfd_drv a y vdd vss
-* drives one pump switch gate of about 15 fF in under 60 ps
+* drives one pump switch gate of about 15 fF in under 60 ps, or rstd's four gates
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends pfd_drv
@@ -70,12 +76,12 @@ xg9 fa fbd rstd db vdd vss pfd_nand3
 * Reset gate
 xg5 ra rb fa fbd rst vdd vss pfd_nand4
 
-* Delay reset
-* The gate capacitor sets the reset pulse (about 320 ps at tt). Gate delays spread 1.7 to 1 between
-* the slow and fast corners, so the pulse sits near the bottom of its range at ff.
-xd1 rst rsta vdd vss pfd_inv
-xcd vss rsta vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd2 rsta rstd vdd vss pfd_inv
+* Buffer reset
+* No delay element is added. The reset gate and these two stages give an overlap pulse of about
+* 230 ps at ff and 310 ps at ss, and every stage also counts in the time after a late edge during
+* which the next edge is lost, so the release edge is made fast and rstd is driven hard.
+xd1 rst rsta vdd vss pfd_release
+xd2 rsta rstd vdd vss pfd_drv
 
 * Balance outputs
 xu1 ub ua vdd vss pfd_inv

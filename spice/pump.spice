@@ -3,11 +3,14 @@
 .subckt pump vdd vss up upb dn dnb loop_en c0 c1 c2 c3 c4 ib ctrl
 
 * Mirror ib
-xmib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=4 ad=7.83 as=7.83 pd=54.58 ps=54.58  ; 10 uA, 2.7 up units
-xmnb vgn ib vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; 11.1 uA, three down units
-xmnd0 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmnd1 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmnd2 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=4 ad=7.83 as=7.83 pd=54.58 ps=54.58  ; 10 uA from the bias
+xmnb vgn ib vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; 11.1 uA, six down units
+xmnd0 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmnd1 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmnd2 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmnd3 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmnd4 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmnd5 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Gate code bits with loop_en
 xen0p1 en0b c0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -77,70 +80,70 @@ xgn4o gn4 en4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 
 * Up bank
 * Bits are repeated unit devices so that the up and down ratios match at every code.
-xmup0_0 pu gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; 3.7 uA at gm/ID 9, WL 40 um2 for 0.9 % matching
-xmup1_0 pu gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup1_1 pu gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup2_0 pu gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup2_1 pu gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup2_2 pu gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup2_3 pu gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup3_0 pu gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup3_1 pu gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup3_2 pu gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup3_3 pu gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup3_4 pu gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup3_5 pu gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup3_6 pu gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup3_7 pu gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup4_0 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup4_1 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup4_2 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup4_3 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup4_4 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup4_5 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup4_6 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup4_7 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup4_8 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup4_9 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup4_10 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup4_11 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup4_12 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup4_13 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup4_14 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmup4_15 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmup0_0 pu gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58  ; 1.85 uA at gm/ID 9, WL 39 um2
+xmup1_0 pu gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup1_1 pu gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup2_0 pu gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup2_1 pu gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup2_2 pu gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup2_3 pu gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup3_0 pu gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup3_1 pu gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup3_2 pu gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup3_3 pu gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup3_4 pu gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup3_5 pu gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup3_6 pu gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup3_7 pu gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup4_0 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup4_1 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup4_2 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup4_3 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup4_4 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup4_5 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup4_6 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup4_7 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup4_8 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup4_9 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup4_10 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup4_11 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup4_12 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup4_13 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup4_14 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmup4_15 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * Down bank
-xmdn0_0 pd gn0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; 3.7 uA at gm/ID 9.5, WL 12 um2 for 0.9 % matching
-xmdn1_0 pd gn1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn1_1 pd gn1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn2_0 pd gn2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn2_1 pd gn2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn2_2 pd gn2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn2_3 pd gn2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn3_0 pd gn3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn3_1 pd gn3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn3_2 pd gn3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn3_3 pd gn3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn3_4 pd gn3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn3_5 pd gn3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn3_6 pd gn3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn3_7 pd gn3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn4_0 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn4_1 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn4_2 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn4_3 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn4_4 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn4_5 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn4_6 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn4_7 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn4_8 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn4_9 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn4_10 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn4_11 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn4_12 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn4_13 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn4_14 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmdn4_15 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn0_0 pd gn0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; 1.85 uA at gm/ID 9.5, L doubled for WL 24 um2 because the lone unit at code 1 sets the match
+xmdn1_0 pd gn1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn1_1 pd gn1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn2_0 pd gn2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn2_1 pd gn2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn2_2 pd gn2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn2_3 pd gn2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn3_0 pd gn3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn3_1 pd gn3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn3_2 pd gn3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn3_3 pd gn3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn3_4 pd gn3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn3_5 pd gn3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn3_6 pd gn3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn3_7 pd gn3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn4_0 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn4_1 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn4_2 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn4_3 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn4_4 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn4_5 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn4_6 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn4_7 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn4_8 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn4_9 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn4_10 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn4_11 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn4_12 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn4_13 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn4_14 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmdn4_15 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Steer into ctrl or dummy
 xsu1 ctrl upb pu vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; under 40 mV at 115 uA
@@ -149,16 +152,16 @@ xsd1 ctrl dn pd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xsd2 dummy dnb pd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Replica branch
-xmrp0 rpu vgp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmrp1 rpu vgp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmrp2 rpu vgp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmrp3 rpu vgp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmrp0 rpu vgp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmrp1 rpu vgp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmrp2 rpu vgp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmrp3 rpu vgp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xsrp rep vss rpu vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsrn rep vdd rpd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrn0 rpd vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmrn1 rpd vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmrn2 rpd vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmrn3 rpd vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrn0 rpd vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrn1 rpd vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrn2 rpd vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrn3 rpd vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Match amplifier
 * Both input pairs are used because ctrl spans 0.45 to 1.25 V and neither pair alone covers it.
@@ -192,11 +195,11 @@ xa2pm2 a2o a2pm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 * the whole pump current at any code for as long as one switch pair points at ctrl.
 xa2o dummy a2o vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.3 nf=4 ad=17.4 as=17.4 pd=122.3 ps=122.3  ; sources up to 300 uA with a2o above 0.8 V
 xa2b dummy vgn vss vss sky130_fd_pr__nfet_01v8 w=16.2 l=4 nf=4 ad=4.698 as=4.698 pd=34.72 ps=34.72  ; 20 uA floor keeps the output pole well above the buffer's band
-xa2s0 dummy gn0 vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=4 ad=1.087 as=1.087 pd=8.08 ps=8.08
-xa2s1 dummy gn1 vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 nf=2 ad=2.175 as=2.175 pd=16.16 ps=16.16
-xa2s2 dummy gn2 vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 nf=4 ad=4.35 as=4.35 pd=32.32 ps=32.32
-xa2s3 dummy gn3 vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 nf=8 ad=8.7 as=8.7 pd=64.64 ps=64.64
-xa2s4 dummy gn4 vss vss sky130_fd_pr__nfet_01v8 w=60 l=4 nf=16 ad=17.4 as=17.4 pd=129.3 ps=129.3
+xa2s0 dummy gn0 vss vss sky130_fd_pr__nfet_01v8 w=1.875 l=4 ad=0.5437 as=0.5437 pd=4.33 ps=4.33
+xa2s1 dummy gn1 vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=4 nf=2 ad=1.087 as=1.087 pd=8.66 ps=8.66
+xa2s2 dummy gn2 vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 nf=4 ad=2.175 as=2.175 pd=17.32 ps=17.32
+xa2s3 dummy gn3 vss vss sky130_fd_pr__nfet_01v8 w=15 l=4 nf=8 ad=4.35 as=4.35 pd=34.64 ps=34.64
+xa2s4 dummy gn4 vss vss sky130_fd_pr__nfet_01v8 w=30 l=4 nf=16 ad=8.7 as=8.7 pd=69.28 ps=69.28
 xcc2 a2o dummy sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xcl2 dummy vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 

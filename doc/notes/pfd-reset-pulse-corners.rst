@@ -1,10 +1,42 @@
 Detector reset pulse at the slow corner
 =======================================
 
-The reset pulse of the detector (the overlap of up and dn when ref and fb rise together) is 331 ps at tt, 261 ps at ff and 430 ps at ss, in the pump bench with the pump's switch gates as the load. The ss figure is above the 400 ps limit.
+The first detector padded its reset with a gate capacitor between two minimum inverters. The overlap pulse of up and dn was 331 ps at tt, 261 ps at ff and 430 ps at ss (pump bench, schematic), and at ss the detector lost an edge that followed a late edge by 0.89 ns. At a phase error of 350 degrees the charge per cycle fell to that of about 40 degrees, a gain error of 88.5 %.
 
-The pulse is made of gate delays only: the reset NAND4, two inverters with a gate capacitor between them, and the NAND3 that releases up or dn. Gate delays in this kit spread by about 1.7 between ss (1.71 V, 125 C) and ff (1.89 V, -40 C), while the window allows 1.6. A first attempt that put a res_high_po resistor into gate capacitance in the reset path spread even more (1.85), because the resistor is also high and hotter at ss. A starved stage with its gate at a fraction of vdd spread more again, because vdd is low exactly where the devices are slow.
+The lost edge is a property of the NAND latches, not of the pulse alone. After a late fb edge the reference side re-arms through ub, ra, rb and then rc, and rc can only fall once rstd has let go. A reference edge that reaches ra before rc has fallen sets the latch to its done state and is lost. The time in which this happens is the front of the reset (input inverter, input NAND, reset gate), the delay, and that re-arm chain, so it is about 0.45 ns longer than the overlap pulse at ss. Gate delays spread by about 1.7 between ss and ff, and the kit's resistors and starved stages spread more, so no delay element makes the pulse shorter at ss without making it shorter still at ff.
 
-The pulse is left centred on ff, so the fast corner passes with a small margin and the slow one is 30 ps long. A longer pulse costs static phase error in proportion to the pump mismatch (about 1 % of 430 ps here) and no dead zone. A fix needs a delay that speeds up with temperature, such as a starved stage biased near threshold from a supply-independent voltage, which the detector does not have today.
+The detector now has no delay element. The reset gate drives an inverter with a strong pull-down and then a driver-sized inverter onto rstd, so the reset lets go one short stage after the reset gate, and rstd's four gate loads are driven hard. The pulses in the table come from the pump bench (schematic, signoff sim at the three corners). The time after a late edge in which the next edge is lost was swept in a separate deck with the pump at code 16 as load, with the second edge put at set times after the late one.
 
-The long pulse also narrows the detector's range at ss. At a phase error of 350 degrees the next edge arrives 0.89 ns after the last one, while the detector is still in its reset, so that edge is lost and the charge per cycle falls to that of about 40 degrees (pump bench at ss, codes 1, 16 and 31). Points up to 270 degrees are unaffected.
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - overlap pulse before
+     - overlap pulse now
+     - edge lost before
+     - edge lost now
+   * - tt
+     - 331 ps
+     - 268 ps
+     -
+     -
+   * - ss
+     - 430 ps
+     - 310 ps
+     - 0.90 to 1.0 ns
+     - 0.75 to 0.80 ns
+   * - ff
+     - 261 ps
+     - 229 ps
+     -
+     - 0.40 to 0.50 ns
+
+The 350 degree point at ss (next edge 0.89 ns after the late one) is now inside the range. The target of 0.7 ns at ss is not met. The last two stages of the re-arm chain are the same minimum NAND2 gates whatever the delay, and even with no reset stages at all (the reset gate driving rstd directly) the edge was lost up to 0.65 to 0.70 ns at ss while up and dn no longer reached half supply.
+
+Attempts that were not kept:
+
+- An inverter between ub (and db) and the output stages took the drivers' load off the latch, and with wider NAND3 pull-ups the edge was lost only up to 0.675 to 0.70 ns at ss. The extra inversion swaps which of the inverter and pass-gate paths drives each pump switch, and the charge at lock became -2.1 fC at code 16 at tt, about 70 ps of static phase error.
+- Wider NAND3 pull-ups without that inverter (1.26 and 1.68 um) lost the edge up to 0.725 to 0.75 and 0.70 to 0.725 ns at ss, but shortened the pulse to 240 and 200 ps at ss. With the 1.68 um pull-ups the gain across +-5 degrees at code 1 at ff fell to 0.38, so the wider pull-ups were dropped.
+- Doubling every NAND gate gained under 50 ps, because the gates mostly load each other.
+
+With this detector the pump bench reads a gain error of 1.45 % at tt, 3.89 % at ss and 2.39 % at ff, and the gain across +-5 degrees is at least 1.07 at every corner, so there is no dead zone at ff.

@@ -13,7 +13,7 @@ TOLERANCE_MV = 2.0
 SETTLE_LIMIT_NS = 256
 # Ctrl hold check point and the pump's unit current
 HOLD_V = 0.85
-PUMP_UNIT_NA = 3700
+PUMP_UNIT_NA = 1850
 
 
 def pwl(bits):

@@ -1,22 +1,24 @@
 """Detector and pump bench."""
 
 import argparse
+import math
+import os
 import sys
 
 from umbrack import spice
 
 T_REF = 32e-9
 EDGE = 100e-12
-START = 2e-9
+START = 4e-9
+LEAD = 1e-9
 KICK = 0.4e-9
-UNIT = 3.7e-6
+UNIT = 1.85e-6
 IB_PUMP = 10e-6
 CODES = (1, 16, 31)
 CONTROLS = (0.45, 0.85, 1.25)
 MID = 0.85
 PHASES = (-350, -270, -180, -90, -30, -5, 5, 30, 90, 180, 270, 350)
-SETTLE_CYCLES = 1
-COUNT_CYCLES = 1
+SMALL = 5
 HOLD_TIME = 30e-9
 
 
@@ -32,6 +34,38 @@ def label(value):
 def gain_error(charge, ideal, full_scale):
     """Return the charge error in percent of max(|ideal|, full_scale / 4), a quarter cycle's charge."""
     return 100.0 * abs(charge - ideal) / max(abs(ideal), full_scale / 4.0)
+
+
+def step_gain(charge_lead, charge_lag, ideal_lead, ideal_lag):
+    """Return the measured charge step between a lead and a lag as a share of the ideal step.
+
+    The step, unlike either charge alone, is free of the charge offset at zero phase, so a dead
+    zone reads near 0 however large the offset.
+    """
+    values = (charge_lead, charge_lag, ideal_lead, ideal_lag)
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"charges must be finite numbers, got {values}")
+    if ideal_lead <= ideal_lag:
+        raise ValueError("the ideal charge of the lead must exceed that of the lag")
+    return (charge_lead - charge_lag) / (ideal_lead - ideal_lag)
+
+
+def is_sample():
+    """Return whether this run is a mismatch sample (signoff sets SIGNOFF_SEED only for those)."""
+    return bool(os.environ.get("SIGNOFF_SEED", "").strip())
+
+
+def window(phase):
+    """Return the start and end of the counted reference cycle for a phase error in degrees.
+
+    A pulse that ends inside its own cycle is counted in the first cycle. At larger errors the
+    next early edge follows the late one by less than a reset, so the second cycle is counted,
+    where a lost edge shows.
+    """
+    shift = abs(phase) / 360.0 * T_REF
+    cycles = 0 if shift < T_REF - 2 * LEAD else 1
+    start = START - LEAD + cycles * T_REF
+    return start, start + T_REF
 
 
 def circuit(vdd):
@@ -70,12 +104,10 @@ def set_edges(vdd, ref_delay, fb_delay, ref_on=True, fb_on=True):
     ]
 
 
-def control(vdd):
-    """Return the .control block: held currents, then charge per cycle at each phase."""
-    lines = [".control", "option method=trap"]
+def held_currents(vdd):
+    """Return the .control lines that hold up or dn on at each code and control voltage."""
+    lines = []
     hold_from = HOLD_TIME - 8e-9
-
-    # Held currents over the control window
     for code in CODES:
         lines += set_code(code, vdd)
         for ctrl in CONTROLS:
@@ -89,16 +121,18 @@ def control(vdd):
                     f'echo "i_{name}_{tag} = $&held"',
                     "destroy all",
                 ]
+    return lines
 
-    # Charge per cycle against phase
-    lines.append(f"alter vctrl dc={MID}")
-    window_from = START + SETTLE_CYCLES * T_REF - T_REF / 8
-    window_to = window_from + COUNT_CYCLES * T_REF
+
+def phase_charges(vdd):
+    """Return the .control lines for the charge per cycle at each phase, and the lock run."""
+    lines = [f"alter vctrl dc={MID}"]
     for code in CODES:
         lines += set_code(code, vdd)
         for phase in PHASES:
             shift = abs(phase) / 360.0 * T_REF
             ref_delay, fb_delay = (START, START + shift) if phase > 0 else (START + shift, START)
+            window_from, window_to = window(phase)
             lines += set_edges(vdd, ref_delay, fb_delay)
             lines += [
                 f"tran 20p {window_to} 0 50p",
@@ -108,6 +142,7 @@ def control(vdd):
             ]
 
     # Reset pulse and supply at lock
+    window_from, window_to = window(0)
     lines += set_code(16, vdd)
     lines += set_edges(vdd, START, START)
     half = vdd / 2
@@ -119,17 +154,29 @@ def control(vdd):
         'echo "reset_s = $&reset"',
         'echo "supply_a = $&supply"',
         'echo "q_lock = $&q_lock"',
-        ".endc",
     ]
+    return lines
+
+
+def control(vdd, sample=False):
+    """Return the .control block: held currents, then unless a mismatch sample the phase runs."""
+    lines = [".control", "option method=trap"]
+    lines += held_currents(vdd)
+    if not sample:
+        lines += phase_charges(vdd)
+    lines.append(".endc")
     return "\n".join(lines)
 
 
-def evaluate(raw, vdd):
+def evaluate(raw, vdd, sample=False):
     """Return the bench figures from the raw echoed values."""
     figures = {}
-    missing = [key for key in expected_keys() if key not in raw]
+    missing = [key for key in expected_keys(sample) if key not in raw]
     if missing:
         raise spice.SimulationError(f"pump bench lost {len(missing)} measurements, first {missing[0]}")
+    bad = [key for key in expected_keys(sample) if not math.isfinite(raw[key])]
+    if bad:
+        raise spice.SimulationError(f"pump bench read a value that is not a number for {bad[0]}")
 
     # Match over the window
     worst_match = 0.0
@@ -138,32 +185,43 @@ def evaluate(raw, vdd):
             tag = f"{code}_{int(round(ctrl * 100))}"
             up, down = raw[f"i_up_{tag}"], -raw[f"i_dn_{tag}"]
             worst_match = max(worst_match, 100.0 * abs(up - down) / (code * UNIT))
+    figures["mismatch_pct"] = worst_match
+    figures["i_cp_ua"] = raw[f"i_up_16_{int(round(MID * 100))}"] * 1e6
+    if sample:
+        return figures
 
     # Gain against phase
     worst_gain, worst_point = 0.0, None
+    least_step, least_code = math.inf, None
     for code in CODES:
         current = raw[f"i_up_{code}_{int(round(MID * 100))}"]
         full_scale = current * T_REF
         for phase in PHASES:
-            charge = raw[f"q_{code}_{label(phase)}"] / COUNT_CYCLES
+            charge = raw[f"q_{code}_{label(phase)}"]
             ideal = full_scale * phase / 360.0
             error = gain_error(charge, ideal, full_scale)
             if error >= worst_gain:
                 worst_gain, worst_point = error, (code, phase, charge / full_scale * 360.0)
+        step = step_gain(raw[f"q_{code}_{label(SMALL)}"], raw[f"q_{code}_{label(-SMALL)}"],
+                         full_scale * SMALL / 360.0, -full_scale * SMALL / 360.0)
+        if step < least_step:
+            least_step, least_code = step, code
     progress("largest gain error at code {}, {} degrees (measured {:.1f} degrees)".format(*worst_point))
+    progress(f"least gain across +-{SMALL} degrees at code {least_code}")
 
     figures["gain_error_pct"] = worst_gain
-    figures["mismatch_pct"] = worst_match
-    figures["i_cp_ua"] = raw[f"i_up_16_{int(round(MID * 100))}"] * 1e6
+    figures["small_phase_gain"] = least_step
     figures["reset_pulse_ps"] = raw["reset_s"] * 1e12
-    figures["lock_charge_fc"] = raw["q_lock"] / COUNT_CYCLES * 1e15
+    figures["lock_charge_fc"] = raw["q_lock"] * 1e15
     figures["power_uw"] = -raw["supply_a"] * vdd * 1e6
     return figures
 
 
-def expected_keys():
+def expected_keys(sample=False):
     keys = [f"i_{name}_{code}_{int(round(ctrl * 100))}"
             for code in CODES for ctrl in CONTROLS for name in ("up", "dn")]
+    if sample:
+        return keys
     keys += [f"q_{code}_{label(phase)}" for code in CODES for phase in PHASES]
     return keys + ["reset_s", "supply_a", "q_lock"]
 
@@ -172,11 +230,17 @@ def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m umbrack.bench pump")
     parser.parse_args(argv)
     vdd = spice.corner()["vdd"]
-    progress(f"corner {spice.corner()['name']}, {len(CODES) * len(PHASES)} phase runs and "
-             f"{2 * len(CODES) * len(CONTROLS)} held-current runs in one deck")
-    raw, _ = spice.run("pump", circuit(vdd) + "\n" + control(vdd), ["pfd", "pump"])
+    sample = is_sample()
+    held_runs = 2 * len(CODES) * len(CONTROLS)
+    if sample:
+        progress(f"corner {spice.corner()['name']}, mismatch sample {os.environ['SIGNOFF_SEED']}, "
+                 f"{held_runs} held-current runs in one deck")
+    else:
+        progress(f"corner {spice.corner()['name']}, {len(CODES) * len(PHASES) + 1} phase runs and "
+                 f"{held_runs} held-current runs in one deck")
+    raw, _ = spice.run("pump", circuit(vdd) + "\n" + control(vdd, sample), ["pfd", "pump"])
     progress("simulation done")
-    figures = evaluate(raw, vdd)
+    figures = evaluate(raw, vdd, sample)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return 0
