@@ -3,52 +3,70 @@
 .subckt ring vdd vss ctrl b0 b1 b2 b3 ib bias_bypass osc
 
 * Bias diode
-xmref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 40 uA ib_ring at 6.7 uA/um, |VGS| near 1.22 V from the tables
+xmref ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 40 uA ib_ring at 3.3 uA/um, |VGS| near 1.32 V
+
+* Temper the bias current
+* The constant-gm current rises by about a third from -40 to 125 C, and half the ring current is its copy.
+* It is scaled here by the ratio of a res_xhigh_po, flat over temperature in the kit's model, to an N+
+* diffusion resistor that rises by a quarter. xmtd and xmto run at one current density so that their VGS cancel.
+xmtm tgate ib vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ a quarter of xmref, 10 uA
+xmtd tgate tgate ta vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrta ta vss vss sky130_fd_pr__res_xhigh_po_0p35 l=6 $ about 50 kOhm, 0.4 V across it
+xmto pb tgate tb vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 22 uA at tt
+xrtb tb vss vss sky130_fd_pr__res_generic_nd w=0.5 l=80 $ about 20 kOhm
+xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ diode for the copy below
 
 * Filter the bias gate
 * The filter sets a 100 kHz corner on the bias copy so that the reference's noise stays out of the ring.
 * bias_bypass shorts the resistor at power-up, because the 1.6 us time constant would otherwise hold the ring slow.
-xrfilt ib pbf vss sky130_fd_pr__res_high_po_0p35 l=170 $ about 160 kOhm at 325 ohm/sq
+xrfilt pb pbf vss sky130_fd_pr__res_high_po_0p35 l=170 $ about 160 kOhm at 325 ohm/sq
 xcfilt vdd pbf sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ about 10 pF, corner 100 kHz with the resistor
-xmbyn ib bias_bypass pbf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kOhm, settles the 10 pF within 50 ns
-xmbyp ib bypass_b pbf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ completes the pair, although at pbf of 0.5 to 0.6 V the NMOS carries most of the current
+xmbyn pb bias_bypass pbf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kOhm, settles the 10 pF within 50 ns
+xmbyp pb bypass_b pbf vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ completes the pair, although at pbf near 0.5 V the NMOS carries most of the current
 xmbip bypass_b bias_bypass vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmbin bypass_b bias_bypass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Copy the filtered bias
-xmcopy vbn pbf vdd vdd sky130_fd_pr__pfet_01v8 w=3.75 l=0.5 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ 25 uA, about half the mid-tap ring current
+* The copy sits after the filter, so its own noise reaches the ring: L 1 halves its flicker noise.
+xmcopy vbn pbf vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 1:1 with xmpb, about half the mid-tap ring current
 
 * Convert ctrl to current
 * The V-to-I carries about half the ring current at mid tap, not a quarter, because the frequency rises only
 * about half as fast as the current near the top band. The low-threshold device keeps it conducting near the
 * 0.45 V bottom of the control window.
 xmvi nvi ctrl nvs vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2.4 uA/um at mid tap, VGS near VT so the degeneration sets the slope
-xrvi nvs vss vss sky130_fd_pr__res_high_po_0p35 l=8 $ about 8 kOhm, 24 uA at ctrl = 0.85 V
-xmvd nvi nvi vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1.5 uA/um, |VGS| near 1.1 V keeps the V-to-I saturated at the top of the window
-xmvm vbn nvi vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1:1 copy into the sum
+* N+ diffusion for the degeneration: its +1.4e-3/K offsets most of the rise that the falling threshold
+* of xmvi gives the current, where res_high_po left a 20 % rise from -40 to 125 C.
+xrvi nvs vss vss sky130_fd_pr__res_generic_nd w=1 l=73 $ about 8 kOhm, 22 uA at ctrl = 0.83 V
+* The pair is as large as the pole at nvi allows (near 90 MHz). Its noise at 1 MHz is then mostly thermal.
+xmvd nvi nvi vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 0.35 uA/um, |VGS| near 1.09 V keeps the V-to-I saturated at the top of the window
+xmvm vbn nvi vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 1:1 copy into the sum
 
 * Sum the currents
-xmsum vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.3 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 49 uA at mid tap (27 to 76 uA over the window), 39 uA/um at VGS near 1 V from the tables
-xmpm vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.3 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ 1:1 into the PMOS diode
-xmpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 16 uA/um, |VGS| near 1.27 V from the tables
+* Nothing filters the summing diode's noise, so it gets 80 times the gate area of a short device.
+* Its long channel no longer matches the starving devices, and it runs at a higher VGS than they
+* need: the starving widths are set for the stage current at that VGS, which keeps the gain from ctrl.
+xmsum vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 47 uA at mid tap (27 to 76 uA over the window), VGS near 1.12 V, pole of vbn near 50 MHz
+xmpm vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1:1 into the PMOS diode, VDS about 0.1 V above its saturation voltage at mid tap
+xmpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.3 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 10 uA/um, |VGS| near 1.21 V leaves xmpm its drain headroom
 
 * Stage 1
-xmps1 pt1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.3 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 6 x the PMOS diode, 290 uA at mid tap, |VDS| above 0.3 V
+xmps1 pt1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.3 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 5.6 x the PMOS diode, near 290 uA at mid tap, |VDS| above 0.3 V
 xmpi1 n1 n3 pt1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ switch at minimum L for speed, wide for the weak PMOS
 xmni1 n1 n3 nb1 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ switch at minimum L for speed
-xmns1 nb1 vbn vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.3 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 6 x the NMOS diode
+xmns1 nb1 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.3 ad=1.276 as=1.276 pd=9.38 ps=9.38 $ at VGS near 1.12 V, near 290 uA at mid tap
 
 * Stage 2
-xmps2 pt2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.3 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ as stage 1
+xmps2 pt2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.3 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ as stage 1
 xmpi2 n2 n1 pt2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmni2 n2 n1 nb2 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmns2 nb2 vbn vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.3 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmns2 nb2 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.3 ad=1.276 as=1.276 pd=9.38 ps=9.38
 
 * Stage 3
-xmps3 pt3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.3 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ as stage 1
+xmps3 pt3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.3 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ as stage 1
 xmpi3 n3 n2 pt3 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmni3 n3 n2 nb3 vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmns3 nb3 vbn vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=0.3 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xmns3 nb3 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.3 ad=1.276 as=1.276 pd=9.38 ps=9.38
 
 * Bank on node 1
 * Each plate gets a keeper because an open switch leaves it floating, and its junction then
@@ -102,6 +120,10 @@ xmon2 osc nout vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 
 * Wire loads
 cw_pbf pbf vss 2f
+cw_pb pb vss 2f
+cw_tgate tgate vss 1f
+cw_ta ta vss 1f
+cw_tb tb vss 1f
 cw_bypass_b bypass_b vss 1f
 cw_nvi nvi vss 2f
 cw_nvs nvs vss 1f
