@@ -1,24 +1,36 @@
 """Duty-cycle corrector bench."""
 
 import argparse
+import os
 
 import numpy as np
 
 from umbrack import measure, spice
 
-# Input cases: frequency in Hz and input duty cycle
-CASES = ((1.0e9, 0.40), (1.0e9, 0.60), (0.5e9, 0.40), (0.5e9, 0.60))
+# Runs: frequency in Hz, then each segment's input duty cycle and length in seconds
+# Each run starts from the operating point, where vctl sits at a rail, so its first
+# segment holds the start-up. The second starts from the first one's settled vctl.
+# At 0.5 GHz the 40 % case goes first because its loop settles slowest (about
+# 200 ns time constant at ss).
+RUNS = (
+    (1.0e9, ((0.40, 1.0e-6), (0.60, 0.7e-6))),
+    (0.5e9, ((0.40, 1.5e-6), (0.60, 0.9e-6))),
+)
 
-# Run timing and bench sources
-SETTLE = 2.0e-6
-WINDOW = 0.2e-6
+# Bench sources
 EDGE = 50e-12
 LOAD = 100e-15
 IB = 10e-6
 
-# The corrector counts as settled once every later cycle of both outputs
-# stays within this many percent of that output's settled duty cycle
+# Time steps a cycle, and the judged window at the end of every segment
+STEPS = 50
+WINDOW = 0.2e-6
+
+# The corrector counts as settled once every later cycle of both outputs stays
+# within SETTLE_BAND of that output's window mean, and the means of the window's
+# two halves differ by at most DRIFT. Both are in percent of duty cycle.
 SETTLE_BAND = 0.5
+DRIFT = 0.1
 
 
 def cycle_duty(t, v, threshold):
@@ -62,11 +74,55 @@ def settle_time(t, v, threshold, final):
     return starts[outside[-1] + 1]
 
 
-def deck(vdd, stop):
-    """Return the bench deck that runs every case in one ngspice process."""
+def output_duty(t, v, threshold, window_start):
+    """Judge one output over a segment's record.
+
+    Return (duty, error, settle, drift): the mean duty cycle in percent over the
+    window from window_start to the end, the distance from 50 % that is judged,
+    the time after which every cycle stayed in the settle band, and the
+    difference between the means of the window's second and first halves.
+    A settled output is judged by its mean. One that is not settled is judged
+    by its worst whole cycle in the window, and one that no longer toggles by
+    its level (0 or 100 %).
+    """
+    window = t >= window_start
+    starts, duties = cycle_duty(t[window], v[window], threshold)
+    if len(starts) < 4:
+        duty = 100.0 if np.mean(v[window]) > threshold else 0.0
+        return duty, 50.0, t[-1], 0.0
+    duty = measure.duty_cycle(t[window], v[window], threshold)
+    settle = settle_time(t, v, threshold, duty)
+    half = len(duties) // 2
+    drift = float(np.mean(duties[half:]) - np.mean(duties[:half]))
+    if settle > window_start or abs(drift) > DRIFT:
+        return duty, float(np.max(np.abs(duties - 50.0))), settle, drift
+    return duty, abs(duty - 50.0), settle, drift
+
+
+def input_wave(vdd, frequency, segments):
+    """Return the PWL points of the input, each segment's duty cycle held for its length."""
+    period = 1.0 / frequency
+    points, start = [], 0.0
+    for duty, length in segments:
+        cycles = round(length / period)
+        for number in range(cycles):
+            rise = start + number * period
+            fall = rise + duty * period
+            points += [f"{rise:.7e} 0", f"{rise + EDGE:.7e} {vdd}",
+                       f"{fall:.7e} {vdd}", f"{fall + EDGE:.7e} 0"]
+        start += cycles * period
+    return points
+
+
+def deck(vdd, frequency, segments, record, sample):
+    """Return the bench deck of one run."""
+    saved = "v(clk_p) v(clk_n) v(xdcc.vctl)" + ("" if sample else " i(vdd)")
+    stop = sum(length for _, length in segments)
     lines = [
         "vdd vdd 0 {vdd}",
-        f"vin src 0 pulse(0 {vdd} 0 {EDGE} {EDGE} 1n 2n)",
+        "vin src 0 pwl(",
+        *(f"+ {point}" for point in input_wave(vdd, frequency, segments)),
+        "+ )",
         "rin src osc 50",
         "cw_osc osc 0 5f",
         f"iib ib 0 {IB}",
@@ -75,21 +131,48 @@ def deck(vdd, stop):
         f"cl_p clk_p 0 {LOAD}",
         f"cl_n clk_n 0 {LOAD}",
         ".option method=trap",
-        ".save v(clk_p) v(clk_n) v(xdcc.vctl) i(vdd)",
+        f".save {saved}",
         ".control",
+        f"tran {1.0 / frequency / STEPS:.4e} {stop:.4e}",
+        f"wrdata {record} {saved}",
+        ".endc",
     ]
-    for number, (frequency, duty) in enumerate(CASES):
-        period = 1.0 / frequency
-        width = duty * period - EDGE
-        lines += [
-            f"echo \"case {number}: {frequency / 1e9:g} GHz, input duty {100 * duty:g} %\"",
-            f"alter @vin[pulse] = [ 0 {vdd} 0 {EDGE} {EDGE} {width:.4e} {period:.4e} ]",
-            f"tran {period / 50:.4e} {stop:.4e}",
-            f"wrdata dcc_case{number}.dat v(clk_p) v(clk_n) v(xdcc.vctl) i(vdd)",
-            "destroy all",
-        ]
-    lines += [".endc"]
     return "\n".join(lines)
+
+
+def load_run(path, vectors, stop):
+    """Read a run's record, check it, and drop the time points that ngspice repeats at breakpoints."""
+    columns = measure.load_waveform(path)
+    if len(columns) != vectors + 1:
+        raise ValueError(f"{path}: {len(columns) - 1} vectors where the bench saved {vectors}")
+    if columns[0][-1] < stop * (1 - 1e-9):
+        raise ValueError(f"{path}: the record ends at {columns[0][-1]:.4e} s, before {stop:.4e} s")
+    keep = np.concatenate(([True], np.diff(columns[0]) > 0))
+    return tuple(column[keep] for column in columns)
+
+
+def judge_run(record, frequency, segments, vdd):
+    """Judge every segment of one run and return a result for each."""
+    t, clk_p, clk_n, vctl = record[:4]
+    results, start = [], 0.0
+    for duty, length in segments:
+        stop = start + length
+        window_start = stop - WINDOW
+        inside = (t >= start) & (t <= stop)
+
+        # Judge both outputs over the window
+        duty_p, error_p, settle_p, drift_p = output_duty(t[inside], clk_p[inside], vdd / 2, window_start)
+        duty_n, error_n, settle_n, drift_n = output_duty(t[inside], clk_n[inside], vdd / 2, window_start)
+        settle = max(settle_p, settle_n) - start
+        drift = max(drift_p, drift_n, key=abs)
+        results.append(dict(
+            frequency=frequency, input=duty, duty_p=duty_p, duty_n=duty_n,
+            error=max(error_p, error_n), settle=settle, drift=drift, vctl=vctl[inside][-1],
+            settled=settle <= window_start - start and abs(drift) <= DRIFT,
+            toggles=0.0 < duty_p < 100.0 and 0.0 < duty_n < 100.0,
+            window=(window_start, stop)))
+        start = stop
+    return results
 
 
 def main(argv):
@@ -98,49 +181,73 @@ def main(argv):
 
     corner = spice.corner()
     vdd = corner["vdd"]
-    stop = SETTLE + WINDOW
-    print(f"dcc bench at corner {corner['name']}: {len(CASES)} cases, "
-          f"settle {SETTLE * 1e6:g} us, window {WINDOW * 1e9:g} ns", flush=True)
+    sample = os.environ.get("SIGNOFF_SEED", "")
+    label = f"mismatch sample {sample}" if sample else "no mismatch"
+    print(f"dcc bench at corner {corner['name']}, {label}: {len(RUNS)} runs, "
+          f"windows of {WINDOW * 1e9:g} ns", flush=True)
 
-    # Run every case
-    spice.run("dcc", deck(vdd, stop), ["dcc", "clkbuf"])
-    return report(spice.work_dir(), vdd)
+    # Run each frequency from the operating point
+    folder = spice.work_dir()
+    for number, (frequency, segments) in enumerate(RUNS):
+        record = folder / f"dcc_run{number}.dat"
+        record.unlink(missing_ok=True)
+        steps = ", then ".join(f"{100 * duty:g} % for {length * 1e6:g} us" for duty, length in segments)
+        print(f"run {number}: {frequency / 1e9:g} GHz, input duty {steps}", flush=True)
+        spice.run(f"dcc_run{number}", deck(vdd, frequency, segments, record.name, sample),
+                  ["dcc", "clkbuf"])
+    return report(folder, vdd, sample)
 
 
-def report(folder, vdd):
-    """Measure every case's records and print the figures."""
-    worst, worst_case, settle, power, edge = -1.0, None, 0.0, 0.0, 0.0
-    for number, (frequency, duty) in enumerate(CASES):
-        data = np.loadtxt(folder / f"dcc_case{number}.dat")
+def report(folder, vdd, sample=""):
+    """Measure both runs' records and print the figures.
 
-        # Drop the repeated time points that ngspice writes at breakpoints
-        data = data[np.concatenate(([True], np.diff(data[:, 0]) > 0))]
-        t = data[:, 0]
-        clk_p, clk_n, vctl, supply = data[:, 1], data[:, 3], data[:, 5], data[:, 7]
-        window = t >= SETTLE
-        duty_p = measure.duty_cycle(t[window], clk_p[window], vdd / 2)
-        duty_n = measure.duty_cycle(t[window], clk_n[window], vdd / 2)
-        error = max(abs(duty_p - 50.0), abs(duty_n - 50.0))
-        case_settle = max(settle_time(t, clk_p, vdd / 2, duty_p),
-                          settle_time(t, clk_n, vdd / 2, duty_n))
-        settle = max(settle, case_settle)
-        if frequency == 1.0e9:
-            span = t[window]
-            charge = np.sum(0.5 * (supply[window][1:] + supply[window][:-1]) * np.diff(span))
-            current = charge / (span[-1] - span[0])
-            power = max(power, -current * vdd)
-            for record in (clk_p, clk_n):
-                edge = max(edge, *edge_time(t[window], record[window], vdd))
-        print(f"case {number}: {frequency / 1e9:g} GHz, input {100 * duty:g} %: "
-              f"clk_p {duty_p:.2f} %, clk_n {duty_n:.2f} %, vctl {vctl[-1]:.3f} V, "
-              f"settled at {case_settle * 1e9:.0f} ns", flush=True)
-        if error > worst:
-            worst, worst_case = error, (duty_p, duty_n)
+    A mismatch sample prints only the duty error, which is all that its row judges.
+    """
+    results, power, edge = [], 0.0, 0.0
+    for number, (frequency, segments) in enumerate(RUNS):
+        stop = sum(length for _, length in segments)
+        record = load_run(folder / f"dcc_run{number}.dat", 3 if sample else 4, stop)
+        run_results = judge_run(record, frequency, segments, vdd)
+        results += run_results
+        if sample or frequency != 1.0e9:
+            continue
 
-    print(f"duty_error_pct = {worst:.3f}")
-    print(f"duty_p_pct = {worst_case[0]:.3f}")
-    print(f"duty_n_pct = {worst_case[1]:.3f}")
-    print(f"settle_ns = {settle * 1e9:.1f}")
+        # Take the supply power and edges over each 1 GHz window
+        t = record[0]
+        for result in run_results:
+            window = (t >= result["window"][0]) & (t <= result["window"][1])
+            span, supply = t[window], record[4][window]
+            charge = np.sum(0.5 * (supply[1:] + supply[:-1]) * np.diff(span))
+            power = max(power, -charge / (span[-1] - span[0]) * vdd)
+            if result["toggles"]:
+                for output in record[1:3]:
+                    edge = max(edge, *edge_time(span, output[window], vdd))
+
+    # Print every case
+    for number, result in enumerate(results):
+        if not result["toggles"]:
+            state = "an output stopped"
+        elif result["settled"]:
+            state = "settled"
+        else:
+            state = "NOT settled, worst cycle judged"
+        print(f"case {number}: {result['frequency'] / 1e9:g} GHz, input {100 * result['input']:g} %: "
+              f"clk_p {result['duty_p']:.3f} %, clk_n {result['duty_n']:.3f} %, "
+              f"window drift {result['drift']:+.3f} %, vctl {result['vctl']:.3f} V, "
+              f"{state}, settle {result['settle'] * 1e9:.0f} ns", flush=True)
+
+    worst = max(results, key=lambda result: result["error"])
+    print(f"duty_error_pct = {worst['error']:.3f}")
+    if sample:
+        return 0
+    print(f"duty_p_pct = {worst['duty_p']:.3f}")
+    print(f"duty_n_pct = {worst['duty_n']:.3f}")
+    print(f"settle_ns = {max(result['settle'] for result in results) * 1e9:.1f}")
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"edge_ps = {edge * 1e12:.1f}")
+
+    # Leave the edge time out when no window toggles, because it has no value then
+    if edge > 0:
+        print(f"edge_ps = {edge * 1e12:.1f}")
+    else:
+        print("edge time not measured: no 1 GHz window toggles on both outputs")
     return 0

@@ -1,0 +1,177 @@
+"""Corrector bench measurement tests."""
+
+import shutil
+
+import numpy as np
+import pytest
+
+from umbrack.benches import dcc
+
+VDD = 1.8
+PERIOD = 1e-9
+
+
+def clock(duties, period=PERIOD, points=50, edge=50e-12, start=0.0):
+    """Return a sampled clock with linear edges, one cycle for each duty cycle in percent."""
+    corners_t, corners_v = [start], [0.0]
+    for number, duty in enumerate(duties):
+        rise = start + number * period + edge
+        fall = rise + duty / 100 * period
+        corners_t += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
+        corners_v += [0.0, VDD, VDD, 0.0]
+    stop = start + len(duties) * period
+    corners_t.append(stop)
+    corners_v.append(0.0)
+    t = np.linspace(start, stop, len(duties) * points + 1)
+    return t, np.interp(t, corners_t, corners_v)
+
+
+def write_record(path, t, *vectors):
+    """Write vectors as ngspice's wrdata does, a time column before each."""
+    columns = []
+    for vector in vectors:
+        columns += [t, vector]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_cycle_duty_of_known_clock():
+    t, v = clock([30.0] * 10)
+    starts, duties = dcc.cycle_duty(t, v, VDD / 2)
+    assert len(duties) == 9
+    assert duties == pytest.approx(30.0, abs=0.01)
+    assert starts[1] - starts[0] == pytest.approx(PERIOD, rel=1e-6)
+
+    # Inverted clock reads the other phase
+    _, inverted = dcc.cycle_duty(t, VDD - v, VDD / 2)
+    assert inverted == pytest.approx(70.0, abs=0.01)
+
+
+def test_settled_output_judged_by_its_mean():
+    t, v = clock([40.0] * 300)
+    duty, error, settle, drift = dcc.output_duty(t, v, VDD / 2, 200 * PERIOD)
+    assert duty == pytest.approx(40.0, abs=0.01)
+    assert error == pytest.approx(10.0, abs=0.01)
+    assert settle < 2 * PERIOD
+    assert drift == pytest.approx(0.0, abs=1e-6)
+
+
+def test_drifting_output_judged_by_its_worst_cycle():
+    # The window mean is 50 %, but the duty cycle runs from 51.5 to 48.5 % through it
+    duties = [51.5] * 200 + list(np.linspace(51.5, 48.5, 100))
+    t, v = clock(duties)
+    duty, error, settle, drift = dcc.output_duty(t, v, VDD / 2, 200 * PERIOD)
+    assert duty == pytest.approx(50.0, abs=0.05)
+    assert drift == pytest.approx(-1.5, abs=0.05)
+    assert error == pytest.approx(1.5, abs=0.05)
+
+
+def test_late_settling_output_judged_by_its_worst_cycle():
+    # A step inside the window keeps every cycle after it out of the band around the window mean
+    duties = [45.0] * 220 + [50.2] * 80
+    t, v = clock(duties)
+    _, error, settle, _ = dcc.output_duty(t, v, VDD / 2, 200 * PERIOD)
+    assert settle > 290 * PERIOD
+    assert error == pytest.approx(5.0, abs=0.01)
+
+
+@pytest.mark.parametrize("level, expected", [(VDD, 100.0), (0.0, 0.0)])
+def test_stopped_output_judged_by_its_level(level, expected):
+    t = np.linspace(0, 300 * PERIOD, 15001)
+    duty, error, _, _ = dcc.output_duty(t, np.full_like(t, level), VDD / 2, 200 * PERIOD)
+    assert duty == expected
+    assert error == 50.0
+
+
+def test_input_wave_holds_each_segment():
+    points = dcc.input_wave(VDD, 1e9, ((0.40, 20e-9), (0.60, 10e-9)))
+    t, v = np.array([[float(field) for field in point.split()] for point in points]).T
+    assert len(points) == 4 * 30
+    starts, duties = dcc.cycle_duty(t, v, VDD / 2)
+    assert duties[starts < 19.5e-9] == pytest.approx(40.0, abs=1e-6)
+    assert duties[starts > 20.5e-9] == pytest.approx(60.0, abs=1e-6)
+
+
+@pytest.fixture
+def short_runs(monkeypatch):
+    monkeypatch.setattr(dcc, "RUNS", ((1e9, ((0.4, 300e-9), (0.6, 300e-9))),))
+    monkeypatch.setattr(dcc, "WINDOW", 100e-9)
+    return 600e-9
+
+
+def segment_record(first, second):
+    t, clk_p = clock([first] * 300 + [second] * 300)
+    _, clk_n = clock([100.0 - first] * 300 + [100.0 - second] * 300)
+    return t, clk_p, clk_n, np.full_like(t, 0.9)
+
+
+@pytest.mark.parametrize("first, second", [(51.0, 50.2), (50.2, 51.0)])
+def test_report_takes_the_worst_segment(tmp_path, short_runs, capsys, first, second):
+    write_record(tmp_path / "dcc_run0.dat", *segment_record(first, second))
+    assert dcc.report(tmp_path, VDD, sample="3") == 0
+    printed = capsys.readouterr().out
+    assert "duty_error_pct = 1.000" in printed
+    assert "power_mw" not in printed
+
+
+def test_report_fails_on_a_garbled_record(tmp_path, short_runs, cases):
+    shutil.copy(cases / "garbled.txt", tmp_path / "dcc_run0.dat")
+    with pytest.raises(ValueError, match="garbled"):
+        dcc.report(tmp_path, VDD, sample="1")
+
+
+def test_report_fails_on_a_missing_record(tmp_path, short_runs):
+    with pytest.raises(FileNotFoundError):
+        dcc.report(tmp_path, VDD, sample="1")
+
+
+def test_report_fails_on_a_short_record(tmp_path, short_runs):
+    t, clk_p, clk_n, vctl = segment_record(50.0, 50.0)
+    keep = t < 400e-9
+    write_record(tmp_path / "dcc_run0.dat", t[keep], clk_p[keep], clk_n[keep], vctl[keep])
+    with pytest.raises(ValueError, match="ends at"):
+        dcc.report(tmp_path, VDD, sample="1")
+
+
+def test_report_fails_on_a_missing_vector(tmp_path, short_runs):
+    t, clk_p, clk_n, _ = segment_record(50.0, 50.0)
+    write_record(tmp_path / "dcc_run0.dat", t, clk_p, clk_n)
+    with pytest.raises(ValueError, match="2 vectors"):
+        dcc.report(tmp_path, VDD, sample="1")
+
+
+@pytest.mark.parametrize("duty_p, duty_n", [(50.4, 51.2), (51.2, 50.4)])
+def test_judge_run_takes_the_worse_output(duty_p, duty_n):
+    t, clk_p = clock([duty_p] * 300)
+    _, clk_n = clock([duty_n] * 300)
+    results = dcc.judge_run((t, clk_p, clk_n, np.full_like(t, 0.9)), 1e9, ((0.4, 300e-9),), VDD)
+    assert len(results) == 1
+    assert results[0]["settled"]
+    assert results[0]["error"] == pytest.approx(1.2, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(1e-3, 2e-3), (2e-3, 1e-3)])
+def test_report_takes_the_larger_supply_current(tmp_path, short_runs, capsys, first, second):
+    t, clk_p, clk_n, vctl = segment_record(50.5, 50.5)
+    supply = -np.where(t < 300e-9, first, second)
+    write_record(tmp_path / "dcc_run0.dat", t, clk_p, clk_n, vctl, supply)
+    assert dcc.report(tmp_path, VDD) == 0
+    printed = capsys.readouterr().out
+    assert "duty_error_pct = 0.500" in printed
+    assert "power_mw = 3.600" in printed
+
+
+@pytest.mark.xfail(reason="listed miss: a 50 ps edge sampled every 20 ps reads 33.3 ps, because "
+                   "the samples cut its corners", strict=False)
+def test_edge_time_of_coarsely_sampled_clock():
+    t, v = clock([50.0] * 20)
+    rise, fall = dcc.edge_time(t, v, VDD)
+    assert rise == pytest.approx(30e-12, abs=0.5e-12)
+    assert fall == pytest.approx(30e-12, abs=0.5e-12)
+
+
+def test_edge_time_of_finely_sampled_clock():
+    # A linear 50 ps edge takes 30 ps from 20 to 80 %
+    t, v = clock([50.0] * 20, points=2000)
+    rise, fall = dcc.edge_time(t, v, VDD)
+    assert rise == pytest.approx(30e-12, abs=0.5e-12)
+    assert fall == pytest.approx(30e-12, abs=0.5e-12)
