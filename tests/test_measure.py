@@ -277,7 +277,7 @@ def test_spur_of_am_sine():
     assert measure.spur_dbc(times, values, F_REF, carrier) == pytest.approx(-40.0, abs=0.5)
 
 
-@pytest.mark.xfail(reason="listed miss: edges shorter than the time step scatter the sidebands by about 1 dB", strict=False)
+@pytest.mark.xfail(reason="listed miss: edges shorter than the time step scatter the sidebands by up to 2 dB", strict=False)
 def test_spur_of_sharp_edged_fm_clock():
     carrier = 32 * F_REF
     times = uneven_times(4.2 * T_REF, 1 / carrier / 50, 5)
@@ -322,11 +322,107 @@ def test_spur_matches_nbfm_prediction():
     assert measure.spur_dbc(times, values, F_REF, carrier) == pytest.approx(predicted, abs=0.2)
 
 
+def bessel(order, x):
+    return sum((-1) ** m / (math.factorial(m) * math.factorial(m + order)) * (x / 2) ** (2 * m + order)
+               for m in range(20))
+
+
+def four_cycles(step, seed):
+    return uneven_times(4 * T_REF + 1e-12, step, seed, [4 * T_REF])
+
+
+def offset_clock(times, carrier, ppm, beta=0.0, drift_ppm=0.0, span=4 * T_REF):
+    cycles = carrier * (times * (1 + ppm * 1e-6) + drift_ppm * 1e-6 * (times * times / (2 * span) - times / 2))
+    phase = 2 * np.pi * cycles + beta * np.sin(2 * np.pi * F_REF * times + 0.7)
+    return 0.9 + 0.9 * np.tanh(3 * np.sin(phase))
+
+
+@pytest.mark.parametrize("ppm", [-500, -214, 214, 500])
+def test_spur_of_clean_carrier_off_its_bin(ppm):
+    carrier = 32 * F_REF
+    times = four_cycles(1 / carrier / 50, 11)
+    assert measure.spur_dbc(times, offset_clock(times, carrier, ppm), F_REF, carrier) < -60
+
+
+def test_spur_of_clean_carrier_slowing_down():
+    carrier = 32 * F_REF
+    times = four_cycles(1 / carrier / 50, 12)
+    values = offset_clock(times, carrier, -214, drift_ppm=-300)
+    assert measure.spur_dbc(times, values, F_REF, carrier) < -60
+
+
+def test_spur_of_clean_carrier_settling():
+    carrier = 32 * F_REF
+    times = four_cycles(1 / carrier / 50, 13)
+    shift = -23e-12 * (1 - np.exp(-times / 100e-9))
+    values = 0.9 + 0.9 * np.tanh(3 * np.sin(2 * np.pi * carrier * (times + shift)))
+    assert measure.spur_dbc(times, values, F_REF, carrier) < -60
+
+
+@pytest.mark.parametrize("beta", [0.004, 0.02, 0.1])
+@pytest.mark.parametrize("ppm", [-500, -214, 0, 214, 500])
+def test_spur_of_pm_carrier_off_its_bin(ppm, beta):
+    carrier = 32 * F_REF
+    times = four_cycles(1 / carrier / 50, 14)
+    expected = 20 * math.log10(bessel(1, beta) / bessel(0, beta))
+    values = offset_clock(times, carrier, ppm, beta)
+    assert measure.spur_dbc(times, values, F_REF, carrier) == pytest.approx(expected, abs=0.5)
+
+
+def test_spur_of_slow_clock_file(cases):
+    times, values = measure.load_waveform(cases / "clock_slow214.txt")
+    assert measure.spur_dbc(times, values, F_REF, 32 * F_REF) == pytest.approx(-54.0, abs=0.5)
+
+
+@pytest.mark.parametrize("upper, lower", [(0.01, 0.001), (0.001, 0.01)])
+def test_spur_takes_larger_sideband_of_offset_carrier(upper, lower):
+    carrier = 16 * F_REF
+    times = uneven_times(3.5 * T_REF, 1 / carrier / 50, 15)
+    omega = 2 * np.pi * carrier * (1 - 300e-6)
+    offset = 2 * np.pi * F_REF
+    values = (np.sin(omega * times) + upper * np.sin((omega + offset) * times + 0.3)
+              + lower * np.sin((omega - offset) * times + 1.9))
+    assert measure.spur_dbc(times, values, F_REF, carrier) == pytest.approx(-40.0, abs=0.1)
+
+
 def test_spur_needs_two_reference_cycles():
     carrier = 16 * F_REF
     times = uneven_times(1.9 * T_REF, 1 / carrier / 50, 9)
     with pytest.raises(ValueError, match="2 are needed"):
         measure.spur_dbc(times, fm_clock(times, carrier, 0.02), F_REF, carrier)
+
+
+@pytest.mark.parametrize("make, message", [
+    (lambda times: np.full_like(times, 0.9), "no carrier"),
+    (lambda times: np.where(np.abs(times - 2 * T_REF) < 2e-9, 0.0, offset_clock(times, 32 * F_REF, 0)), "cannot be counted"),
+    (lambda times: offset_clock(times, 16 * F_REF, 0), "cannot be counted"),
+])
+def test_spur_rejects_a_missing_or_broken_carrier(make, message):
+    times = four_cycles(1 / (32 * F_REF) / 50, 16)
+    with pytest.raises(ValueError, match=message):
+        measure.spur_dbc(times, make(times), F_REF, 32 * F_REF)
+
+
+def test_spur_rejects_nan_and_a_carrier_below_the_reference():
+    times = four_cycles(1 / (32 * F_REF) / 50, 17)
+    values = offset_clock(times, 32 * F_REF, 0)
+    values[100] = math.nan
+    with pytest.raises(ValueError, match="value holds NaN"):
+        measure.spur_dbc(times, values, F_REF, 32 * F_REF)
+    with pytest.raises(ValueError, match="must be above f_ref"):
+        measure.spur_dbc(times, offset_clock(times, 32 * F_REF, 0), F_REF, F_REF)
+
+
+# carrier trend
+
+@pytest.mark.parametrize("ppm, drift", [(-214, 0), (300, 0), (-50, -300), (80, 250)])
+def test_carrier_trend_reads_offset_and_drift(ppm, drift):
+    carrier = 32 * F_REF
+    times = four_cycles(1 / carrier / 200, 18)
+    values = offset_clock(times, carrier, ppm, beta=0.02, drift_ppm=drift)
+    offset, change = measure.carrier_trend(times, values, F_REF, carrier)
+    assert offset == pytest.approx(ppm, abs=5)
+    assert change == pytest.approx(drift, abs=10)
 
 
 # ripple and narrowband FM
@@ -341,6 +437,22 @@ def test_ripple_amplitude_ignores_harmonics_and_offset():
     omega = 2 * np.pi * F_REF
     ctrl = 1.1 + 3e-3 * np.sin(omega * times + 2.0) + 5e-3 * np.sin(2 * omega * times)
     assert measure.ripple_amplitude(times, ctrl, F_REF) == pytest.approx(3e-3, rel=0.01)
+
+
+@pytest.mark.parametrize("slope", [-4e-3, 4e-3])
+def test_ripple_amplitude_ignores_a_settling_level(slope):
+    times = uneven_times(4.3 * T_REF, T_REF / 80, 19)
+    omega = 2 * np.pi * F_REF
+    ctrl = 0.75 + slope * times / T_REF - 2e-4 * (times / T_REF) ** 2 + 0.5e-3 * np.sin(omega * times + 0.4)
+    assert measure.ripple_amplitude(times, ctrl, F_REF) == pytest.approx(0.5e-3, rel=0.01)
+
+
+def test_ripple_amplitude_of_pump_spikes():
+    times = uneven_times(4.0 * T_REF + 1e-12, T_REF / 400, 20, [4 * T_REF])
+    phase = np.mod(times, T_REF) / T_REF
+    ctrl = 0.75 + 2e-3 * np.exp(-phase * T_REF / 3e-9)
+    coefficient = 2e-3 * (3e-9 / T_REF) / np.sqrt(1 + (2 * np.pi * 3e-9 / T_REF) ** 2) * 2
+    assert measure.ripple_amplitude(times, ctrl, F_REF) == pytest.approx(coefficient, rel=0.02)
 
 
 def test_ripple_amplitude_needs_two_reference_cycles():

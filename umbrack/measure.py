@@ -269,36 +269,129 @@ def _whole_cycles(t, v, f_ref, points_per_cycle):
     return np.interp(grid, t, v), cycles
 
 
-def spur_dbc(t, v, f_ref, f_carrier, points_per_carrier=256):
-    """Larger reference sideband relative to the carrier, in dBc, by FFT.
+def _carrier(t, v, f_ref, f_carrier):
+    """Fit the carrier's phase over the last whole reference cycles of a record.
 
-    The FFT spans the last whole reference cycles with a rectangular window,
-    which is exact for the carrier and its sidebands when f_carrier is an integer
-    multiple of f_ref. Otherwise the carrier leaks and the figure is approximate.
+    The phase at each rising mid-level crossing is fitted by a quadratic trend plus
+    the first harmonics of f_ref, so that the ripple's modulation does not bias the
+    trend. Returns the window and the trend's coefficients.
     """
+    t, v = _waveform(t, v)
     f_ref = _positive(f_ref, "f_ref")
     f_carrier = _positive(f_carrier, "f_carrier")
     ratio = f_carrier / f_ref
     if ratio <= 1:
         raise ValueError(f"f_carrier {f_carrier} must be above f_ref {f_ref}")
 
+    # Take the last whole reference cycles, rounding up by one part in 1e9 so that
+    # a record of exactly n cycles is not cut to n - 1
+    cycles = int(math.floor((t[-1] - t[0]) * f_ref * (1 + 1e-9)))
+    if cycles < 2:
+        raise ValueError(f"the record holds {cycles} whole reference cycles, at least 2 are needed")
+    stop = t[-1]
+    start = max(stop - cycles / f_ref, t[0])
+    inside = t >= start
+    level = 0.5 * (v[inside].max() + v[inside].min())
+    edges = crossings(t, v, level, "rise")
+    edges = edges[edges >= start]
+
+    # Check that every carrier cycle has one edge
+    expected = ratio * cycles
+    if len(edges) < 0.5 * expected:
+        raise ValueError(f"no carrier at {f_carrier} Hz: {len(edges)} rising edges where {expected:.0f} are expected")
+    periods = np.diff(edges) * f_carrier
+    if np.any(periods < 0.5) or np.any(periods > 1.5):
+        raise ValueError(f"carrier periods from {periods.min():.3f} to {periods.max():.3f} of 1/f_carrier, "
+                         "so the edges cannot be counted")
+
+    # Fit the trend with the ripple's harmonics below the edges' Nyquist rate
+    harmonics = max(0, min(3, int((ratio - 1) // 2)))
+    center = 0.5 * (start + stop)
+    half = 0.5 * (stop - start)
+    x = (edges - center) / half
+    columns = [np.ones_like(x), x, x * x]
+    for h in range(1, harmonics + 1):
+        angle = 2 * np.pi * h * f_ref * edges
+        columns += [np.cos(angle), np.sin(angle)]
+    if len(edges) < 2 * len(columns):
+        raise ValueError(f"{len(edges)} carrier edges are too few for the phase fit")
+    trend = np.linalg.lstsq(np.column_stack(columns), 2 * np.pi * np.arange(len(edges)), rcond=None)[0][:3]
+    return dict(t=t, v=v, start=start, stop=stop, center=center, half=half, trend=trend)
+
+
+def carrier_trend(t, v, f_ref, f_carrier):
+    """Carrier frequency over the last whole reference cycles, as ppm from f_carrier.
+
+    Returns the offset at the middle of the window and the drift from its start to
+    its end, both in ppm of f_carrier.
+    """
+    fit = _carrier(t, v, f_ref, f_carrier)
+    _, slope, curve = fit["trend"]
+    scale = 1e6 / (2 * np.pi * fit["half"] * f_carrier)
+    return float((slope - 2 * np.pi * fit["half"] * f_carrier) * scale), float(4 * curve * scale)
+
+
+def spur_dbc(t, v, f_ref, f_carrier, points_per_carrier=256):
+    """Larger reference sideband relative to the carrier, in dBc, by FFT.
+
+    The record's time base is first warped so that the carrier's fitted phase trend
+    runs at a whole number of cycles over the window, and a Hann window is applied.
+    A carrier that is off its nominal frequency, or drifts steadily, then leaks
+    nothing into the sideband bins, which a rectangular window over whole reference
+    cycles would read as a spur.
+    """
+    fit = _carrier(t, v, f_ref, f_carrier)
+    t, v, half, center = fit["t"], fit["v"], fit["half"], fit["center"]
+    c0, c1, c2 = fit["trend"]
+
+    def trend(x):
+        return c0 + (c1 + c2 * x) * x
+
+    # Keep a whole number of carrier cycles of the trend, ending at the record's end
+    end = trend(1.0)
+    count = int(math.floor((end - trend(-1.0)) / (2 * np.pi) * (1 + 1e-9)))
+    if count < 2:
+        raise ValueError(f"the window holds {count} carrier cycles")
+    points = count * int(points_per_carrier)
+    phase = end - 2 * np.pi * count + 2 * np.pi * count * np.arange(points) / points
+
+    # Invert the trend by Newton steps from the straight line
+    x = (phase - c0) / c1
+    for _ in range(4):
+        x -= (trend(x) - phase) / (c1 + 2 * c2 * x)
+    times = center + half * x
+    if times[0] < t[0] - 1e-3 / f_carrier:
+        raise ValueError("the warped window starts before the record")
+
     # A dense grid keeps the folded harmonics of sharp clock edges far below the sidebands.
-    samples, cycles = _whole_cycles(t, v, f_ref, math.ceil(points_per_carrier * ratio))
-    spectrum = np.abs(np.fft.rfft(samples))
+    samples = np.interp(times, t, v)
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(points) / points)
+    spectrum = np.abs(np.fft.rfft(samples * window))
 
     # Read the carrier and its sidebands
-    carrier = int(round(ratio * cycles))
-    if spectrum[carrier] == 0:
+    offset = int(round(count * f_ref / (c1 / (2 * np.pi * half))))
+    if offset < 2 or count - offset < 2:
+        raise ValueError(f"sidebands {offset} bins from the carrier cannot be read")
+    if spectrum[count] == 0 or spectrum[count] < spectrum[3:].max():
         raise ValueError(f"no carrier at {f_carrier} Hz")
-    sideband = worst([spectrum[carrier - cycles], spectrum[carrier + cycles]], "high")
-    return 20.0 * math.log10(sideband / spectrum[carrier])
+    sideband = worst([spectrum[count - offset], spectrum[count + offset]], "high")
+    return 20.0 * math.log10(sideband / spectrum[count])
 
 
-def ripple_amplitude(t, v, f_ref, points_per_cycle=4096):
-    """Amplitude (peak) of the fundamental at f_ref over the last whole reference cycles."""
+def ripple_amplitude(t, v, f_ref, points_per_cycle=4096, harmonics=16):
+    """Amplitude (peak) of the fundamental at f_ref over the last whole reference cycles.
+
+    A quadratic trend is fitted together with the harmonics, so that a level that is
+    still settling does not read as ripple.
+    """
     samples, cycles = _whole_cycles(t, v, f_ref, points_per_cycle)
-    coefficient = np.fft.rfft(samples)[cycles]
-    return 2.0 * abs(coefficient) / len(samples)
+    x = np.linspace(-1, 1, len(samples), endpoint=False)
+    angle = np.pi * cycles * (x + 1)
+    columns = [np.ones_like(x), x, x * x]
+    for h in range(1, int(harmonics) + 1):
+        columns += [np.cos(h * angle), np.sin(h * angle)]
+    coefficients = np.linalg.lstsq(np.column_stack(columns), samples, rcond=None)[0]
+    return float(math.hypot(coefficients[3], coefficients[4]))
 
 
 def nbfm_spur_dbc(ripple_v, kvco_hz_per_v, f_ref):

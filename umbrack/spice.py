@@ -47,8 +47,11 @@ def select_corner(argv, prog):
 
 
 def work_dir():
-    """Return the folder a bench writes its decks in."""
-    path = Path(os.environ.get("SIGNOFF_DIR") or os.environ.get("UMBRACK_DIR", ROOT / "build" / "run"))
+    """Return the folder a bench writes its decks in, as an absolute path."""
+
+    # Resolve a relative folder here, because ngspice runs inside it and would look for the deck
+    # and its includes below it a second time.
+    path = Path(os.environ.get("SIGNOFF_DIR") or os.environ.get("UMBRACK_DIR", ROOT / "build" / "run")).resolve()
     path.mkdir(parents=True, exist_ok=True)
     init = path / ".spiceinit"
     if not init.exists():
@@ -93,7 +96,7 @@ def _local_header(path):
 def header():
     """Return the path of the model header for this corner."""
     if os.environ.get("SIGNOFF_HEADER"):
-        return Path(os.environ["SIGNOFF_HEADER"])
+        return Path(os.environ["SIGNOFF_HEADER"]).resolve()
     path = work_dir() / f"header_{corner()['name']}.spice"
     if not path.exists():
         _local_header(path)
@@ -103,7 +106,7 @@ def header():
 def netlist(cells):
     """Return the include lines for the cells, signoff's netlist when it gave one."""
     if os.environ.get("SIGNOFF_NETLIST"):
-        return f".include {os.environ['SIGNOFF_NETLIST']}\n"
+        return f".include {Path(os.environ['SIGNOFF_NETLIST']).resolve()}\n"
     return "".join(f".include {ROOT / 'spice' / (cell + '.spice')}\n" for cell in cells)
 
 
@@ -116,8 +119,11 @@ def run(name, body, cells, timeout=None):
     log = folder / f"{name}.log"
     env = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log, "w") as out:
-        proc = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT,
-                              cwd=folder, env=env, timeout=timeout)
+        try:
+            proc = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT,
+                                  cwd=folder, env=env, timeout=timeout)
+        except FileNotFoundError:
+            raise SimulationError(f"ngspice was not found on PATH to run {deck}") from None
     output = log.read_text(errors="replace")
     if proc.returncode != 0:
         raise SimulationError(f"ngspice failed on {deck} (exit {proc.returncode}); see {log}")

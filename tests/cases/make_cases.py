@@ -84,6 +84,15 @@ def main():
             + 0.8e-3 * np.sin(2 * omega * times) + 0.4e-3 * np.sin(3 * omega * times + 0.5))
     write("ctrl_ripple.txt", [times, ctrl])
 
+    # Write a 1 GHz clock 214 ppm slow with -54 dBc FM sidebands, over four reference cycles
+    carrier = 32 * F_REF * (1 - 214e-6)
+    beta = 0.004
+    stop = 4 / F_REF
+    times = jittered_grid(stop, 1 / carrier / 50, rng)
+    phase = 2 * np.pi * carrier * times + beta * np.sin(2 * np.pi * F_REF * times + 1.3)
+    clock = 0.9 + 0.9 * np.tanh(3 * np.sin(phase))
+    write("clock_slow214.txt", [times, clock])
+
     # Write the broken files
     path = HERE / "empty.txt"
     path.write_text(BANNER + "\n")

@@ -1,0 +1,65 @@
+"""ngspice runner tests."""
+
+import pytest
+
+from umbrack import spice
+
+DIVIDER = """
+vsupply a 0 1.8
+rtop a b 1k
+rbottom b 0 2k
+.control
+op
+echo "divided = $&v(b)"
+quit
+.endc
+"""
+
+
+@pytest.fixture
+def relative(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("UMBRACK_CORNER", "tt")
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
+
+
+def test_run_from_relative_folder_with_kit_header(relative, monkeypatch):
+    monkeypatch.setenv("UMBRACK_DIR", "build/run/loop-tt")
+    figures, _ = spice.run("divider", DIVIDER, [])
+    assert figures["divided"] == pytest.approx(1.2, rel=1e-6)
+    assert (relative / "build" / "run" / "loop-tt" / "divider.spice").is_file()
+    assert spice.work_dir().is_absolute()
+
+
+def test_run_from_relative_folder_with_signoff_files(relative, monkeypatch):
+    (relative / "models").mkdir()
+    (relative / "models" / "header.spice").write_text("* header\n.param vdd=1.8\n")
+    (relative / "models" / "netlist.spice").write_text(
+        "* netlist\n.subckt half top out\nra top out 1k\nrb out 0 1k\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_DIR", "runs/loop")
+    monkeypatch.setenv("SIGNOFF_HEADER", "models/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "models/netlist.spice")
+    body = 'vsupply a 0 {vdd}\nx1 a b half\n.control\nop\necho "half = $&v(b)"\nquit\n.endc\n'
+    figures, _ = spice.run("half", body, [])
+    assert figures["half"] == pytest.approx(0.9, rel=1e-6)
+
+
+def test_run_fails_on_a_broken_deck(relative, monkeypatch):
+    (relative / "header.spice").write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_DIR", "runs/broken")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "header.spice")
+    with pytest.raises(spice.SimulationError, match="broken"):
+        spice.run("broken", "vsupply a 0 1.8\nxmissing a 0 nosuchcell\n.control\nop\nquit\n.endc\n", [])
+
+
+def test_run_fails_without_ngspice(relative, monkeypatch):
+    (relative / "header.spice").write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_DIR", "runs/none")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "header.spice")
+    monkeypatch.setenv("PATH", str(relative / "empty"))
+    with pytest.raises(spice.SimulationError, match="ngspice"):
+        spice.run("divider", DIVIDER, [])
