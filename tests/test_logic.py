@@ -1,0 +1,170 @@
+"""Tests of the logic bench's measurements."""
+
+import math
+
+import pytest
+
+from umbrack.benches import logic
+
+F_REF = 31.25e6
+
+
+# Reset test log
+
+def test_unknown_bits_read_from_log(cases):
+    assert logic.unknown_bits((cases / "logic_reset_two.txt").read_text()) == 2
+
+
+@pytest.mark.parametrize("name, message", [
+    ("logic_reset_unfinished.txt", "did not finish"),
+    ("logic_reset_garbled.txt", "found 0"),
+    ("logic_reset_twice.txt", "found 2"),
+    ("empty.txt", "found 0"),
+])
+def test_unknown_bits_refuses_bad_log(cases, name, message):
+    with pytest.raises(ValueError, match=message):
+        logic.unknown_bits((cases / name).read_text())
+
+
+# Pump code
+
+@pytest.mark.parametrize("dc, code", [
+    (51, 18),     # 18.04
+    (60, 15),     # 15.33
+    (80, 12),     # 11.5 rounds up
+    (47, 20),     # 19.57
+    (79, 12),     # 11.65
+    (30, 31),     # 30.7
+    (29, 31),     # 31.7, clamped
+    (8, 31),
+    (1000, 1),    # 0.92
+])
+def test_pump_code_rounds_gain_over_dc(dc, code):
+    assert logic.expected_pump_code(dc) == code
+
+
+@pytest.mark.parametrize("dc", [7, 0, -1, -40])
+def test_pump_code_of_failed_calibration_is_31(dc):
+    assert logic.expected_pump_code(dc) == 31
+
+
+# Band choice
+
+def table(first=1.6e9, ratio=0.9):
+    return [first * ratio ** band for band in range(16)]
+
+
+def test_count_distance_is_symmetric_and_scaled():
+    assert logic.count_distance(1.1e9, 1.0e9) == pytest.approx(3.2)
+    assert logic.count_distance(0.9e9, 1.0e9) == pytest.approx(3.2)
+    assert logic.count_distance(1.0e9, 0.5e9) == pytest.approx(32.0)
+
+
+@pytest.mark.parametrize("frequency, target", [(0.0, 1e9), (1e9, -1e9), (math.nan, 1e9)])
+def test_count_distance_refuses_bad_frequency(frequency, target):
+    with pytest.raises(ValueError):
+        logic.count_distance(frequency, target)
+
+
+def test_band_choice_nearest_and_close_neighbour():
+    bands = table()
+    # Band 4 is 1.0498 GHz and band 5 0.9448 GHz: 1.59 and 1.77 counts from 1 GHz
+    best, allowed = logic.band_choices(bands, 1.0e9)
+    assert best == 4
+    assert allowed == {4, 5}
+
+
+def test_band_choice_far_neighbour_refused_in_both_orders():
+    bands = table()
+    # 0.999 x band 4: band 4 is 0.03 counts off, band 5 and band 3 are more than one count further
+    best, allowed = logic.band_choices(bands, bands[4] * 0.999)
+    assert best == 4 and allowed == {4}
+    reversed_bands = list(reversed(bands))
+    best, allowed = logic.band_choices(reversed_bands, bands[4] * 0.999)
+    assert best == 11 and allowed == {11}
+
+
+def test_band_choice_at_either_end():
+    bands = table()
+    assert logic.band_choices(bands, 3e9) == (0, {0})
+    assert logic.band_choices(bands, 0.1e9) == (15, {15})
+
+
+def test_band_choice_needs_sixteen_bands():
+    with pytest.raises(ValueError, match="16 band"):
+        logic.band_choices(table()[:15], 1e9)
+
+
+# Register reads
+
+READS = [
+    (1.0e-6, 2, 0b0010000),
+    (1.5e-6, 3, 7),
+    (2.0e-6, 2, 0b0000001),
+    (2.5e-6, 2, 0b0100001),
+    (3.0e-6, 2, 0b0000001),
+    (3.5e-6, 4, 0xF6),
+]
+
+
+def test_status_seen_finds_first_set_bit():
+    assert logic.status_seen(READS, "locked") == 2.0e-6
+    assert logic.status_seen(READS, "n_error") == 2.5e-6
+    assert logic.status_seen(READS, "busy") == 1.0e-6
+    assert logic.status_seen(READS, "busy", 1.1e-6) is None
+    assert logic.status_seen(READS, "band_fail") is None
+
+
+def test_last_read_and_signed_gain():
+    assert logic.last_read(READS, 2) == 1
+    assert logic.last_read(READS, 2, 2.9e-6) == 0b0100001
+    assert logic.signed_byte(logic.last_read(READS, 4)) == -10
+    assert logic.signed_byte(0x7F) == 127
+    assert logic.signed_byte(0x80) == -128
+
+
+def test_missing_read_fails():
+    with pytest.raises(ValueError, match="register 5"):
+        logic.last_read(READS, 5)
+    with pytest.raises(ValueError, match="register 3"):
+        logic.last_read(READS, 3, 1.0e-6)
+
+
+def test_signed_byte_refuses_out_of_range():
+    with pytest.raises(ValueError):
+        logic.signed_byte(256)
+    with pytest.raises(ValueError):
+        logic.signed_byte(-1)
+
+
+def test_changes_window_and_missing_signal():
+    outputs = {"cal": [(0.2e-6, 1), (17e-6, 0), (26e-6, 1)]}
+    assert logic.changes(outputs, "cal", 17e-6, 26e-6) == [(17e-6, 0)]
+    assert logic.changes(outputs, "cal", 0.0, 30e-6) == outputs["cal"]
+    with pytest.raises(ValueError, match="band"):
+        logic.changes(outputs, "band", 0.0, 1.0)
+
+
+# Slip rate
+
+def edges(period, count, start=0.0):
+    return [start + period * index for index in range(count)]
+
+
+def test_slip_interval_fast_and_slow_fb():
+    period = 1 / F_REF
+    refs = edges(period, 400)
+    assert logic.slip_interval(refs, edges(period * 74 / 75, 400, 3e-9), 0.0, 350 * period) == pytest.approx(74, rel=1e-3)
+    assert logic.slip_interval(refs, edges(period * 74 / 73, 400, 3e-9), 0.0, 350 * period) == pytest.approx(74, rel=1e-3)
+    assert logic.slip_interval(refs, edges(period * 37 / 38, 400, 3e-9), 0.0, 350 * period) == pytest.approx(37, rel=1e-3)
+
+
+def test_slip_interval_of_locked_fb_is_infinite():
+    period = 1 / F_REF
+    assert logic.slip_interval(edges(period, 100), edges(period, 100, 1e-9), 0.0, 90 * period) > 1e6
+
+
+def test_slip_interval_needs_edges():
+    period = 1 / F_REF
+    with pytest.raises(ValueError, match="too few edges"):
+        logic.slip_interval(edges(period, 100), [], 0.0, 90 * period)
