@@ -7,7 +7,9 @@ import time
 
 import numpy as np
 
-from umbrack import measure, spice
+from umbrack import measure, model, spice
+from umbrack.model import analysis, run
+from umbrack.model import fit as model_fit
 
 F_REF = 31.25e6
 T_REF = 1.0 / F_REF
@@ -16,20 +18,23 @@ P, S = N // 2, N % 2
 TARGET = N * F_REF
 STEP = 1e-9
 EDGE = 300e-12
-GAIN_CONSTANT = 460
+GAIN_CONSTANT = 920
 TAP_CYCLES = 128
 TRIM_FROM = 0.05e-6
 OPEN_STOP = 0.25e-6
 LOOP_ON = 0.6e-6
 STOP = 2.8e-6
 MAX_STEP = 20e-12
-MODEL_MAX_STEP = 50e-12
+MODEL_MAX_STEP = 0.5e-9
 LOCK_CYCLES = 32
 PROBE = 100e-12
-PROBE_OFFSETS = (0, 0, 0, 0, PROBE, PROBE, PROBE, -PROBE, -PROBE, -PROBE, 0, 0, 0, 0)
+# Move the reference +, -, -, + so that the probe leaves neither a frequency nor a phase step behind
+PROBE_OFFSETS = (0, PROBE, -PROBE, -PROBE, PROBE, 0, 0, 0, 0, 0, 0, 0, 0, 0)
 QUIET_CYCLES = 4
+# Half a ring period, so that a move of the detector's edge by a whole ring cycle fails the run
+IN_LOCK = 0.5e-9
 LEAST_GAIN = 0.5
-PUMP_UNIT = 3.7e-6
+PUMP_UNIT = 1.85e-6
 SAMPLE_LEAD = 2e-9
 C1 = 51.0e-12
 C_CTRL = 1.47e-12
@@ -37,7 +42,6 @@ CONTROLS = (0.65, 1.05)
 CELLS = ["bias", "refrx", "pfd", "pump", "lpf", "ladder", "ring", "prescaler", "counter", "dcc", "clkbuf"]
 CORE = spice.ROOT / "spice" / "umbrack_core.spice"
 PFD_IDLE = dict(ra=0, rb=1, rc=0, ub=1, fa=0, fbd=1, fc=0, db=1, rst=1, rsta=0, rstd=1)
-MODEL = spice.ROOT / "model"
 MODEL_CELLS = ["bias", "refrx", "pfd", "pump", "lpf", "ladder"]
 
 
@@ -281,12 +285,29 @@ def fit_oscillator(controls, frequencies, preset, open_frequency):
     return fit, min(real, key=lambda r: abs(r - preset))
 
 
+def ring_model(fit, vdd):
+    """Return the loop model's block values with the oscillator fitted to the ring in its band."""
+
+    # Hold the fitted quadratic flat outside the control window
+    slope, curve = fit["k1"] / fit["f_at"], fit["k2"] / fit["f_at"]
+    low, high = [1 + slope * (c - fit["v_at"]) + curve * (c - fit["v_at"]) ** 2 for c in (0.45, 1.25)]
+    shape = [1.0, slope, curve, 0.0, low, high]
+    return model.Fit(corner=spice.corner()["name"], vdd=vdd, tap_mid=fit["v_at"], tap_a=fit["v_low"],
+                     tap_b=fit["v_high"], band_mid_hz=[fit["f_at"]] * 16, shape_bands=[0, 3, 7, 15],
+                     shape=[shape] * 4, shape_points={}, gate_on=1.0, gates=[0.0, 0.2, 0.4, 0.6, 0.8, 1.0],
+                     gate_ratios=[1.0] * 6, tau_filter=1e-6, tau_bypass=1e-8, tau_bias=1e-9, pump_up=[0.0, 0.0],
+                     pump_dn=[0.0, 0.0], pump_codes=[], pump_up_measured=[], pump_dn_measured=[], delay_up=0.3e-9,
+                     delay_dn=0.3e-9, reset_pulse=0.3e-9, divider_delay=0.4e-9, r_ohm=12e3, c1_f=51e-12,
+                     c2_f=1.47e-12, r_switch=1e9, ladder_g=1e-9, ladder_i_max=1e-12)
+
+
 def model_deck(vdd, code, control, fit, ring_load, delay, stop, tag):
-    """Return the transistor detector, pump, filter and ladder around the oscillator and divider models."""
+    """Return the transistor bias, receiver, detector, pump, filter and ladder around the oscillator and divider models."""
     reference = pulse_reference(vdd, delay)
-    body = f".include {MODEL / 'oscillator.spice'}\n"
+    parameters = " ".join(f"{name}={value:.10g}" for name, value in
+                          run.ring_parameters(fit, model.Case(name=tag)).items())
+    body = run.includes() + run.digital_models(fit)
     body += core_sources(vdd, 0, code, reference, None, None)
-    parameters = " ".join(f"{name}={value:.9g}" for name, value in fit.items())
     body += f"""
 xbias vdd 0 en ib_pump ib_ring ib_ladder ib_dcc bias
 cw_ib_pump ib_pump 0 5f
@@ -308,11 +329,17 @@ xlpf vdd 0 ctrl cal lpf
 xladder vdd 0 cal t0 t1 ib_ladder ctrl ladder
 cw_ctrl ctrl 0 20f
 cring_ctrl ctrl 0 {ring_load:.4e}
-xosc ctrl fb model_oscillator f0={TARGET:.9g} ndiv={N} vdd={vdd} {parameters}
+nring ctrl b0 b1 b2 b3 vdd bias_bypass cal t0 t1 p0 p1 p2 p3 p4 s osc ring_x ring_y ring_gate ring_freq ringmodel
+.model ringmodel umbrack_ring {parameters}
+adivider_bits [p0 p1 p2 p3 p4 s] [p0_d p1_d p2_d p3_d p4_d s_d] sense
+asense [osc] [clk] sense
+xdivider clk p0_d p1_d p2_d p3_d p4_d s_d fb_d model_divider
+adrive_fb [fb_d] [fb] drive
 cw_fb fb 0 10f
-.ic v(ctrl)={control:.5f} v(xlpf.mid)={control:.5f}
+.ic v(ctrl)={control:.5f} v(xlpf.mid)={control:.5f} v(ring_x)=0 v(ring_y)=-1 v(ring_gate)=1
 {pfd_idle("xpfd.", vdd)}.option method=trap
 .control
+pre_osdi ring.osdi
 option numdgt=9
 save v(ref) v(fb) v(ctrl)
 tran 1p {stop:.6e} 0 {MODEL_MAX_STEP:.3g}
@@ -340,17 +367,21 @@ def settle_report(ref_edges, fb_edges, t, ctrl, vdd):
 
 
 def output_figures(waves, start, stop, vdd, kvco, output="clk"):
-    """Return spur, ripple and supply power over whole reference cycles from start to stop."""
+    """Return spur, ripple, supply power and the carrier's trend over whole reference cycles."""
     t = waves["t"]
-    window = (t >= start) & (t <= stop)
+
+    # Take one sample beyond each end, so that the record holds every whole cycle from start to stop
+    first = max(int(np.searchsorted(t, start, side="right")) - 1, 0)
+    window = slice(first, int(np.searchsorted(t, stop, side="left")) + 1)
     tw = t[window]
     spur = measure.spur_dbc(tw, waves[output][window], F_REF, TARGET)
+    trend = measure.carrier_trend(tw, waves[output][window], F_REF, TARGET)
     ripple = measure.ripple_amplitude(tw, waves["ctrl"][window], F_REF)
     nbfm = measure.nbfm_spur_dbc(ripple, kvco, F_REF)
     current = waves["current"][window]
     charge = np.sum(np.diff(tw) * (current[1:] + current[:-1])) / 2
     power = -charge / (tw[-1] - tw[0]) * vdd
-    return spur, ripple, nbfm, power
+    return spur, ripple, nbfm, power, trend
 
 
 def open_loop(vdd, band, code, control, kvco):
@@ -391,9 +422,10 @@ def full_settling(vdd, band, code, kvco, opened):
     is_locked = settle_report(ref_edges, fb_edges, t, waves["ctrl"], vdd)
     last = ref_edges[-(LOCK_CYCLES + 1):]
     phase = measure.static_phase_error(last, fb_edges[fb_edges > last[0] - T_REF / 2])
-    spur, ripple, nbfm, power = output_figures(waves, last[0], last[-1], vdd, kvco)
+    spur, ripple, nbfm, power, trend = output_figures(waves, last[0], last[-1], vdd, kvco)
     return dict(locked=int(is_locked), static_phase_error_ps=abs(phase) * 1e12,
                 signed_phase_error_ps=phase * 1e12, spur_dbc=spur, spur_nbfm_dbc=nbfm,
+                spur_offset_ppm=trend[0], spur_drift_ppm=trend[1],
                 ripple_mv=ripple * 1e3, power_mw=power * 1e3,
                 ctrl_final_v=float(np.mean(waves["ctrl"][(t >= last[0]) & (t <= last[-1])])),
                 settling_cpu_minutes=cpu / 60)
@@ -401,17 +433,21 @@ def full_settling(vdd, band, code, kvco, opened):
 
 def model_settling(vdd, code, kvco, band, controls, frequencies, preset, opened):
     """Run the settling from a 1 ns step on the oscillator and divider models and return the verdict."""
-    fit, control = fit_oscillator(controls, frequencies, preset, opened["frequency"])
+    fitted, control = fit_oscillator(controls, frequencies, preset, opened["frequency"])
+    blocks = ring_model(fitted, vdd)
+    blocks.divider_delay = model_fit.divider_delay(vdd)
     ring_load = ring_ctrl_load(vdd, band, control)
-    print(f"oscillator model: f = {fit['f_at'] / 1e9:.4f} GHz + {fit['k1'] / 1e6:.1f} MHz/V (c - {preset:.4f} V) "
-          f"+ {fit['k2'] / 1e6:.1f} MHz/V^2 (c - {preset:.4f} V)^2, target at ctrl {control:.4f} V; "
-          f"ring load on ctrl {ring_load * 1e15:.1f} fF", flush=True)
+    print(f"oscillator model: f = {fitted['f_at'] / 1e9:.4f} GHz + {fitted['k1'] / 1e6:.1f} MHz/V (c - {preset:.4f} V) "
+          f"+ {fitted['k2'] / 1e6:.1f} MHz/V^2 (c - {preset:.4f} V)^2, target at ctrl {control:.4f} V; divider "
+          f"delay {blocks.divider_delay * 1e12:.0f} ps, ring load on ctrl {ring_load * 1e15:.1f} fF", flush=True)
 
-    # Put the reference 1 ns ahead of the model's first feedback edge and run the pump from the start
-    first_fb = T_REF / 4
+    # Put the reference 1 ns ahead of the model's first feedback edge, which comes on the N-th ring
+    # rise, the first rise a quarter cycle after the start
+    run.compile_ring(spice.work_dir())
+    first_fb = (N - 0.75) / TARGET + blocks.divider_delay + run.BRIDGE_EDGE / 2
     delay = (first_fb - STEP - opened["latency"]) % T_REF
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run("loop_model", model_deck(vdd, code, control, fit, ring_load, delay, STOP, "loop_model"), MODEL_CELLS)
+    spice.run("loop_model", model_deck(vdd, code, control, blocks, ring_load, delay, STOP, "loop_model"), MODEL_CELLS)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     print(f"model settling run took {cpu / 60:.2f} min of CPU", flush=True)
     t, ref, fb, ctrl = measure.load_waveform(spice.work_dir() / "loop_model.txt")
@@ -423,6 +459,45 @@ def model_settling(vdd, code, kvco, band, controls, frequencies, preset, opened)
     print(f"model settling: locked {int(is_locked)}, offset over the last {LOCK_CYCLES} cycles "
           f"{phase * 1e12:.2f} ps", flush=True)
     return is_locked, cpu
+
+
+def model_comparison(vdd, code, band, controls, frequencies, preset, opened):
+    """Run the loop model fitted at the corner through the transistor probe's cycles and return its error."""
+    fitted, _ = fit_oscillator(controls, frequencies, preset, opened["frequency"])
+    blocks = ring_model(fitted, vdd)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    # Fit the pump, detector, filter and divider at the corner
+    raw = model_fit.pump(vdd, opened["control"], code)
+    up = [raw[f"i_up_{c}"] for c in model_fit.CODES]
+    dn = [-raw[f"i_dn_{c}"] for c in model_fit.CODES]
+    blocks.pump_up = [float(x) for x in np.polyfit(model_fit.CODES, up, 1)[::-1]]
+    blocks.pump_dn = [float(x) for x in np.polyfit(model_fit.CODES, dn, 1)[::-1]]
+    blocks.delay_up, blocks.delay_dn, blocks.reset_pulse = raw["up_delay"], raw["dn_delay"], raw["reset_pulse"]
+    blocks.pump_charge_ratio, blocks.pump_offset_a = model_fit.charge_fit(raw, blocks.pump_up, blocks.pump_dn,
+                                                                   blocks.reset_pulse, code)
+    blocks.r_ohm, blocks.c1_f, blocks.c2_f, _ = model_fit.filter_values(vdd, opened["control"])
+    blocks.divider_delay = model_fit.divider_delay(vdd)
+
+    # Take the transistor run's reference and fb edges at the detector
+    t, ref, fb, *_ = measure.load_waveform(spice.work_dir() / "loop_lock.txt")
+    ref_edges = measure.crossings(t, ref, vdd / 2)
+    fb_edges = measure.crossings(t, fb, vdd / 2)
+    transistor = analysis.phase_errors(ref_edges, fb_edges, T_REF)
+
+    # Start the model's ring and count so that its first fb edge falls on the transistor run's
+    phase, count = run.first_fb(fb_edges[0], blocks.divider_delay, blocks.frequency(0, opened["control"]), N)
+    stop = ref_edges[-1] + T_REF / 2
+    model_ref, model_fb, cpu = run.run_open(blocks, "loop_compare", ref_edges, stop, opened["control"], phase, N, 0,
+                                            code, count)
+    modelled = analysis.phase_errors(model_ref, model_fb, T_REF)
+    for index, (a, b) in enumerate(zip(transistor, modelled)):
+        print(f"cycle {index:2d}: fb - ref transistor {a * 1e12:8.1f} ps, model {b * 1e12:8.1f} ps", flush=True)
+    error = analysis.agreement_pct(modelled[:len(transistor)], transistor, PROBE)
+    total = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    print(f"model against transistors: largest difference {error:.1f} % of the {PROBE * 1e12:.0f} ps step; "
+          f"model run {cpu:.1f} s of CPU for {stop * 1e6:.3f} us, fit and run {total / 60:.2f} min", flush=True)
+    return error, total
 
 
 def probe_lock(vdd, band, code, kvco, opened):
@@ -474,16 +549,22 @@ def probe_lock(vdd, band, code, kvco, opened):
     zero, slope = measure.zero_charge_offset(offsets, charges)
     gain = slope / (code * PUMP_UNIT)
     print(f"zero net charge at fb - ref = {zero * 1e12:.2f} ps, charge slope {slope * 1e3:.3f} fC/ps "
-          f"({gain:.2f} of the nominal pump current), mean fb - ref over the first {QUIET_CYCLES} cycles "
-          f"{np.mean(offsets[:QUIET_CYCLES]) * 1e12:.2f} ps", flush=True)
+          f"({gain:.2f} of the nominal pump current)", flush=True)
 
-    # Take spur and ripple before the reference moves, at the ring's output because the corrector
-    # is still starting up, and the power at the end, once the corrector runs
-    quiet = ref_edges[:QUIET_CYCLES + 1]
-    spur, ripple, nbfm, _ = output_figures(waves, quiet[0], quiet[-1], vdd, kvco, output="osc")
-    last = ref_edges[-(QUIET_CYCLES + 1):]
-    _, _, _, power = output_figures(waves, last[0], last[-1], vdd, kvco, output="osc")
-    return dict(count_ok=all(count == N for count in counts), sign_ok=gain > LEAST_GAIN, phase=zero, spur=spur,
+    # Check that every offset, less the reference's move, stayed within half a ring period
+    in_lock = bool(np.all(np.abs(offsets - np.asarray(PROBE_OFFSETS)) <= IN_LOCK))
+
+    # Take spur, ripple and power over the last cycles, once the loop has settled from its start
+    # and the probe. Take the spur at the ring's output because the corrector is still starting up.
+    quiet = ref_edges[-(QUIET_CYCLES + 1):]
+    spur, ripple, nbfm, power, (shift, drift) = output_figures(waves, quiet[0], quiet[-1], vdd, kvco, output="osc")
+    settled = np.mean(offsets[-(QUIET_CYCLES + 1):-1])
+    print(f"spur over cycles {len(ref_edges) - QUIET_CYCLES - 1} to {len(ref_edges) - 2}: {spur:.2f} dBc, "
+          f"carrier {shift:+.1f} ppm from the target and drifting {drift:+.1f} ppm, mean fb - ref "
+          f"{settled * 1e12:.2f} ps ({(settled - zero) * 1e12:+.2f} ps from zero net charge), "
+          f"in lock {int(in_lock)}", flush=True)
+    return dict(count_ok=all(count == N for count in counts), sign_ok=gain > LEAST_GAIN, in_lock=in_lock,
+                phase=zero, spur=spur, spur_offset=shift, spur_drift=drift, spur_settling=settled - zero,
                 ripple=ripple, nbfm=nbfm, power=power,
                 ctrl=float(np.mean(np.interp(quiet, t, waves["ctrl"]))), cpu=cpu)
 
@@ -510,15 +591,23 @@ def main(argv):
         # Settle on the oscillator and divider models, then probe the transistor loop in lock
         settled, model_cpu = model_settling(vdd, code, kvco, band, controls, frequencies, control, opened)
         probe = probe_lock(vdd, band, code, kvco, opened)
-        print(f"model settling locked {int(settled)}, transistor counts right {int(probe['count_ok'])}, "
-              f"correction of the right sign {int(probe['sign_ok'])}", flush=True)
-        figures = dict(locked=int(settled and probe["count_ok"] and probe["sign_ok"]), model_locked=int(settled),
+        print(f"model settling locked {int(settled)}, transistor run in lock {int(probe['in_lock'])}, "
+              f"counts right {int(probe['count_ok'])}, correction of the right sign {int(probe['sign_ok'])}",
+              flush=True)
+        figures = dict(locked=int(settled and probe["in_lock"] and probe["count_ok"] and probe["sign_ok"]),
+                       model_locked=int(settled), transistor_in_lock=int(probe["in_lock"]),
                        counts_right=int(probe["count_ok"]), corrects_right=int(probe["sign_ok"]),
                        static_phase_error_ps=abs(probe["phase"]) * 1e12,
                        signed_phase_error_ps=probe["phase"] * 1e12, spur_dbc=probe["spur"],
+                       spur_offset_ppm=probe["spur_offset"], spur_drift_ppm=probe["spur_drift"],
+                       spur_settling_ps=probe["spur_settling"] * 1e12,
                        spur_nbfm_dbc=probe["nbfm"], ripple_mv=probe["ripple"] * 1e3,
                        power_mw=probe["power"] * 1e3, ctrl_final_v=probe["ctrl"],
                        settling_cpu_minutes=model_cpu / 60, transistor_cpu_minutes=probe["cpu"] / 60)
+
+        # Run the loop model through the probe's cycles
+        error, compare_cpu = model_comparison(vdd, code, band, controls, frequencies, control, opened)
+        figures.update(model_error_pct=error, model_cpu_minutes=compare_cpu / 60)
 
     figures.update(kvco_mhz_per_v=kvco / 1e6, pump_code=code, band=band,
                    cpu_minutes=resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60)
