@@ -5,7 +5,7 @@ CORNER ?= tt
 RUN ?= build/run
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff loop loop-full osc pump dcc divider ctrl_cap tables plots clean
+.PHONY: check test signoff loop loop-full osc pump dcc divider ctrl_cap crossings tables plots clean
 
 # Run the tests and the sign-off
 check: test signoff
@@ -34,6 +34,10 @@ plots:
 	$(PYTHON) -m umbrack.plots --osc $(SIGNOFF_RUNS)/osc/tt --loop $(SIGNOFF_RUNS)/loop/tt \
 	  --label "schematic, signoff run at tt" \
 	  --loop-label "signoff run at tt, schematic with oscillator and divider models"
+
+# Run each block's shortest bench at the corner crossings, outside the sign-off
+crossings:
+	$(PYTHON) -m umbrack.crossings
 
 # Regenerate the kit tables
 tables:

@@ -24,3 +24,5 @@ Running the steps
 -----------------
 
 Set ``UMBRACK_DIR`` to a run folder and run ``python3 model/swap.py`` with the step numbers (0 to 4) and ``--stop-us`` for the run length. Each step writes its decks in a subfolder ``step<n>`` and prints its figures as ``step<n>_<name> = <value>``.
+
+The swap runner and its decks were retired once the behavioural model (``model/``, ``umbrack/model/``) replaced them, so the commands above no longer run on the current tree.

@@ -1,0 +1,358 @@
+Corner crossings
+================
+
+The sign-off corners move process, supply, temperature and the passives together: ss runs at 1.71 V and 125 C with res and cap high, ff at 1.89 V and -40 C with res and cap low. A block can meet both and still fail where the specification's ranges (supply 1.8 V +- 5 %, -40 to 125 C) combine the other way. Each block's shortest bench is therefore run once at four crossings, outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 14 40
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - res, cap
+     - Case
+   * - ss_cold
+     - ss
+     - 1.71 V
+     - -40 C
+     - typical
+     - slow and cold
+   * - ff_hot
+     - ff
+     - 1.71 V
+     - 125 C
+     - typical
+     - fast and hot at low supply
+   * - ss_rc_low
+     - ss
+     - 1.71 V
+     - 125 C
+     - low
+     - slow transistors against low passives
+   * - ff_rc_high
+     - ff
+     - 1.89 V
+     - -40 C
+     - high
+     - fast transistors against high passives
+
+Running the crossings
+---------------------
+
+You run every bench at every crossing with ``make crossings``, or a part of them with::
+
+   python3 -m umbrack.crossings --block bias --crossing ss_cold
+
+``--block`` and ``--crossing`` may be repeated. A block selects the bench that covers it, so ``--block pfd`` runs the pump bench. ``--drift`` adds the drift bench to the ring, and ``--table`` prints the verdicts of the kept runs as the table below without running anything.
+
+Every run has its own folder, ``build/crossings/CROSSING/BENCH``. The script writes the kit's model header for the crossing there (``header.spice``, in the form that the sign-off corners use) and starts the bench with ``SIGNOFF_HEADER``, ``SIGNOFF_DIR``, ``SIGNOFF_VDD`` and ``SIGNOFF_TEMP`` pointing at it. The corner's name is the process (ss or ff), because the osc and divider benches size their runs from a speed guess keyed on that name. The folder keeps the decks, the ngspice logs, the bench's output (``bench.out``, ``bench.err``) and ``run.json`` with the exit status and CPU time. After a run the script checks that every deck in the folder includes the crossing's header. A bench that stops with an error, a deck without the header and a judged figure that was not printed each count as a failure.
+
+Limits
+------
+
+A figure is judged against its row of the specification where one exists, and otherwise against the block's design target or the bench's own limit. A bench that prints ``fail:`` lines judges itself, and those lines are its misses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 26 20 28
+
+   * - Bench
+     - Blocks
+     - Figure
+     - Limit
+     - Source
+   * - bias
+     - bias
+     - ``i_pump_ua``, ``i_ring_ua``
+     - 5 to 20 uA, 20 to 80 uA
+     - half to twice the nominal 10 and 40 uA, which the pump code (1 to 31, 16 at nominal) can take up
+   * - bias
+     - bias
+     - ``startup_ns``, ``power_uw``
+     - under 500 ns, under 300 uW
+     - the bench itself
+   * - refrx
+     - refrx
+     - ``duty_pct``, ``out_low_v``, ``out_high_v``, ``power_uw``
+     - 40 to 60 %, rails within 5 % of vdd, under 300 uW
+     - the bench itself (the controller samples up and dn on the falling edge of ref, and the receiver's line of the power budget)
+   * - ladder
+     - lpf, ladder
+     - ``ctrl_a_after_mid_v``, ``ctrl_b_after_a_v``
+     - at least 0.45 V, at most 1.25 V
+     - control window
+   * - ladder
+     - lpf, ladder
+     - ``settle_*_ns``, ``ctrl_leak_na``
+     - under 256 ns (8 reference cycles), under 37 nA
+     - the bench itself
+   * - divider
+     - prescaler, counter
+     - ``divider_ok``
+     - 1
+     - divider overspeed row
+   * - pump
+     - pfd, pump
+     - ``gain_error_pct``, ``mismatch_pct``
+     - at most 10 %, at most 5 %
+     - specification (detector gain, pump match)
+   * - pump
+     - pfd, pump
+     - ``small_phase_gain``
+     - at least 0.5
+     - no dead zone: the charge step between +5 and -5 degrees is at least half of I_cp/2pi
+   * - osc
+     - ring
+     - ``f_low_ghz``, ``f_high_ghz``, ``overlap_pct``
+     - at most 0.5 GHz, at least 1.0 GHz, at least 10 %
+     - specification
+   * - osc
+     - ring
+     - ``ring_duty_min_pct``, ``ring_duty_max_pct``
+     - 40 to 60 %
+     - ring duty rows
+   * - osc
+     - ring
+     - ``reach_low_pct``, ``reach_high_pct``
+     - at least 18 %
+     - band reach
+   * - osc
+     - ring
+     - ``f_high_ghz`` at ss, ``f_low_ghz`` at ff
+     - at least 1.15 GHz, at most 0.45 GHz
+     - schematic margin for extraction
+   * - drift
+     - ring
+     - ``drift_margin_v``
+     - at least 0 V
+     - drift row
+   * - dcc
+     - dcc, clkbuf
+     - ``duty_error_pct``
+     - at most 2 %
+     - specification (duty cycle)
+   * - dcc
+     - dcc, clkbuf
+     - ``settle_ns``, ``edge_ps``
+     - at most 2000 ns, at most 100 ps
+     - corrector settling and buffer edge targets
+
+Results
+-------
+
+Every figure below is from the schematic with estimated wire loads, made by ``python3 -m umbrack.crossings`` on 2026-12-22. Each run's folder is ``build/crossings/CROSSING/BENCH`` (for example ``build/crossings/ss_cold/bias``). Figures are named as the bench prints them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 9 11 52 16
+
+   * - Blocks
+     - Bench
+     - Crossing
+     - Figures
+     - Verdict
+   * - bias
+     - bias
+     - ss_cold
+     - i_pump_ua 0.3616, i_ring_ua 1.44, startup_ns 67.36, power_uw 6.786, i_pump_off_na 0.001093
+     - miss: i_pump_ua 0.3616, at least 5 and at most 20 (half to twice nominal); i_ring_ua 1.44, at least 20 and at most 80 (half to twice nominal)
+   * - bias
+     - bias
+     - ff_hot
+     - i_pump_ua 11.43, i_ring_ua 45.64, startup_ns 25.89, power_uw 178.7, i_pump_off_na 0.1035
+     - pass
+   * - bias
+     - bias
+     - ss_rc_low
+     - i_pump_ua 15.69, i_ring_ua 62.64, startup_ns 36.42, power_uw 244.5, i_pump_off_na 0.07364
+     - pass
+   * - bias
+     - bias
+     - ff_rc_high
+     - i_pump_ua 6.954, i_ring_ua 27.76, startup_ns 15.39, power_uw 122.2, i_pump_off_na 0.001289
+     - pass
+   * - refrx
+     - refrx
+     - ss_cold
+     - duty_pct 50.2, delay_rise_ps 249.9, delay_fall_ps 312.8, rise_ps 65.44, fall_ps 54.01, out_low_v -0.03604, out_high_v 1.762, power_uw 4.649
+     - pass
+   * - refrx
+     - refrx
+     - ff_hot
+     - duty_pct 50.04, delay_rise_ps 219.2, delay_fall_ps 231.9, rise_ps 54.8, fall_ps 52.39, out_low_v -0.01178, out_high_v 1.743, power_uw 5.984
+     - pass
+   * - refrx
+     - refrx
+     - ss_rc_low
+     - duty_pct 50.04, delay_rise_ps 267.2, delay_fall_ps 281, rise_ps 67.92, fall_ps 65.1, out_low_v -0.01856, out_high_v 1.749, power_uw 5.024
+     - pass
+   * - refrx
+     - refrx
+     - ff_rc_high
+     - duty_pct 50.12, delay_rise_ps 180.2, delay_fall_ps 219.3, rise_ps 43.86, fall_ps 40.21, out_low_v -0.01823, out_high_v 1.929, power_uw 6.263
+     - pass
+   * - lpf, ladder
+     - ladder
+     - ss_cold
+     - ctrl_a_after_mid_v 0.6001, ctrl_b_after_a_v 0.9968, ctrl_mid_after_b_v 0.8008, spacing_low_mv 197.1, spacing_high_mv 198.3, settle_mid_a_ns 174, settle_a_b_ns 599.8, settle_b_mid_ns 314.2, ctrl_leak_na 1.332e-06
+     - miss: a to b settles in 600 ns (bench limit); b to mid settles in 314 ns (bench limit)
+   * - lpf, ladder
+     - ladder
+     - ff_hot
+     - ctrl_a_after_mid_v 0.4622, ctrl_b_after_a_v 1.055, ctrl_mid_after_b_v 0.7599, spacing_low_mv 300, spacing_high_mv 299.7, settle_mid_a_ns 137.7, settle_a_b_ns 149.9, settle_b_mid_ns 104.5, ctrl_leak_na 1.127
+     - pass
+   * - lpf, ladder
+     - ladder
+     - ss_rc_low
+     - ctrl_a_after_mid_v 0.4561, ctrl_b_after_a_v 1.13, ctrl_mid_after_b_v 0.7935, spacing_low_mv 340.8, spacing_high_mv 342.8, settle_mid_a_ns 131.1, settle_a_b_ns 139.4, settle_b_mid_ns 107.4, ctrl_leak_na 0.3994
+     - pass
+   * - lpf, ladder
+     - ladder
+     - ff_rc_high
+     - ctrl_a_after_mid_v 0.6547, ctrl_b_after_a_v 1.036, ctrl_mid_after_b_v 0.8479, spacing_low_mv 193.2, spacing_high_mv 191.4, settle_mid_a_ns 104.3, settle_a_b_ns 174.3, settle_b_mid_ns 96.1, ctrl_leak_na -0.0001623
+     - pass
+   * - prescaler, counter
+     - divider
+     - ss_cold
+     - divider_ok 1, divider_f_ghz 1.311
+     - pass
+   * - prescaler, counter
+     - divider
+     - ff_hot
+     - divider_ok 1, divider_f_ghz 2.002
+     - pass
+   * - prescaler, counter
+     - divider
+     - ss_rc_low
+     - divider_ok 1, divider_f_ghz 1.472
+     - pass
+   * - prescaler, counter
+     - divider
+     - ff_rc_high
+     - divider_ok 1, divider_f_ghz 2.302
+     - pass
+   * - pfd, pump
+     - pump
+     - ss_cold
+     - gain_error_pct 1.671, mismatch_pct 0.5613, small_phase_gain 0.7948, reset_pulse_ps 377.1, i_cp_ua 29.43
+     - pass
+   * - pfd, pump
+     - pump
+     - ff_hot
+     - gain_error_pct 3.418, mismatch_pct 0.5109, small_phase_gain 1.112, reset_pulse_ps 232.4, i_cp_ua 29.6
+     - pass
+   * - pfd, pump
+     - pump
+     - ss_rc_low
+     - gain_error_pct 3.884, mismatch_pct 0.3995, small_phase_gain 1.157, reset_pulse_ps 309.6, i_cp_ua 29.57
+     - pass
+   * - pfd, pump
+     - pump
+     - ff_rc_high
+     - gain_error_pct 2.625, mismatch_pct 1.741, small_phase_gain 1.07, reset_pulse_ps 228.7, i_cp_ua 29.67
+     - pass
+   * - ring
+     - osc
+     - ss_cold
+     - f_low_ghz 0.129, f_high_ghz 1.16, overlap_pct 87.83, ring_duty_min_pct 50.1, ring_duty_max_pct 51.03, reach_low_pct 45.46, reach_high_pct 34.43, kvco_per_v 1.272, f_max_ghz 1.192
+     - pass
+   * - ring
+     - osc
+     - ff_hot
+     - f_low_ghz 0.2204, f_high_ghz 1.744, overlap_pct 70.2, ring_duty_min_pct 45.63, ring_duty_max_pct 46.42, reach_low_pct 30.98, reach_high_pct 20.45, kvco_per_v 0.898, f_max_ghz 1.82
+     - pass
+   * - ring
+     - osc
+     - ss_rc_low
+     - f_low_ghz 0.2338, f_high_ghz 1.296, overlap_pct 81.25, ring_duty_min_pct 50.08, ring_duty_max_pct 51.62, reach_low_pct 30.94, reach_high_pct 18.91, kvco_per_v 0.724, f_max_ghz 1.338
+     - pass
+   * - ring
+     - osc
+     - ff_rc_high
+     - f_low_ghz 0.1651, f_high_ghz 1.951, overlap_pct 74.03, ring_duty_min_pct 48.35, ring_duty_max_pct 49.34, reach_low_pct 37.26, reach_high_pct 31.29, kvco_per_v 1.154, f_max_ghz 2.093
+     - pass
+   * - ring
+     - drift
+     - ss_cold
+     - drift_margin_v -0.019
+     - miss: drift_margin_v -0.019, at least 0 (drift_margin)
+   * - ring
+     - drift
+     - ff_hot
+     - drift_margin_v 0.1489
+     - pass
+   * - ring
+     - drift
+     - ss_rc_low
+     - drift_margin_v 0.089
+     - pass
+   * - ring
+     - drift
+     - ff_rc_high
+     - drift_margin_v 0.2862
+     - pass
+   * - dcc, clkbuf
+     - dcc
+     - ss_cold
+     - duty_error_pct 49.08, settle_ns 1000, edge_ps 2106, power_mw 0.28
+     - miss: duty_error_pct 49.08, at most 2 (specification, duty); edge_ps 2106, at most 100 (block target)
+   * - dcc, clkbuf
+     - dcc
+     - ff_hot
+     - duty_error_pct 1.499, settle_ns 916.6, edge_ps 57, power_mw 1.465
+     - pass
+   * - dcc, clkbuf
+     - dcc
+     - ss_rc_low
+     - duty_error_pct 1.004, settle_ns 672.9, edge_ps 65.7, power_mw 1.415
+     - pass
+   * - dcc, clkbuf
+     - dcc
+     - ff_rc_high
+     - duty_error_pct 0.732, settle_ns 732.7, edge_ps 46.3, power_mw 1.682
+     - pass
+
+The benches took 20.9, 18.9, 18.4 and 19.0 CPU-minutes at ss_cold, ff_hot, ss_rc_low and ff_rc_high, 77 in all. The divider bench is the longest (6.4 to 8.8 minutes a crossing) and the bias bench the shortest (2 s).
+
+The receiver bench at the sign-off corners gives the same figures as at the crossings that share their transistors and supply, because the receiver holds no passives: rising delays of 217, 267 and 180 ps at tt, ss and ff, falling delays of 249, 281 and 219 ps, and a duty cycle of 50.0 to 50.1 %.
+
+Misses
+------
+
+Four runs miss at the slow and cold crossing, and none at the other three. Each has its own design note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 40 34
+
+   * - Blocks
+     - Crossing
+     - Miss
+     - Cause
+   * - bias
+     - ss_cold
+     - The reference stays at 0.36 uA (pump output) and 1.44 uA (ring output) after en, where ss gives 10.6 and 42.3 uA. Short transients of the reference alone show it stuck at tt and ff at -40 C and 1.71 V too.
+     - The start-up device holds gp at gn, and gn (0.61 V) is too low at -40 C for the release device to let go. See the note on the bias stuck at a low current when cold.
+   * - lpf, ladder
+     - ss_cold
+     - Tap A to B settles in 600 ns and B to mid in 314 ns, against 256 ns.
+     - The filter's bypass switch measures 12.5 kOhm near ctrl = 0.95 V, so C1 charges through R. See the note on the filter bypass switch.
+   * - ring
+     - ss_cold
+     - ``drift_margin_v`` = -0.019 V: band 0, kept at -40 C for 0.75 GHz, needs ctrl = 0.431 V at 125 C.
+     - The bias current's rise with temperature, with the target falling near band 0. See the note on band drift at ss with typical passives.
+   * - dcc, clkbuf
+     - ss_cold
+     - At 1 GHz the outputs carry about one cycle in ten (worst cycle 49.1 % from 50 %, edge 2.1 ns). 0.5 GHz settles within 0.53 %.
+     - The duty-adjust stages' edge references fall to 4 to 5 uA at -40 C, and the starved nodes no longer swing within a half period. See the note on the corrector at 1 GHz.
+
+Some figures pass with little margin, and you should watch them when the blocks change:
+
+- The detector's reset pulse is 377 ps at ss_cold against 310 ps at ss, and its gain across +-5 degrees falls to 0.79 of I_cp/2pi. The gain error at 350 degrees stays at 1.7 %.
+- The ladder's buffer puts ctrl at 0.456 V on tap A at ss_rc_low and 0.462 V at ff_hot, 6 and 12 mV inside the control window.
+- The ring's reach above the mid tap is 18.9 % at ss_rc_low, against 18 %.
+- The bias gives 15.7 uA at ss_rc_low and 7.0 uA at ff_rc_high, inside the half to twice nominal that the pump code can take up.
+- The ring's gain near 1 GHz is 1.27 f per volt at ss_cold, above the 0.71 to 1.20 of the sign-off corners. The ladder's tap spacing is smaller there (197 mV), so the calibration's count difference stays near that of tt.
+- The bias bench judges its start-up time against 90 % of the current that the run ends with, so it passed the stuck reference at ss_cold. The crossings judge the output currents instead.
