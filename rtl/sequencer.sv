@@ -26,7 +26,7 @@ module sequencer (
 );
 
   localparam logic [9:0] TARGET = 10'd32;
-  localparam logic [9:0] BAND_TOLERANCE = 10'd5;
+  localparam logic [9:0] TAP_TARGET = 10'd128;
   localparam logic [7:0] POWER_UP_CYCLES = 8'd32;
   localparam logic [7:0] CLOSE_CYCLES = 8'd8;
 
@@ -184,33 +184,26 @@ module sequencer (
                       state <= TAP_B;
                     end
 
+                    // Stop when an end band can't reach the target between the taps
                     default: begin
                       difference <= $signed({1'b0, meter_count}) - $signed({1'b0, count_a});
-                      state <= CLOSE;
+                      if ((band == 4'd0 && meter_count < TAP_TARGET) ||
+                          (band == 4'd15 && count_a > TAP_TARGET)) begin
+                        band_fail <= 1'b1;
+                        state <= STOPPED;
+                      end else begin
+                        state <= CLOSE;
+                      end
                     end
                   endcase
                 end
             endcase
 
           // Keep the band whose count is nearer the target
-          CHOOSE:
-            if (base != 4'd15 && slow_distance < fast_distance) begin
-              band <= base + 4'd1;
-              if (slow_distance > BAND_TOLERANCE) begin
-                band_fail <= 1'b1;
-                state <= STOPPED;
-              end else begin
-                state <= TAP_A;
-              end
-            end else begin
-              band <= base;
-              if (fast_distance > BAND_TOLERANCE) begin
-                band_fail <= 1'b1;
-                state <= STOPPED;
-              end else begin
-                state <= TAP_A;
-              end
-            end
+          CHOOSE: begin
+            band <= base != 4'd15 && slow_distance < fast_distance ? base + 4'd1 : base;
+            state <= TAP_A;
+          end
 
           CLOSE:
             if (timer == CLOSE_CYCLES - 8'd1) begin

@@ -70,16 +70,57 @@ def test_margin_inside_and_outside(control, expected):
     assert drift.margin(control) == pytest.approx(expected)
 
 
-@pytest.mark.parametrize("frequency, fails", [
-    (1.15e9, False),    # 36.8 counts, 4.8 off
-    (1.17e9, True),     # 37.4 counts
-    (0.85e9, False),    # 27.2 counts, 4.8 off
-    (0.83e9, True),     # 26.6 counts
+# Band 0 at tap B and band 15 at tap A
+REACH = {0: 1.1e9, 15: 0.5e9}
+
+
+@pytest.mark.parametrize("band, target, fails", [
+    (0, 1.05e9, False),     # in reach below tap B
+    (0, 1.15e9, True),      # beyond tap B
+    (15, 0.55e9, False),    # in reach above tap A
+    (15, 0.45e9, True),     # below tap A
+    (1, 2.0e9, False),      # a band between never fails
+    (14, 0.1e9, False),
 ])
-def test_band_fail_either_side(frequency, fails):
-    assert drift.band_fails(frequency, 1.0e9) is fails
+def test_band_fail_only_at_the_ends(band, target, fails):
+    assert drift.band_fails(band, target, REACH) is fails
 
 
-def test_band_fail_needs_positive_frequencies():
+@pytest.mark.parametrize("band, target, reach", [
+    (16, 1.0e9, REACH),
+    (0, 0.0, REACH),
+    (0, 1.0e9, {0: 1.1e9}),
+    (15, 1.0e9, {0: 1.1e9, 15: 0.0}),
+])
+def test_band_fail_refuses_bad_inputs(band, target, reach):
     with pytest.raises(ValueError):
-        drift.band_fails(0.0, 1.0e9)
+        drift.band_fails(band, target, reach)
+
+
+TAPS = {"a": 0.6, "mid": 0.85, "b": 1.1}
+
+
+def test_search_into_band_fail_counts_as_negative_margin():
+    # Slow and cold: band 0 at 0.75 GHz on the mid tap and 0.95 GHz on tap B, target 1 GHz
+    middle = {band: 0.75e9 / (1.0 + 0.15 * band) for band in range(16)}
+    reach = {0: 0.95e9, 15: 0.9 * middle[15]}
+    band = drift.search(middle, 1.0e9)
+    assert band == 0
+    assert drift.band_fails(band, 1.0e9, reach)
+    # 0.2 GHz over 0.25 V, so 1 GHz needs 0.0625 V beyond tap B
+    assert drift.fail_margin(band, 1.0e9, TAPS, middle[0], reach[0]) == pytest.approx(-0.0625)
+
+
+def test_slowest_band_fail_counts_as_negative_margin():
+    middle = {band: 1.0e9 - 50e6 * band for band in range(16)}
+    reach = {0: 1.2e9, 15: 0.2e9}
+    band = drift.search(middle, 0.15e9)
+    assert band == 15
+    assert drift.band_fails(band, 0.15e9, reach)
+    # 0.05 GHz over 0.25 V, so 0.15 GHz needs 0.25 V below tap A
+    assert drift.fail_margin(band, 0.15e9, TAPS, middle[15], reach[15]) == pytest.approx(-0.25)
+
+
+def test_fail_margin_only_for_end_bands():
+    with pytest.raises(ValueError, match="band 7"):
+        drift.fail_margin(7, 0.6e9, TAPS, 0.65e9, 0.7e9)

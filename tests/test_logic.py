@@ -168,3 +168,26 @@ def test_slip_interval_needs_edges():
     period = 1 / F_REF
     with pytest.raises(ValueError, match="too few edges"):
         logic.slip_interval(edges(period, 100), [], 0.0, 90 * period)
+
+
+class LineRing:
+    """Ring whose frequency rises 0.8 of itself per volt about the mid tap."""
+
+    tap_mid, tap_a, tap_b = 0.85, 0.6, 1.1
+    band_mid_hz = [1.2e9] * 16
+
+    def frequency(self, band, ctrl, scale=1.0, gain=1.0):
+        return scale * self.band_mid_hz[band] * (1.0 + gain * 0.8 * (ctrl - self.tap_mid))
+
+
+def test_reach_gain_puts_the_target_between_the_taps():
+    ring = LineRing()
+    scale = 0.75 * 1.0e9 / 1.2e9
+    gain = logic.reach_gain(ring, 0, scale, 1.0e9, 0.8)
+    assert ring.frequency(0, 0.85 + 0.8 * 0.25, scale, gain) == pytest.approx(1.0e9, rel=1e-6)
+    assert ring.frequency(0, ring.tap_b, scale, gain) > 1.0e9
+
+
+def test_reach_gain_refuses_a_target_out_of_range():
+    with pytest.raises(ValueError, match="gain_scale"):
+        logic.reach_gain(LineRing(), 0, 0.1, 1.0e9, 0.8)

@@ -38,7 +38,7 @@ def test_controller_with_behavioural_ring(tmp_path):
     failures = re.search(r"^ctrl_tb: failures = (\d+)$", output, re.M)
     cases = re.search(r"^ctrl_tb: cases = (\d+)$", output, re.M)
     assert failures and cases, "testbench did not finish"
-    assert int(cases.group(1)) == 12
+    assert int(cases.group(1)) == 15
     assert int(failures.group(1)) == 0, "\n".join(line for line in output.splitlines() if "FAIL" in line)
 
 

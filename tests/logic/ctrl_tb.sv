@@ -257,9 +257,43 @@ module ctrl_tb;
     write(3'd0, 8'd0);
     ring_scale = 0.3;
     write(3'd0, 8'd1);
+    cycles(400);
+    read(3'd2, status);
+    check(!status[3] && status[4], $sformatf("no band_fail before the tap counts (status %b)", status));
+    cycles(400);
+    read(3'd2, status);
+    read(3'd3, value);
+    check(status[3] && !status[4] && !loop_en && value == 0,
+          $sformatf("band_fail in band %0d, sequence stopped (status %b)", value, status));
+    ring_scale = 1.0;
+
+    // Steeper ring, so that an end band 25 % off at the mid tap still reaches the target between the taps
+    $display("ctrl_tb: band 0 slow at the mid tap but in reach");
+    cases++;
+    gain = 1.6;
+    ring_scale = 0.75 * 32 * F_REF / f_mid[0];
+    cold_start(32, took);
+    read(3'd3, value);
+    check(value == 0, $sformatf("band %0d kept", value));
+
+    $display("ctrl_tb: band 15 fast at the mid tap but in reach");
+    cases++;
+    ring_scale = 1.25 * 32 * F_REF / f_mid[15];
+    cold_start(32, took);
+    read(3'd3, value);
+    check(value == 15, $sformatf("band %0d kept", value));
+    gain = 0.8;
+
+    $display("ctrl_tb: ring too fast in every band");
+    cases++;
+    write(3'd0, 8'd0);
+    ring_scale = 1.4 * 32 * F_REF / f_mid[15];
+    write(3'd0, 8'd1);
     cycles(800);
     read(3'd2, status);
-    check(status[3] && !status[4] && !loop_en, $sformatf("band_fail, sequence stopped (status %b)", status));
+    read(3'd3, value);
+    check(status[3] && !status[4] && !loop_en && value == 15,
+          $sformatf("band_fail in band %0d, sequence stopped (status %b)", value, status));
     ring_scale = 1.0;
 
     $display("ctrl_tb: dead fb");
@@ -269,7 +303,7 @@ module ctrl_tb;
     write(3'd0, 8'd1);
     cycles(800);
     read(3'd2, status);
-    check(status[3] && !status[4], $sformatf("dead fb ends in band_fail (status %b)", status));
+    check(status[3] && !status[4] && !loop_en, $sformatf("dead fb ends in band_fail (status %b)", status));
     ring_scale = 1.0;
 
     $display("ctrl_tb: enable and reset dropped mid-sequence");

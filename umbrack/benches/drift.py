@@ -9,9 +9,8 @@ from umbrack import measure, spice
 TARGETS = (0.5e9, 0.75e9, 1.0e9)
 COLD, HOT = -40.0, 125.0
 WINDOW = (0.45, 1.25)
-# Counts of 32 that the calibration allows the kept band to be off before it sets band_fail
-BAND_FAIL_COUNTS = 5
 BANDS = range(16)
+FASTEST, SLOWEST = 0, 15
 BITS = (8, 4, 2, 1)
 SETTLE_CYCLES = 3
 CYCLES = 6
@@ -36,23 +35,28 @@ def guess_frequency(band, temperature, control, middle=None):
 
 
 def ladder_taps(vdd):
-    """Return the ladder's mid tap on ctrl at each temperature end."""
+    """Return the ladder's taps on ctrl by temperature end, as {temperature: {"mid", "a", "b"}}."""
     body = [
         "vdd vdd 0 {vdd}",
         "ven en 0 {vdd}",
         "vcal cal 0 {vdd}",
+        "vt0 t0 0 0",
+        "vt1 t1 0 0",
         "xbias vdd 0 en ib_pump ib_ring ib_ladder ib_dcc bias",
-        "xladder vdd 0 cal 0 0 ib_ladder ctrl ladder",
+        "xladder vdd 0 cal t0 t1 ib_ladder ctrl ladder",
     ]
     for name in ("pump", "ring", "dcc"):
         body += [f"v{name} ib_{name}_load 0 {{vdd-0.7}}", f"r{name} ib_{name} ib_{name}_load 1k"]
     body += [".control"]
     for label, temperature in (("cold", COLD), ("hot", HOT)):
-        body += [f"option temp={temperature}", "op", f'echo "tap_mid_{label} = $&v(ctrl)"']
+        body += [f"option temp={temperature}"]
+        for tap, t0, t1 in (("mid", 0, 0), ("a", vdd, 0), ("b", 0, vdd)):
+            body += [f"alter vt0 dc={t0}", f"alter vt1 dc={t1}", "op", f'echo "tap_{tap}_{label} = $&v(ctrl)"']
     body += ["quit", ".endc"]
     figures, _ = spice.run("drift_taps", "\n".join(body), TAP_CELLS)
     try:
-        return {COLD: figures["tap_mid_cold"], HOT: figures["tap_mid_hot"]}
+        return {temperature: {tap: figures[f"tap_{tap}_{label}"] for tap in ("mid", "a", "b")}
+                for label, temperature in (("cold", COLD), ("hot", HOT))}
     except KeyError as missing:
         raise spice.SimulationError(f"ladder tap {missing} was not measured")
 
@@ -154,11 +158,36 @@ def search(middle, target):
     return min(candidates, key=lambda candidate: abs(middle[candidate] - target))
 
 
-def band_fails(frequency, target):
-    """Return True when the kept band's count at the mid tap is more than BAND_FAIL_COUNTS off 32."""
-    if not (frequency > 0 and target > 0):
-        raise ValueError("frequency and target must be positive")
-    return abs(32 * frequency / target - 32) > BAND_FAIL_COUNTS
+def band_fails(band, target, reach):
+    """Return True when the calibration would set band_fail for the kept band.
+
+    reach holds band 0's frequency at tap B and band 15's at tap A. Only an end band can
+    fail, when the target lies beyond the reach between the taps. Any band between is
+    the nearer of a pair that brackets the target.
+    """
+    if band not in BANDS:
+        raise ValueError(f"band {band} is not a band")
+    if not (target > 0 and all(reach.get(end, 0) > 0 for end in (FASTEST, SLOWEST))):
+        raise ValueError("target and the reach of bands 0 and 15 must be positive")
+    if band == FASTEST:
+        return target > reach[FASTEST]
+    if band == SLOWEST:
+        return target < reach[SLOWEST]
+    return False
+
+
+def fail_margin(band, target, taps, middle, reach):
+    """Return how far ctrl would have to go beyond the tap of an end band to reach target, as a negative margin.
+
+    The band is solved between the mid tap and the tap at its end and extended beyond it.
+    """
+    if band == FASTEST:
+        control = solve([taps["mid"], taps["b"]], [middle, reach], target)
+        return taps["b"] - control
+    if band == SLOWEST:
+        control = solve([taps["a"], taps["mid"]], [reach, middle], target)
+        return control - taps["a"]
+    raise ValueError(f"band {band} can't set band_fail")
 
 
 def solve(controls, frequencies, target):
@@ -193,10 +222,12 @@ def main(argv=None):
     print(f"drift bench at corner {corner['name']}, process {corner['process']}, vdd {vdd} V, "
           f"temperatures {COLD:g} and {HOT:g} C set in the decks", flush=True)
 
-    # Measure the mid tap at both ends
-    taps = ladder_taps(vdd)
+    # Measure the ladder's taps at both ends
+    ladder = ladder_taps(vdd)
+    taps = {temperature: ladder[temperature]["mid"] for temperature in (COLD, HOT)}
     for temperature in (COLD, HOT):
-        print(f"mid tap at {temperature:g} C: {taps[temperature]:.4f} V", flush=True)
+        print(f"taps at {temperature:g} C: A {ladder[temperature]['a']:.4f} V, mid {taps[temperature]:.4f} V, "
+              f"B {ladder[temperature]['b']:.4f} V", flush=True)
 
     # Take every band at the mid tap at both ends
     points = [(band, temperature, taps[temperature], guess_frequency(band, temperature, 0.85))
@@ -204,9 +235,22 @@ def main(argv=None):
     middle = {COLD: {}, HOT: {}}
     for (band, temperature, _, _), frequency in zip(points, sweep(points, vdd, "drift_bands")):
         middle[temperature][band] = frequency
+
+    # Take band 0 at tap B and band 15 at tap A, the reach that band_fail is judged on
+    ends = []
+    for temperature in (COLD, HOT):
+        for band, tap in ((FASTEST, "b"), (SLOWEST, "a")):
+            control = ladder[temperature][tap]
+            ends.append((band, temperature, control,
+                         guess_frequency(band, temperature, control, middle[temperature][band])))
+    reach = {COLD: {}, HOT: {}}
+    for (band, temperature, _, _), frequency in zip(ends, sweep(ends, vdd, "drift_reach")):
+        reach[temperature][band] = frequency
     for temperature in (COLD, HOT):
         row = " ".join(f"{middle[temperature][band] / 1e9:.3f}" for band in BANDS)
         print(f"mid tap at {temperature:g} C, bands 0 to 15: {row} GHz", flush=True)
+        print(f"reach at {temperature:g} C: band 0 {reach[temperature][FASTEST] / 1e9:.4f} GHz at tap B, "
+              f"band 15 {reach[temperature][SLOWEST] / 1e9:.4f} GHz at tap A", flush=True)
 
     # Search at one end, then lock at the other
     cases = []
@@ -216,14 +260,18 @@ def main(argv=None):
             print(f"target {target / 1e9:.2f} GHz: search at {start:g} C keeps band {band} "
                   f"({middle[start][band] / 1e9:.4f} GHz at the mid tap, {100 * (middle[start][band] / target - 1):+.1f} %)",
                   flush=True)
-            if band_fails(middle[start][band], target):
-                print(f"note: band {band} is more than {BAND_FAIL_COUNTS} counts off at {start:g} C, "
-                      "so the calibration would set band_fail and stop", flush=True)
-            cases.append((target, start, end, band))
+            failed = None
+            if band_fails(band, target, reach[start]):
+                failed = fail_margin(band, target, ladder[start], middle[start][band], reach[start][band])
+                tap = "B" if band == FASTEST else "A"
+                print(f"band_fail: band {band} gives {reach[start][band] / 1e9:.4f} GHz at tap {tap} at {start:g} C, "
+                      f"so the calibration stops for {target / 1e9:.2f} GHz; counted as margin {failed:+.4f} V",
+                      flush=True)
+            cases.append((target, start, end, band, failed))
 
     # Bracket each case with the window's ends and the mid tap
     points = []
-    for target, _, end, band in cases:
+    for target, _, end, band, _ in cases:
         for control in (WINDOW[0], taps[end], WINDOW[1]):
             points.append((band, end, control, guess_frequency(band, end, control, middle[end][band])))
     frequencies = sweep(points, vdd, "drift_ctrl")
@@ -234,25 +282,26 @@ def main(argv=None):
 
     # Refine each case at its interpolated ctrl inside the window
     refine = []
-    for (target, _, end, band), rows in zip(cases, measured):
+    for (target, _, end, band, _), rows in zip(cases, measured):
         control = solve(*zip(*rows), target)
         if WINDOW[0] < control < WINDOW[1]:
             refine.append((band, end, control, target))
     if refine:
         for row, frequency in zip(refine, sweep(refine, vdd, "drift_refine")):
-            for (target, _, end, band), rows in zip(cases, measured):
+            for (target, _, end, band, _), rows in zip(cases, measured):
                 if (band, end, target) == (row[0], row[1], row[3]):
                     rows.append((row[2], frequency))
 
     # Report each case and the least margin
     margins = []
-    for (target, start, end, band), rows in zip(cases, measured):
+    for (target, start, end, band, failed), rows in zip(cases, measured):
         rows.sort()
         control = solve(*zip(*rows), target)
-        margins.append(margin(control))
+        margins.append(margin(control) if failed is None else failed)
         span = ", ".join(f"{c:.3f} V {f / 1e9:.4f} GHz" for c, f in rows)
+        stopped = "" if failed is None else ", band_fail at the search"
         print(f"target {target / 1e9:.2f} GHz, band {band} from {start:g} C, at {end:g} C needs ctrl {control:.4f} V "
-              f"(margin {margins[-1]:+.4f} V; {span})", flush=True)
+              f"(margin {margins[-1]:+.4f} V{stopped}; {span})", flush=True)
     print(f"drift_margin_v = {min(margins):.4f}")
     sys.stdout.flush()
     return 0

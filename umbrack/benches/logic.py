@@ -31,6 +31,7 @@ POLL = 0.25e-6
 LOCKED_BY = 25e-6
 COLD_STOP = LOCKED_BY + 1e-6
 SEARCH_STOP = 9e-6
+BAND_FAIL_STOP = 19e-6
 AUTO_RESTART = 0x05
 ENABLE_ONLY = 0x01
 
@@ -319,13 +320,16 @@ def case_cal_fail(run, fit):
 
 def case_band_fail(run, fit):
     case = Case("band_fail")
-    stop = SEARCH_STOP
+    stop = BAND_FAIL_STOP
     scale = 0.7 * 32 * F_REF / max(fit.band_mid_hz)
     result = run(fit, name=case.name, n=32, stop=stop, ring_scale=scale,
                  reads=polls(run.model, stop) + final_reads(stop))
     reads = result.reads
     failed = status_seen(reads, "band_fail")
     case.expect(failed is not None, f"band_fail set with the ring at {scale:.3f} of its speed")
+    tap_b_ends = [time for time, value in changes(result.outputs, "t1", 0.0, stop) if value == 0]
+    case.expect(failed is not None and bool(tap_b_ends) and failed > tap_b_ends[0],
+                "band_fail decided after the tap counts")
     if failed is not None:
         case.expect(not any(status_bit(data, "busy") for _, data in reads_of(reads, STATUS, failed)),
                     "busy low once band_fail is set")
@@ -333,6 +337,45 @@ def case_band_fail(run, fit):
                     "sequence stopped")
     case.expect(result.value("loop_en", stop) == 0, "pump off")
     case.expect(last_read(reads, BAND, stop) == 0, "band 0 kept")
+    return case
+
+
+def reach_gain(fit, band, scale, target, fraction):
+    """Return the gain_scale at which a band reaches target at fraction of the way from the mid tap to tap B."""
+    control = fit.tap_mid + fraction * (fit.tap_b - fit.tap_mid)
+    low, high = 0.5, 4.0
+    if not fit.frequency(band, control, scale, low) < target < fit.frequency(band, control, scale, high):
+        raise ValueError(f"no gain_scale within {low} to {high} reaches {target / 1e9:.3f} GHz at {control:.3f} V")
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        if fit.frequency(band, control, scale, middle) < target:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def case_band0_reach(run, fit):
+    """Band 0 a quarter slow at the mid tap, in reach between the taps, as at ss and -40 C, locks.
+
+    At tt the model's band 0 gains only about 20 % from the mid tap to tap B, so the
+    ring is also made steeper, reaching the target at 0.8 of the way to tap B as the
+    schematic does at the slow and cold crossing.
+    """
+    case = Case("band0_reach")
+    n = 32
+    stop = COLD_STOP
+    target = n * F_REF
+    scale = 0.75 * target / fit.band_mid_hz[0]
+    gain = reach_gain(fit, 0, scale, target, 0.8)
+    counts = [128 * fit.frequency(0, control, scale, gain) / target for control in (fit.tap_a, fit.tap_b)]
+    print(f"logic: {case.name}: ring at {scale:.3f} of its speed, gain_scale {gain:.3f}, "
+          f"band 0 counts {counts[0]:.1f} at tap A and {counts[1]:.1f} at tap B", file=sys.stderr, flush=True)
+    result = run(fit, name=case.name, n=n, stop=stop, ring_scale=scale, gain_scale=gain,
+                 reads=polls(run.model, stop) + final_reads(stop))
+    band_hz = [frequency * scale for frequency in fit.band_mid_hz]
+    check_cold_start(case, result, band_hz, n, ENABLE_AT, stop)
+    case.expect(last_read(result.reads, BAND, stop) == 0, "band 0 kept")
     return case
 
 
@@ -444,10 +487,11 @@ def case_bias_bypass(run, base):
         print("logic: fitting the ladder and ring at ff", file=sys.stderr, flush=True)
         fit = run.model.fit_blocks(corner="ff", base=base)
     reads = polls(run.model, stop) + final_reads(stop)
-    held = run(fit, name="bias_held_ff", n=n, stop=stop, reads=reads)
+    held_reads = polls(run.model, BAND_FAIL_STOP) + final_reads(BAND_FAIL_STOP)
+    held = run(fit, name="bias_held_ff", n=n, stop=BAND_FAIL_STOP, reads=held_reads)
     early = run(fit, name="bias_early_ff", n=n, stop=stop, reads=reads, bias_bypass="low")
     best, allowed = band_choices(fit.band_mid_hz, n * F_REF)
-    held_band = last_read(held.reads, BAND, stop)
+    held_band = last_read(held.reads, BAND, BAND_FAIL_STOP)
     early_band = last_read(early.reads, BAND, stop)
     early_fail = status_seen(early.reads, "band_fail") is not None
     case.expect(held_band in allowed and status_seen(held.reads, "band_fail") is None,
@@ -459,8 +503,8 @@ def case_bias_bypass(run, base):
 
 
 # Run the ff case first, so that a fit that fails at ff stops the bench before the long cases
-CASES = ("bias_bypass_ff", "cold16", "cold17", "cold32", "divide", "cal_fail", "band_fail", "slip",
-         "never_locks", "phase_jump", "reset_enable")
+CASES = ("bias_bypass_ff", "cold16", "cold17", "cold32", "divide", "cal_fail", "band_fail", "band0_reach",
+         "slip", "never_locks", "phase_jump", "reset_enable")
 
 
 def model_cases(names):
@@ -480,6 +524,7 @@ def model_cases(names):
         "divide": lambda: case_divide(run, fit),
         "cal_fail": lambda: case_cal_fail(run, fit),
         "band_fail": lambda: case_band_fail(run, fit),
+        "band0_reach": lambda: case_band0_reach(run, fit),
         "slip": lambda: case_slip(run, fit),
         "never_locks": lambda: case_never_locks(run, fit),
         "phase_jump": lambda: case_phase_jump(run, fit),
