@@ -24,6 +24,8 @@ def synthetic_raw(dead_zone_codes=(), offset=0.0, current=None):
             if code in dead_zone_codes:
                 seen = math.copysign(max(abs(phase) - 10, 0), phase)
             raw[f"q_{code}_{pump.label(phase)}"] = unit_current * pump.T_REF * seen / 360.0 + offset
+    near_current = current if current is not None else pump.NEAR_CODE * pump.UNIT
+    raw.update(q_near_lead=near_current * pump.NEAR + offset, q_near_lag=-near_current * pump.NEAR + offset)
     raw.update(reset_s=250e-12, supply_a=-100e-6, q_lock=offset)
     return raw
 
@@ -49,6 +51,42 @@ def test_step_gain_refuses_garbled_input():
         pump.step_gain(float("nan"), 0.0, 1.0, -1.0)
     with pytest.raises(ValueError):
         pump.step_gain(1.0, -1.0, -1.0, 1.0)
+
+
+def test_near_lock_gain_reads_one_on_an_ideal_pump():
+    current = 29.6e-6
+    charge = current * pump.NEAR
+    assert pump.near_lock_gain(charge, -charge, current, current, pump.NEAR) == pytest.approx(1.0)
+
+
+def test_near_lock_gain_reads_an_excess_and_ignores_an_offset():
+    current = 29.6e-6
+    charge = 1.58 * current * pump.NEAR
+    assert pump.near_lock_gain(charge + 0.5e-15, -charge + 0.5e-15, current, current,
+                               pump.NEAR) == pytest.approx(1.58)
+
+
+def test_near_lock_gain_divides_by_the_mean_held_current():
+    charge = 30e-6 * pump.NEAR
+    assert pump.near_lock_gain(charge, -charge, 20e-6, 40e-6, pump.NEAR) == pytest.approx(1.0)
+    assert pump.near_lock_gain(charge, -charge, 30e-6, 30e-6, 2 * pump.NEAR) == pytest.approx(0.5)
+
+
+def test_near_lock_gain_keeps_a_swapped_sign():
+    current = 29.6e-6
+    charge = current * pump.NEAR
+    assert pump.near_lock_gain(-charge, charge, current, current, pump.NEAR) == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("values", [
+    (float("nan"), 0.0, 1e-6, 1e-6, 20e-12),
+    (1e-16, -1e-16, -1e-6, 1e-6, 20e-12),
+    (1e-16, -1e-16, 1e-6, 0.0, 20e-12),
+    (1e-16, -1e-16, 1e-6, 1e-6, 0.0),
+])
+def test_near_lock_gain_refuses_garbled_input(values):
+    with pytest.raises(ValueError):
+        pump.near_lock_gain(*values)
 
 
 def test_gain_error_scales_small_phases_by_a_quarter_cycle():
@@ -77,6 +115,7 @@ def test_evaluate_reads_an_ideal_pump():
     figures = pump.evaluate(synthetic_raw(), 1.8)
     assert figures["gain_error_pct"] == pytest.approx(0.0, abs=1e-9)
     assert figures["small_phase_gain"] == pytest.approx(1.0)
+    assert figures["near_lock_gain"] == pytest.approx(1.0)
     assert figures["mismatch_pct"] == pytest.approx(0.0, abs=1e-9)
     assert figures["i_cp_ua"] == pytest.approx(16 * pump.UNIT * 1e6)
 
@@ -102,6 +141,21 @@ def test_evaluate_of_a_sample_prints_only_held_currents():
     held = {key: value for key, value in raw.items() if key.startswith("i_")}
     figures = pump.evaluate(held, 1.8, sample=True)
     assert set(figures) == {"mismatch_pct", "i_cp_ua"}
+
+
+def test_evaluate_reads_the_slope_near_lock_against_the_held_current():
+    raw = synthetic_raw()
+    raw["q_near_lead"] *= 1.5
+    raw["q_near_lag"] *= 1.5
+    assert pump.evaluate(raw, 1.8)["near_lock_gain"] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("key", ["q_near_lead", "q_near_lag"])
+def test_evaluate_fails_without_a_near_lock_charge(key):
+    raw = synthetic_raw()
+    del raw[key]
+    with pytest.raises(spice.SimulationError):
+        pump.evaluate(raw, 1.8)
 
 
 def test_evaluate_fails_on_a_lost_measurement():

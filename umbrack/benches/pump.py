@@ -20,6 +20,9 @@ MID = 0.85
 PHASES = (-350, -270, -180, -90, -30, -5, 5, 30, 90, 180, 270, 350)
 SMALL = 5
 HOLD_TIME = 30e-9
+NEAR = 20e-12
+NEAR_CODE = 16
+NEAR_STEP = 5e-12
 
 
 def progress(text):
@@ -48,6 +51,20 @@ def step_gain(charge_lead, charge_lag, ideal_lead, ideal_lag):
     if ideal_lead <= ideal_lag:
         raise ValueError("the ideal charge of the lead must exceed that of the lag")
     return (charge_lead - charge_lag) / (ideal_lead - ideal_lag)
+
+
+def near_lock_gain(charge_lead, charge_lag, held_up, held_down, shift):
+    """Return the charge slope between a lead and a lag of the same shift, over the held current.
+
+    held_down is the magnitude of the held down current, and the held current is the mean of the
+    two, which is what the gain calibration assumes.
+    """
+    values = (charge_lead, charge_lag, held_up, held_down, shift)
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"charges, currents and shift must be finite numbers, got {values}")
+    if held_up <= 0 or held_down <= 0 or shift <= 0:
+        raise ValueError(f"held currents and shift must be positive, got {held_up}, {held_down}, {shift}")
+    return (charge_lead - charge_lag) / (2 * shift) / ((held_up + held_down) / 2)
 
 
 def is_sample():
@@ -141,8 +158,21 @@ def phase_charges(vdd):
                 "destroy all",
             ]
 
-    # Reset pulse and supply at lock
+    # Charge slope near lock
+    # Use a 5 ps step here. The 50 ps step moves the charge at lock by about 2 fC, more than the
+    # charge step between the two runs.
     window_from, window_to = window(0)
+    lines += set_code(NEAR_CODE, vdd)
+    for name, fb_delay in (("lead", START + NEAR), ("lag", START - NEAR)):
+        lines += set_edges(vdd, START, fb_delay)
+        lines += [
+            f"tran 2p {window_to} 0 {NEAR_STEP}",
+            f"meas tran charge integ i(vctrl) from={window_from} to={window_to}",
+            f'echo "q_near_{name} = $&charge"',
+            "destroy all",
+        ]
+
+    # Reset pulse and supply at lock
     lines += set_code(16, vdd)
     lines += set_edges(vdd, START, START)
     half = vdd / 2
@@ -209,8 +239,15 @@ def evaluate(raw, vdd, sample=False):
     progress("largest gain error at code {}, {} degrees (measured {:.1f} degrees)".format(*worst_point))
     progress(f"least gain across +-{SMALL} degrees at code {least_code}")
 
+    # Slope near lock
+    held = f"{NEAR_CODE}_{int(round(MID * 100))}"
+    near = near_lock_gain(raw["q_near_lead"], raw["q_near_lag"], raw[f"i_up_{held}"], -raw[f"i_dn_{held}"], NEAR)
+    progress(f"charge at +-{NEAR * 1e12:.0f} ps and code {NEAR_CODE}: {raw['q_near_lead'] * 1e15:.3f} and "
+             f"{raw['q_near_lag'] * 1e15:.3f} fC")
+
     figures["gain_error_pct"] = worst_gain
     figures["small_phase_gain"] = least_step
+    figures["near_lock_gain"] = near
     figures["reset_pulse_ps"] = raw["reset_s"] * 1e12
     figures["lock_charge_fc"] = raw["q_lock"] * 1e15
     figures["power_uw"] = -raw["supply_a"] * vdd * 1e6
@@ -223,7 +260,7 @@ def expected_keys(sample=False):
     if sample:
         return keys
     keys += [f"q_{code}_{label(phase)}" for code in CODES for phase in PHASES]
-    return keys + ["reset_s", "supply_a", "q_lock"]
+    return keys + ["q_near_lead", "q_near_lag", "reset_s", "supply_a", "q_lock"]
 
 
 def main(argv):
@@ -236,7 +273,7 @@ def main(argv):
         progress(f"corner {spice.corner()['name']}, mismatch sample {os.environ['SIGNOFF_SEED']}, "
                  f"{held_runs} held-current runs in one deck")
     else:
-        progress(f"corner {spice.corner()['name']}, {len(CODES) * len(PHASES) + 1} phase runs and "
+        progress(f"corner {spice.corner()['name']}, {len(CODES) * len(PHASES) + 3} phase runs and "
                  f"{held_runs} held-current runs in one deck")
     raw, _ = spice.run("pump", circuit(vdd) + "\n" + control(vdd, sample), ["pfd", "pump"])
     progress("simulation done")
