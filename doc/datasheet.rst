@@ -198,10 +198,10 @@ Once enable is set, the controller steps through the table below. The handshake 
      - four binary steps at the mid tap, bit 3 first; a trial bit is kept when the fb count over 32 cycles exceeds 32, that is, when the ring is still too fast with that capacitor switched in
      - 4 x (4 + 32)
    * - neighbour
-     - the one band of the pair around the target that the search has not counted, and the band whose count is nearer 32 is kept; a count more than 5 from 32 sets band_fail and stops the sequence with the pump off
+     - the one band of the pair around the target that the search has not counted, and the band whose count is nearer 32 is kept
      - 4 + 32
    * - tap A, tap B
-     - ctrl held at tap A, then tap B, with fb counted over 128 cycles at each; dc = count B - count A
+     - ctrl held at tap A, then tap B, with fb counted over 128 cycles at each; dc = count B - count A. Band 0 with a count under 128 at tap B, or band 15 with a count over 128 at tap A, sets band_fail and stops the sequence with the pump off, because the target then lies outside the band's reach
      - 2 x (8 + 128)
    * - close
      - ctrl back to the mid tap; the pump code becomes round(920 / dc), clamped to 1 to 31, and a dc under 8 sets cal_fail and code 31; cal and bias_bypass then fall and loop_en rises

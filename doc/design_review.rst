@@ -19,12 +19,12 @@ Findings on the plan
      - At tt and N = 32, band 8 runs at 0.45 GHz and its bit is kept when the ring is too slow, so the search ends in band 15 at 0.29 GHz and nothing locks.
      - high
      - Keep a trial bit when the fb count exceeds 32 (the ring is still too fast with that capacitor in).
-     - Logic bench and the planted logic fault. Not built yet (logic).
+     - Logic bench (model, tt): cold starts at N = 16, 17, 24 and 32 keep bands 9, 8, 4 and 1, the nearest in the model's band table. The planted band-search fault gives failures above 0 (26 of 12 cases on a patched copy).
    * - R2
      - With a ring 30 % slow and N = 24, the search keeps band 0 at 0.905 GHz and lock needs ctrl = 0.42 V, below the window.
      - high
      - Count the next slower band too and keep the nearer one; every band reaches 18 % either way.
-     - Band reach in the osc bench (``reach_low_pct``, ``reach_high_pct``). Cold starts for every N belong to the model, not built yet.
+     - Band reach in the osc bench (``reach_low_pct``, ``reach_high_pct``). Model bench cold starts for every N from 16 to 32 at tt, ss and ff lock with no band_fail (21.90, 24.16 and 21.90 us at the longest).
    * - R3
      - A tap of a current-fed string has tens of kOhm behind it, so ctrl is still 0.09 V when the search starts and dc comes out negative.
      - high
@@ -34,27 +34,27 @@ Findings on the plan
      - One unit current through R gives 0.11 V between taps and dc = 5.6, below the cal_fail threshold.
      - high
      - Taps at mid +- 0.25 V at tt, dc about 29 (22 to 41 over the corners), G about 460.
-     - Ladder tap voltages at three corners (see below). The bw rows belong to the model, not built yet.
+     - Ladder tap voltages at three corners (see below). Model bench: dc 55 to 78 over the corners, pump codes 12 to 17 with G = 920, no cal_fail.
    * - R5
      - fb sampled by the reference aliases, so in lock it counts 0.
      - high
      - A counter clocked by fb, started and stopped through two-flop synchronizers.
-     - Logic bench, reset test and flow. Not built yet (logic).
+     - Reset test (unknown_outputs 0 with fb held low, held high and running) and the controller's Icarus testbench, in which a dead fb reads 0 and ends in band_fail without hanging. The flow is not built yet.
    * - R6
      - A window of 32 with a tolerance of 1 calls a loop locked that slips a cycle every 74 reference cycles, and busy never clears when lock never comes.
      - high
      - Running sum of count errors, a phase check on up and dn, and a timeout that sets lock_timeout.
-     - Logic bench cases. Not built yet (logic).
+     - Logic bench cases (model, tt): a loop slipping a cycle every 73.5 reference cycles is never called locked and ends in lock_timeout, a loop that never locks restarts under auto_restart, and a 5-cycle reference jump sets lock_lost and relocks. Lock needs three clean windows (note on the slipping loop).
    * - R7
      - About three quarters of the ring current is a copy of the bias, whose noise alone gives 12 to 17 ps.
      - high
      - The ring's bias gate is low-passed at about 100 kHz inside the ring block, with a bypass switch for start-up.
-     - The filter is in ``spice/ring.spice`` (see below). The jitter bench that reports it by source is not built yet.
+     - The filter is in ``spice/ring.spice`` (see below), with the mirrors after it enlarged (V2). The jitter bench that reports it by source is not built yet.
    * - R8
      - If ctrl runs high and the divider drops cycles at the ring's top, fb reads slow and the loop never recovers.
      - high
      - The divider divides correctly up to the ring's frequency at ctrl = vdd in band 0, with 10 % margin.
-     - Row ``divider_overspeed`` of the divider bench at every corner. The model case started at ctrl = vdd is not built yet.
+     - Row ``divider_overspeed`` of the divider bench at every corner. The model bench closes the loop from ctrl = vdd at N = 32 and reaches 100 ps in 5.46, 6.13 and 4.43 us at tt, ss and ff.
    * - R9
      - An extracted ring runs at 0.45 to 0.8 of its bare schematic, so a ring that just reaches 1.0 GHz in schematic misses after layout.
      - high
@@ -69,12 +69,12 @@ Findings on the plan
      - Writing 40 while locked at N = 24 is refused yet restarts the sequence.
      - medium
      - Only an accepted write that changes N restarts.
-     - Logic bench case. Not built yet (logic).
+     - Logic bench case (model, tt): a write of 40 while locked at N = 24 sets n_error once, which clears on read, and locked holds; the accepted change to 32 relocks 22.09 us after the write.
    * - R12
      - 50 pF with 1.1 pF is a ratio of 45, not 35, and the margin at the slow corner was 55 degrees.
      - medium
      - C2 totals 1.47 pF with the measured ctrl parasitics, and f_ugb is 1.55 MHz nominal.
-     - C2 trim against the measured ctrl parasitics (see below). The phase_margin row belongs to the model, not built yet.
+     - C2 trim against the measured ctrl parasitics (see below). Model bench pm_min 60.17, 57.69 and 60.23 degrees at tt, ss and ff.
 
 Runs that cover the findings
 ----------------------------
@@ -125,12 +125,12 @@ A second reading of the plan and the specification gave four cases. Each was tak
      - What was done
    * - S1
      - The band search starts while the ring's 100 kHz bias filter is still charging, so a cold start at ff and N = 16 counts band 8 short and ends with band_fail.
-     - not built yet
-     - The ring has a port ``bias_bypass`` that shorts the filter resistor. The controller must hold it from enable until the bias has settled and before the first count, and the cold-start model must include the filter, its switch and the bias start-up. Both parts are not built yet, and the case stands in ``signoff/pending`` (``bias-filter-settling``). The loop bench holds the bypass closed in its open-loop run, so that the filter follows the running ring within tens of nanoseconds, and starts its short transistor runs with the bypass open and the filter node at the level it measured. The settling run on the oscillator model has no ring bias filter.
+     - fixed
+     - The controller holds ``bias_bypass`` from enable until the loop closes. The model carries the ring's bias filter as a state: with the bypass forced low from enable the ring runs at 0.60, 0.63 and 0.61 of its speed at the first band count at tt, ss and ff, and the logic bench's case at ff and N = 16 ends in band 8 with band_fail, where the controller's own bypass keeps band 14 and goes on. The loop bench holds the bypass closed in its open-loop run, so that the filter follows the running ring within tens of nanoseconds, and starts its short transistor runs with the bypass open and the filter node at the level it measured.
    * - S2
      - A band chosen at one end of the temperature range loses lock at the other, because the ring current follows the constant-gm current.
-     - still open
-     - At tt, band 4 at ctrl = 0.85 V runs at 0.722 GHz at -40 C, 0.772 GHz at 27 C and 0.809 GHz at 125 C, a rise of 12 % from cold to hot. With K_vco / f of 0.66 per volt at ss, a band left 15 % fast by the search needs ctrl 0.23 V below the mid tap, and a further 12 % takes ctrl below the 0.45 V window. The case needs the model with a drift row, and stands in ``signoff/pending`` (``band-drift-temperature``).
+     - open at ss
+     - At tt, band 4 at ctrl = 0.85 V runs at 0.722 GHz at -40 C, 0.772 GHz at 27 C and 0.809 GHz at 125 C, a rise of 12 % from cold to hot. With K_vco / f of 0.66 per volt at ss, a band left 15 % fast by the search needs ctrl 0.23 V below the mid tap, and a further 12 % takes ctrl below the 0.45 V window. The ring's bias copy now falls with temperature through a res_xhigh_po over N+ diffusion scaler, and the drift bench holds the ctrl that 0.5, 0.75 and 1.0 GHz need at the other temperature end to the window (row ``drift_margin``, V6). With band_fail judged from the tap counts (E2), the bench reads -0.041 V at ss, because band 0 reaches only 0.955 GHz at tap B at -40 C, and the row stands in ``signoff/pending``.
    * - S3
      - The transistor divider is only run at N = 32, so a late mc that turns N = 17 into 16, or a miscount at overspeed, passes every row.
      - fixed
@@ -158,12 +158,12 @@ The first-cut design changed the plan in seven places: the oscillator gain (the 
      - At ss the reset pulse is 430 ps and the detector is blind for at least 0.89 ns, so a phase error of 350 degrees loses an edge and the charge per cycle is that of about 40 degrees, an error of 89 % against the 10 % of detector_gain.
      - high
      - Starve the reset delay from a constant-gm current so that it tracks the corners, with a blind time under 0.7 ns at ss.
-     - Open. The pump bench shows it at ss, and the row stands in ``signoff/pending``.
+     - See V3. detector_gain is met at every corner; the blind time at ss stays above 0.7 ns (``pfd-blind-time``).
    * - D2
      - The unfiltered summing mirror of the ring (W 1.25 um, L 0.3 um) carries 94 % of the bias path's noise, about 400 nV/rtHz referred to ctrl at 1 MHz, which integrates to 50 to 65 ps rms at 945 MHz/V. These are estimates from ``.noise`` at the DC point.
      - high
      - Give the summing mirror and the V-to-I mirror 50 to 100 times the gate area, keep their pole above ten times f_ugb, and give them their own lines in the jitter budget.
-     - Open. The jitter bench is not built yet and stands in ``signoff/pending``.
+     - See V2. The jitter bench is not built yet and stands in ``signoff/pending``.
    * - D3
      - With K_vco doubled, the plan's 1.6 mV ripple gives -30.9 dBc at ff (1112 MHz/V), above the -32 dBc limit.
      - medium
@@ -173,7 +173,7 @@ The first-cut design changed the plan in seven places: the oscillator gain (the 
      - With G at 460 and dc of 47 to 79 at tt, the pump code is 6 to 10, and rounding alone is worth up to 7.7 % of bandwidth against the 3 % line.
      - medium
      - Halve the pump's unit current to 1.85 uA and double G to about 920, which brings the codes back to 12 to 20.
-     - Open, for the logic and the model. The pump keeps 3.7 uA a unit in this cut.
+     - Fixed (see V5).
    * - D5
      - A preset code of 16 x 450 MHz/V over K_vco leaves out the I_cp R factor that calibration removes, so the transistor runs at ss and ff had 25 % too much or too little pump current.
      - medium
@@ -183,7 +183,7 @@ The first-cut design changed the plan in seven places: the oscillator gain (the 
      - Nothing drives ``bias_bypass`` yet, and releasing it early keeps the ring more than 1 % slow for about 7 us. The comment on the bypass PMOS had its reason reversed.
      - low
      - Drive it from the logic from enable until close, and correct the comment.
-     - Comment corrected. The logic's output is part of S1, not built yet.
+     - Fixed. The controller drives it from enable until close (S1).
 
 The reviewer found these to hold: the loop's bandwidth and margin after calibration (1.55 MHz and 62 degrees, with the local gain within 0.95 to 1.06 of the tap chord over the lock range at tt), the ladder's taps inside the window at ss (0.478 and 1.10 V on ctrl), the corrector's choice of comparing clk_p with clk_n (a common stretch of 0.8 to 1.0 % at ss stays, where comparing one output with vdd/2 would leave the other twice as far off), the counter's 16-state wrap for P = 16, and the effect of the 430 ps pulse on the static phase error budget (43.5 ps against 100 ps).
 
@@ -240,5 +240,117 @@ The change to the two-run form was read against the specification and the plan b
      - The two-run form no longer shows acquisition on transistors, the 32-cycle window with its 50 ps spread, the bias filter with the loop closed, or the output at clk_p with the corrector settled, and model_error_pct has no transistor step response to compare with. The lock rows' description in the locked limits names a transistor loop settled in lock.
      - medium
      - Compare the model with the transistor run cycle by cycle, and name both runs in the lock verdict.
-     - Open. ``make loop-full`` keeps the full settling run outside CI, the bench prints ``model_locked``, ``counts_right`` and ``corrects_right`` beside ``locked``, and the model comparison waits for the model (``signoff/pending``).
+     - Fixed. The locked description of the lock rows names both runs. The loop bench prints ``model_error_pct``, the largest cycle-by-cycle difference of fb - ref between the model and the transistor probe driven by the same reference edges, as a share of the 100 ps probe step (V8).
 
+
+Review of the first loop
+------------------------
+
+The first loop was read as a designer would at a design review. Each finding below has its fix and the test or run that covers it. Every run is on the schematic with its wire loads unless it says model, and every run is of 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The ss spur of -43.13 dBc was the leakage of a carrier 214 ppm slow over four unsettled cycles. A clean carrier that far off read -43 dBc in a rectangular FFT.
+     - high
+     - ``measure.spur_dbc`` fits the carrier's phase from the edge times, moves the carrier onto its bin and applies a Hann window. The loop bench takes spur, ripple and power from the last four whole cycles of the probe and prints the window's carrier offset and drift beside the spur.
+     - pytest: clean carriers 214 and 500 ppm off read -77 to -87 dBc (the old code read -36 to -43), and phase-modulated carriers read J1/J0 within 0.5 dB at 0, +-214 and +-500 ppm. Loop bench: -68.8 dBc at tt and -45.4 dBc at ss with a drift of -216 ppm, so the ss window is still not settled (``loop-spur-settled``).
+   * - V2
+     - The ring's summing mirror (1.25 by 0.3 um) carried 94 % of the bias path's noise.
+     - high
+     - Summing mirror 6 by 5 um (80 times the gate area), V-to-I pair 64 by 1 um, bias copy at L 1. The transfer from ctrl to the starving gates is -3 dB at 46.6 MHz, above ten times f_ugb.
+     - ``python3 -m umbrack.benches.ring_noise --corner tt`` (.noise at the DC point): 322 nV/rtHz referred to ctrl at 1 MHz before, 69.7 after, about -74.6 and -86.9 dBc/Hz free-running at 1 MHz. The jitter bench by source is not built yet.
+   * - V3
+     - The 430 ps reset pulse at ss blinded the detector for 0.89 ns, so at 350 degrees the charge was that of about 40 degrees.
+     - high
+     - The reset has no delay element. A strong pull-down inverter and a driver-sized inverter release it, for a pulse of 268, 310 and 229 ps at tt, ss and ff.
+     - Pump bench: detector_gain 1.45, 3.89 and 2.39 % at tt, ss and ff, and the charge step across +-5 degrees (small_phase_gain) 1.10, 1.16 and 1.07, so there is no dead zone at ff. An edge is still lost up to 0.75 to 0.80 ns at ss against the 0.7 ns aimed for (``pfd-blind-time``, four attempts recorded).
+   * - V4
+     - ``make loop`` on a fresh clone stopped at once, because the run folder was relative.
+     - high
+     - ``umbrack.spice`` resolves the run folder and signoff's header and netlist paths.
+     - ``tests/test_spice.py`` runs a deck from a relative folder (it failed with the same message before the fix). ``make loop`` on a fresh clone with an empty HOME ended with exit 0 after 21.7 CPU-minutes, locked.
+   * - V5
+     - With a 3.7 uA unit and G = 460 the calibrated code was 6 to 10.
+     - medium
+     - Unit 1.85 uA and G = 920. The reference side of the unit mirror has six diode units, and the unit devices are larger for matching.
+     - Model bench: codes 12 to 17 over N = 16 to 32 at tt, ss and ff. Pump mismatch samples: mean 1.50 %, worst 2.21 % (was 1.9 and 4.51 %).
+   * - V6
+     - A band chosen at one temperature end can need a ctrl outside the window at the other, and no row held it.
+     - medium
+     - The drift bench and the row ``drift_margin``. The ring's bias copy is scaled by a res_xhigh_po over N+ diffusion ratio, and the V-to-I degeneration is N+ diffusion.
+     - Drift bench: +0.198, +0.047 and +0.296 V at tt, ss and ff before band_fail was judged from the tap counts, -0.041 V at ss after it (E2, ``signoff/pending``).
+   * - V7
+     - 116 CPU-minutes for five benches, with the model, logic bench and faults to come, against a 2-core CI.
+     - medium
+     - A mismatch sample runs only what its row judges. The corrector bench runs two stepped transients instead of four runs from the rail.
+     - Pump bench 13.1 CPU-minutes for three corners and ten samples (was 21). Corrector bench 35.9 against 75.2 CPU-minutes on the same loaded machine. The CPU total that ``.ci/run`` prints.
+   * - V8
+     - Two behavioural oscillators and the swap runner.
+     - low
+     - One model: ``model/ring.va`` with the XSPICE divider and detector, the fitted pump, filter and ladder, and the controller co-simulated in Icarus. The old oscillator, behavioural deck and swap runner are deleted.
+     - The model bench, the logic bench and the loop bench's settling run and comparison all use it. Model bench (model): bw 1.66 to 1.79, 1.60 to 1.85 and 1.66 to 1.78 MHz, phase margin at least 60.2, 57.7 and 60.2 degrees, lock within 21.9, 24.2 and 21.9 us at tt, ss and ff.
+
+Review of the second loop's changes
+-----------------------------------
+
+The second loop changed the detector's reset path, the pump unit and G, the ring's bias mirrors, V-to-I resistor and temperature scaler, and the corrector bench, and added the controller and the behavioural model. A reviewer with no part in them read them against the specification, ran five short decks (the detector and pump into the transistor filter near lock at tt and ff, with 50 ps and 5 ps largest steps) and a linear loop calculation with the sampling delay, and worked the other cases from the RTL and the bench logs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - E1
+     - Near lock the detector and pump deliver 1.58 times the held current per second of phase error (tt, code 15, +-20 ps, 5 ps step), and 1.38 times at +-100 ps. Calibration assumes the held current, so the transistor loop's bandwidth lies above the calibrated one.
+     - high
+     - Most of the excess is the detector's slow NAND3 set, the rest the pump's source node recovering for 0.5 ns after each changeover. Wider NAND3 gates brought it to 1.18 but lengthened the reset pulse to 410 ps at ss.
+     - Open (``pump-near-lock-gain``). The pump bench prints ``near_lock_gain``. The model takes the held currents, which agree best with the transistor probe (7.9 % at tt), and its bandwidth rows are met.
+   * - E2
+     - At ss, -40 C and 1.71 V band 0 counts 24 to 25.6 at the mid tap for N = 30 to 32, so band_fail stopped a start that the ring could lock at ctrl 1.055 V.
+     - high
+     - band_fail is judged from the tap counts: band 0 fails only when it counts under 128 at tap B, band 15 only when it counts over 128 at tap A. The drift bench counts such a start as negative margin.
+     - Partly fixed. The logic bench's band0_reach case locks (model, tt). At ss and -40 C tap B falls to 0.989 V, where band 0 gives 0.955 GHz, so N = 31 and 32 still end in band_fail (``umbrack:spec:drift_margin``).
+   * - E3
+     - In the loop bench at ss, fb - ref stays at -120 to -150 ps after the probe's moves instead of returning to the zero-charge offset, with the ring drifting.
+     - high
+     - The in-lock bound of the probe is half a ring period, so the ss run reads locked = 1, with a static phase error of 48.3 ps. The drift's source is not found.
+     - Open (``umbrack:spec:model_agreement``, ``loop-spur-settled``). model_error_pct reads 67 % at ss.
+   * - E4
+     - The model's charge fit at a 50 ps largest step is not monotonic at ff.
+     - medium
+     - The model takes the held currents and an offset current, not the fitted slope.
+     - Model bench rows at three corners.
+   * - E5
+     - The model's ring fit at ff stopped with a point that gave no oscillation.
+     - medium
+     - The fit starts its ring points as the osc bench does.
+     - Model bench at ff, which now runs (lock within 21.9 us).
+   * - E6
+     - The recorded runs on a loaded machine added to about 220 CPU-minutes.
+     - medium
+     - The logic bench fits only the ladder and ring at ff, and the benches were measured again.
+     - The CPU total that ``.ci/run`` prints.
+   * - E7
+     - At ss an edge within 0.75 to 0.80 ns of a late one is lost, against the 0.7 ns aimed for.
+     - low
+     - None for the rows.
+     - Listed (``pfd-blind-time``).
+
+The reviewer found these to hold: calibration with an ideal pump (1.55 MHz and 62.0 degrees at tt, 1.46 to 1.61 MHz with 60.8 to 62.2 degrees at ss over N = 16, 24 and 32), the band search's bit rule and neighbour pairing, a dead fb timing out after 20 cycles, a write of N during calibration, enable dropped mid-sequence, the three-window lock detector against a loop slipping every 74 cycles, the model's lock times against 25 us, the absence of a dead zone at ff, and the static phase error at tt and ss.
+
+Crossings
+---------
+
+Each block's shortest bench ran once at the four crossings outside CI (``doc/crossings.rst``). 28 of the 32 runs pass. The four misses are at ss, 1.71 V and -40 C, and each stands in ``signoff/pending`` with its note: the constant-gm reference sticks at 0.36 uA, the filter's bypass switch is 12.5 kOhm near 0.95 V, the corrector passes one cycle in ten at 1 GHz, and the drift margin is -0.019 V.
