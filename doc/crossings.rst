@@ -156,22 +156,22 @@ Every figure below is from the schematic with estimated wire loads, made by ``py
    * - bias
      - bias
      - ss_cold
-     - i_pump_ua 0.3616, i_ring_ua 1.44, startup_ns 67.36, power_uw 6.786, i_pump_off_na 0.001093
-     - miss: i_pump_ua 0.3616, at least 5 and at most 20 (half to twice nominal); i_ring_ua 1.44, at least 20 and at most 80 (half to twice nominal)
+     - i_pump_ua 8.373, i_ring_ua 33.38, startup_ns 21.71, power_uw 131.8, i_pump_off_na 0.001093
+     - pass
    * - bias
      - bias
      - ff_hot
-     - i_pump_ua 11.43, i_ring_ua 45.64, startup_ns 25.89, power_uw 178.7, i_pump_off_na 0.1035
+     - i_pump_ua 11.43, i_ring_ua 45.63, startup_ns 18.98, power_uw 178.3, i_pump_off_na 0.1035
      - pass
    * - bias
      - bias
      - ss_rc_low
-     - i_pump_ua 15.69, i_ring_ua 62.64, startup_ns 36.42, power_uw 244.5, i_pump_off_na 0.07364
+     - i_pump_ua 15.69, i_ring_ua 62.64, startup_ns 26.2, power_uw 244.6, i_pump_off_na 0.07364
      - pass
    * - bias
      - bias
      - ff_rc_high
-     - i_pump_ua 6.954, i_ring_ua 27.76, startup_ns 15.39, power_uw 122.2, i_pump_off_na 0.001289
+     - i_pump_ua 6.956, i_ring_ua 27.74, startup_ns 11.53, power_uw 122.2, i_pump_off_na 0.001314
      - pass
    * - refrx
      - refrx
@@ -321,7 +321,7 @@ The receiver bench at the sign-off corners gives the same figures as at the cros
 Misses
 ------
 
-Four runs miss at the slow and cold crossing, and none at the other three. Each has its own design note.
+Four runs missed at the slow and cold crossing, and none at the other three. Each has its own design note. The bias miss has been mended (below), and the other three stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -331,10 +331,6 @@ Four runs miss at the slow and cold crossing, and none at the other three. Each 
      - Crossing
      - Miss
      - Cause
-   * - bias
-     - ss_cold
-     - The reference stays at 0.36 uA (pump output) and 1.44 uA (ring output) after en, where ss gives 10.6 and 42.3 uA. Short transients of the reference alone show it stuck at tt and ff at -40 C and 1.71 V too.
-     - The start-up device holds gp at gn, and gn (0.61 V) is too low at -40 C for the release device to let go. See the note on the bias stuck at a low current when cold.
    * - lpf, ladder
      - ss_cold
      - Tap A to B settles in 600 ns and B to mid in 314 ns, against 256 ns.
@@ -356,3 +352,5 @@ Some figures pass with little margin, and you should watch them when the blocks 
 - The bias gives 15.7 uA at ss_rc_low and 7.0 uA at ff_rc_high, inside the half to twice nominal that the pump code can take up.
 - The ring's gain near 1 GHz is 1.27 f per volt at ss_cold, above the 0.71 to 1.20 of the sign-off corners. The ladder's tap spacing is smaller there (197 mV), so the calibration's count difference stays near that of tt.
 - The bias bench judges its start-up time against 90 % of the current that the run ends with, so it passed the stuck reference at ss_cold. The crossings judge the output currents instead.
+
+The bias reference's miss at ss_cold (0.36 uA on the pump output after en, because the start-up device held gp at gn) was mended: the start-up device now pulls gp to ground and the release device is twice as wide. The bias rows above are from the bias bench run again at every crossing on the mended reference, and the note on the bias stuck at a low current when cold has the runs.

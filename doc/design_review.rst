@@ -353,4 +353,4 @@ The reviewer found these to hold: calibration with an ideal pump (1.55 MHz and 6
 Crossings
 ---------
 
-Each block's shortest bench ran once at the four crossings outside CI (``doc/crossings.rst``). 28 of the 32 runs pass. The four misses are at ss, 1.71 V and -40 C, and each stands in ``signoff/pending`` with its note: the constant-gm reference sticks at 0.36 uA, the filter's bypass switch is 12.5 kOhm near 0.95 V, the corrector passes one cycle in ten at 1 GHz, and the drift margin is -0.019 V.
+Each block's shortest bench ran once at the four crossings outside CI (``doc/crossings.rst``). 28 of the 32 runs passed at first, and the four misses were all at ss, 1.71 V and -40 C. The constant-gm reference stuck at 0.36 uA, because its start-up device held gp at gn. The start-up now pulls gp to ground, and the reference starts within 26 ns at every crossing and at tt, ss and ff with its running current unchanged (bias bench). The other three stand in ``signoff/pending`` with their notes: the filter's bypass switch is 12.5 kOhm near 0.95 V, the corrector passes one cycle in ten at 1 GHz, and the drift margin is -0.019 V.

@@ -23,8 +23,11 @@ xrs src vss vss sky130_fd_pr__res_high_po_0p35 l=6.1
 * The pull-up is kept near 1 uA and loses to xsn once the core runs, so the start-up
 * branch costs about 2 uW. L 8 because the pfet at L 20 has no valid slow-corner model.
 xsp ns enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsn ns gn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsk gp ns gn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W 2 so ns falls below xsk's threshold at ff, 1.89 V, -40 C with the resistor high.
+xsn ns gn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* xsk sinks gp to ground, not to gn, so it cannot hold the core at the current of
+* two diodes in series when cold. L 1 keeps the kick and its overshoot small.
+xsk gp ns vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Shutdown clamps
 xdn gn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
