@@ -5,7 +5,7 @@ CORNER ?= tt
 RUN ?= build/run
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff loop loop-full osc pump dcc divider ctrl_cap crossings tables plots clean
+.PHONY: check test signoff loop loop-full osc pump dcc divider ctrl_cap drift model logic crossings tables plots clean
 
 # Run the tests and the sign-off
 check: test signoff
@@ -21,7 +21,7 @@ signoff:
 	done; exit $$status
 
 # Run one bench at one corner
-loop osc pump dcc divider ctrl_cap:
+loop osc pump dcc divider ctrl_cap drift model logic:
 	UMBRACK_CORNER=$(CORNER) UMBRACK_DIR=$(RUN)/$@-$(CORNER) $(PYTHON) -m umbrack.bench $@
 
 # Settle the whole transistor loop from the step, in place of the two-run form

@@ -2,13 +2,14 @@
 
 Umbrack is the transmit clock PLL of a 1 to 2 Gb/s serial-link PHY on SKY130. It multiplies a 31.25 MHz reference by an integer N from 16 to 32 and gives a differential 0.5 to 1.0 GHz clock whose duty cycle is corrected for a serializer that uses both edges. Every analog block is a hand-written SPICE subcircuit on the kit's devices, sized from gm/ID and delay tables that `umbrack/tables.py` makes from kit sweeps.
 
-The loop is an integer-N charge-pump PLL. A NAND-based tri-state phase-frequency detector, with a gain of I_cp/2π over ±2π, drives a steered charge pump whose replica amplifier matches its up and down currents. A second-order passive filter of res_high_po and cap_mim_m3_1 feeds a three-stage current-starved ring with a 4-bit MIM bank on each node. A TSPC divide-by-2/3 prescaler and a pulse-swallow counter close the loop, and a constant-gm reference biases the pump, ring, ladder and corrector.
+The loop is an integer-N charge-pump PLL. A NAND-based tri-state phase-frequency detector, with a gain of I_cp/2π over ±2π, drives a steered charge pump whose replica amplifier matches its up and down currents. A second-order passive filter of res_high_po and cap_mim_m3_1 feeds a three-stage current-starved ring with a 4-bit MIM bank on each node. A TSPC divide-by-2/3 prescaler and a pulse-swallow counter close the loop, and a constant-gm reference biases the pump, ring, ladder and corrector. A SystemVerilog controller on the reference clock powers the core up, searches the oscillator band, calibrates the loop gain from two ladder taps and watches lock, and a behavioural model of the loop in ngspice, fitted to the transistor blocks at each corner, judges bandwidth, phase margin and cold start with the controller co-simulated in Icarus.
 
 ```
-ref_in --50 ohm--> refrx --ref--> pfd --up/dn--> pump --ctrl--+--> ring + bank --osc--> dcc --> clkbuf --> clk_p, clk_n
-                                   ^                    lpf --+       |
-                                   +---fb---- counter <--- prescaler <+
-bias (constant gm) --> pump, ring (through an RC filter), ladder, dcc     ladder --buffer--> ctrl (calibration only)
+ref_in --50 ohm--> refrx --ref--+--> pfd --up/dn--> pump --ctrl--+--> ring + bank --osc--> dcc --> clkbuf --> clk_p, clk_n
+                                |     ^                    lpf --+        |
+                                |     +---fb---- counter <--- prescaler <--+
+                                +--> umbrack_ctrl (rtl/) --> en, cal, loop_en, bias_bypass, t0, t1, b0-b3, c0-c4, p0-p4, s
+bias (constant gm) --> pump, ring (through an RC filter), ladder, dcc      ladder --buffer--> ctrl (calibration only)
 ```
 
 ## Blocks
@@ -27,43 +28,44 @@ bias (constant gm) --> pump, ring (through an RC filter), ladder, dcc     ladder
 | dcc | `spice/dcc.spice` | single-to-differential, duty adjust and integrator |
 | clkbuf | `spice/clkbuf.spice` | CMOS output buffers into 100 fF each |
 
-`spice/umbrack_core.spice` wires the blocks and is never listed as a cell.
+`spice/umbrack_core.spice` wires the blocks and is never listed as a cell. The controller is `rtl/umbrack_ctrl.sv` with one module a file under `rtl/`, and its ports, registers and start-up sequence are in the datasheet (`doc/datasheet.rst`). The behavioural model is `model/` (an OpenVAF ring with a bounded phasor and the ring's bias filter as a state, XSPICE detector and divider, and the fitted pump, filter and ladder) with its fit and run code in `umbrack/model/`.
+
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, in one sign-off run (`signoff run signoff/umbrack.toml`, run by `.ci/run` on a clean clone, 2026-12-22, commit 80c8b3f). The bench column names the bench that printed it. Rows of the model, the jitter budget, the logic and its flow have no figure yet, because those parts are not built. Their rows, and every row that is missed, stand in `signoff/pending`.
+Every figure below is from one sign-off run (`.ci/run` on a clean clone of commit 8bf0251 with an empty HOME, 2026-12-22). Figures of the bw, phase margin and lock time rows are from the behavioural model fitted to the transistor blocks at the corner. Every other figure is from the schematic with estimated wire loads, and the lock rows also rest on the model's settling run, as described under Running it. No block is drawn yet. Rows that are missed or not built stand in `signoff/pending`.
 
-| figure | specification | tt | ss | ff | bench |
-|---|---|---|---|---|---|
-| lowest frequency, band 15 (GHz) | at most 0.5 | 0.2342 | 0.2111 | 0.2686 | osc |
-| highest frequency, band 0 (GHz) | at least 1.0 | 1.5667 | 1.2516 | 2.0491 | osc |
-| least overlap of adjacent bands (%) | at least 10 | 76.82 | 70.22 | 80.87 | osc |
-| ring output duty, least (%) | at least 40 | 48.31 | 48.18 | 44.65 | osc |
-| ring output duty, largest (%) | at most 60 | 49.66 | 51.24 | 47.84 | osc |
-| divider exact for N = 16 to 32 at 1.1 x the top frequency | 1 (yes) | 1 | 1 | 1 | divider |
-| detector gain error over +-2 pi (%) | at most 10 | 1.068 | 88.54 | 1.436 | pump |
-| pump up/down mismatch (%) | at most 5 | 0.3915 | 0.9991 | 1.141 | pump |
-| pump mismatch, worst of 10 samples (%) | at most 5 | 4.506 |  |  | pump |
-| duty error at the buffer (%) | at most 2 | 0.474 | 1.021 | 0.813 | dcc |
-| duty error, worst of 10 samples (%) | at most 2 | 0.835 |  |  | dcc |
-| loop locked, N = 32 | 1 (yes) | 1 | 1 | 1 | loop |
-| static phase error (ps) | at most 100 | 20.42 | 38.38 | 16.19 | loop |
-| reference spur (dBc) | at most -32 | -49.94 | -43.13 | -51.91 | loop |
-| narrowband-FM prediction (dBc) | printed | -58.65 | -53.90 | -64.83 | loop |
-| loop, corrector and buffer power (mW) | at most 24 | 3.218 |  |  | loop |
+| figure | specification | tt | ss | ff | bench | source |
+|---|---|---|---|---|---|---|
+| lowest frequency, band 15 (GHz) | at most 0.5 | 0.1972 | 0.1685 | 0.2284 | osc | schematic |
+| highest frequency, band 0 (GHz) | at least 1.0 | 1.5847 | 1.2152 | 2.1251 | osc | schematic |
+| least overlap of adjacent bands (%) | at least 10 | 78.80 | 73.60 | 79.66 | osc | schematic |
+| ring output duty, least and largest (%) | 40 to 60 | 49.04, 50.02 | 49.31, 50.69 | 48.75, 50.22 | osc | schematic |
+| divider exact for N = 16 to 32 at 1.1 x the top frequency | 1 (yes) | 1 | 1 | 1 | divider | schematic |
+| band drift margin (V) | at least 0 | 0.2282 | -0.0414 (missed) | 0.2956 | drift | schematic |
+| detector gain error over +-2 pi (%) | at most 10 | 1.454 | 3.885 | 2.385 | pump | schematic |
+| pump up/down mismatch (%) | at most 5 | 0.444 | 0.406 | 1.715 | pump | schematic |
+| pump mismatch, worst of 10 samples (%) | at most 5 | 2.205 | | | pump | schematic |
+| duty error at the buffer (%) | at most 2 | 0.474 | 1.027 | 0.813 | dcc | schematic |
+| duty error, worst of 10 samples (%) | at most 2 | 0.835 | | | dcc | schematic |
+| least bandwidth over N = 16 to 32 (MHz) | at least 1.0 | 1.659 | 1.602 | 1.646 | model | model |
+| largest bandwidth over N = 16 to 32 (MHz) | at most 2.5 | 1.787 | 1.842 | 1.763 | model | model |
+| least phase margin (deg) | at least 55 | 60.17 | 57.78 | 60.32 | model | model |
+| longest cold start to lock (us) | at most 25 | 21.90 | not locked at N = 16 (missed) | 21.90 | model | model |
+| loop locked, N = 32 | 1 (yes) | 1 | 1 | 1 | loop | schematic and model |
+| static phase error (ps) | at most 100 | 18.30 | 42.45 | 12.43 | loop | schematic |
+| reference spur (dBc) | at most -32 | -69.02 | -52.90 | -67.24 | loop | schematic |
+| narrowband-FM prediction (dBc) | printed | -75.63 | -51.08 | -60.61 | loop | schematic |
+| model against transistors (%) | at most 20 | 10.41 | 30.60 (missed) | 992.97 (missed) | loop | model and schematic |
+| loop, corrector and buffer power (mW) | at most 24 | 3.235 | | | loop | schematic |
+| controller bench failures and cases | 0, at least 10 | 0, 12 | | | logic | model |
+| unknown outputs after reset | 0 | 0 | | | logic | Icarus |
 
-The rows of the model (bandwidth, phase margin, lock time, model agreement), the jitter estimate, the logic's bench and reset test and its flow are not built yet. The detector's gain error at ss misses its limit because the 430 ps reset pulse blinds the detector at 350 degrees.
-
-The loop bench runs in two parts. The lock verdict needs both: a settling run from a 1 ns reference step (996, 997 and 994 ps in the first cycle at tt, ss and ff), with the transistor bias, receiver, detector, pump, filter and ladder around a model of the oscillator and divider fitted to the ring at the corner, and 14 reference cycles of the whole transistor loop started in lock, in which the ring runs 32 cycles for every fb period and the pump corrects with the right sign. The static phase error is the offset at which the transistor pump's net charge per cycle is zero. Spur and ripple come from the first four cycles of that run, at the ring's output, while the offset still moves by up to 23 ps towards its static value, and the power from its last four cycles. The full transistor settling run (`make loop-full`) is not part of CI. In the earlier sign-off run of 2026-12-22, which ran the full form, it locked at every corner, with a static phase error of 33.5, 66.0 and 28.2 ps and a spur of -52.6, -48.0 and -53.0 dBc at tt, ss and ff.
-
-The last line of the run was `SIGNOFF OPEN umbrack (not signed off): 1 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`, and `.ci/run` exited 0 after 39 minutes on 8 cores. Only a last line of `SIGNOFF PASS` is signed off.
-
-![Ring tuning curves at tt](doc/plots/tuning.png)
-![Lock from a 1 ns step at tt](doc/plots/lock.png)
+The three planted faults (the pump's unit mirror at half ratio, the corrector's integrator inputs swapped and the band search keeping a bit on the wrong count) were each caught by their rows. The run's last line was `SIGNOFF FAIL`, because the cold start at ss and N = 16 had not locked by the end of the model's run and that row was not yet in `signoff/pending`. It has been listed since, with the ff model comparison, whose first model edge lands 992 ps from the transistor's. The run took 211.8 CPU-minutes with the tests (36.5 minutes on 8 cores), above the 180 CPU-minutes that a 2-core CI allows, which is listed too. The jitter bench, the controller's OpenROAD flow and the drawn ring are not built yet. Only a last line of `SIGNOFF PASS` is signed off.
 
 ## Running it
 
-The project needs ngspice (45, with KLU), `signoff`, Python 3.11 with numpy and pytest, and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool: it runs the benches of `signoff/umbrack.toml` at every corner and holds each figure to the specification's locked limits. Only a last line of `SIGNOFF PASS` is signed off. Until then its last line is `SIGNOFF OPEN`, and `signoff/pending` lists every row that is not met and every part that is not built yet, each with its reason.
+The project needs ngspice (45, with KLU and the XSPICE d_cosim bridge to Icarus), Icarus Verilog, OpenVAF, Yosys, `signoff`, Python 3.11 with numpy and pytest, and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool: it runs the benches of `signoff/umbrack.toml` at every corner and holds each figure to the specification's locked limits. Only a last line of `SIGNOFF PASS` is signed off. Until then its last line is `SIGNOFF OPEN`, and `signoff/pending` lists every row that is not met and every part that is not built yet, each with its reason.
 
 On a fresh machine, this runs the loop bench at the typical corner and prints its figures (about 20 minutes of CPU):
 
@@ -71,7 +73,7 @@ On a fresh machine, this runs the loop bench at the typical corner and prints it
 make loop
 ```
 
-The loop bench settles the loop from a 1 ns reference step with the transistor detector, pump, filter and ladder around a model of the oscillator and divider fitted to the ring at the corner, and then runs the whole transistor loop for 14 reference cycles in lock. `make loop-full` settles the whole transistor loop from the step instead, which takes about an hour at one corner.
+The loop bench settles the loop from a 1 ns reference step with the transistor bias, receiver, detector, pump, filter and ladder around the model's oscillator and divider fitted to the ring at the corner. It then runs the whole transistor loop for 14 reference cycles started in lock, with the reference moved by +100, -100, -100 and +100 ps in cycles 1 to 4, and checks that the ring runs 32 cycles a feedback period and that the pump corrects with the right sign. The static phase error is the offset at which the pump's net charge per cycle is zero. Spur, ripple and power come from the last four whole cycles, with the carrier's offset and drift over that window printed beside the spur. The model, fitted at the corner and driven by the same reference edges, runs the same 14 cycles for `model_error_pct`. `make loop-full` settles the whole transistor loop from the step instead, which takes about an hour at one corner.
 
 This runs the tests, prints `signoff/pending`, and then runs `signoff run` on each configuration in `signoff/`:
 
@@ -79,6 +81,6 @@ This runs the tests, prints `signoff/pending`, and then runs `signoff run` on ea
 make check
 ```
 
-A single bench runs at one corner with `make osc CORNER=ss` (also `pump`, `dcc`, `divider`, `ctrl_cap`). `make tables` makes the kit tables again.
+A single bench runs at one corner with `make osc CORNER=ss` (also `pump`, `dcc`, `divider`, `drift`, `model`, `logic`, `ctrl_cap`). `make crossings` runs each block's shortest bench at the four crossings of `doc/crossings.rst`, outside CI. `make tables` makes the kit tables again.
 
 Design notes, one per failure met on the way, are in `doc/notes/`. The findings of the design review and the tests that cover them are in `doc/design_review.rst`.
