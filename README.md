@@ -63,6 +63,11 @@ Every figure below is from one sign-off run (`.ci/run` on a clean clone of commi
 
 The three planted faults (the pump's unit mirror at half ratio, the corrector's integrator inputs swapped and the band search keeping a bit on the wrong count) were each caught by their rows. The run's last line was `SIGNOFF FAIL`, because the cold start at ss and N = 16 had not locked by the end of the model's run and that row was not yet in `signoff/pending`. It has been listed since, with the ff model comparison, whose first model edge lands 992 ps from the transistor's. The run took 211.8 CPU-minutes with the tests (36.5 minutes on 8 cores), above the 180 CPU-minutes that a 2-core CI allows, which is listed too. The jitter bench, the controller's OpenROAD flow and the drawn ring are not built yet. Only a last line of `SIGNOFF PASS` is signed off.
 
+The plots are drawn by `make plots` from the same run at tt: the ring's tuning curves (schematic) and the settling run from a 1 ns reference step (transistor bias, receiver, detector, pump, filter and ladder around the model's oscillator and divider).
+
+![Ring tuning curves at tt](doc/plots/tuning.png)
+![Lock from a 1 ns step at tt](doc/plots/lock.png)
+
 ## Running it
 
 The project needs ngspice (45, with KLU and the XSPICE d_cosim bridge to Icarus), Icarus Verilog, OpenVAF, Yosys, `signoff`, Python 3.11 with numpy and pytest, and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool: it runs the benches of `signoff/umbrack.toml` at every corner and holds each figure to the specification's locked limits. Only a last line of `SIGNOFF PASS` is signed off. Until then its last line is `SIGNOFF OPEN`, and `signoff/pending` lists every row that is not met and every part that is not built yet, each with its reason.
