@@ -24,7 +24,7 @@ Findings on the plan
      - With a ring 30 % slow and N = 24, the search keeps band 0 at 0.905 GHz and lock needs ctrl = 0.42 V, below the window.
      - high
      - Count the next slower band too and keep the nearer one; every band reaches 18 % either way.
-     - Band reach in the osc bench (``reach_low_pct``, ``reach_high_pct``). Model bench cold starts for every N from 16 to 32 at tt, ss and ff lock with no band_fail (21.90, 24.16 and 21.90 us at the longest).
+     - Band reach in the osc bench (``reach_low_pct``, ``reach_high_pct``). Model bench cold starts for every N from 16 to 32 end with no band_fail at tt, ss and ff and lock within 21.90 us at tt and ff. At ss, N = 16 had not locked by the end of its run in the sign-off run of 2026-12-22.
    * - R3
      - A tap of a current-fed string has tens of kOhm behind it, so ctrl is still 0.09 V when the search starts and dc comes out negative.
      - high
@@ -261,7 +261,7 @@ The first loop was read as a designer would at a design review. Each finding bel
      - The ss spur of -43.13 dBc was the leakage of a carrier 214 ppm slow over four unsettled cycles. A clean carrier that far off read -43 dBc in a rectangular FFT.
      - high
      - ``measure.spur_dbc`` fits the carrier's phase from the edge times, moves the carrier onto its bin and applies a Hann window. The loop bench takes spur, ripple and power from the last four whole cycles of the probe and prints the window's carrier offset and drift beside the spur.
-     - pytest: clean carriers 214 and 500 ppm off read -77 to -87 dBc (the old code read -36 to -43), and phase-modulated carriers read J1/J0 within 0.5 dB at 0, +-214 and +-500 ppm. Loop bench: -68.8 dBc at tt and -45.4 dBc at ss with a drift of -216 ppm, so the ss window is still not settled (``loop-spur-settled``).
+     - pytest: clean carriers 214 and 500 ppm off read -77 to -87 dBc (the old code read -36 to -43), and phase-modulated carriers read J1/J0 within 0.5 dB at 0, +-214 and +-500 ppm. Sign-off run of 2026-12-22 (loop bench): -69.0, -52.9 and -67.2 dBc at tt, ss and ff. The ss window drifts by -170 ppm, so it is still not settled (``loop-spur-settled``).
    * - V2
      - The ring's summing mirror (1.25 by 0.3 um) carried 94 % of the bias path's noise.
      - high
@@ -296,7 +296,7 @@ The first loop was read as a designer would at a design review. Each finding bel
      - Two behavioural oscillators and the swap runner.
      - low
      - One model: ``model/ring.va`` with the XSPICE divider and detector, the fitted pump, filter and ladder, and the controller co-simulated in Icarus. The old oscillator, behavioural deck and swap runner are deleted.
-     - The model bench, the logic bench and the loop bench's settling run and comparison all use it. Model bench (model): bw 1.66 to 1.79, 1.60 to 1.85 and 1.66 to 1.78 MHz, phase margin at least 60.2, 57.7 and 60.2 degrees, lock within 21.9, 24.2 and 21.9 us at tt, ss and ff.
+     - The model bench, the logic bench and the loop bench's settling run and comparison all use it. Model bench in the sign-off run of 2026-12-22 (model): bw 1.66 to 1.79, 1.60 to 1.84 and 1.65 to 1.76 MHz, phase margin at least 60.2, 57.8 and 60.3 degrees at tt, ss and ff. Every cold start locks within 21.9 us at tt and ff and within 22.2 us at ss except N = 16 at ss, which had not locked by the end of its run (``umbrack:spec:lock_time``).
 
 Review of the second loop's changes
 -----------------------------------
@@ -326,7 +326,7 @@ The second loop changed the detector's reset path, the pump unit and G, the ring
      - In the loop bench at ss, fb - ref stays at -120 to -150 ps after the probe's moves instead of returning to the zero-charge offset, with the ring drifting.
      - high
      - The in-lock bound of the probe is half a ring period, so the ss run reads locked = 1, with a static phase error of 48.3 ps. The drift's source is not found.
-     - Open (``umbrack:spec:model_agreement``, ``loop-spur-settled``). model_error_pct reads 67 % at ss.
+     - Open (``umbrack:spec:model_agreement``, ``loop-spur-settled``). model_error_pct reads 10.4 and 30.6 % at tt and ss in the sign-off run (67 % at ss in an earlier run). At ff it reads 993 %, because the comparison run's first model edge lands 992 ps from the transistor's.
    * - E4
      - The model's charge fit at a 50 ps largest step is not monotonic at ff.
      - medium
