@@ -348,7 +348,7 @@ The second loop changed the detector's reset path, the pump unit and G, the ring
      - None for the rows.
      - Listed (``pfd-blind-time``).
 
-The reviewer found these to hold: calibration with an ideal pump (1.55 MHz and 62.0 degrees at tt, 1.46 to 1.61 MHz with 60.8 to 62.2 degrees at ss over N = 16, 24 and 32), the band search's bit rule and neighbour pairing, a dead fb timing out after 20 cycles, a write of N during calibration, enable dropped mid-sequence, the three-window lock detector against a loop slipping every 74 cycles, the model's lock times against 25 us, the absence of a dead zone at ff, and the static phase error at tt and ss.
+The reviewer found these to hold: calibration with an ideal pump (1.55 MHz and 62.0 degrees at tt, 1.46 to 1.61 MHz with 60.8 to 62.2 degrees at ss over N = 16, 24 and 32), the band search's bit rule and neighbour pairing, a dead fb timing out after 20 cycles, a write of N during calibration, enable dropped mid-sequence, the three-window lock detector against a loop slipping every 74 cycles, the model's lock times against 25 us in the runs it read (the later sign-off run has N = 16 at ss not locked by the end of its run), the absence of a dead zone at ff, and the static phase error at tt and ss.
 
 Crossings
 ---------
