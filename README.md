@@ -61,7 +61,7 @@ Every figure below is from one sign-off run (`.ci/run` on a clean clone of commi
 | controller bench failures and cases | 0, at least 10 | 0, 12 | | | logic | model |
 | unknown outputs after reset | 0 | 0 | | | logic | Icarus |
 
-The three planted faults (the pump's unit mirror at half ratio, the corrector's integrator inputs swapped and the band search keeping a bit on the wrong count) were each caught by their rows. The run's last line was `SIGNOFF FAIL`, because the cold start at ss and N = 16 had not locked by the end of the model's run and that row was not yet in `signoff/pending`. It has been listed since, with the ff model comparison, whose first model edge lands 992 ps from the transistor's. The run took 211.8 CPU-minutes with the tests (36.5 minutes on 8 cores), above the 180 CPU-minutes that a 2-core CI allows, which is listed too. The jitter bench, the controller's OpenROAD flow and the drawn ring are not built yet. Only a last line of `SIGNOFF PASS` is signed off.
+The three planted faults (the pump's unit mirror at half ratio, the corrector's integrator inputs swapped and the band search keeping a bit on the wrong count) were each caught by their rows. The run's last line was `SIGNOFF FAIL`, because the cold start at ss and N = 16 had not locked by the end of the model's run and that row was not yet in `signoff/pending`. It has been listed since, with the ff model comparison, whose first model edge lands 992 ps from the transistor's. A second clean-clone `.ci/run` of commit 12bfc9e, with that row listed, printed every figure in its values.csv identical to the first, caught the three faults, exited 0 and ended `SIGNOFF OPEN umbrack (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`. The two runs took 211.8 and 195.2 CPU-minutes with the tests (about 37 minutes each on 8 cores), above the 180 CPU-minutes that a 2-core CI allows, which is listed too. The jitter bench, the controller's OpenROAD flow and the drawn ring are not built yet. Only a last line of `SIGNOFF PASS` is signed off.
 
 The plots are drawn by `make plots` from the same run at tt: the ring's tuning curves (schematic) and the settling run from a 1 ns reference step (transistor bias, receiver, detector, pump, filter and ladder around the model's oscillator and divider).
 
