@@ -71,14 +71,16 @@ xmns3 nb3 vbn vss vss sky130_fd_pr__nfet_01v8 w=4.4 l=0.3 ad=1.276 as=1.276 pd=9
 * Bank on node 1
 * Each plate gets a keeper because an open switch leaves it floating, and its junction then
 * pumps it for microseconds, which moved the frequency by 1.2 % over 2 us.
+* The switches are kept narrow. An open switch still loads the ring node through its plate with
+* its drain junction and gate overlap, and at twice these widths the open bank was a third of the node.
 xc1_0 n1 k1_0 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5 $ unit of 6 fF, about 15 % of the bare node
 xc1_1 n1 k1_1 sky130_fd_pr__cap_mim_m3_1 w=2 l=3
 xc1_2 n1 k1_2 sky130_fd_pr__cap_mim_m3_1 w=4 l=3
 xc1_3 n1 k1_3 sky130_fd_pr__cap_mim_m3_1 w=4 l=6
-xs1_0 k1_0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1.5 kOhm on the unit, 9 ps, width scales with the bit
-xs1_1 k1_1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs1_2 k1_2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs1_3 k1_3 b3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs1_0 k1_0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 3 kOhm on the unit, 18 ps, width scales with the bit
+xs1_1 k1_1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1_2 k1_2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs1_3 k1_3 b3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrk1_0 k1_0 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5 $ about 100 kOhm: holds an open plate at vss without loading it at 1 GHz
 xrk1_1 k1_1 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5
 xrk1_2 k1_2 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5
@@ -89,10 +91,10 @@ xc2_0 n2 k2_0 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
 xc2_1 n2 k2_1 sky130_fd_pr__cap_mim_m3_1 w=2 l=3
 xc2_2 n2 k2_2 sky130_fd_pr__cap_mim_m3_1 w=4 l=3
 xc2_3 n2 k2_3 sky130_fd_pr__cap_mim_m3_1 w=4 l=6
-xs2_0 k2_0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs2_1 k2_1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs2_2 k2_2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs2_3 k2_3 b3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs2_0 k2_0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs2_1 k2_1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2_2 k2_2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2_3 k2_3 b3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrk2_0 k2_0 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5
 xrk2_1 k2_1 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5
 xrk2_2 k2_2 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5
@@ -103,10 +105,10 @@ xc3_0 n3 k3_0 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.5
 xc3_1 n3 k3_1 sky130_fd_pr__cap_mim_m3_1 w=2 l=3
 xc3_2 n3 k3_2 sky130_fd_pr__cap_mim_m3_1 w=4 l=3
 xc3_3 n3 k3_3 sky130_fd_pr__cap_mim_m3_1 w=4 l=6
-xs3_0 k3_0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs3_1 k3_1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xs3_2 k3_2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xs3_3 k3_3 b3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xs3_0 k3_0 b0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xs3_1 k3_1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs3_2 k3_2 b2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs3_3 k3_3 b3 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrk3_0 k3_0 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5
 xrk3_1 k3_1 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5
 xrk3_2 k3_2 vss vss sky130_fd_pr__res_xhigh_po_0p35 l=17.5

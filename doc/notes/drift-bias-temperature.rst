@@ -34,3 +34,5 @@ Band 0 then drifts by 31 % and band 8 by 34 % at the mid tap, and the margin at 
      - band 0 +31 %, band 8 +34 %, ``drift_margin_v`` +0.047 V, 915 MHz/V at tt
 
 At ss and -40 C band 0 runs only 0.75 GHz at the mid tap and 1.11 GHz with ctrl at 1.25 V, so a search for 1.0 GHz keeps it 25 % low. The calibration judges band_fail from band 0's count at tap B, and the ladder's taps close in at the cold end (A 0.606 V, mid 0.800 V, B 0.989 V at ss and -40 C, against 0.579, 0.826 and 1.068 V in the model's fit at tt). Band 0 gives 0.955 GHz at tap B there, so a start at N = 31 or 32 still ends in band_fail, although the band reaches 1.0 GHz at 1.055 V. The drift bench counts such a case as a negative margin, the ctrl beyond tap B that the band would need on the line through the mid tap and tap B. That gives ``drift_margin_v`` = -0.041 V at ss (drift bench at ss, schematic, run build/bandfail/drift-ss), and the curve measured at -40 C puts the need at 1.055 V, 0.067 V beyond tap B. Band 0 at ss and -40 C must reach more than 1.0 GHz at tap B, by a faster ring or a wider tap spacing at the cold end.
+
+The ring was sped up for this by halving the bank switches, which took most of the open bank's load off the ring nodes (see the note on the bank switches' load). Band 0 at ss and -40 C now gives 1.106 GHz at tap B, a count of 141.5 for N = 32, and ``drift_margin_v`` reads +0.054 V at ss (drift bench at ss, schematic, run build/ringw/final/drift-ss, 2026-12-22).

@@ -98,7 +98,9 @@ def deck(points, vdd, tag):
     The bias filter stays bypassed, because its 1.6 us would otherwise hold the level of the still ring.
     """
     body = circuit()
-    body += ".ic v(xring.n1)=0\n.option method=trap\n.control\nset wr_singlescale\noption numdgt=9\n"
+    # Start the ring from n1 at mid-supply. A start from 0 V lifts the node-1 plates through their
+    # MIM, and the keepers take about 10 ns to pull them back, which read band 0 up to 0.5 % fast.
+    body += ".ic v(xring.n1)={vdd/2}\n.option method=trap\n.control\nset wr_singlescale\noption numdgt=9\n"
     for index, (band, temperature, control, guess) in enumerate(points):
         period = 1.0 / guess
         stop = STRETCH * period * (SETTLE_CYCLES + CYCLES)

@@ -8,22 +8,29 @@ import numpy as np
 from umbrack import measure, spice
 
 BANDS = range(16)
-CONTROLS = (0.45, 0.65, 0.85, 1.05, 1.25)
+CONTROLS = (0.45, 0.85, 1.25)
 MID = 0.85
 TAP_A, TAP_B = 0.6, 1.1
+TARGETS = (0.5e9, 1.0e9)
 IB_RING = 40e-6
 IB_DCC = 10e-6
-CYCLES = 12
+CYCLES = 8
 SETTLE_CYCLES = 4
 STEPS_PER_CYCLE = 50
+# Run each point this much longer than its period guess
+STRETCH = 1.3
+STRETCH_MEASURED = 1.2
 LOADS = ["prescaler", "dcc"]
 CELLS = ["ring"] + LOADS
 
 
 def guess_period(band, control):
     """Return a period guess for one point, used only to size its run."""
-    speed = {"ss": 0.7, "ff": 1.25}.get(spice.corner()["name"], 1.0)
-    frequency = speed * 1.56e9 / (1.0 + 0.145 * band) * (1.0 + 0.55 * (control - MID))
+    speed = {"ss": 0.8, "ff": 1.3}.get(spice.corner()["name"], 1.0)
+
+    # Slower bands tune further, and more below the mid tap than above it
+    slope = (0.75 if control < MID else 0.55) + 0.025 * band
+    frequency = speed * 1.47e9 / (1.0 + 0.19 * band) * (1.0 + slope * (control - MID))
     return 1.0 / frequency
 
 
@@ -77,15 +84,16 @@ def circuit(loads):
     return "\n".join(lines) + "\n"
 
 
-def deck(points, vdd, tag):
-    """Return a deck that runs every (band, ctrl) point in one ngspice process."""
+def deck(points, vdd, tag, periods):
+    """Return a deck that runs every (band, ctrl) point in one ngspice process, each for its stretched period."""
     body = circuit(LOADS)
-    body += ".ic v(xring.n1)=0\n.option method=trap\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    # Start the ring from n1 at mid-supply. A start from 0 V lifts the node-1 plates through their
+    # MIM, and the keepers take about 10 ns to pull them back, which read band 0 up to 0.5 % fast.
+    body += ".ic v(xring.n1)={vdd/2}\n.option method=trap\n.control\nset wr_singlescale\nset wr_vecnames\n"
     body += "option numdgt=9\n"
-    for index, (band, control) in enumerate(points):
-        period = guess_period(band, control)
-        stop = 1.4 * period * (SETTLE_CYCLES + CYCLES)
-        step = period / 1.4 / STEPS_PER_CYCLE
+    for index, ((band, control), period) in enumerate(zip(points, periods)):
+        stop = period * (SETTLE_CYCLES + CYCLES)
+        step = period / STRETCH / STEPS_PER_CYCLE
         body += f"echo \"point {index} band {band} ctrl {control}\"\n"
         for bit in range(4):
             level = vdd if (band >> bit) & 1 else 0.0
@@ -114,27 +122,55 @@ def measure_point(path, vdd, period):
     return frequency, duty, current
 
 
-def sweep(points, vdd, tag):
-    """Run the points in one deck and return their figures in order."""
+def sweep(points, vdd, tag, frequencies=None):
+    """Run the points in one deck and return their figures in order.
+
+    Points with a frequency already measured near them run for STRETCH_MEASURED times its period,
+    the others for STRETCH times the period guess.
+    """
     print(f"running {len(points)} ring points ({tag})", flush=True)
     folder = spice.work_dir()
+    if frequencies is None:
+        periods = [STRETCH * guess_period(band, control) for band, control in points]
+    else:
+        periods = [STRETCH_MEASURED / frequency for frequency in frequencies]
 
     # Remove old waveforms so that a skipped point cannot pass on stale data
     for old in folder.glob(f"{tag}_*.txt"):
         old.unlink()
-    spice.run(tag, deck(points, vdd, tag), CELLS)
+    spice.run(tag, deck(points, vdd, tag, periods), CELLS)
     results = []
-    for index, (band, control) in enumerate(points):
+    for index, ((band, control), period) in enumerate(zip(points, periods)):
         try:
-            results.append(measure_point(folder / f"{tag}_{index}.txt", vdd, 1.4 * guess_period(band, control)))
+            results.append(measure_point(folder / f"{tag}_{index}.txt", vdd, period))
         except ValueError as error:
             raise spice.SimulationError(f"band {band} at ctrl {control} V gave no clean oscillation: {error}")
     return results
 
 
-def nearest(table, target):
-    """Return the key of table whose frequency lies nearest target."""
-    return min(table, key=lambda key: abs(table[key][0] - target))
+def operating_point(curves, target):
+    """Return (band, ctrl) at which a band gives target, from tuning curves by band.
+
+    curves maps each band to its (ctrl, frequency) points. Of the bands whose span holds
+    target, the one whose middle point lies nearest it is taken, and ctrl is interpolated
+    between its points.
+    """
+    inside = []
+    for band, points in curves.items():
+        points = sorted(points)
+        if len(points) < 2 or not np.all(np.isfinite(points)):
+            raise ValueError(f"band {band} needs at least two finite points")
+        controls, frequencies = zip(*points)
+        if np.any(np.diff(controls) <= 0) or np.any(np.diff(frequencies) <= 0):
+            raise ValueError(f"band {band} does not rise with ctrl at distinct points")
+        if frequencies[0] <= target <= frequencies[-1]:
+            middle = frequencies[len(frequencies) // 2]
+            inside.append((abs(middle - target), band, controls, frequencies))
+    if not inside:
+        raise ValueError(f"no band reaches {target / 1e9:.3f} GHz")
+    _, band, controls, frequencies = min(inside)
+    control = float(np.interp(target, frequencies, controls))
+    return band, control
 
 
 def main(argv):
@@ -145,12 +181,13 @@ def main(argv):
     bands = args.bands
     print(f"osc bench at corner {spice.corner()['name']}, vdd {vdd} V", flush=True)
 
-    # Sweep bands and control points
+    # Sweep bands at the window's ends and middle
     points = [(band, control) for band in bands for control in CONTROLS]
     points.append((0, vdd))
     results = sweep(points, vdd, "osc")
     table = dict(zip(points[:-1], results[:-1]))
     f_max = results[-1][0]
+    print(f"ctrl {' '.join(f'{control:.2f}' for control in CONTROLS)} V", flush=True)
     for band in bands:
         row = " ".join(f"{table[(band, control)][0] / 1e9:.3f}" for control in CONTROLS)
         print(f"band {band:2d}: {row} GHz", flush=True)
@@ -172,21 +209,30 @@ def main(argv):
         reach_low.append(100.0 * (1.0 - table[(band, CONTROLS[0])][0] / middle))
         reach_high.append(100.0 * (table[(band, CONTROLS[-1])][0] / middle - 1.0))
 
-    # Measure gain near 1 GHz between the calibration taps
+    # Place the gain points at the taps and the duty points at 0.5 and 1.0 GHz
+    curves = {band: [(control, table[(band, control)][0]) for control in CONTROLS] for band in bands}
     gain_band = min(bands, key=lambda band: abs(table[(band, MID)][0] - 1e9))
-    slope = sweep([(gain_band, TAP_A), (gain_band, TAP_B)], vdd, "osc_gain")
-    kvco = (slope[1][0] - slope[0][0]) / (TAP_B - TAP_A)
+    extra = [(gain_band, TAP_A), (gain_band, TAP_B)]
+    for target in TARGETS:
+        try:
+            band, control = operating_point(curves, target)
+        except ValueError as error:
+            raise spice.SimulationError(f"duty point: {error}")
+        extra.append((band, control))
+    guesses = [float(np.interp(control, *zip(*curves[band]))) for band, control in extra]
+    measured = sweep(extra, vdd, "osc_points", guesses)
+
+    # Reduce the gain between the taps
+    kvco = (measured[1][0] - measured[0][0]) / (TAP_B - TAP_A)
     print(f"gain measured in band {gain_band}", flush=True)
 
-    # Take duty and power at the points nearest 0.5 and 1.0 GHz
+    # Take duty at 0.5 and 1.0 GHz, and power at 1.0 GHz
     duties = []
-    for target in (0.5e9, 1.0e9):
-        key = nearest(table, target)
-        duties.append(table[key][1])
-        print(f"nearest to {target / 1e9:.1f} GHz: band {key[0]} ctrl {key[1]} V, "
-              f"{table[key][0] / 1e9:.3f} GHz, duty {table[key][1]:.2f} %", flush=True)
-    key = nearest(table, 1.0e9)
-    power = table[key][2] * vdd
+    for (band, control), (frequency, duty, _) in zip(extra[2:], measured[2:]):
+        duties.append(duty)
+        print(f"duty point: band {band} ctrl {control:.3f} V, {frequency / 1e9:.3f} GHz, duty {duty:.2f} %",
+              flush=True)
+    power = measured[-1][2] * vdd
 
     print(f"f_low_ghz = {min(low for low, _ in ranges) / 1e9:.4f}")
     print(f"f_high_ghz = {max(high for _, high in ranges) / 1e9:.4f}")
