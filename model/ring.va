@@ -60,9 +60,9 @@ module umbrack_ring(ctrl, b0, b1, b2, b3, bias, bypass, cal, t0, t1, p0, p1, p2,
 
   // step bounds: a step lands land past each edge, and the phasor turns at most turn a step
   parameter real land = 2e-12;
-  parameter real turn = 0.1;
+  parameter real turn = 0.2;
 
-  real c, band, w, k0, k1, k2, k3, kfloor, ktop, u, r, ratio, g, fmid, f, carrier, ratio_tap, n, df, r2, theta, half, rest, step;
+  real c, band, w, k0, k1, k2, k3, kfloor, ktop, u, r, ratio, g, fmid, f, carrier, ratio_tap, n, df, r2, theta, half, since, step;
 
   analog begin
     // band from the bank bits
@@ -148,10 +148,23 @@ module umbrack_ring(ctrl, b0, b1, b2, b3, bias, bypass, cal, t0, t1, p0, p1, p2,
 
     // land a step just past each edge, and keep the phasor's turn per step small
     half = theta/`M_PI;
-    rest = (1 - (half - floor(half)))/(2*f);
-    step = rest + land;
-    if (abs(df) > 1)
+    since = (half - floor(half))/(2*f);
+    step = 1/(2*f) - since + land;
+
+    // A step cut short by the simulator's own limit can end on an edge, where the bridge can't tell the
+    // level. At N = 16 the ring's half period equals the 1 ns step limit, so a ring running a few ppm slow
+    // walks its steps onto its edges and the divider loses a cycle. Land such a step past the edge.
+    if (since < land/2)
+      step = land - since;
+
+    // Leave the turn unbounded while the bias is off, since the ring's phase means nothing before enable
+    if (abs(df) > 1 && V(bias) > vdd/4)
       step = min(step, turn/(`M_TWO_PI*abs(df)));
-    $bound_step(max(step, land));
+    $bound_step(max(step, land/4));
   end
 endmodule
+
+// The loop's other analog models share this file's compiled library
+`include "pump.va"
+`include "ladder.va"
+`include "filter.va"

@@ -203,3 +203,47 @@ def test_first_fb_sets_the_ring_phase_and_the_start_count(fb_time, first, count)
 def test_first_fb_before_the_divider_delay_fails():
     with pytest.raises(spice.SimulationError):
         run.first_fb(0.2 * NS, 0.38 * NS, 1e9, 32)
+
+
+# early end at tap A
+def test_early_stop_reads_the_band_and_the_end_of_a_stopped_run(cases):
+    band, ended = run.early_stop((cases / "model_tap_a_stopped.log").read_text())
+    assert band == 5
+    assert ended == pytest.approx(8.49703 * US)
+
+
+def test_early_stop_of_a_resumed_run_gives_no_end(cases):
+    assert run.early_stop((cases / "model_tap_a_resumed.log").read_text()) == (1, None)
+
+
+def test_early_stop_without_the_band_fails(cases):
+    with pytest.raises(spice.SimulationError):
+        run.early_stop((cases / "model_tap_a_garbled.log").read_text())
+
+
+def test_tap_a_check_resumes_only_for_the_allowed_bands():
+    class Levels:
+        vdd = 1.8
+    lines = run.tap_a_check(Levels, run.Case(name="check", stop=26 * US, bands=frozenset({3, 2}))).splitlines()
+    assert "stop when v(t0_a) > 0.9" in lines
+    assert "  if band eq 2 or band eq 3" in lines
+    assert "  let band = 1*(v(b0_a)[last] gt 0.9) + 2*(v(b1_a)[last] gt 0.9) + 4*(v(b2_a)[last] gt 0.9) + " \
+           "8*(v(b3_a)[last] gt 0.9)" in lines
+    assert lines.index("    resume") < lines.index("  else")
+
+
+# ring fit without the ctrl shapes
+def test_ring_fit_without_shapes_gives_band_table_and_bias_copy():
+    mid = 0.8
+    points = [(band, mid, None) for band in range(16)] + [(3, mid, gate) for gate in fit.GATES]
+    frequencies = [1e9 / (1 + 0.1 * band) for band in range(16)] + [0.5e9 * (1 + gate) / 2.2 for gate in fit.GATES]
+    band_mid, shape, shape_points, gates, ratios = fit.fit_ring(points, frequencies, (mid, 0.6, 1.0), 1.8, 1.2)
+    assert band_mid[0] == pytest.approx(1e9) and band_mid[15] == pytest.approx(0.4e9)
+    assert shape == [] and shape_points == {}
+    assert gates == list(fit.GATES)
+    assert ratios[0] == pytest.approx(1 / 2.2) and ratios[-1] == pytest.approx(2.4 / 2.2)
+
+
+def test_fit_without_shapes_needs_a_base():
+    with pytest.raises(ValueError):
+        fit.fit_blocks(shapes=False)

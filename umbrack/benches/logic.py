@@ -231,12 +231,24 @@ class Runner:
         self.osdi = model.compile_ring(folder)
         self.vvp = model.compile_controller(folder, self.rtl)
 
-    def __call__(self, fit, **fields):
-        case = self.model.Case(rtl=self.rtl, **fields)
+    def __call__(self, fit, bands=None, **fields):
+        case = self.model.Case(rtl=self.rtl, bands=None if bands is None else frozenset(bands), **fields)
         result = self.model.run_case(fit, case, osdi=self.osdi, vvp=self.vvp)
-        print(f"logic: {case.name}: {case.stop * 1e6:.1f} us in {result.cpu_s:.1f} s of CPU",
+        length = case.stop if result.stopped_at is None else result.stopped_at
+        print(f"logic: {case.name}: {length * 1e6:.1f} us in {result.cpu_s:.1f} s of CPU",
               file=sys.stderr, flush=True)
         return result
+
+
+def check_tap_a(case, result):
+    """Check the band held when tap A is first selected.
+
+    The run ends there when that band is outside the allowed set, because the
+    case has failed and a loop closed far from its band is slow to simulate.
+    """
+    bands = sorted(result.case.bands)
+    ended = "" if result.stopped_at is None else f", run ended at {result.stopped_at * 1e6:.2f} us"
+    return case.expect(result.tap_a_band in bands, f"band {result.tap_a_band} at tap A, allowed {bands}{ended}")
 
 
 def check_cold_start(case, result, band_hz, n, start, stop):
@@ -266,7 +278,9 @@ def check_cold_start(case, result, band_hz, n, start, stop):
 def case_cold(run, fit, n):
     case = Case(f"cold{n}")
     stop = COLD_STOP
-    result = run(fit, name=case.name, n=n, stop=stop, reads=polls(run.model, stop) + final_reads(stop))
+    _, bands = band_choices(fit.band_mid_hz, n * F_REF)
+    result = run(fit, bands, name=case.name, n=n, stop=stop, reads=polls(run.model, stop) + final_reads(stop))
+    check_tap_a(case, result)
     check_cold_start(case, result, fit.band_mid_hz, n, ENABLE_AT, stop)
     return case
 
@@ -278,9 +292,11 @@ def case_divide(run, fit):
     change_at = refuse_at + 1.5e-6
     stop = change_at + COLD_STOP
     reads = polls(run.model, stop) + final_reads(refuse_at - 0.1e-6) + final_reads(stop)
-    result = run(fit, name=case.name, n=24, stop=stop, reads=reads, ctrl_value=ENABLE_ONLY,
+    _, bands = band_choices(fit.band_mid_hz, 24 * F_REF)
+    result = run(fit, bands, name=case.name, n=24, stop=stop, reads=reads, ctrl_value=ENABLE_ONLY,
                  writes=[(refuse_at, DIVIDE, 40), (change_at, DIVIDE, 32)])
     reads = result.reads
+    check_tap_a(case, result)
     check_cold_start(case, result, fit.band_mid_hz, 24, ENABLE_AT, refuse_at - 0.1e-6)
 
     # Refused write: n_error once, lock held, nothing restarted
@@ -371,9 +387,11 @@ def case_band0_reach(run, fit):
     counts = [128 * fit.frequency(0, control, scale, gain) / target for control in (fit.tap_a, fit.tap_b)]
     print(f"logic: {case.name}: ring at {scale:.3f} of its speed, gain_scale {gain:.3f}, "
           f"band 0 counts {counts[0]:.1f} at tap A and {counts[1]:.1f} at tap B", file=sys.stderr, flush=True)
-    result = run(fit, name=case.name, n=n, stop=stop, ring_scale=scale, gain_scale=gain,
-                 reads=polls(run.model, stop) + final_reads(stop))
     band_hz = [frequency * scale for frequency in fit.band_mid_hz]
+    _, bands = band_choices(band_hz, target)
+    result = run(fit, bands & {0}, name=case.name, n=n, stop=stop, ring_scale=scale, gain_scale=gain,
+                 reads=polls(run.model, stop) + final_reads(stop))
+    check_tap_a(case, result)
     check_cold_start(case, result, band_hz, n, ENABLE_AT, stop)
     case.expect(last_read(result.reads, BAND, stop) == 0, "band 0 kept")
     return case
@@ -387,9 +405,11 @@ def case_slip(run, fit):
     target = n * F_REF
     best, _ = band_choices(fit.band_mid_hz, target)
     scale = target / fit.band_mid_hz[best]
-    result = run(fit, name=case.name, n=n, stop=stop, ring_scale=scale, offset_hz=target / 74,
+    _, bands = band_choices([frequency * scale for frequency in fit.band_mid_hz], target)
+    result = run(fit, bands, name=case.name, n=n, stop=stop, ring_scale=scale, offset_hz=target / 74,
                  pump_enabled=False, ctrl_value=ENABLE_ONLY, reads=polls(run.model, stop))
     reads = result.reads
+    check_tap_a(case, result)
     closes = [time for time, value in changes(result.outputs, "loop_en", 0.0, stop) if value == 1]
     if case.expect(bool(closes), "loop closed"):
         interval = slip_interval(result.ref_edges, result.fb_edges, closes[0] + 4 * T_REF, stop)
@@ -433,9 +453,11 @@ def case_phase_jump(run, fit):
     small_at = LOCKED_BY - 1.5e-6
     large_at = small_at + 1.0e-6
     stop = large_at + 6e-6
-    result = run(fit, name=case.name, n=32, stop=stop, ctrl_value=ENABLE_ONLY,
+    _, bands = band_choices(fit.band_mid_hz, 32 * F_REF)
+    result = run(fit, bands, name=case.name, n=32, stop=stop, ctrl_value=ENABLE_ONLY,
                  ref_jumps=[(small_at, 0.25 * T_REF), (large_at, 5.0 * T_REF)], reads=polls(run.model, stop))
     reads = result.reads
+    check_tap_a(case, result)
     case.expect(status_seen(reads, "locked", 0.0, small_at) is not None, "locked before the jumps")
     case.expect(status_seen(reads, "lock_lost", 0.0, large_at) is None,
                 "no lock_lost before the jumps or through the quarter-cycle jump")
@@ -456,10 +478,12 @@ def case_reset_enable(run, fit):
     reset_from, reset_to = 6.0e-6, 6.2e-6
     restart_at = 6.6e-6
     stop = restart_at + COLD_STOP
-    result = run(fit, name=case.name, n=None, stop=stop, ctrl_value=AUTO_RESTART,
+    _, bands = band_choices(fit.band_mid_hz, 32 * F_REF)
+    result = run(fit, bands, name=case.name, n=None, stop=stop, ctrl_value=AUTO_RESTART,
                  resets=[(0.02e-6, 0.1e-6), (reset_from, reset_to)],
                  writes=[(drop_at, CTRL, 0), (again_at, CTRL, AUTO_RESTART), (restart_at, CTRL, AUTO_RESTART)],
                  reads=polls(run.model, stop) + final_reads(stop))
+    check_tap_a(case, result)
     off = ("en", "cal", "loop_en", "bias_bypass", "t0", "t1")
     case.expect(result.value("band", drop_at) not in (None, 0), "enable dropped during the band search")
     case.expect(all(result.value(signal, drop_at + 4 * T_REF) == 0 for signal in off),
@@ -477,20 +501,23 @@ def case_reset_enable(run, fit):
 def case_bias_bypass(run, base):
     """At ff and N = 16 the search needs the ring's bias filter bypassed until the first count.
 
-    Only the ladder and the ring are fitted at ff, because the case ends before the
-    loop closes. The other blocks keep their values from the typical corner.
+    Only the ladder, the ring's band table and its bias copy are fitted at ff, because
+    the checks read the band that the search keeps and band_fail. The other blocks and
+    the ring's ctrl shapes keep their values from the typical corner, so the counts at
+    taps A and B are approximate.
     """
     case = Case("bias_bypass_ff")
     n = 16
     stop = SEARCH_STOP
     with subfolder("fit-ff"):
-        print("logic: fitting the ladder and ring at ff", file=sys.stderr, flush=True)
-        fit = run.model.fit_blocks(corner="ff", base=base)
+        print("logic: fitting the ladder and the ring's band table at ff", file=sys.stderr, flush=True)
+        fit = run.model.fit_blocks(corner="ff", base=base, shapes=False)
     reads = polls(run.model, stop) + final_reads(stop)
     held_reads = polls(run.model, BAND_FAIL_STOP) + final_reads(BAND_FAIL_STOP)
-    held = run(fit, name="bias_held_ff", n=n, stop=BAND_FAIL_STOP, reads=held_reads)
-    early = run(fit, name="bias_early_ff", n=n, stop=stop, reads=reads, bias_bypass="low")
     best, allowed = band_choices(fit.band_mid_hz, n * F_REF)
+    held = run(fit, allowed, name="bias_held_ff", n=n, stop=BAND_FAIL_STOP, reads=held_reads)
+    check_tap_a(case, held)
+    early = run(fit, name="bias_early_ff", n=n, stop=stop, reads=reads, bias_bypass="low")
     held_band = last_read(held.reads, BAND, BAND_FAIL_STOP)
     early_band = last_read(early.reads, BAND, stop)
     early_fail = status_seen(early.reads, "band_fail") is not None

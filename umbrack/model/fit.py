@@ -17,9 +17,12 @@ FLOOR_BAND = 7
 WINDOW = (0.45, 1.25)
 GATES = (0.0, 1.0, 1.1, 1.2, 1.3, 1.4)
 CODES = (1, 16, 31)
-RING_START = 8e-9
-RING_CYCLES = 10
+RING_SETTLE = 12e-9
+RING_SETTLE_CYCLES = 3
+RING_CYCLES = 5
 RING_STEP = 40e-12
+RING_STEPS_PER_CYCLE = 75
+RING_STEP_MAX = 100e-12
 SPEED = {"ss": 0.75, "ff": 1.25}
 T_REF = 32e-9
 EDGE = 100e-12
@@ -156,13 +159,14 @@ def guess(band, control, vdd):
     return speed * 1.56e9 / (1.0 + 0.145 * band) * max(0.3, 1.0 + 0.55 * (min(control, 1.25) - 0.85))
 
 
-def ring_points(vdd, taps, ib_ring):
-    """Measure the ring: every band at the mid tap, the ctrl shape in three bands, and the bias copy."""
+def ring_points(vdd, taps, ib_ring, shapes=True):
+    """Measure the ring: every band at the mid tap, the ctrl shape in four bands, and the bias copy."""
     mid, tap_a, tap_b = taps
     controls = [FLOOR_CTRL, WINDOW[0], tap_a, mid, tap_b, WINDOW[1], vdd]
     points = [(band, mid, None) for band in range(BANDS)]
-    points += [(band, c, None) for band in SHAPE_BANDS for c in controls
-               if c != mid and (c != FLOOR_CTRL or band == FLOOR_BAND)]
+    if shapes:
+        points += [(band, c, None) for band in SHAPE_BANDS for c in controls
+                   if c != mid and (c != FLOOR_CTRL or band == FLOOR_BAND)]
     points += [(SHAPE_BANDS[1], mid, gate) for gate in GATES]
 
     body = f"""
@@ -196,6 +200,7 @@ let gate_on = v(vdd) - v(ib_ring)
 echo "gate_on = $&gate_on"
 """
     forced = False
+    starts = []
     for index, (band, control, gate) in enumerate(points):
         for bit, level in enumerate(bits(band, 4, vdd)):
             body += f"alter vb{bit} dc={level}\n"
@@ -205,8 +210,13 @@ echo "gate_on = $&gate_on"
             forced = True
         if gate is not None:
             body += f"alter vforce dc={vdd - gate}\n"
-        stop = RING_START + RING_CYCLES * 1.5 / guess(band, control, vdd)
-        body += f"tran {RING_STEP} {stop:.4g} 0 {RING_STEP}\nwrdata ring_{index}.txt v(osc)\ndestroy all\n"
+        # Size the run from a low guess of the frequency, so that it always holds the cycles it needs
+        period = 1 / guess(band, control, vdd)
+        skip = max(RING_SETTLE, RING_SETTLE_CYCLES * period)
+        step = min(max(RING_STEP, period / RING_STEPS_PER_CYCLE), RING_STEP_MAX)
+        starts.append(skip)
+        body += (f"tran {step:.4g} {skip + RING_CYCLES * period:.4g} 0 {step:.4g}\n"
+                 f"wrdata ring_{index}.txt v(osc)\ndestroy all\n")
     body += "quit\n.endc\n"
     progress(f"ring at {len(points)} points")
     figures, _ = spice.run("fit_ring", body, ["bias", "ring", "prescaler", "dcc"])
@@ -217,7 +227,7 @@ echo "gate_on = $&gate_on"
     for index, point in enumerate(points):
         t, v = measure.load_waveform(spice.work_dir() / f"ring_{index}.txt")
         try:
-            frequencies.append(measure.frequency(t, v, vdd / 2, skip=RING_START))
+            frequencies.append(measure.frequency(t, v, vdd / 2, skip=starts[index]))
         except ValueError as error:
             raise spice.SimulationError(f"ring point {point} gave no oscillation: {error}")
     return points, frequencies, figures["gate_on"]
@@ -229,7 +239,7 @@ def fit_ring(points, frequencies, taps, vdd, gate_on):
     table = {point: f for point, f in zip(points, frequencies)}
     band_mid = [table[(band, mid, None)] for band in range(BANDS)]
     shape, shape_points = [], {}
-    for band in SHAPE_BANDS:
+    for band in SHAPE_BANDS if (FLOOR_BAND, FLOOR_CTRL, None) in table else ():
         controls = sorted(c for (b, c, g) in table if b == band and g is None)
         ratios = [table[(band, c, None)] / band_mid[band] for c in controls]
         inside = [(c, r) for c, r in zip(controls, ratios) if WINDOW[0] - 1e-9 <= c <= WINDOW[1] + 1e-9]
@@ -253,6 +263,8 @@ def check_shape(points, frequencies, taps):
     """Print how well the bands between the swept ones follow the interpolated ctrl shape."""
     mid = taps[0]
     table = {point: f for point, f in zip(points, frequencies)}
+    if (FLOOR_BAND, FLOOR_CTRL, None) not in table:
+        return
     for inner, (low, high) in zip(SHAPE_BANDS[1:-1], zip(SHAPE_BANDS[:-2], SHAPE_BANDS[2:])):
         weight = (inner - low) / (high - low)
         errors = []
@@ -589,7 +601,7 @@ cw_mc mc 0 4f
 {sources}
 .option method=trap
 .control
-tran {period / 25:.4g} {(48 + DIVIDER_N + 4) * period:.4g} 0 {period / 25:.4g}
+tran {period / 25:.4g} {(2 * DIVIDER_N + 4) * period:.4g} 0 {period / 25:.4g}
 wrdata divider_delay.txt v(osc) v(fb)
 quit
 .endc
@@ -610,24 +622,28 @@ CORNER_VARIABLES = ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_PROCESS", "SIGN
                     "UMBRACK_CORNER")
 
 
-def fit_blocks(corner=None, base=None):
+def fit_blocks(corner=None, base=None, shapes=True):
     """Measure every block at the corner and return the model's values.
 
     With corner, the fit runs at that corner of the limits file whatever the run's own corner is.
     With base, only the ladder and the ring are measured, and the other blocks' values come from base.
+    Without shapes (base only), the ring's ctrl shapes are base's too, and only its band table and
+    bias copy are measured.
     """
+    if not shapes and base is None:
+        raise ValueError("a fit without the ring's ctrl shapes needs a base to take them from")
     if corner is None:
-        return _fit_blocks(base)
+        return _fit_blocks(base, shapes)
     saved = {name: os.environ.pop(name) for name in CORNER_VARIABLES if name in os.environ}
     os.environ["UMBRACK_CORNER"] = corner
     try:
-        return _fit_blocks(base)
+        return _fit_blocks(base, shapes)
     finally:
         os.environ.pop("UMBRACK_CORNER", None)
         os.environ.update(saved)
 
 
-def _fit_blocks(base):
+def _fit_blocks(base, shapes=True):
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     c = spice.corner()
     vdd = c["vdd"]
@@ -637,8 +653,10 @@ def _fit_blocks(base):
     progress("taps on ctrl: A {1:.4f} V, mid {0:.4f} V, B {2:.4f} V".format(*taps))
     tau_filter, tau_bypass = ring_filter(vdd, taps[0])
     progress(f"ring bias filter {tau_filter * 1e6:.3f} us, bypassed {tau_bypass * 1e9:.1f} ns")
-    points, frequencies, gate_on = ring_points(vdd, taps, ib_ring)
+    points, frequencies, gate_on = ring_points(vdd, taps, ib_ring, shapes)
     band_mid, shape, shape_points, gates, gate_ratios = fit_ring(points, frequencies, taps, vdd, gate_on)
+    if not shapes:
+        shape, shape_points = base.shape, base.shape_points
     progress("band table at the mid tap (GHz): " + " ".join(f"{f / 1e9:.4f}" for f in band_mid))
     check_shape(points, frequencies, taps)
     tau_bias, bias_delay = bias_start(t_bias, i_bias)
@@ -646,7 +664,8 @@ def _fit_blocks(base):
         fit = replace(base, corner=c["name"], vdd=vdd, tap_mid=taps[0], tap_a=taps[1], tap_b=taps[2],
                       band_mid_hz=band_mid, shape=shape, shape_points=shape_points, gate_on=gate_on, gates=gates,
                       gate_ratios=gate_ratios, tau_filter=tau_filter, tau_bypass=tau_bypass, tau_bias=tau_bias)
-        fit.notes = dict(base.notes, partial=f"ladder and ring at {c['name']}, other blocks at {base.corner}")
+        kept = "" if shapes else " and the ring's ctrl shapes"
+        fit.notes = dict(base.notes, partial=f"ladder and ring at {c['name']}, other blocks{kept} at {base.corner}")
         fit.cpu_s = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         progress(f"ring fit took {fit.cpu_s / 60:.2f} min of CPU")
         return fit

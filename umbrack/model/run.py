@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import resource
 import shutil
 import subprocess
@@ -51,6 +52,7 @@ class Case:
     ref_jumps: list = field(default_factory=list)
     bias_bypass: str = None
     ctrl_start: float = None
+    bands: frozenset = None
 
 
 @dataclass
@@ -65,6 +67,8 @@ class Result:
     ctrl: tuple
     cpu_s: float
     enable_time: float = None
+    tap_a_band: int = None
+    stopped_at: float = None
 
     @property
     def phase_error(self):
@@ -251,9 +255,9 @@ rbias en_a bias {fit.tau_bias / 1e-12:.6g}
 cbias bias 0 1p
 nring ctrl b0_a b1_a b2_a b3_a bias {bypass_node} cal_a t0_a t1_a p0_a p1_a p2_a p3_a p4_a s_a osc ring_x ring_y ring_gate ring_freq ringmodel
 .model ringmodel umbrack_ring {parameters}
-xpump vdd up_a dn_a c0_a c1_a c2_a c3_a c4_a loop_en_a bias ctrl model_pump up_a={fit.pump_up[0]:.6g} up_b={fit.pump_up[1]:.6g} dn_a={fit.pump_dn[0]:.6g} dn_b={fit.pump_dn[1]:.6g} offset={fit.pump_offset_a:.6g} enabled={enabled}
-xfilter vdd ctrl cal_a model_filter r={fit.r_ohm:.6g} c1={fit.c1_f:.6g} c2={fit.c2_f:.6g} r_switch={fit.r_switch:.6g}
-xladder vdd cal_a t0_a t1_a bias ctrl model_ladder mid={fit.tap_mid:.6g} tap_a={fit.tap_a:.6g} tap_b={fit.tap_b:.6g} g={fit.ladder_g:.6g} i_max={fit.ladder_i_max:.6g}
+xpump vdd up_a dn_a c0_a c1_a c2_a c3_a c4_a loop_en_a bias ctrl model_pump supply={fit.vdd} up_a={fit.pump_up[0]:.6g} up_b={fit.pump_up[1]:.6g} dn_a={fit.pump_dn[0]:.6g} dn_b={fit.pump_dn[1]:.6g} offset={fit.pump_offset_a:.6g} enabled={enabled}
+xfilter vdd ctrl cal_a model_filter supply={fit.vdd} r={fit.r_ohm:.6g} c1={fit.c1_f:.6g} c2={fit.c2_f:.6g} r_switch={fit.r_switch:.6g}
+xladder vdd cal_a t0_a t1_a bias ctrl model_ladder supply={fit.vdd} mid={fit.tap_mid:.6g} tap_a={fit.tap_a:.6g} tap_b={fit.tap_b:.6g} g={fit.ladder_g:.6g} i_max={fit.ladder_i_max:.6g}
 """
 
 
@@ -294,15 +298,38 @@ adrive_pump [up dn] [up_a dn_a] drive
 .ic v(ctrl)={ctrl_start} v(xfilter.mid)={ctrl_start} v(ring_x)=1 v(ring_y)=0 v(ring_gate)=0 v(bias)=0
 .control
 pre_osdi {osdi.name}
-save v(ctrl) v(ring_freq)
+""" + (tap_a_check(fit, case) if case.bands is not None else f"""save v(ctrl) v(ring_freq)
 tran {SAMPLE} {case.stop:.6e} 0 {MAX_STEP} uic
-linearize v(ctrl) v(ring_freq)
+""") + f"""linearize v(ctrl) v(ring_freq)
 wrdata {case.name}_ctrl.txt v(ctrl) v(ring_freq)
 quit
 .endc
 .end
 """
     return body
+
+
+def tap_a_check(fit, case):
+    """Return control lines that pause the run as tap A is first selected and end it there unless the band is allowed."""
+    half = fit.vdd / 2
+    band = " + ".join(f"{1 << bit}*(v(b{bit}_a)[last] gt {half})" for bit in range(4))
+    allowed = " or ".join(f"band eq {value}" for value in sorted(case.bands)) or "band eq -1"
+    return f"""save v(ctrl) v(ring_freq) v(t0_a) v(b0_a) v(b1_a) v(b2_a) v(b3_a)
+stop when v(t0_a) > {half}
+tran {SAMPLE} {case.stop:.6e} 0 {MAX_STEP} uic
+let last = length(time) - 1
+if time[last] lt {case.stop * (1 - 1e-9):.9e}
+  let band = {band}
+  echo "tap_a_band = $&band"
+  if {allowed}
+    delete all
+    resume
+  else
+    let ended = time[last]
+    echo "stopped_at = $&ended"
+  end
+end
+"""
 
 
 def run_deck(name, body, timeout=None):
@@ -350,8 +377,9 @@ def run_case(fit, case, osdi=None, vvp=None):
         shell_log.unlink()
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    run_deck(case.name, controller_deck(fit, case, osdi, vvp))
+    output = run_deck(case.name, controller_deck(fit, case, osdi, vvp))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    tap_a_band, stopped_at = early_stop(output) if case.bands is not None else (None, None)
     if not shell_log.exists():
         raise spice.SimulationError(f"the controller wrote no log in {case.name}")
     shutil.move(shell_log, folder / f"{case.name}_shell.log")
@@ -363,7 +391,16 @@ def run_case(fit, case, osdi=None, vvp=None):
     enable = [edge for edge, addr, data, kind in accesses if kind == "w" and addr == 0]
     return Result(case=case, ref_edges=log["ref"], fb_edges=log["fb"], outputs=parse_outputs(log["outputs"]),
                   reads=log["reads"], ctrl=(samples[:, 0], samples[:, 1]), cpu_s=cpu,
-                  enable_time=enable[0] if enable else None)
+                  enable_time=enable[0] if enable else None, tap_a_band=tap_a_band, stopped_at=stopped_at)
+
+
+def early_stop(output):
+    """Return the band at the first tap A and the time the run ended there, from a deck's log (None if not)."""
+    bands = re.findall(r"^tap_a_band = ([-+0-9.eE]+)\s*$", output, re.MULTILINE)
+    stops = re.findall(r"^stopped_at = ([-+0-9.eE]+)\s*$", output, re.MULTILINE)
+    if len(bands) > 1 or len(stops) > 1 or (stops and not bands):
+        raise spice.SimulationError(f"garbled tap A check in the log: bands {bands}, stops {stops}")
+    return (int(float(bands[0])) if bands else None), (float(stops[0]) if stops else None)
 
 
 def first_fb(fb_time, delay, frequency, n):
