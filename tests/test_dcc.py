@@ -82,31 +82,55 @@ def test_stopped_output_judged_by_its_level(level, expected):
     assert error == 50.0
 
 
-def test_input_wave_holds_each_segment():
-    points = dcc.input_wave(VDD, 1e9, ((0.40, 20e-9), (0.60, 10e-9)))
+def test_input_wave_holds_its_duty_cycle():
+    points = dcc.input_wave(VDD, 1e9, 0.40, 30e-9)
     t, v = np.array([[float(field) for field in point.split()] for point in points]).T
     assert len(points) == 4 * 30
     starts, duties = dcc.cycle_duty(t, v, VDD / 2)
-    assert duties[starts < 19.5e-9] == pytest.approx(40.0, abs=1e-6)
-    assert duties[starts > 20.5e-9] == pytest.approx(60.0, abs=1e-6)
+    assert duties == pytest.approx(40.0, abs=1e-6)
+    assert np.diff(starts) == pytest.approx(1e-9, rel=1e-6)
+
+
+def test_deck_presets_the_loop():
+    text = dcc.deck(VDD, 0.5e9, 0.60, 0.8123, 100e-9, "record.dat", "")
+    assert ".ic v(xdcc.vctl)=0.8123 v(xdcc.fp)=0.9 v(xdcc.fn)=0.9" in text
+    assert "tran 4.0000e-11 1.000000e-07" in text
+    assert "i(vdd)" in text
+    assert "i(vdd)" not in dcc.deck(VDD, 0.5e9, 0.60, 0.8123, 100e-9, "record.dat", "4")
+    assert ".ic" not in dcc.deck(VDD, 0.5e9, 0.60, None, 100e-9, "record.dat", "")
 
 
 @pytest.fixture
 def short_runs(monkeypatch):
-    monkeypatch.setattr(dcc, "RUNS", ((1e9, ((0.4, 300e-9), (0.6, 300e-9))),))
+    monkeypatch.setattr(dcc, "CASES", ((1e9, 0.4, 0.9, 300e-9), (1e9, 0.6, 0.8, 300e-9)))
     monkeypatch.setattr(dcc, "WINDOW", 100e-9)
-    return 600e-9
+    return 300e-9
 
 
-def segment_record(first, second):
-    t, clk_p = clock([first] * 300 + [second] * 300)
-    _, clk_n = clock([100.0 - first] * 300 + [100.0 - second] * 300)
-    return t, clk_p, clk_n, np.full_like(t, 0.9)
+def segment_record(duty, vctl=0.9):
+    t, clk_p = clock([duty] * 300)
+    _, clk_n = clock([100.0 - duty] * 300)
+    return t, clk_p, clk_n, np.full_like(t, vctl)
+
+
+@pytest.mark.parametrize("level, expected", [(1.03, 0.035), (0.95, -0.045)])
+def test_preset_offset_reads_the_window(tmp_path, short_runs, level, expected):
+    t, clk_p, clk_n, _ = segment_record(50.0)
+    vctl = np.where(t < 200e-9, 1.8, level)
+    write_record(tmp_path / "run.dat", t, clk_p, clk_n, vctl)
+    assert dcc.preset_offset(tmp_path / "run.dat", 3, 300e-9, 0.995) == pytest.approx(expected, abs=1e-3)
+
+
+def test_preset_offset_fails_on_a_garbled_record(tmp_path, short_runs, cases):
+    shutil.copy(cases / "garbled.txt", tmp_path / "run.dat")
+    with pytest.raises(ValueError):
+        dcc.preset_offset(tmp_path / "run.dat", 3, 300e-9, 0.995)
 
 
 @pytest.mark.parametrize("first, second", [(51.0, 50.2), (50.2, 51.0)])
-def test_report_takes_the_worst_segment(tmp_path, short_runs, capsys, first, second):
-    write_record(tmp_path / "dcc_run0.dat", *segment_record(first, second))
+def test_report_takes_the_worst_case(tmp_path, short_runs, capsys, first, second):
+    for number, duty in enumerate((first, second)):
+        write_record(tmp_path / f"dcc_run{number}.dat", *segment_record(duty))
     assert dcc.report(tmp_path, VDD, sample="3") == 0
     printed = capsys.readouterr().out
     assert "duty_error_pct = 1.000" in printed
@@ -125,15 +149,15 @@ def test_report_fails_on_a_missing_record(tmp_path, short_runs):
 
 
 def test_report_fails_on_a_short_record(tmp_path, short_runs):
-    t, clk_p, clk_n, vctl = segment_record(50.0, 50.0)
-    keep = t < 400e-9
+    t, clk_p, clk_n, vctl = segment_record(50.0)
+    keep = t < 200e-9
     write_record(tmp_path / "dcc_run0.dat", t[keep], clk_p[keep], clk_n[keep], vctl[keep])
     with pytest.raises(ValueError, match="ends at"):
         dcc.report(tmp_path, VDD, sample="1")
 
 
 def test_report_fails_on_a_missing_vector(tmp_path, short_runs):
-    t, clk_p, clk_n, _ = segment_record(50.0, 50.0)
+    t, clk_p, clk_n, _ = segment_record(50.0)
     write_record(tmp_path / "dcc_run0.dat", t, clk_p, clk_n)
     with pytest.raises(ValueError, match="2 vectors"):
         dcc.report(tmp_path, VDD, sample="1")
@@ -143,7 +167,7 @@ def test_report_fails_on_a_missing_vector(tmp_path, short_runs):
 def test_judge_run_takes_the_worse_output(duty_p, duty_n):
     t, clk_p = clock([duty_p] * 300)
     _, clk_n = clock([duty_n] * 300)
-    results = dcc.judge_run((t, clk_p, clk_n, np.full_like(t, 0.9)), 1e9, ((0.4, 300e-9),), VDD)
+    results = dcc.judge_run((t, clk_p, clk_n, np.full_like(t, 0.9)), ((1e9, 0.4, 300e-9),), VDD)
     assert len(results) == 1
     assert results[0]["settled"]
     assert results[0]["error"] == pytest.approx(1.2, abs=0.01)
@@ -151,9 +175,9 @@ def test_judge_run_takes_the_worse_output(duty_p, duty_n):
 
 @pytest.mark.parametrize("first, second", [(1e-3, 2e-3), (2e-3, 1e-3)])
 def test_report_takes_the_larger_supply_current(tmp_path, short_runs, capsys, first, second):
-    t, clk_p, clk_n, vctl = segment_record(50.5, 50.5)
-    supply = -np.where(t < 300e-9, first, second)
-    write_record(tmp_path / "dcc_run0.dat", t, clk_p, clk_n, vctl, supply)
+    for number, current in enumerate((first, second)):
+        t, clk_p, clk_n, vctl = segment_record(50.5)
+        write_record(tmp_path / f"dcc_run{number}.dat", t, clk_p, clk_n, vctl, np.full_like(t, -current))
     assert dcc.report(tmp_path, VDD) == 0
     printed = capsys.readouterr().out
     assert "duty_error_pct = 0.500" in printed
@@ -175,3 +199,39 @@ def test_edge_time_of_finely_sampled_clock():
     rise, fall = dcc.edge_time(t, v, VDD)
     assert rise == pytest.approx(30e-12, abs=0.5e-12)
     assert fall == pytest.approx(30e-12, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("sample", ["", "2"])
+@pytest.mark.parametrize("toggles, runs", [(True, 5), (False, 4)])
+def test_main_runs_an_unsettled_case_again_unless_stopped(tmp_path, monkeypatch, toggles, runs, sample):
+    calls, reported = [], {}
+
+    def run_case(folder, number, vdd, frequency, duty, preset, length, sample):
+        calls.append((number, length, preset))
+        settled = not (number == 2 and len(calls) == 3)
+        return dict(settled=settled, toggles=toggles or settled, settle=0.0, drift=0.0)
+
+    def report(folder, vdd, sample, lengths):
+        reported["lengths"] = lengths
+        return 0
+
+    monkeypatch.setenv("UMBRACK_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_SEED", sample)
+    monkeypatch.setattr(dcc, "run_case", run_case)
+    monkeypatch.setattr(dcc, "report", report)
+    monkeypatch.setattr(dcc, "preset_offset", lambda *args: 0.02)
+    assert dcc.main([]) == 0
+    assert len(calls) == runs
+    lengths = [case[3] for case in dcc.CASES]
+    if not sample:
+        lengths[0] = dcc.STARTUP_LENGTH
+    if toggles:
+        lengths[2] += dcc.RETRY
+        assert calls[3][:2] == (2, pytest.approx(lengths[2]))
+    assert reported["lengths"] == pytest.approx(lengths)
+
+    # A corner run starts its first case from the operating point and a sample from the tt
+    # balance, and the other cases start from their tt balance plus the first case's offset
+    presets = {number: preset for number, _, preset in calls}
+    assert presets[0] == (pytest.approx(dcc.CASES[0][2]) if sample else None)
+    assert presets[3] == pytest.approx(dcc.CASES[3][2] + 0.02)

@@ -4,72 +4,92 @@ Corrector bench spends its time away from the balance point
 In the sign-off run of the first loop the corrector bench took about 3.4 CPU-minutes a run, and 44 of the run's 116 CPU-minutes over its three corners and ten mismatch samples.
 Each of its four cases started from the operating point, where vctl sits at the supply rail, and ran for 2.2 us at 50 time steps a cycle.
 The loop was within 0.5 % of its final duty cycle after 0.33 to 0.87 us at the three corners, so more than half of every run was spent on a loop that had long settled.
-A mismatch sample also saved the supply current and measured power and edges, which no sample row judges.
 
-Coarser time steps were tried first, on the 1 GHz, 40 % case at tt for 1.4 us.
-At 25 steps a cycle clk_p read 50.171 % against 50.296 % at 50 steps, and at 10 steps a cycle the cycles scattered by 0.76 % rms, so the bench keeps 50 steps a cycle.
+The run time does not depend much on the time step.
+At 1 GHz a cycle costs about 44 ms of CPU whatever the step, because the edges of the delay chain, the buffers and the input's breakpoints set most time points.
+At 25 steps a cycle clk_p read 50.168 % against 50.293 % at 50 steps and 50.363 % at 100 steps, so the bench keeps 50 steps a cycle.
 KLU took no less CPU than the default sparse solver on this circuit.
+A smooth tanh-edged input saved about a fifth at 1 GHz, but at 0.5 GHz and 50 steps a cycle its edges landed unevenly on the steps and the outputs did not settle within 0.5 %, so the input stays a PWL clock.
 
-The bench now runs one transient for each frequency, and steps the input duty cycle once inside it.
-The first segment starts from the operating point and holds the start-up, and the second starts from the first one's balance point, so only one case in each run slews vctl from the rail.
-The 40 % case at 0.5 GHz is the slowest to settle (its duty cycle at ss is still 0.09 % off at 1.2 us, with a time constant of about 200 ns), so it takes the first segment of its run, where vctl has least far to go.
+Only simulated time is left to cut, so each case now starts close to its balance point.
+Every case is its own run, and the run presets vctl with ``.ic`` and both averaging nodes (fp and fn) at vdd/2.
+With vctl preset to its settled value and the averaging nodes left at the operating point, the 1 GHz, 40 % case still took 219 ns to settle, because fp and fn start at 0 and vdd and kick the integrator.
+With both presets it settled in 1 ns, and with vctl 0.065 V off in 175 ns.
 
-.. list-table:: Segments of the corrector bench
+The balance points move with corner and mismatch, over 0.95 to 1.08 V for 1 GHz and 40 %, but they move together.
+Over the ten samples and the three corners, the other three cases lay within 0.03 V of the first case's offset from tt.
+The first case (1 GHz, 40 %) therefore starts from its tt balance, and the other three from theirs moved by the first case's settled offset (the mean of vctl over its judged window).
+A corner run starts its first case from the operating point instead, with vctl at the rail, for 1.0 us as before, so that settle_ns still gives the corrector's start-up time.
+A mismatch sample does not print settle_ns and presets every case.
+
+.. list-table:: Cases of the corrector bench
    :header-rows: 1
 
-   * - Run
-     - First segment
-     - Second segment
-   * - 1 GHz
-     - 40 % for 1.0 us
-     - 60 % for 0.7 us
-   * - 0.5 GHz
-     - 40 % for 1.5 us
-     - 60 % for 0.9 us
+   * - Case
+     - Balance at tt (V)
+     - Length (us)
+   * - 1 GHz, 40 %
+     - 0.995
+     - 0.5
+   * - 1 GHz, 60 %
+     - 0.870
+     - 0.45
+   * - 0.5 GHz, 40 %
+     - 1.052
+     - 0.5
+   * - 0.5 GHz, 60 %
+     - 0.798
+     - 0.5
 
-Every segment is judged over its last 200 ns, as before.
+Every case is judged over its last 200 ns, as before.
 It counts as settled when every cycle after its settling time stays within 0.5 % of the window mean and the means of the window's two halves differ by at most 0.1 %.
-A segment that is not settled is judged by its worst cycle in the window, and an output that stops toggling by its level, so that a broken loop still gives a figure.
+A case that is not settled is run once more from its preset for 0.3 us longer.
+If it is still not settled it is judged by its worst cycle in the window, and an output that stops toggling is judged by its level without a second run, so that a broken loop still gives a figure.
 A mismatch sample (SIGNOFF_SEED set) saves no supply current and prints only duty_error_pct.
+With the corrector's integrator inputs swapped, vctl runs to the rail from any preset, every case reads 50 %, and the run takes no longer than a good one.
 
-A first version judged the 1 GHz segments over their last 100 cycles (100 ns).
-Mismatch sample 2 then read 0.526 % against 0.558 %, because its 1 GHz outputs wander by about 0.1 % over a few hundred nanoseconds while vctl stays within 0.2 mV.
-The window went back to 200 ns at both frequencies, and the 1 GHz run's second segment to 0.7 us.
+The figures below are from the dcc bench on the schematic on 2026-12-22, before and after the presets, with the corners run directly and the samples through ``signoff sim``.
+The first case of a corner run is the same run as before, so its figures did not move.
+The longest settling of a preset case was 197 ns (ss, 0.5 GHz, 60 %), and every window started at least 100 ns after its case settled (at least 121 ns in the samples, where sample 3 took 179 ns).
+No case needed its second run.
 
-The figures below are from the dcc bench on the schematic, run by ``signoff sim`` on one core over the three corners and the ten mismatch samples at tt (2026-12-22), once before the change and once after.
-Both ran on a shared, loaded machine, so their CPU times are higher than on idle cores.
-Points are the time points that ngspice wrote, which do not depend on the load.
-
-.. list-table:: Corrector bench before and after
+.. list-table:: Corrector bench before and after the presets
    :header-rows: 1
 
    * - Run
      - duty_error_pct before
      - duty_error_pct after
-     - Points before
-     - Points after
+     - settle_ns after
+     - CPU-seconds before
+     - CPU-seconds after
    * - tt
      - 0.474
      - 0.474
-     - 438847
-     - 193678
+     - 416
+     - 130
+     - 106
    * - ss
-     - 1.021
      - 1.027
-     - 422867
-     - 187141
+     - 1.027
+     - 541
+     -
+     - 99
    * - ff
      - 0.813
-     - 0.813
-     - 437781
-     - 194413
+     - 0.814
+     - 327
+     -
+     - 109
    * - tt, ten samples
      - 0.190 to 0.835
-     - 0.190 to 0.835
-     - 425162 to 434748
-     - 189300 to 192483
+     - 0.189 to 0.835
+     -
+     -
+     - 75 (sample 1)
 
-The whole run took 75.2 CPU-minutes before and 35.9 after, about 5.8 and 2.8 CPU-minutes a run on the loaded machine.
-Sample by sample the figures agree within 0.02 % (sample 2, 0.539 % against 0.558 %), and ss moved by 0.006 %.
-In the earlier runs the means of successive 200 ns windows from 1.2 to 2.2 us spread by up to 0.043 %, so both differences are inside the settled noise.
-Every segment of the new run was settled, with window drifts from -0.035 to +0.041 %.
+Sample by sample the figures moved by at most 0.008 % (sample 1, 0.826 against 0.834 %), less than the 0.043 % spread of successive settled windows seen earlier, and the worst sample is still sample 6 at 0.835 %.
+The bench with ten samples now takes about 18 CPU-minutes, against about 28 before on the same machine.
+
+Shorter preset cases were tried (0.45 us for the first and 0.4 us for the others).
+At ss three cases drifted by 0.12 to 0.23 % over their windows and ran a second time, and samples 2 and 3 read 0.559 and 0.375 %, 0.02 % above the longer cases, because their windows were still settling.
+A first case from the operating point of 0.85 us read 0.982 % at ss against 1.027 %, with a window drift of +0.094 %, so it keeps its former 1.0 us.

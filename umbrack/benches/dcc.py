@@ -7,22 +7,33 @@ import numpy as np
 
 from umbrack import measure, spice
 
-# Runs: frequency in Hz, then each segment's input duty cycle and length in seconds
-# Each run starts from the operating point, where vctl sits at a rail, so its first
-# segment holds the start-up. The second starts from the first one's settled vctl.
-# At 0.5 GHz the 40 % case goes first because its loop settles slowest (about
-# 200 ns time constant at ss).
-RUNS = (
-    (1.0e9, ((0.40, 1.0e-6), (0.60, 0.7e-6))),
-    (0.5e9, ((0.40, 1.5e-6), (0.60, 0.9e-6))),
+# Cases, each its own run: frequency in Hz, input duty cycle, balance of vctl at tt in V, length in s
+# Each run presets vctl near its case's balance point and the averaging nodes at
+# mid-supply, because a loop started with vctl at the rail spends most of its run
+# slewing. Mismatch and corners move every case's balance by nearly the same amount
+# (within 0.03 V over ten samples and three corners), so the first case starts from
+# its tt balance and the others from theirs moved by the first one's settled offset.
+CASES = (
+    (1.0e9, 0.40, 0.995, 0.5e-6),
+    (1.0e9, 0.60, 0.870, 0.45e-6),
+    (0.5e9, 0.40, 1.052, 0.5e-6),
+    (0.5e9, 0.60, 0.798, 0.5e-6),
 )
+
+# A corner run starts its first case from the operating point instead, where vctl sits at
+# the rail, so that settle_ns keeps the corrector's start-up time. A sample prints only
+# the duty error and starts every case from its preset.
+STARTUP_LENGTH = 1.0e-6
+
+# A case that still moves in its window is run again from its preset, this much longer
+RETRY = 0.3e-6
 
 # Bench sources
 EDGE = 50e-12
 LOAD = 100e-15
 IB = 10e-6
 
-# Time steps a cycle, and the judged window at the end of every segment
+# Time steps a cycle, and the judged window at the end of every run
 STEPS = 50
 WINDOW = 0.2e-6
 
@@ -99,29 +110,25 @@ def output_duty(t, v, threshold, window_start):
     return duty, abs(duty - 50.0), settle, drift
 
 
-def input_wave(vdd, frequency, segments):
-    """Return the PWL points of the input, each segment's duty cycle held for its length."""
+def input_wave(vdd, frequency, duty, length):
+    """Return the PWL points of an input clock of one duty cycle."""
     period = 1.0 / frequency
-    points, start = [], 0.0
-    for duty, length in segments:
-        cycles = round(length / period)
-        for number in range(cycles):
-            rise = start + number * period
-            fall = rise + duty * period
-            points += [f"{rise:.7e} 0", f"{rise + EDGE:.7e} {vdd}",
-                       f"{fall:.7e} {vdd}", f"{fall + EDGE:.7e} 0"]
-        start += cycles * period
+    points = []
+    for number in range(round(length / period)):
+        rise = number * period
+        fall = rise + duty * period
+        points += [f"{rise:.7e} 0", f"{rise + EDGE:.7e} {vdd}",
+                   f"{fall:.7e} {vdd}", f"{fall + EDGE:.7e} 0"]
     return points
 
 
-def deck(vdd, frequency, segments, record, sample):
-    """Return the bench deck of one run."""
+def deck(vdd, frequency, duty, preset, length, record, sample):
+    """Return the bench deck of one case, from the operating point when preset is None."""
     saved = "v(clk_p) v(clk_n) v(xdcc.vctl)" + ("" if sample else " i(vdd)")
-    stop = sum(length for _, length in segments)
     lines = [
         "vdd vdd 0 {vdd}",
         "vin src 0 pwl(",
-        *(f"+ {point}" for point in input_wave(vdd, frequency, segments)),
+        *(f"+ {point}" for point in input_wave(vdd, frequency, duty, length)),
         "+ )",
         "rin src osc 50",
         "cw_osc osc 0 5f",
@@ -130,10 +137,18 @@ def deck(vdd, frequency, segments, record, sample):
         "xbuf vdd 0 dp dn clk_p clk_n clkbuf",
         f"cl_p clk_p 0 {LOAD}",
         f"cl_n clk_n 0 {LOAD}",
+        "",
+    ]
+    if preset is not None:
+        lines += [
+            "* preset the integrator and the averaging nodes",
+            f".ic v(xdcc.vctl)={preset:.4f} v(xdcc.fp)={vdd / 2:g} v(xdcc.fn)={vdd / 2:g}",
+        ]
+    lines += [
         ".option method=trap",
         f".save {saved}",
         ".control",
-        f"tran {1.0 / frequency / STEPS:.4e} {stop:.4e}",
+        f"tran {1.0 / frequency / STEPS:.4e} {length:.6e}",
         f"wrdata {record} {saved}",
         ".endc",
     ]
@@ -151,11 +166,11 @@ def load_run(path, vectors, stop):
     return tuple(column[keep] for column in columns)
 
 
-def judge_run(record, frequency, segments, vdd):
-    """Judge every segment of one run and return a result for each."""
+def judge_run(record, segments, vdd):
+    """Judge every segment of the run and return a result for each."""
     t, clk_p, clk_n, vctl = record[:4]
     results, start = [], 0.0
-    for duty, length in segments:
+    for frequency, duty, length in segments:
         stop = start + length
         window_start = stop - WINDOW
         inside = (t >= start) & (t <= stop)
@@ -183,45 +198,74 @@ def main(argv):
     vdd = corner["vdd"]
     sample = os.environ.get("SIGNOFF_SEED", "")
     label = f"mismatch sample {sample}" if sample else "no mismatch"
-    print(f"dcc bench at corner {corner['name']}, {label}: {len(RUNS)} runs, "
+    print(f"dcc bench at corner {corner['name']}, {label}: {len(CASES)} runs, "
           f"windows of {WINDOW * 1e9:g} ns", flush=True)
 
-    # Run each frequency from the operating point
+    # Run each case from its preset
     folder = spice.work_dir()
-    for number, (frequency, segments) in enumerate(RUNS):
-        record = folder / f"dcc_run{number}.dat"
-        record.unlink(missing_ok=True)
-        steps = ", then ".join(f"{100 * duty:g} % for {length * 1e6:g} us" for duty, length in segments)
-        print(f"run {number}: {frequency / 1e9:g} GHz, input duty {steps}", flush=True)
-        spice.run(f"dcc_run{number}", deck(vdd, frequency, segments, record.name, sample),
-                  ["dcc", "clkbuf"])
-    return report(folder, vdd, sample)
+    offset = 0.0
+    lengths = []
+    for number, (frequency, duty, balance, length) in enumerate(CASES):
+        preset = min(max(balance + offset, 0.0), vdd)
+        if number == 0 and not sample:
+            preset, length = None, STARTUP_LENGTH
+        start = "from the operating point" if preset is None else f"vctl preset {preset:.3f} V"
+        print(f"run {number}: {frequency / 1e9:g} GHz, input duty {100 * duty:g} % for {length * 1e6:g} us, "
+              f"{start}", flush=True)
+        result = run_case(folder, number, vdd, frequency, duty, preset, length, sample)
+
+        # Give a loop that still moves one longer run, but not one whose output stopped
+        if result["toggles"] and not result["settled"]:
+            length += RETRY
+            print(f"run {number}: not settled (settle {result['settle'] * 1e9:.0f} ns, window drift "
+                  f"{result['drift']:+.3f} %), run again for {length * 1e6:g} us", flush=True)
+            run_case(folder, number, vdd, frequency, duty, preset, length, sample)
+        lengths.append(length)
+        if number == 0:
+            offset = preset_offset(folder / f"dcc_run{number}.dat", 3 if sample else 4, length, balance)
+            print(f"balance offset from the first case: {offset * 1e3:+.1f} mV", flush=True)
+    return report(folder, vdd, sample, lengths)
 
 
-def report(folder, vdd, sample=""):
-    """Measure both runs' records and print the figures.
+def run_case(folder, number, vdd, frequency, duty, preset, length, sample):
+    """Run one case and return its judged result."""
+    record = folder / f"dcc_run{number}.dat"
+    record.unlink(missing_ok=True)
+    spice.run(f"dcc_run{number}", deck(vdd, frequency, duty, preset, length, record.name, sample),
+              ["dcc", "clkbuf"])
+    return judge_run(load_run(record, 3 if sample else 4, length), ((frequency, duty, length),), vdd)[0]
+
+
+def preset_offset(path, vectors, length, balance):
+    """Return how far the first case settled from its tt balance, as the mean vctl over its window."""
+    t, *_, vctl = load_run(path, vectors, length)[:4]
+    window = t >= length - WINDOW
+    return float(np.mean(vctl[window])) - balance
+
+
+def report(folder, vdd, sample="", lengths=None):
+    """Measure every run's record and print the figures.
 
     A mismatch sample prints only the duty error, which is all that its row judges.
     """
+    lengths = lengths or [case[3] for case in CASES]
     results, power, edge = [], 0.0, 0.0
-    for number, (frequency, segments) in enumerate(RUNS):
-        stop = sum(length for _, length in segments)
-        record = load_run(folder / f"dcc_run{number}.dat", 3 if sample else 4, stop)
-        run_results = judge_run(record, frequency, segments, vdd)
-        results += run_results
+    for number, ((frequency, duty, _, _), length) in enumerate(zip(CASES, lengths)):
+        record = load_run(folder / f"dcc_run{number}.dat", 3 if sample else 4, length)
+        result = judge_run(record, ((frequency, duty, length),), vdd)[0]
+        results.append(result)
         if sample or frequency != 1.0e9:
             continue
 
-        # Take the supply power and edges over each 1 GHz window
+        # Take the supply power and edges over the 1 GHz window
         t = record[0]
-        for result in run_results:
-            window = (t >= result["window"][0]) & (t <= result["window"][1])
-            span, supply = t[window], record[4][window]
-            charge = np.sum(0.5 * (supply[1:] + supply[:-1]) * np.diff(span))
-            power = max(power, -charge / (span[-1] - span[0]) * vdd)
-            if result["toggles"]:
-                for output in record[1:3]:
-                    edge = max(edge, *edge_time(span, output[window], vdd))
+        window = (t >= result["window"][0]) & (t <= result["window"][1])
+        span, supply = t[window], record[4][window]
+        charge = np.sum(0.5 * (supply[1:] + supply[:-1]) * np.diff(span))
+        power = max(power, -charge / (span[-1] - span[0]) * vdd)
+        if result["toggles"]:
+            for output in record[1:3]:
+                edge = max(edge, *edge_time(span, output[window], vdd))
 
     # Print every case
     for number, result in enumerate(results):
