@@ -15,3 +15,39 @@ In the sign-off run of 2026-12-22 on a clean clone (commit 80c8b3f, eight benche
 ``locked`` is 1 only when the settling run locked and the transistor run counts right with a correction of the right sign. The full settling run stays as ``make loop-full`` and is not run in CI. Its figures in the sign-off run of 2026-12-22 were locked at every corner, with a static phase error of 33.5, 66.0 and 28.2 ps and a spur of -52.6, -48.0 and -53.0 dBc at tt, ss and ff.
 
 A larger step limit was tried first and dropped. On the settling deck at tt over 0.4 us, a 40 ps limit cut the CPU time by 38 %, but the ring ran 0.4 % slower than at 20 ps and its fb period scattered by 15 ps from cycle to cycle, against 4 ps. The model's settling run uses a 50 ps limit, because its only fast nodes are the detector's and the reference's, and over the first 13 cycles at tt its phase error stayed within 12 ps of a run at 20 ps.
+
+The sign-off run of 2026-12-22 spent 17.2 to 19.4 minutes of CPU a corner on the bench, against about 12 allowed. The time went to the preset sweep (3 minutes, ten decks of 130 ns), the 0.25 us open-loop run (3.3 to 3.9), the settling run (1.9 to 2.6, 2.8 us), the first-edge run (0.7 to 1.0), the transistor probe (6.2 to 8.1) and the model fits (0.8, with the divider fitted twice). The preset decks now run 60 ns and measure from 20 ns, because the ring's frequency over 20 to 50 ns stayed within 30 ppm of that over 80 to 130 ns at all three corners. The two open-loop runs take 120 ns each and count ring edges from 60 ns, the settling run stops at 2.0 us, and the divider is fitted once. The settling run still locks by its 32-cycle rule at every corner, but its mean offset over those cycles now reads -29.0 ps at ss, where the 2.8 us run read -19.5 ps. The probe keeps its 14 cycles, because its last four are the spur window.
+
+.. list-table:: Loop bench after these changes, schematic, 2026-12-22 (run folders build/loopw/final-tt, -ss, -ff)
+   :header-rows: 1
+
+   * - corner
+     - CPU (min)
+     - presets
+     - open-loop runs
+     - settling
+     - first edge
+     - probe
+   * - tt
+     - 15.1
+     - 1.26
+     - 3.57
+     - 1.96
+     - 0.70
+     - 6.60
+   * - ss
+     - 12.7
+     - 1.20
+     - 2.86
+     - 1.41
+     - 0.68
+     - 5.66
+   * - ff
+     - 15.1
+     - 1.38
+     - 3.76
+     - 1.65
+     - 0.79
+     - 6.31
+
+The 43 minutes for three corners are still above the 36 that the sign-off compute budget leaves for this bench. The probe is now longer per nanosecond than before, because the corrector and buffer switch through the whole run.

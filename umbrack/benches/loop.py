@@ -20,10 +20,15 @@ STEP = 1e-9
 EDGE = 300e-12
 GAIN_CONSTANT = 920
 TAP_CYCLES = 128
-TRIM_FROM = 0.05e-6
-OPEN_STOP = 0.25e-6
+TRIM_FROM = 0.06e-6
+OPEN_STOP = 0.12e-6
+CORRECTOR_TAIL = 20e-9
+REFERENCE_START = 1e-9
+PRESET_STOP = 60e-9
+PRESET_SKIP = 20e-9
 LOOP_ON = 0.6e-6
 STOP = 2.8e-6
+MODEL_STOP = 2.0e-6
 MAX_STEP = 20e-12
 MODEL_MAX_STEP = 0.5e-9
 LOCK_CYCLES = 32
@@ -34,6 +39,8 @@ QUIET_CYCLES = 4
 # Half a ring period, so that a move of the detector's edge by a whole ring cycle fails the run
 IN_LOCK = 0.5e-9
 LEAST_GAIN = 0.5
+ALIGN = 1e-12
+ALIGN_RUNS = 6
 PUMP_UNIT = 1.85e-6
 SAMPLE_LEAD = 2e-9
 C1 = 51.0e-12
@@ -85,7 +92,7 @@ def preset_sweep(points, vdd, tag):
         for bit, level in enumerate(levels(band, 4, vdd)):
             body += f"alter vb{bit} dc={level}\n"
         body += f"alter vctrl dc={control}\n"
-        body += f"tran 20p 130n 0 20p\nwrdata {tag}_{index}.txt v(osc)\ndestroy all\n"
+        body += f"tran 20p {PRESET_STOP:.3g} 0 20p\nwrdata {tag}_{index}.txt v(osc)\ndestroy all\n"
     body += "quit\n.endc\n"
     print(f"running {len(points)} preset points ({tag})", flush=True)
     spice.run(tag, body, ["bias", "ring", "prescaler", "dcc"])
@@ -93,7 +100,7 @@ def preset_sweep(points, vdd, tag):
     for index, point in enumerate(points):
         t, v = measure.load_waveform(spice.work_dir() / f"{tag}_{index}.txt")
         try:
-            frequencies.append(measure.frequency(t, v, vdd / 2, skip=80e-9))
+            frequencies.append(measure.frequency(t, v, vdd / 2, skip=PRESET_SKIP))
         except ValueError as error:
             raise spice.SimulationError(f"preset point {point} gave no oscillation: {error}")
     return frequencies
@@ -217,7 +224,7 @@ def probe_reference(vdd, starts):
     return "pwl(" + " ".join(points) + ")"
 
 
-def loop_deck(vdd, band, code, control, reference, stop, loop_on, tag, bias_gate=None):
+def loop_deck(vdd, band, code, control, reference, stop, loop_on, tag, bias_gate=None, corrector=None):
     """Return the whole transistor loop with its bench sources."""
     instance = ("xcore vdd 0 ref_in en cal loop_en bias_bypass t0 t1 b0 b1 b2 b3 "
                 "c0 c1 c2 c3 c4 p0 p1 p2 p3 p4 s clk_p clk_n umbrack_core")
@@ -225,23 +232,29 @@ def loop_deck(vdd, band, code, control, reference, stop, loop_on, tag, bias_gate
     body += "cload_p clk_p 0 100f\ncload_n clk_n 0 100f\n" + instance + "\n"
     body += f".ic v(xcore.ctrl)={control:.5f} v(xcore.xlpf.mid)={control:.5f}\n"
     if bias_gate is not None:
-        body += f".ic v(xcore.xring.pbf)={bias_gate:.5f}\n"
+        body += f".ic v(xcore.xring.pbf)={bias_gate:.7f}\n"
+
+    # Start the corrector's integrator near its working level. From the rail it slews for 200 to 330 ns
+    # before the buffer toggles, and that start moves the ring by about 60 ppm and the supply current by 0.7 mA.
+    if corrector is not None:
+        body += f".ic v(xcore.xdcc.vctl)={corrector:.5f} v(xcore.xdcc.fp)={vdd / 2:g} v(xcore.xdcc.fn)={vdd / 2:g}\n"
     if loop_on is None:
         body += pfd_idle("xcore.xpfd.", vdd)
     vectors = ("v(xcore.ref) v(xcore.fb) v(xcore.ctrl) v(clk_p) i(vdd) v(xcore.xring.pbf) v(xcore.xlpf.mid) "
-               "v(xcore.osc)")
+               "v(xcore.osc) v(xcore.xdcc.vctl)")
     body += f".option method=trap\n.control\noption numdgt=9\nsave {vectors.replace('i(vdd)', 'vdd#branch')}\n"
     body += f"tran 1p {stop:.6e} 0 {MAX_STEP:.3g}\nwrdata {tag}.txt {vectors}\nquit\n.endc\n"
     return body
 
 
-def run_loop(vdd, band, code, control, reference, stop, loop_on, tag, bias_gate=None):
+def run_loop(vdd, band, code, control, reference, stop, loop_on, tag, bias_gate=None, corrector=None):
     """Run the transistor loop deck and return its waveforms and CPU seconds."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(tag, loop_deck(vdd, band, code, control, reference, stop, loop_on, tag, bias_gate), CELLS)
+    spice.run(tag, loop_deck(vdd, band, code, control, reference, stop, loop_on, tag, bias_gate, corrector), CELLS)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    t, ref, fb, ctrl, clk, current, gate, mid, osc = measure.load_waveform(spice.work_dir() / f"{tag}.txt")
-    return dict(t=t, ref=ref, fb=fb, ctrl=ctrl, clk=clk, current=current, gate=gate, mid=mid, osc=osc), cpu
+    t, ref, fb, ctrl, clk, current, gate, mid, osc, vctl = measure.load_waveform(spice.work_dir() / f"{tag}.txt")
+    return dict(t=t, ref=ref, fb=fb, ctrl=ctrl, clk=clk, current=current, gate=gate, mid=mid, osc=osc,
+                vctl=vctl), cpu
 
 
 def ring_ctrl_load(vdd, band, control):
@@ -384,22 +397,42 @@ def output_figures(waves, start, stop, vdd, kvco, output="clk"):
     return spur, ripple, nbfm, power, trend
 
 
-def open_loop(vdd, band, code, control, kvco):
+def open_loop(vdd, band, code, control, controls, frequencies, corrector, tag):
     """Run the whole deck with the pump off and return the trimmed ctrl and its edge data."""
-    waves, cpu = run_loop(vdd, band, code, control, pulse_reference(vdd, 0.0), OPEN_STOP, 1.0, "loop_open")
+
+    # Give the reference a single edge, for the receiver's latency. Edges in every cycle let the idle
+    # pump's switches push ctrl 0.2 mV above C1 at ss.
+    waves, cpu = run_loop(vdd, band, code, control, probe_reference(vdd, [REFERENCE_START]), OPEN_STOP, 1.0,
+                          tag, corrector=corrector)
     print(f"open-loop run took {cpu:.1f} s of CPU", flush=True)
-    ref_edges = measure.crossings(waves["t"], waves["ref"], vdd / 2)
-    fb_edges = measure.crossings(waves["t"], waves["fb"], vdd / 2)
-    late = fb_edges[fb_edges > TRIM_FROM]
-    if len(late) < 3 or len(ref_edges) == 0:
-        raise spice.SimulationError("too few feedback or reference edges in the open-loop run")
-    frequency = N * (len(late) - 1) / (late[-1] - late[0])
-    bias_gate = float(np.mean(waves["gate"][waves["t"] > TRIM_FROM]))
-    print(f"fb periods {np.round(np.diff(fb_edges) * 1e9, 4)} ns, ring bias gate {bias_gate:.5f} V", flush=True)
-    trimmed = control + (TARGET - frequency) / kvco
-    print(f"open loop runs at {frequency / 1e9:.4f} GHz, ctrl trimmed to {trimmed:.4f} V", flush=True)
-    return dict(frequency=frequency, control=trimmed, bias_gate=bias_gate, latency=ref_edges[0],
-                fb_edges=fb_edges, shift=(TARGET - frequency) / frequency, cpu=cpu)
+    t = waves["t"]
+    ref_edges = measure.crossings(t, waves["ref"], vdd / 2)
+    fb_edges = measure.crossings(t, waves["fb"], vdd / 2)
+    if len(fb_edges) < 2 or len(ref_edges) != 1:
+        raise spice.SimulationError(f"the open-loop run gave {len(ref_edges)} reference and {len(fb_edges)} fb edges")
+
+    # Count ring edges, not fb edges, because the run holds only a few fb periods
+    try:
+        frequency = measure.frequency(t, waves["osc"], vdd / 2, skip=TRIM_FROM)
+    except ValueError as error:
+        raise spice.SimulationError(f"open-loop run: {error}")
+    fb_frequency = N * (len(fb_edges) - 1) / (fb_edges[-1] - fb_edges[0])
+    window = t > TRIM_FROM
+    bias_gate = float(np.mean(waves["gate"][window]))
+    level = float(np.mean(waves["ctrl"][window]))
+    vctl_start = corrector
+    corrector = float(np.mean(waves["vctl"][t > OPEN_STOP - CORRECTOR_TAIL]))
+    print(f"fb periods {np.round(np.diff(fb_edges) * 1e9, 4)} ns ({fb_frequency / 1e9:.5f} GHz), ring bias gate "
+          f"{bias_gate:.6f} V, corrector vctl {vctl_start:.4f} V to {corrector:.4f} V", flush=True)
+
+    # Trim on the quadratic through the preset sweep, scaled to this run at the ctrl it ran at. The ring
+    # starts by kicking ctrl up, so ctrl is not the preset.
+    fitted, trimmed = fit_oscillator(controls, frequencies, level, frequency)
+    print(f"open loop runs at {frequency / 1e9:.5f} GHz after {TRIM_FROM * 1e9:.0f} ns with ctrl at {level:.5f} V "
+          f"(preset {control:.5f} V), ctrl trimmed to {trimmed:.5f} V", flush=True)
+    return dict(frequency=frequency, control=trimmed, bias_gate=bias_gate, corrector=corrector,
+                latency=ref_edges[0] - REFERENCE_START, fb_edges=fb_edges, shift=(TARGET - frequency) / frequency,
+                fitted=fitted, cpu=cpu)
 
 
 def full_settling(vdd, band, code, kvco, opened):
@@ -412,7 +445,7 @@ def full_settling(vdd, band, code, kvco, opened):
 
     started = time.time()
     waves, cpu = run_loop(vdd, band, code, opened["control"], pulse_reference(vdd, delay), STOP, LOOP_ON,
-                          "loop", opened["bias_gate"])
+                          "loop", opened["bias_gate"], opened["corrector"])
     print(f"loop run took {cpu / 60:.2f} min of CPU ({(time.time() - started) / 60:.2f} min wall)", flush=True)
     t = waves["t"]
     ref_edges = measure.crossings(t, waves["ref"], vdd / 2)
@@ -431,15 +464,16 @@ def full_settling(vdd, band, code, kvco, opened):
                 settling_cpu_minutes=cpu / 60)
 
 
-def model_settling(vdd, code, kvco, band, controls, frequencies, preset, opened):
+def model_settling(vdd, code, band, opened, divider_delay):
     """Run the settling from a 1 ns step on the oscillator and divider models and return the verdict."""
-    fitted, control = fit_oscillator(controls, frequencies, preset, opened["frequency"])
+    fitted, control = opened["fitted"], opened["control"]
     blocks = ring_model(fitted, vdd)
-    blocks.divider_delay = model_fit.divider_delay(vdd)
+    blocks.divider_delay = divider_delay
     ring_load = ring_ctrl_load(vdd, band, control)
-    print(f"oscillator model: f = {fitted['f_at'] / 1e9:.4f} GHz + {fitted['k1'] / 1e6:.1f} MHz/V (c - {preset:.4f} V) "
-          f"+ {fitted['k2'] / 1e6:.1f} MHz/V^2 (c - {preset:.4f} V)^2, target at ctrl {control:.4f} V; divider "
-          f"delay {blocks.divider_delay * 1e12:.0f} ps, ring load on ctrl {ring_load * 1e15:.1f} fF", flush=True)
+    print(f"oscillator model: f = {fitted['f_at'] / 1e9:.4f} GHz + {fitted['k1'] / 1e6:.1f} MHz/V "
+          f"(c - {fitted['v_at']:.4f} V) + {fitted['k2'] / 1e6:.1f} MHz/V^2 (c - {fitted['v_at']:.4f} V)^2, target at "
+          f"ctrl {control:.4f} V; divider delay {divider_delay * 1e12:.0f} ps, ring load on ctrl "
+          f"{ring_load * 1e15:.1f} fF", flush=True)
 
     # Put the reference 1 ns ahead of the model's first feedback edge, which comes on the N-th ring
     # rise, the first rise a quarter cycle after the start
@@ -447,7 +481,7 @@ def model_settling(vdd, code, kvco, band, controls, frequencies, preset, opened)
     first_fb = (N - 0.75) / TARGET + blocks.divider_delay + run.BRIDGE_EDGE / 2
     delay = (first_fb - STEP - opened["latency"]) % T_REF
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run("loop_model", model_deck(vdd, code, control, blocks, ring_load, delay, STOP, "loop_model"), MODEL_CELLS)
+    spice.run("loop_model", model_deck(vdd, code, control, blocks, ring_load, delay, MODEL_STOP, "loop_model"), MODEL_CELLS)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     print(f"model settling run took {cpu / 60:.2f} min of CPU", flush=True)
     t, ref, fb, ctrl = measure.load_waveform(spice.work_dir() / "loop_model.txt")
@@ -461,13 +495,10 @@ def model_settling(vdd, code, kvco, band, controls, frequencies, preset, opened)
     return is_locked, cpu
 
 
-def model_comparison(vdd, code, band, controls, frequencies, preset, opened):
-    """Run the loop model fitted at the corner through the transistor probe's cycles and return its error."""
-    fitted, _ = fit_oscillator(controls, frequencies, preset, opened["frequency"])
-    blocks = ring_model(fitted, vdd)
+def corner_blocks(vdd, code, opened, divider_delay):
+    """Fit the loop model's pump, detector and filter at the corner, and return them with the zero-charge offset."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
-    # Fit the pump, detector, filter and divider at the corner
+    blocks = ring_model(opened["fitted"], vdd)
     raw = model_fit.pump(vdd, opened["control"], code)
     up = [raw[f"i_up_{c}"] for c in model_fit.CODES]
     dn = [-raw[f"i_dn_{c}"] for c in model_fit.CODES]
@@ -477,7 +508,33 @@ def model_comparison(vdd, code, band, controls, frequencies, preset, opened):
     blocks.pump_charge_ratio, blocks.pump_offset_a = model_fit.charge_fit(raw, blocks.pump_up, blocks.pump_dn,
                                                                    blocks.reset_pulse, code)
     blocks.r_ohm, blocks.c1_f, blocks.c2_f, _ = model_fit.filter_values(vdd, opened["control"])
-    blocks.divider_delay = model_fit.divider_delay(vdd)
+    blocks.divider_delay = divider_delay
+
+    # Take the detector and pump's own zero-charge offset as the offset the probe starts at
+    charges = [raw["charge_early"], raw["charge_on_time"], raw["charge_late"]]
+    zero, _ = measure.zero_charge_offset([-PROBE, 0.0, PROBE], charges)
+    if abs(zero) > PROBE:
+        raise spice.SimulationError(f"the pump's zero-charge offset {zero * 1e12:.1f} ps lies beyond the probe")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return blocks, zero, cpu
+
+
+def missed_cycles(model_edges, transistor_edges, frequency):
+    """Return the whole ring cycles by which the model's first fb edge lags the transistor run's."""
+    model_edges = np.asarray(model_edges, dtype=float)
+    transistor_edges = np.asarray(transistor_edges, dtype=float)
+    if len(model_edges) == 0 or len(transistor_edges) == 0:
+        raise ValueError("a run gave no fb edge")
+    if not (np.isfinite(model_edges[0]) and np.isfinite(transistor_edges[0])):
+        raise ValueError("a first fb edge is not finite")
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise ValueError(f"the ring frequency must be positive, got {frequency}")
+    return int(round((model_edges[0] - transistor_edges[0]) * frequency))
+
+
+def model_comparison(vdd, code, band, opened, blocks):
+    """Run the loop model fitted at the corner through the transistor probe's cycles and return its error."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     # Take the transistor run's reference and fb edges at the detector
     t, ref, fb, *_ = measure.load_waveform(spice.work_dir() / "loop_lock.txt")
@@ -486,38 +543,66 @@ def model_comparison(vdd, code, band, controls, frequencies, preset, opened):
     transistor = analysis.phase_errors(ref_edges, fb_edges, T_REF)
 
     # Start the model's ring and count so that its first fb edge falls on the transistor run's
-    phase, count = run.first_fb(fb_edges[0], blocks.divider_delay, blocks.frequency(0, opened["control"]), N)
+    frequency = blocks.frequency(band, opened["control"])
+    phase, count = run.first_fb(fb_edges[0], blocks.divider_delay, frequency, N)
     stop = ref_edges[-1] + T_REF / 2
-    model_ref, model_fb, cpu = run.run_open(blocks, "loop_compare", ref_edges, stop, opened["control"], phase, N, 0,
-                                            code, count)
+    cpu = 0.0
+
+    # Move the count by the ring cycles that the first edge missed, then the phase by what is left. A ring
+    # that starts high within a step of its fall gives the bridge no rise, so the start rule can be one
+    # count out.
+    for attempt in range(ALIGN_RUNS):
+        model_ref, model_fb, run_cpu = run.run_open(blocks, "loop_compare", ref_edges, stop, opened["control"],
+                                                    phase, N, band, code, count)
+        cpu += run_cpu
+        try:
+            missed = missed_cycles(model_fb, fb_edges, frequency)
+        except ValueError as error:
+            raise spice.SimulationError(f"model comparison: {error}")
+        lag = model_fb[0] - fb_edges[0]
+        print(f"model's first fb edge {lag * 1e12:+.1f} ps from the transistor run's, start count {count}",
+              flush=True)
+        if missed != 0:
+            count = (count + missed) % 64
+        elif abs(lag) > ALIGN:
+            phase += 2 * np.pi * TARGET * lag
+        else:
+            break
+    else:
+        raise spice.SimulationError("the model comparison's first fb edge could not be put on the transistor run's")
+
     modelled = analysis.phase_errors(model_ref, model_fb, T_REF)
     for index, (a, b) in enumerate(zip(transistor, modelled)):
         print(f"cycle {index:2d}: fb - ref transistor {a * 1e12:8.1f} ps, model {b * 1e12:8.1f} ps", flush=True)
     error = analysis.agreement_pct(modelled[:len(transistor)], transistor, PROBE)
     total = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     print(f"model against transistors: largest difference {error:.1f} % of the {PROBE * 1e12:.0f} ps step; "
-          f"model run {cpu:.1f} s of CPU for {stop * 1e6:.3f} us, fit and run {total / 60:.2f} min", flush=True)
+          f"model run {cpu:.1f} s of CPU for {stop * 1e6:.3f} us, {total / 60:.2f} min in all", flush=True)
     return error, total
 
 
-def probe_lock(vdd, band, code, kvco, opened):
+def probe_lock(vdd, band, code, kvco, opened, settled_offset):
     """Run the whole transistor deck for a few cycles started in lock, with the reference moved by PROBE."""
 
     # Find the first feedback edge of this deck with the reference held low, because the ring's
     # start from the operating point moves it by a nanosecond or more from the open-loop run's
     start = opened["fb_edges"][0] + 5e-9
-    waves, cpu = run_loop(vdd, band, code, opened["control"], "0", start, None, "loop_start", opened["bias_gate"])
+    waves, cpu = run_loop(vdd, band, code, opened["control"], "0", start, None, "loop_start", opened["bias_gate"],
+                          opened["corrector"])
     first_edges = measure.crossings(waves["t"], waves["fb"], vdd / 2)
     if len(first_edges) == 0:
         raise spice.SimulationError(f"no feedback edge before {start * 1e9:.1f} ns with the reference held low")
     first = first_edges[0]
     print(f"first fb edge at {first * 1e9:.3f} ns, {(first - opened['fb_edges'][0]) * 1e12:.0f} ps from the "
           f"open-loop run's, found in {cpu / 60:.2f} min of CPU", flush=True)
+
+    # Start fb - ref at the pump's zero-charge offset, so that the loop starts where it settles
     predicted = first + T_REF * np.arange(len(PROBE_OFFSETS))
-    starts = predicted - np.asarray(PROBE_OFFSETS) - opened["latency"]
+    starts = predicted - np.asarray(PROBE_OFFSETS) - settled_offset - opened["latency"]
+    print(f"reference placed for fb - ref = {settled_offset * 1e12:.1f} ps before the moves", flush=True)
     stop = predicted[-1] + T_REF - SAMPLE_LEAD / 2
     waves, lock_cpu = run_loop(vdd, band, code, opened["control"], probe_reference(vdd, starts), stop, None,
-                               "loop_lock", opened["bias_gate"])
+                               "loop_lock", opened["bias_gate"], opened["corrector"])
     cpu += lock_cpu
     print(f"transistor run took {lock_cpu / 60:.2f} min of CPU", flush=True)
     t = waves["t"]
@@ -552,10 +637,10 @@ def probe_lock(vdd, band, code, kvco, opened):
           f"({gain:.2f} of the nominal pump current)", flush=True)
 
     # Check that every offset, less the reference's move, stayed within half a ring period
-    in_lock = bool(np.all(np.abs(offsets - np.asarray(PROBE_OFFSETS)) <= IN_LOCK))
+    in_lock = bool(np.all(np.abs(offsets - np.asarray(PROBE_OFFSETS) - settled_offset) <= IN_LOCK))
 
-    # Take spur, ripple and power over the last cycles, once the loop has settled from its start
-    # and the probe. Take the spur at the ring's output because the corrector is still starting up.
+    # Take spur, ripple and power over the last cycles, once the loop has settled from the probe.
+    # Take the spur at the ring's output, ahead of the corrector, whose integrator still moves from its preset.
     quiet = ref_edges[-(QUIET_CYCLES + 1):]
     spur, ripple, nbfm, power, (shift, drift) = output_figures(waves, quiet[0], quiet[-1], vdd, kvco, output="osc")
     settled = np.mean(offsets[-(QUIET_CYCLES + 1):-1])
@@ -579,18 +664,24 @@ def main(argv):
 
     # Preset band and ctrl from the corner's ring
     band, code, control, kvco, controls, frequencies = presets(vdd)
-    print(f"preset band {band}, ctrl {control:.4f} V, pump code {code}, "
-          f"gain {kvco / 1e6:.1f} MHz/V", flush=True)
+    print(f"preset band {band}, ctrl {control:.4f} V, pump code {code}, gain {kvco / 1e6:.1f} MHz/V, "
+          f"{resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f} min of CPU so far", flush=True)
 
-    # Measure the whole deck with the pump off and trim ctrl to the target
-    opened = open_loop(vdd, band, code, control, kvco)
+    # Measure the whole deck with the pump off and trim ctrl to the target, twice. The whole deck's
+    # gain is a few percent above the preset sweep's, which left the ring 130 ppm slow at ss after one trim.
+    opened = open_loop(vdd, band, code, control, controls, frequencies, vdd / 2, "loop_open")
+    opened = open_loop(vdd, band, code, opened["control"], controls, frequencies, opened["corrector"], "loop_trim")
 
     if args.full:
         figures = full_settling(vdd, band, code, kvco, opened)
     else:
-        # Settle on the oscillator and divider models, then probe the transistor loop in lock
-        settled, model_cpu = model_settling(vdd, code, kvco, band, controls, frequencies, control, opened)
-        probe = probe_lock(vdd, band, code, kvco, opened)
+        # Settle on the oscillator and divider models
+        divider_delay = model_fit.divider_delay(vdd)
+        settled, model_cpu = model_settling(vdd, code, band, opened, divider_delay)
+
+        # Fit the model's blocks, then probe the transistor loop in lock from the zero-charge offset
+        blocks, zero, fit_cpu = corner_blocks(vdd, code, opened, divider_delay)
+        probe = probe_lock(vdd, band, code, kvco, opened, zero)
         print(f"model settling locked {int(settled)}, transistor run in lock {int(probe['in_lock'])}, "
               f"counts right {int(probe['count_ok'])}, correction of the right sign {int(probe['sign_ok'])}",
               flush=True)
@@ -600,14 +691,14 @@ def main(argv):
                        static_phase_error_ps=abs(probe["phase"]) * 1e12,
                        signed_phase_error_ps=probe["phase"] * 1e12, spur_dbc=probe["spur"],
                        spur_offset_ppm=probe["spur_offset"], spur_drift_ppm=probe["spur_drift"],
-                       spur_settling_ps=probe["spur_settling"] * 1e12,
+                       spur_settling_ps=probe["spur_settling"] * 1e12, probe_start_ps=zero * 1e12,
                        spur_nbfm_dbc=probe["nbfm"], ripple_mv=probe["ripple"] * 1e3,
                        power_mw=probe["power"] * 1e3, ctrl_final_v=probe["ctrl"],
                        settling_cpu_minutes=model_cpu / 60, transistor_cpu_minutes=probe["cpu"] / 60)
 
         # Run the loop model through the probe's cycles
-        error, compare_cpu = model_comparison(vdd, code, band, controls, frequencies, control, opened)
-        figures.update(model_error_pct=error, model_cpu_minutes=compare_cpu / 60)
+        error, compare_cpu = model_comparison(vdd, code, band, opened, blocks)
+        figures.update(model_error_pct=error, model_cpu_minutes=(fit_cpu + compare_cpu) / 60)
 
     figures.update(kvco_mhz_per_v=kvco / 1e6, pump_code=code, band=band,
                    cpu_minutes=resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60)
