@@ -321,7 +321,7 @@ The receiver bench at the sign-off corners gives the same figures as at the cros
 Misses
 ------
 
-Four runs missed at the slow and cold crossing, and none at the other three. Each has its own design note. The bias miss has been mended (below), and the other three stand in ``signoff/pending``.
+Four runs missed at the slow and cold crossing, and none at the other three. Each has its own design note. The bias and drift misses have been mended (below), and the other two stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -337,7 +337,7 @@ Four runs missed at the slow and cold crossing, and none at the other three. Eac
      - The filter's bypass switch measures 12.5 kOhm near ctrl = 0.95 V, so C1 charges through R. See the note on the filter bypass switch.
    * - ring
      - ss_cold
-     - ``drift_margin_v`` = -0.019 V: band 0, kept at -40 C for 0.75 GHz, needs ctrl = 0.431 V at 125 C.
+     - ``drift_margin_v`` = -0.019 V: band 0, kept at -40 C for 0.75 GHz, needs ctrl = 0.431 V at 125 C. Mended, see below.
      - The bias current's rise with temperature, with the target falling near band 0. See the note on band drift at ss with typical passives.
    * - dcc, clkbuf
      - ss_cold
@@ -348,9 +348,53 @@ Some figures pass with little margin, and you should watch them when the blocks 
 
 - The detector's reset pulse is 377 ps at ss_cold against 310 ps at ss, and its gain across +-5 degrees falls to 0.79 of I_cp/2pi. The gain error at 350 degrees stays at 1.7 %.
 - The ladder's buffer puts ctrl at 0.456 V on tap A at ss_rc_low and 0.462 V at ff_hot, 6 and 12 mV inside the control window.
-- The ring's reach above the mid tap is 18.9 % at ss_rc_low, against 18 %.
+- The ring's reach above the mid tap was 18.9 % at ss_rc_low, against 18 %, before the bank switches were halved (below).
 - The bias gives 15.7 uA at ss_rc_low and 7.0 uA at ff_rc_high, inside the half to twice nominal that the pump code can take up.
 - The ring's gain near 1 GHz is 1.27 f per volt at ss_cold, above the 0.71 to 1.20 of the sign-off corners. The ladder's tap spacing is smaller there (197 mV), so the calibration's count difference stays near that of tt.
 - The bias bench judges its start-up time against 90 % of the current that the run ends with, so it passed the stuck reference at ss_cold. The crossings judge the output currents instead.
 
 The bias reference's miss at ss_cold (0.36 uA on the pump output after en, because the start-up device held gp at gn) was mended: the start-up device now pulls gp to ground and the release device is twice as wide. The bias rows above are from the bias bench run again at every crossing on the mended reference, and the note on the bias stuck at a low current when cold has the runs.
+
+Ring with the bank switches halved
+----------------------------------
+
+The bank's switches were then made half as wide, so that band 0 reaches 1.0 GHz at tap B when cold (note on the bank switches' load). The ring's benches ran again at every crossing on 2026-12-22 (schematic, ``crossings`` headers, one run a bench and crossing).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 60 16
+
+   * - Bench
+     - Crossing
+     - Figures
+     - Verdict
+   * - osc
+     - ss_cold
+     - f_low_ghz 0.1293, f_high_ghz 1.3375, overlap_pct 84.48, ring duty 50.03 to 51.86 %, reach_low_pct 43.35, reach_high_pct 32.64, kvco_per_v 1.212
+     - pass
+   * - osc
+     - ff_hot
+     - f_low_ghz 0.2215, f_high_ghz 1.9886, overlap_pct 63.86, ring duty 47.15 to 48.66 %, reach_low_pct 23.34, reach_high_pct 17.83, kvco_per_v 0.894
+     - miss: reach_high_pct 17.83, at least 18 (band reach)
+   * - osc
+     - ss_rc_low
+     - f_low_ghz 0.2350, f_high_ghz 1.4949, overlap_pct 74.90, ring duty 49.59 to 51.19 %, reach_low_pct 27.43, reach_high_pct 17.18, kvco_per_v 0.719
+     - miss: reach_high_pct 17.18, at least 18 (band reach)
+   * - osc
+     - ff_rc_high
+     - f_low_ghz 0.1656, f_high_ghz 2.2215, overlap_pct 63.94, ring duty 48.25 to 49.06 %, reach_low_pct 29.61, reach_high_pct 27.80, kvco_per_v 1.221
+     - pass
+   * - drift
+     - ss_cold
+     - drift_margin_v 0.0049
+     - pass
+   * - divider
+     - ff_hot
+     - divider_ok 1 at 1.1 times 2.064 GHz
+     - pass
+   * - divider
+     - ss_rc_low
+     - divider_ok 1 at 1.1 times 1.540 GHz
+     - pass
+
+The two reach misses are band 0's, whose lighter nodes let the charge shared from the starving devices' drains weigh more. Band 0 runs at 1.28 GHz or more at the mid tap at both crossings, so the search never keeps it for a target of 1.0 GHz or less, and the miss stands in ``signoff/pending`` (``crossing-osc-band0-reach-hot``). The drift margin with typical passives is met by only 4.9 mV, and you should watch it when the ring changes.

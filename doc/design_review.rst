@@ -24,7 +24,7 @@ Findings on the plan
      - With a ring 30 % slow and N = 24, the search keeps band 0 at 0.905 GHz and lock needs ctrl = 0.42 V, below the window.
      - high
      - Count the next slower band too and keep the nearer one; every band reaches 18 % either way.
-     - Band reach in the osc bench (``reach_low_pct``, ``reach_high_pct``). Model bench cold starts for every N from 16 to 32 end with no band_fail at tt, ss and ff and lock within 21.90 us at tt and ff. At ss, N = 16 had not locked by the end of its run in the sign-off run of 2026-12-22.
+     - Band reach in the osc bench (``reach_low_pct``, ``reach_high_pct``). Model bench cold starts for every N from 16 to 32 end with no band_fail at tt, ss and ff and lock within 21.90 us at tt, ss and ff (sign-off run of da6bac6, model).
    * - R3
      - A tap of a current-fed string has tens of kOhm behind it, so ctrl is still 0.09 V when the search starts and dc comes out negative.
      - high
@@ -54,7 +54,7 @@ Findings on the plan
      - If ctrl runs high and the divider drops cycles at the ring's top, fb reads slow and the loop never recovers.
      - high
      - The divider divides correctly up to the ring's frequency at ctrl = vdd in band 0, with 10 % margin.
-     - Row ``divider_overspeed`` of the divider bench at every corner. The model bench closes the loop from ctrl = vdd at N = 32 and reaches 100 ps in 5.46, 6.13 and 4.43 us at tt, ss and ff.
+     - Row ``divider_overspeed`` of the divider bench at every corner. The model bench closes the loop from ctrl = vdd at N = 32 and reaches 100 ps in 5.46, 6.13 and 4.37 us at tt, ss and ff (model bench runs of 2026-12-22).
    * - R9
      - An extracted ring runs at 0.45 to 0.8 of its bare schematic, so a ring that just reaches 1.0 GHz in schematic misses after layout.
      - high
@@ -74,7 +74,7 @@ Findings on the plan
      - 50 pF with 1.1 pF is a ratio of 45, not 35, and the margin at the slow corner was 55 degrees.
      - medium
      - C2 totals 1.47 pF with the measured ctrl parasitics, and f_ugb is 1.55 MHz nominal.
-     - C2 trim against the measured ctrl parasitics (see below). Model bench pm_min 60.17, 57.69 and 60.23 degrees at tt, ss and ff.
+     - C2 trim against the measured ctrl parasitics (see below). Model bench pm_min 59.96, 58.02 and 60.26 degrees at tt, ss and ff (sign-off run of da6bac6).
 
 Runs that cover the findings
 ----------------------------
@@ -99,10 +99,10 @@ Each run below is on the schematic with its wire loads.
      - The ring's bias gate is filtered inside the ring by 158 kOhm of res_high_po and 9.8 pF of MIM (about 103 kHz), with a transmission gate across the resistor on ``bias_bypass``.
    * - R8
      - Divider check for every N from 16 to 32 at 1.1 times the ring's frequency with ctrl = vdd in band 0, at tt, ss and ff (in the osc bench in the sign-off run of 2026-12-22, in the divider bench since).
-     - In the sign-off run of 2026-12-22 every N from 16 to 32 divides exactly at 1.809 GHz at tt, 1.433 GHz at ss and 2.389 GHz at ff (1.1 times the ring at ctrl = vdd in band 0). By hand, N = 16, 17 and 31 still divide at 3.34, 2.47 and 4.23 GHz, and above that odd N read N + 1, the direction that would hang the loop (note on divider overspeed).
+     - In the sign-off run of da6bac6 every N from 16 to 32 divides exactly at 2.090 GHz at tt, 1.609 GHz at ss and 2.813 GHz at ff (1.1 times the ring at ctrl = vdd in band 0, with the bank switches halved). By hand, N = 16, 17 and 31 still divide at 3.34, 2.47 and 4.23 GHz, and above that odd N read N + 1, the direction that would hang the loop (note on divider overspeed).
    * - R9
      - osc bench at ss and ff.
-     - In the sign-off run of 2026-12-22, band 0 reaches 1.252 GHz at ss against the 1.15 GHz asked, and band 15 goes down to 0.269 GHz at ff against 0.45 GHz. At ss every band reaches at least 25.4 % below and 19.3 % above its frequency at ctrl = 0.85 V, and more at tt and ff. The extracted ring is not drawn yet.
+     - In the sign-off run of da6bac6, band 0 reaches 1.407 GHz at ss against the 1.15 GHz asked, and band 15 goes down to 0.229 GHz at ff against 0.45 GHz. At ss every band reaches at least 27.97 % below and 19.29 % above its frequency at ctrl = 0.85 V, and at least 25.10 % below and 23.97 % above at tt and ff. The extracted ring is not drawn yet.
    * - R10
      - Loop bench at tt, ss and ff, CPU time of the settling run.
      - The first locked run took 26.1 minutes of CPU at tt, but the sign-off run of 2026-12-22 took 36.1, 33.7 and 41.2 minutes at tt, ss and ff, and the bench at ff came within 3.3 minutes of its time-out. The loop bench now runs the plan's two-run form, and the full settling run stays as ``make loop-full`` (see the note on the loop's run time).
@@ -129,8 +129,8 @@ A second reading of the plan and the specification gave four cases. Each was tak
      - The controller holds ``bias_bypass`` from enable until the loop closes. The model carries the ring's bias filter as a state: with the bypass forced low from enable the ring runs at 0.60, 0.63 and 0.61 of its speed at the first band count at tt, ss and ff, and the logic bench's case at ff and N = 16 ends in band 8 with band_fail, where the controller's own bypass keeps band 14 and goes on. The loop bench holds the bypass closed in its open-loop run, so that the filter follows the running ring within tens of nanoseconds, and starts its short transistor runs with the bypass open and the filter node at the level it measured.
    * - S2
      - A band chosen at one end of the temperature range loses lock at the other, because the ring current follows the constant-gm current.
-     - open at ss
-     - At tt, band 4 at ctrl = 0.85 V runs at 0.722 GHz at -40 C, 0.772 GHz at 27 C and 0.809 GHz at 125 C, a rise of 12 % from cold to hot. With K_vco / f of 0.66 per volt at ss, a band left 15 % fast by the search needs ctrl 0.23 V below the mid tap, and a further 12 % takes ctrl below the 0.45 V window. The ring's bias copy now falls with temperature through a res_xhigh_po over N+ diffusion scaler, and the drift bench holds the ctrl that 0.5, 0.75 and 1.0 GHz need at the other temperature end to the window (row ``drift_margin``, V6). With band_fail judged from the tap counts (E2), the bench reads -0.041 V at ss, because band 0 reaches only 0.955 GHz at tap B at -40 C, and the row stands in ``signoff/pending``.
+     - fixed
+     - At tt, band 4 at ctrl = 0.85 V runs at 0.722 GHz at -40 C, 0.772 GHz at 27 C and 0.809 GHz at 125 C, a rise of 12 % from cold to hot. With K_vco / f of 0.66 per volt at ss, a band left 15 % fast by the search needs ctrl 0.23 V below the mid tap, and a further 12 % takes ctrl below the 0.45 V window. The ring's bias copy now falls with temperature through a res_xhigh_po over N+ diffusion scaler, and the drift bench holds the ctrl that 0.5, 0.75 and 1.0 GHz need at the other temperature end to the window (row ``drift_margin``, V6). With band_fail judged from the tap counts (E2), the bench first read -0.041 V at ss, because band 0 reached only 0.955 GHz at tap B at -40 C. The bank's switches are now half as wide, so band 0 gives 1.106 GHz there, and the sign-off run of da6bac6 reads +0.189, +0.054 and +0.317 V at tt, ss and ff (note on the bank switches' load).
    * - S3
      - The transistor divider is only run at N = 32, so a late mc that turns N = 17 into 16, or a miscount at overspeed, passes every row.
      - fixed
@@ -261,7 +261,7 @@ The first loop was read as a designer would at a design review. Each finding bel
      - The ss spur of -43.13 dBc was the leakage of a carrier 214 ppm slow over four unsettled cycles. A clean carrier that far off read -43 dBc in a rectangular FFT.
      - high
      - ``measure.spur_dbc`` fits the carrier's phase from the edge times, moves the carrier onto its bin and applies a Hann window. The loop bench takes spur, ripple and power from the last four whole cycles of the probe and prints the window's carrier offset and drift beside the spur.
-     - pytest: clean carriers 214 and 500 ppm off read -77 to -87 dBc (the old code read -36 to -43), and phase-modulated carriers read J1/J0 within 0.5 dB at 0, +-214 and +-500 ppm. Sign-off run of 2026-12-22 (loop bench): -69.0, -52.9 and -67.2 dBc at tt, ss and ff. The ss window drifts by -170 ppm, so it is still not settled (``loop-spur-settled``).
+     - pytest: clean carriers 214 and 500 ppm off read -77 to -87 dBc (the old code read -36 to -43), and phase-modulated carriers read J1/J0 within 0.5 dB at 0, +-214 and +-500 ppm. Sign-off run of 2026-12-22 (loop bench): -69.0, -52.9 and -67.2 dBc at tt, ss and ff, with the ss window drifting by -170 ppm. Since the probe starts settled (E3), the sign-off run of da6bac6 reads -67.96, -86.55 and -70.27 dBc, with the window drifting by +99, +125 and +60 ppm as the loop recovers from the probe's moves (``loop-spur-settled``).
    * - V2
      - The ring's summing mirror (1.25 by 0.3 um) carried 94 % of the bias path's noise.
      - high
@@ -286,17 +286,17 @@ The first loop was read as a designer would at a design review. Each finding bel
      - A band chosen at one temperature end can need a ctrl outside the window at the other, and no row held it.
      - medium
      - The drift bench and the row ``drift_margin``. The ring's bias copy is scaled by a res_xhigh_po over N+ diffusion ratio, and the V-to-I degeneration is N+ diffusion.
-     - Drift bench: +0.198, +0.047 and +0.296 V at tt, ss and ff before band_fail was judged from the tap counts, -0.041 V at ss after it (E2, ``signoff/pending``).
+     - Drift bench: +0.198, +0.047 and +0.296 V at tt, ss and ff before band_fail was judged from the tap counts, -0.041 V at ss after it (E2). With the bank switches halved, +0.189, +0.054 and +0.317 V (sign-off run of da6bac6).
    * - V7
      - 116 CPU-minutes for five benches, with the model, logic bench and faults to come, against a 2-core CI.
      - medium
      - A mismatch sample runs only what its row judges. The corrector bench runs two stepped transients instead of four runs from the rail.
-     - Pump bench 13.1 CPU-minutes for three corners and ten samples (was 21). Corrector bench 35.9 against 75.2 CPU-minutes on the same loaded machine. The CPU total that ``.ci/run`` prints.
+     - Pump bench 13.1 CPU-minutes for three corners and ten samples (was 21). Corrector bench 35.9 against 75.2 CPU-minutes on the same loaded machine. The whole run took 211.8 and 195.2 CPU-minutes in the first two clean-clone runs. After the cuts listed under the third loop below, the sign-off run of da6bac6 took 176.3 CPU-minutes with the tests, as ``.ci/run`` printed.
    * - V8
      - Two behavioural oscillators and the swap runner.
      - low
      - One model: ``model/ring.va`` with the XSPICE divider and detector, the fitted pump, filter and ladder, and the controller co-simulated in Icarus. The old oscillator, behavioural deck and swap runner are deleted.
-     - The model bench, the logic bench and the loop bench's settling run and comparison all use it. Model bench in the sign-off run of 2026-12-22 (model): bw 1.66 to 1.79, 1.60 to 1.84 and 1.65 to 1.76 MHz, phase margin at least 60.2, 57.8 and 60.3 degrees at tt, ss and ff. Every cold start locks within 21.9 us at tt and ff and within 22.2 us at ss except N = 16 at ss, which had not locked by the end of its run (``umbrack:spec:lock_time``).
+     - The model bench, the logic bench and the loop bench's settling run and comparison all use it. Model bench in the sign-off run of 2026-12-22 (model): bw 1.66 to 1.79, 1.60 to 1.84 and 1.65 to 1.76 MHz, phase margin at least 60.2, 57.8 and 60.3 degrees at tt, ss and ff. N = 16 at ss had not locked by the end of its run there, because the model ring lost a cycle (F1 below). In the sign-off run of da6bac6 every cold start locks within 21.90 us at tt, ss and ff, with bw 1.62 to 1.82, 1.64 to 1.82 and 1.64 to 1.78 MHz and phase margin at least 59.96, 58.02 and 60.26 degrees.
 
 Review of the second loop's changes
 -----------------------------------
@@ -321,12 +321,12 @@ The second loop changed the detector's reset path, the pump unit and G, the ring
      - At ss, -40 C and 1.71 V band 0 counts 24 to 25.6 at the mid tap for N = 30 to 32, so band_fail stopped a start that the ring could lock at ctrl 1.055 V.
      - high
      - band_fail is judged from the tap counts: band 0 fails only when it counts under 128 at tap B, band 15 only when it counts over 128 at tap A. The drift bench counts such a start as negative margin.
-     - Partly fixed. The logic bench's band0_reach case locks (model, tt). At ss and -40 C tap B falls to 0.989 V, where band 0 gives 0.955 GHz, so N = 31 and 32 still end in band_fail (``umbrack:spec:drift_margin``).
+     - Fixed. The logic bench's band0_reach case locks (model, tt). At ss and -40 C tap B falls to 0.989 V, where band 0 gave 0.955 GHz, so N = 31 and 32 ended in band_fail. With the bank switches halved band 0 gives 1.106 GHz there, a count of 141.5 at N = 32 (drift bench at ss, 2026-12-22), and the sign-off run of da6bac6 reads drift_margin_v +0.054 V at ss.
    * - E3
      - In the loop bench at ss, fb - ref stays at -120 to -150 ps after the probe's moves instead of returning to the zero-charge offset, with the ring drifting.
      - high
      - The in-lock bound of the probe is half a ring period, so the ss run reads locked = 1, with a static phase error of 48.3 ps. The drift's source is not found.
-     - Open (``umbrack:spec:model_agreement``, ``loop-spur-settled``). model_error_pct reads 10.4 and 30.6 % at tt and ss in the sign-off run (67 % at ss in an earlier run). At ff it reads 993 %, because the comparison run's first model edge lands 992 ps from the transistor's.
+     - Fixed (F2 and F3 below). model_error_pct read 10.4, 30.6 and 993 % at tt, ss and ff in the first sign-off run, and 6.05, 13.19 and 9.91 % in the sign-off run of da6bac6. The spur window still drifts as the loop recovers from the probe (``loop-spur-settled``).
    * - E4
      - The model's charge fit at a 50 ps largest step is not monotonic at ff.
      - medium
@@ -348,9 +348,43 @@ The second loop changed the detector's reset path, the pump unit and G, the ring
      - None for the rows.
      - Listed (``pfd-blind-time``).
 
-The reviewer found these to hold: calibration with an ideal pump (1.55 MHz and 62.0 degrees at tt, 1.46 to 1.61 MHz with 60.8 to 62.2 degrees at ss over N = 16, 24 and 32), the band search's bit rule and neighbour pairing, a dead fb timing out after 20 cycles, a write of N during calibration, enable dropped mid-sequence, the three-window lock detector against a loop slipping every 74 cycles, the model's lock times against 25 us in the runs it read (the later sign-off run has N = 16 at ss not locked by the end of its run), the absence of a dead zone at ff, and the static phase error at tt and ss.
+The reviewer found these to hold: calibration with an ideal pump (1.55 MHz and 62.0 degrees at tt, 1.46 to 1.61 MHz with 60.8 to 62.2 degrees at ss over N = 16, 24 and 32), the band search's bit rule and neighbour pairing, a dead fb timing out after 20 cycles, a write of N during calibration, enable dropped mid-sequence, the three-window lock detector against a loop slipping every 74 cycles, the model's lock times against 25 us in the runs it read (a later sign-off run had N = 16 at ss not locked by the end of its run, F1), the absence of a dead zone at ff, and the static phase error at tt and ss.
 
 Crossings
 ---------
 
-Each block's shortest bench ran once at the four crossings outside CI (``doc/crossings.rst``). 28 of the 32 runs passed at first, and the four misses were all at ss, 1.71 V and -40 C. The constant-gm reference stuck at 0.36 uA, because its start-up device held gp at gn. The start-up now pulls gp to ground, and the reference starts within 26 ns at every crossing and at tt, ss and ff with its running current unchanged (bias bench). The other three stand in ``signoff/pending`` with their notes: the filter's bypass switch is 12.5 kOhm near 0.95 V, the corrector passes one cycle in ten at 1 GHz, and the drift margin is -0.019 V.
+Each block's shortest bench ran once at the four crossings outside CI (``doc/crossings.rst``). 28 of the 32 runs passed at first, and the four misses were all at ss, 1.71 V and -40 C. The constant-gm reference stuck at 0.36 uA, because its start-up device held gp at gn. The start-up now pulls gp to ground, and the reference starts within 26 ns at every crossing and at tt, ss and ff with its running current unchanged (bias bench). Two stand in ``signoff/pending`` with their notes: the filter's bypass switch is 12.5 kOhm near 0.95 V, and the corrector passes one cycle in ten at 1 GHz. The drift margin with typical passives read -0.019 V and reads +0.0049 V with the bank switches halved, while band 0's reach above its mid tap fell to 17.2 % at ss with res and cap low and 17.8 % at ff, 1.71 V and 125 C, against the 18 % budget (listed, ``crossing-osc-band0-reach-hot``). Band 0 runs at 1.28 GHz or more at the mid tap there, so the search never keeps it for a target in the output range.
+
+Findings of the third loop
+--------------------------
+
+The third loop mended the open rows of the second review. None of its changes alters the architecture: the controller's sequence, lock rule and timings are as before. Every run is of 2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Run or test
+   * - F1
+     - At ss and N = 16 the model's cold start locked at 20.96 us and then slipped a ring cycle at 25.1 us. The deck's 1 ns step limit equals the locked ring's half period, so edge-landing steps ended within a millivolt of the bridge threshold and the bridge missed an edge.
+     - A step of the model ring that ends less than 1 ps past an edge is followed by a short step to 2 ps past it (note on the model ring's step limit).
+     - Model bench in the sign-off run of da6bac6: every N from 16 to 32 locks within 21.90 us at tt, ss and ff.
+   * - F2
+     - The comparison's model started 10 ps before a falling edge with its output high, and its first time step passed the fall, so the divider count was one short and the model's edges came one ring cycle (992 ps) late at ff.
+     - The comparison checks the model's first fb edge against the transistor run's, corrects the count by whole ring cycles and the phase by what is left, and fails unless the edges meet within 1 ps (note on the comparison's start count).
+     - ``tests/test_loop.py``. Loop bench at ff: 9.91 % in the sign-off run of da6bac6.
+   * - F3
+     - At ss the probe began 330 ppm slow at the trimmed ctrl, at zero offset where the loop settles near -41 ps, and with the corrector's integrator at the rail, which moved the ring and the supply current inside the spur window.
+     - The open-loop run gets one reference edge and trims on the quadratic at the ctrl it ran at, a second open-loop run trims again, the probe starts at the pump's zero-charge offset, and the corrector starts at vdd/2 (note on the probe's settled start).
+     - Loop bench in the sign-off run of da6bac6: model_error_pct 6.05, 13.19 and 9.91 %, net charge over the spur window -0.20 to +0.17 fC.
+   * - F4
+     - Even with every bit open the bank was about a third of each ring node's capacitance, through the open switches' drain junctions and gate overlap, so band 0 at ss and -40 C gave 0.955 GHz at tap B.
+     - Bank switches half as wide (0.5 to 4 um), about 3 kOhm on the unit plate (note on the bank switches' load).
+     - Drift bench at ss: 1.106 GHz at tap B at -40 C. Sign-off run of da6bac6: drift_margin_v +0.054 V and f_high_ghz 1.407 at ss, every divider ratio exact at 1.609 GHz.
+   * - F5
+     - The first two clean-clone runs took 211.8 and 195.2 CPU-minutes.
+     - The osc bench runs each band at the window's ends and the mid tap only, the divider bench runs every N in one transient, the corrector bench presets its control for each case, the model compiles its pump, ladder and bypass into Verilog-A and sizes its ring points from the period, the logic bench ends a case at a wrong band, and the loop bench's presets and settling run are shorter (notes on each bench's run time).
+     - Sign-off run of da6bac6: 176.3 CPU-minutes with the tests. In bench runs before and after the cuts the corrector's duty errors moved by at most 0.001 %, the divider's verdicts not at all, and the model's ring points by at most 0.12 %.

@@ -33,35 +33,35 @@ bias (constant gm) --> pump, ring (through an RC filter), ladder, dcc      ladde
 
 ## Results
 
-Every figure below is from one sign-off run (`.ci/run` on a clean clone of commit 8bf0251 with an empty HOME, 2026-12-22). Figures of the bw, phase margin and lock time rows are from the behavioural model fitted to the transistor blocks at the corner. Every other figure is from the schematic with estimated wire loads, and the lock rows also rest on the model's settling run, as described under Running it. No block is drawn yet. Rows that are missed or not built stand in `signoff/pending`.
+Every figure below is from one sign-off run (`.ci/run` on a clean clone of commit da6bac6 with an empty HOME, 2026-12-22). Figures of the bw, phase margin and lock time rows are from the behavioural model fitted to the transistor blocks at the corner. Every other figure is from the schematic with estimated wire loads, and the lock rows also rest on the model's settling run, as described under Running it. No block is drawn yet. Rows that are missed or not built stand in `signoff/pending`.
 
 | figure | specification | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
-| lowest frequency, band 15 (GHz) | at most 0.5 | 0.1972 | 0.1685 | 0.2284 | osc | schematic |
-| highest frequency, band 0 (GHz) | at least 1.0 | 1.5847 | 1.2152 | 2.1251 | osc | schematic |
-| least overlap of adjacent bands (%) | at least 10 | 78.80 | 73.60 | 79.66 | osc | schematic |
-| ring output duty, least and largest (%) | 40 to 60 | 49.04, 50.02 | 49.31, 50.69 | 48.75, 50.22 | osc | schematic |
+| lowest frequency, band 15 (GHz) | at most 0.5 | 0.1980 | 0.1696 | 0.2290 | osc | schematic |
+| highest frequency, band 0 (GHz) | at least 1.0 | 1.8131 | 1.4071 | 2.4114 | osc | schematic |
+| least overlap of adjacent bands (%) | at least 10 | 72.87 | 67.70 | 71.94 | osc | schematic |
+| ring output duty, least and largest (%) | 40 to 60 | 48.55, 49.87 | 49.43, 51.00 | 48.72, 49.10 | osc | schematic |
 | divider exact for N = 16 to 32 at 1.1 x the top frequency | 1 (yes) | 1 | 1 | 1 | divider | schematic |
-| band drift margin (V) | at least 0 | 0.2282 | -0.0414 (missed) | 0.2956 | drift | schematic |
+| band drift margin (V) | at least 0 | 0.1885 | 0.0542 | 0.3166 | drift | schematic |
 | detector gain error over +-2 pi (%) | at most 10 | 1.454 | 3.885 | 2.385 | pump | schematic |
 | pump up/down mismatch (%) | at most 5 | 0.444 | 0.406 | 1.715 | pump | schematic |
 | pump mismatch, worst of 10 samples (%) | at most 5 | 2.205 | | | pump | schematic |
-| duty error at the buffer (%) | at most 2 | 0.474 | 1.027 | 0.813 | dcc | schematic |
+| duty error at the buffer (%) | at most 2 | 0.474 | 1.027 | 0.814 | dcc | schematic |
 | duty error, worst of 10 samples (%) | at most 2 | 0.835 | | | dcc | schematic |
-| least bandwidth over N = 16 to 32 (MHz) | at least 1.0 | 1.659 | 1.602 | 1.646 | model | model |
-| largest bandwidth over N = 16 to 32 (MHz) | at most 2.5 | 1.787 | 1.842 | 1.763 | model | model |
-| least phase margin (deg) | at least 55 | 60.17 | 57.78 | 60.32 | model | model |
-| longest cold start to lock (us) | at most 25 | 21.90 | not locked at N = 16 (missed) | 21.90 | model | model |
+| least bandwidth over N = 16 to 32 (MHz) | at least 1.0 | 1.621 | 1.635 | 1.641 | model | model |
+| largest bandwidth over N = 16 to 32 (MHz) | at most 2.5 | 1.815 | 1.820 | 1.775 | model | model |
+| least phase margin (deg) | at least 55 | 59.96 | 58.02 | 60.26 | model | model |
+| longest cold start to lock (us) | at most 25 | 21.90 | 21.90 | 21.90 | model | model |
 | loop locked, N = 32 | 1 (yes) | 1 | 1 | 1 | loop | schematic and model |
-| static phase error (ps) | at most 100 | 18.30 | 42.45 | 12.43 | loop | schematic |
-| reference spur (dBc) | at most -32 | -69.02 | -52.90 | -67.24 | loop | schematic |
-| narrowband-FM prediction (dBc) | printed | -75.63 | -51.08 | -60.61 | loop | schematic |
-| model against transistors (%) | at most 20 | 10.41 | 30.60 (missed) | 992.97 (missed) | loop | model and schematic |
-| loop, corrector and buffer power (mW) | at most 24 | 3.235 | | | loop | schematic |
+| static phase error (ps) | at most 100 | 19.53 | 40.81 | 16.07 | loop | schematic |
+| reference spur (dBc) | at most -32 | -67.96 | -86.55 | -70.27 | loop | schematic |
+| narrowband-FM prediction (dBc) | printed | -66.75 | -80.08 | -68.28 | loop | schematic |
+| model against transistors (%) | at most 20 | 6.05 | 13.19 | 9.91 | loop | model and schematic |
+| loop, corrector and buffer power (mW) | at most 24 | 3.240 | | | loop | schematic |
 | controller bench failures and cases | 0, at least 10 | 0, 12 | | | logic | model |
 | unknown outputs after reset | 0 | 0 | | | logic | Icarus |
 
-The three planted faults (the pump's unit mirror at half ratio, the corrector's integrator inputs swapped and the band search keeping a bit on the wrong count) were each caught by their rows. The run's last line was `SIGNOFF FAIL`, because the cold start at ss and N = 16 had not locked by the end of the model's run and that row was not yet in `signoff/pending`. It has been listed since, with the ff model comparison, whose first model edge lands 992 ps from the transistor's. A second clean-clone `.ci/run` of commit 12bfc9e, with that row listed, printed every figure in its values.csv identical to the first, caught the three faults, exited 0 and ended `SIGNOFF OPEN umbrack (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`. The two runs took 211.8 and 195.2 CPU-minutes with the tests (about 37 minutes each on 8 cores), above the 180 CPU-minutes that a 2-core CI allows, which is listed too. The jitter bench, the controller's OpenROAD flow and the drawn ring are not built yet. Only a last line of `SIGNOFF PASS` is signed off.
+The three planted faults (the pump's unit mirror at half ratio, the corrector's integrator inputs swapped and the band search keeping a bit on the wrong count) were each caught by their rows. The run exited 0 and its last line was `SIGNOFF OPEN umbrack (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`, with only the jitter and flow rows failing, both listed as not built. It took 176.3 CPU-minutes with the tests (about 30 minutes on 8 cores), inside the 180 CPU-minutes that a 2-core CI allows. The spur window's carrier still drifts by +60 to +125 ppm after the probe's moves, which `signoff/pending` lists with the other open items. The jitter bench, the controller's OpenROAD flow and the drawn ring are not built yet. Only a last line of `SIGNOFF PASS` is signed off.
 
 The plots are drawn by `make plots` from the same run at tt: the ring's tuning curves (schematic) and the settling run from a 1 ns reference step (transistor bias, receiver, detector, pump, filter and ladder around the model's oscillator and divider).
 
@@ -72,13 +72,13 @@ The plots are drawn by `make plots` from the same run at tt: the ring's tuning c
 
 The project needs ngspice (45, with KLU and the XSPICE d_cosim bridge to Icarus), Icarus Verilog, OpenVAF, Yosys, `signoff`, Python 3.11 with numpy and pytest, and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool: it runs the benches of `signoff/umbrack.toml` at every corner and holds each figure to the specification's locked limits. Only a last line of `SIGNOFF PASS` is signed off. Until then its last line is `SIGNOFF OPEN`, and `signoff/pending` lists every row that is not met and every part that is not built yet, each with its reason.
 
-On a fresh machine, this runs the loop bench at the typical corner and prints its figures (about 20 minutes of CPU):
+On a fresh machine, this runs the loop bench at the typical corner and prints its figures (about 15 minutes of CPU):
 
 ```
 make loop
 ```
 
-The loop bench settles the loop from a 1 ns reference step with the transistor bias, receiver, detector, pump, filter and ladder around the model's oscillator and divider fitted to the ring at the corner. It then runs the whole transistor loop for 14 reference cycles started in lock, with the reference moved by +100, -100, -100 and +100 ps in cycles 1 to 4, and checks that the ring runs 32 cycles a feedback period and that the pump corrects with the right sign. The static phase error is the offset at which the pump's net charge per cycle is zero. Spur, ripple and power come from the last four whole cycles, with the carrier's offset and drift over that window printed beside the spur. The model, fitted at the corner and driven by the same reference edges, runs the same 14 cycles for `model_error_pct`. `make loop-full` settles the whole transistor loop from the step instead, which takes about an hour at one corner.
+The loop bench settles the loop from a 1 ns reference step with the transistor bias, receiver, detector, pump, filter and ladder around the model's oscillator and divider fitted to the ring at the corner. Two short open-loop runs of the whole deck then trim ctrl to the reference. The whole transistor loop runs for 14 reference cycles, started in lock at the offset where the pump's net charge is zero and with the corrector preset. The reference is moved by +100, -100, -100 and +100 ps in cycles 1 to 4, and the bench checks that the ring runs 32 cycles a feedback period and that the pump corrects with the right sign. The static phase error is the offset at which the pump's net charge per cycle is zero. Spur, ripple and power come from the last four whole cycles, with the carrier's offset and drift over that window printed beside the spur. The model, fitted at the corner and driven by the same reference edges, runs the same 14 cycles for `model_error_pct`. `make loop-full` settles the whole transistor loop from the step instead, which takes about an hour at one corner.
 
 This runs the tests, prints `signoff/pending`, and then runs `signoff run` on each configuration in `signoff/`:
 
