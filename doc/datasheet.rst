@@ -65,7 +65,7 @@ Loop values
    * - pump current
      - code x 1.85 uA, code set by the gain calibration as the nearest of 920 / dc
    * - oscillator gain
-     - about 0.9 f per volt at tt (915 MHz/V near 1 GHz, osc bench at tt on 2026-12-22 after the ring's noise and temperature changes, schematic)
+     - about 0.9 f per volt at tt (930 MHz/V near 1 GHz, osc bench at tt in the sign-off run of da6bac6, schematic)
    * - feedback
      - a pulse one prescaler cycle wide at the reference rate, used on its rising edge
 
