@@ -5,7 +5,7 @@ CORNER ?= tt
 RUN ?= build/run
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff loop loop-full osc pump dcc divider ctrl_cap drift model logic crossings tables plots clean
+.PHONY: check test signoff layout loop loop-full osc pump dcc divider ctrl_cap drift model logic ring crossings tables plots clean
 
 # Run the tests and the sign-off
 check: test signoff
@@ -20,8 +20,14 @@ signoff:
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
+# Draw the ring's layout
+layout:
+	rm -f build/gds/ring.gds
+	$(PYTHON) layout/ring.py
+	@test -s build/gds/ring.gds || { echo "layout/ring.py wrote no build/gds/ring.gds" >&2; exit 1; }
+
 # Run one bench at one corner
-loop osc pump dcc divider ctrl_cap drift model logic:
+loop osc pump dcc divider ctrl_cap drift model logic ring:
 	UMBRACK_CORNER=$(CORNER) UMBRACK_DIR=$(RUN)/$@-$(CORNER) $(PYTHON) -m umbrack.bench $@
 
 # Settle the whole transistor loop from the step, in place of the two-run form

@@ -1,0 +1,226 @@
+"""Jitter budget tests."""
+
+import math
+
+import numpy as np
+import pytest
+
+from umbrack import jitter
+
+CARRIER = 1e9
+
+
+def one_over_f2(level_at_1mhz, frequency):
+    return level_at_1mhz - 20 * np.log10(frequency / 1e6)
+
+
+def expected_jitter(level_at_1mhz, low=10e3, high=15e6):
+    # Integrate 2 10^(L/10) (1 MHz / f)^2 from low to high
+    variance = 2 * 10 ** (level_at_1mhz / 10) * 1e12 * (1 / low - 1 / high)
+    return math.sqrt(variance) / (2 * math.pi * CARRIER)
+
+
+# Integration
+def test_one_over_f2_integrates_to_its_jitter():
+    frequency = np.logspace(3, 8, 11)
+    rms = jitter.rms_jitter(frequency, one_over_f2(-100, frequency), CARRIER)
+    print(f"1/f^2 at -100 dBc/Hz at 1 MHz: {rms * 1e12:.4f} ps")
+    assert rms == pytest.approx(expected_jitter(-100), rel=1e-6)
+    assert rms == pytest.approx(22.50e-12, rel=1e-3)
+
+
+def test_band_edges_between_grid_points():
+    frequency = np.logspace(3, 8, 6)
+    rms = jitter.rms_jitter(frequency, one_over_f2(-90, frequency), CARRIER, low=20e3, high=7e6)
+    assert rms == pytest.approx(expected_jitter(-90, 20e3, 7e6), rel=1e-6)
+
+
+def test_doubled_level_gives_3_db_more():
+    frequency = np.logspace(3, 8, 21)
+    level = one_over_f2(-95, frequency) + 10 * np.log10(1 + (1e5 / frequency))
+    single = jitter.rms_jitter(frequency, level, CARRIER)
+    double = jitter.rms_jitter(frequency, level + 10 * math.log10(2), CARRIER)
+    gain = 20 * math.log10(double / single)
+    print(f"doubled level: {gain:.4f} dB more jitter")
+    assert gain == pytest.approx(3.0103, abs=1e-3)
+
+
+def test_flat_density_integrates_to_its_width():
+    frequency = np.array([1e3, 1e5, 1e8])
+    assert jitter.integrate(frequency, np.full(3, 2.0)) == pytest.approx(2.0 * (15e6 - 10e3), rel=1e-9)
+
+
+@pytest.mark.parametrize("frequency, level, message", [
+    (np.array([1e5, 1e6, 1e8]), np.array([-90.0, -110.0, -150.0]), "spans"),
+    (np.array([1e3, 1e6, 1e8]), np.array([-90.0, -110.0]), "points"),
+    (np.array([1e3, 1e6, 1e8]), np.array([-90.0, np.nan, -150.0]), "NaN"),
+    (np.array([1e3, 1e8, 1e6]), np.array([-90.0, -110.0, -150.0]), "rising"),
+    (np.array([1e3]), np.array([-90.0]), "two"),
+])
+def test_bad_spectrum_fails(frequency, level, message):
+    with pytest.raises(ValueError, match=message):
+        jitter.rms_jitter(frequency, level, CARRIER)
+
+
+# Spectra files
+def test_spectra_file_round_trip(tmp_path, cases):
+    frequency, columns = jitter.read_spectra(cases / "jitter_phase_noise.csv")
+    assert list(columns) == ["ring", "pump", "total"]
+    assert jitter.rms_jitter(frequency, columns["ring"], CARRIER) == pytest.approx(expected_jitter(-100), rel=1e-4)
+    groups = {"ring": 2 * 10 ** (columns["ring"] / 10), "pump": 2 * 10 ** (columns["pump"] / 10)}
+    jitter.write_spectra(tmp_path / "out.csv", frequency, groups)
+    again, written = jitter.read_spectra(tmp_path / "out.csv")
+    assert np.allclose(again, frequency)
+    assert np.allclose(written["total"], columns["total"], atol=2e-3)
+
+
+@pytest.mark.parametrize("name", ["jitter_garbled.csv", "empty.txt", "ragged.txt"])
+def test_bad_spectra_file_fails(cases, name):
+    with pytest.raises(ValueError):
+        jitter.read_spectra(cases / name)
+
+
+def test_spectra_file_short_of_the_band_fails(cases):
+    frequency, columns = jitter.read_spectra(cases / "jitter_short.csv")
+    with pytest.raises(ValueError, match="spans"):
+        jitter.rms_jitter(frequency, columns["total"], CARRIER)
+
+
+# Budget
+def test_budget_adds_sources_in_power():
+    frequency = np.logspace(3, 8, 11)
+    ring = 2 * 10 ** (one_over_f2(-100, frequency) / 10)
+    pump = ring / 4
+    first = jitter.budget(frequency, {"ring": ring, "pump": pump}, CARRIER)
+    second = jitter.budget(frequency, {"pump": pump, "ring": ring}, CARRIER)
+    assert first == second
+    assert first["pump"] == pytest.approx(first["ring"] / 2, rel=1e-9)
+    assert first["total"] == pytest.approx(math.hypot(first["ring"], first["pump"]), rel=1e-9)
+
+
+@pytest.mark.parametrize("bad", [0.0, np.nan])
+def test_budget_fails_on_a_source_without_density(bad):
+    frequency = np.logspace(3, 8, 11)
+    ring = 2 * 10 ** (one_over_f2(-100, frequency) / 10)
+    missing = ring.copy()
+    missing[4] = bad
+    with pytest.raises(ValueError, match="pump"):
+        jitter.budget(frequency, {"ring": ring, "pump": missing}, CARRIER)
+
+
+def test_empty_budget_fails():
+    with pytest.raises(ValueError):
+        jitter.budget(np.logspace(3, 8, 11), {}, CARRIER)
+
+
+# Impulse sensitivity
+def test_kicks_give_phase_and_sign():
+    period = 1e-9
+    clean = np.arange(60) * period
+    kicks = np.array([10.25, 30.5]) * period
+    shifts = np.array([-1e-12, 2e-12])
+    kicked = clean.copy()
+    for kick, shift in zip(kicks, shifts):
+        kicked[clean > kick] += shift
+    phases, values, measured = jitter.impulse_sensitivity(kicks, clean, kicked, 1e-15)
+    assert measured == pytest.approx(period)
+    assert phases == pytest.approx([0.25, 0.5])
+
+    # An edge pulled early is a phase lead
+    assert values == pytest.approx(-2 * math.pi * shifts / period / 1e-15, rel=1e-9)
+    assert values[0] > 0 > values[1]
+
+
+def test_kicks_with_unpaired_edges_fail():
+    clean = np.arange(20) * 1e-9
+    with pytest.raises(ValueError, match="pair"):
+        jitter.impulse_sensitivity([5e-9, 10e-9], clean, clean[:-1], 1e-15)
+
+
+def test_kicks_too_large_fail():
+    clean = np.arange(20) * 1e-9
+    with pytest.raises(ValueError, match="small"):
+        jitter.impulse_sensitivity([5.1e-9, 10.1e-9], clean, clean + 0.3e-9 * (clean > 5.1e-9), 1e-15)
+
+
+def test_periodic_interpolation_wraps():
+    assert jitter.periodic([0.1, 0.6], [1.0, 3.0], [0.35, 0.85, 1.1]) == pytest.approx([2.0, 2.0, 1.0])
+
+
+# Ring and loop sources
+def test_ring_density_white_and_flicker():
+    frequency = np.array([1e4, 1e6])
+    sensitivity = np.array([1e12, -1e12, 3e12, 1e12])
+    white = np.full((4, 2), 4e-24)
+    flicker = np.full((4, 2), 1e-22)
+    density = jitter.ring_phase_density(frequency, sensitivity, white, flicker)
+    rate = np.mean(sensitivity ** 2) * 4e-24 + (np.mean(sensitivity) * 1e-11) ** 2
+    assert density == pytest.approx(rate / (2 * math.pi * frequency) ** 2, rel=1e-9)
+
+    # A sensitivity with no mean leaves the flicker out
+    even = jitter.ring_phase_density(frequency, [1e12, -1e12], np.zeros((2, 2)), np.full((2, 2), 1e-22))
+    assert even == pytest.approx([0.0, 0.0], abs=1e-40)
+
+
+def test_ring_density_needs_matching_points():
+    with pytest.raises(ValueError):
+        jitter.ring_phase_density([1e4], [1e12, 1e12], np.zeros((3, 1)), np.zeros((3, 1)))
+
+
+def test_pump_density_with_duty():
+    density, floor = np.array([5e-22, 1e-22]), 1e-22
+    density_at_1pct = jitter.pump_phase_density(density, floor, 0.01, 30e-6)
+    expected = (1e-4 * density + (0.01 - 1e-4) * floor) * (2 * math.pi / 30e-6) ** 2
+    assert density_at_1pct == pytest.approx(expected, rel=1e-9)
+
+    # A flat density carries duty of its power, slow noise above the floor duty squared
+    assert density_at_1pct[1] == pytest.approx(0.01 * 1e-22 * (2 * math.pi / 30e-6) ** 2, rel=1e-9)
+    at_2pct = jitter.pump_phase_density(density, floor, 0.02, 30e-6)
+    assert at_2pct[1] / density_at_1pct[1] == pytest.approx(2.0, rel=1e-9)
+    slow = at_2pct - jitter.pump_phase_density(np.full(2, floor), floor, 0.02, 30e-6)
+    slow_1pct = density_at_1pct - jitter.pump_phase_density(np.full(2, floor), floor, 0.01, 30e-6)
+    assert slow[0] / slow_1pct[0] == pytest.approx(4.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("duty, floor", [(1.2, 1e-22), (0.0, 1e-22), (0.01, np.nan), (0.01, -1e-22)])
+def test_pump_density_bad_input_fails(duty, floor):
+    with pytest.raises(ValueError):
+        jitter.pump_phase_density(np.array([1e-22]), floor, duty, 30e-6)
+
+
+def test_edge_jitter_known_stage():
+    # 1e-23 A^2/Hz, 100 uA into 20 fF at 1.8 V: half swing 180 ps
+    sigma = jitter.edge_jitter(1e-23, 100e-6, 20e-15, 1.8)
+    assert sigma == pytest.approx(math.sqrt(0.5e-23 * 180e-12) / 100e-6, rel=1e-9)
+    with pytest.raises(ValueError):
+        jitter.edge_jitter(1e-23, 0.0, 20e-15, 1.8)
+
+
+def test_loop_transfers_at_their_ends():
+    loop = jitter.Loop(icp=27.7e-6, r=12e3, c1=51e-12, c2=1.47e-12, kvco=1.04e9, n=32, t_ref=32e-9)
+    low, high = 1e3, 100e6
+    assert loop.oscillator_transfer(low)[0] < 1e-3
+    assert loop.oscillator_transfer(high)[0] == pytest.approx(1.0, abs=0.01)
+    assert loop.input_transfer(low)[0] == pytest.approx(32 ** 2, rel=1e-3)
+    assert loop.input_transfer(high)[0] < 1.0
+
+
+# Plot
+def test_plot_from_a_run_folder(tmp_path, cases):
+    from umbrack import jitter_plot
+    out = tmp_path / "jitter.png"
+    jitter_plot.phase_noise(cases, "test case", out)
+    assert out.stat().st_size > 1000
+
+
+def test_plot_without_spectra_fails(tmp_path):
+    from umbrack import jitter_plot
+    with pytest.raises(SystemExit, match="missing"):
+        jitter_plot.phase_noise(tmp_path, "empty run", tmp_path / "jitter.png")
+
+
+@pytest.mark.parametrize("name", ["detector, divider", "total", ""])
+def test_spectra_file_refuses_a_bad_name(tmp_path, name):
+    frequency = np.logspace(3, 8, 3)
+    with pytest.raises(ValueError, match="comma"):
+        jitter.write_spectra(tmp_path / "out.csv", frequency, {name: np.ones(3)})
