@@ -5,7 +5,7 @@ CORNER ?= tt
 RUN ?= build/run
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff layout loop loop-full osc pump dcc divider ctrl_cap drift model logic ring crossings tables plots clean
+.PHONY: check test signoff layout layout-picture loop loop-full osc pump dcc divider ctrl_cap drift model logic ring jitter crossings tables plots clean
 
 # Run the tests and the sign-off
 check: test signoff
@@ -26,8 +26,12 @@ layout:
 	$(PYTHON) layout/ring.py
 	@test -s build/gds/ring.gds || { echo "layout/ring.py wrote no build/gds/ring.gds" >&2; exit 1; }
 
+# Draw the ring's layout picture
+layout-picture: layout
+	klayout -zz -rd gds=build/gds/ring.gds -rd png=doc/plots/ring_layout.png -r layout/picture.py
+
 # Run one bench at one corner
-loop osc pump dcc divider ctrl_cap drift model logic ring:
+loop osc pump dcc divider ctrl_cap drift model logic ring jitter:
 	UMBRACK_CORNER=$(CORNER) UMBRACK_DIR=$(RUN)/$@-$(CORNER) $(PYTHON) -m umbrack.bench $@
 
 # Settle the whole transistor loop from the step, in place of the two-run form
