@@ -51,3 +51,58 @@ The sign-off run of 2026-12-22 spent 17.2 to 19.4 minutes of CPU a corner on the
      - 6.31
 
 The 43 minutes for three corners are still above the 36 that the sign-off compute budget leaves for this bench. The probe is now longer per nanosecond than before, because the corrector and buffer switch through the whole run.
+
+Seed run and band search
+------------------------
+
+The first open-loop run only seeds the second, which trims ctrl again and hands ctrl, the ring's bias gate and the corrector's level to the probe. The seed run now stops at 60 ns, measures the ring from 30 ns and needs a single fb edge. In the runs of 2026-12-22 the whole deck's ring ran within 190 ppm over 30 to 60 ns of its frequency over 60 to 120 ns, so the second run starts from a seed that is at most that far off, and it still measures over 60 to 120 ns. At ss the twice-trimmed ctrl came out at 0.85297 V, as before.
+
+The band search decks now stop at 40 ns and measure from 15 ns. Every band point of the 2026-12-22 sweeps read within 130 ppm of its frequency over 20 to 60 ns, which is well inside what the search needs. The ctrl sweep keeps its 60 ns decks, because the quadratic, the gain and the pump code come from it.
+
+The corrector now enters the second run at the level the seed run reached at 60 ns (0.8827 V at ss against 0.9005 V), so the probe's corrector start and its first fb edge move. The first fb edge moved by 10 ps at ss, 0.6 ns at tt and 0.65 ns at ff, and the probe places the reference by it as before.
+
+.. list-table:: Loop bench on the schematic, runs that ended on 2026-12-23 (run folders build/cpu2w/loop-tt, -ss, -ff), against the runs of 2026-12-22 (build/loopw/final-tt, -ss, -ff)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+   * - CPU (min), before and now
+     - 14.9, 11.4
+     - 12.6, 13.1
+     - 14.9, 13.8
+   * - seed run (s), before and now
+     - 108, 56
+     - 88, 59
+     - 113, 61
+   * - locked
+     - 1, 1
+     - 1, 1
+     - 1, 1
+   * - static phase error (ps)
+     - 19.5, 19.5
+     - 40.8, 40.8
+     - 16.1, 16.8
+   * - spur (dBc)
+     - -68.0, -68.1
+     - -86.6, -89.3
+     - -70.3, -69.3
+   * - power (mW)
+     - 3.24, 3.24
+     - 3.01, 3.01
+     - 3.68, 3.68
+   * - model_error_pct (%)
+     - 6.0, 7.0
+     - 13.2, 12.6
+     - 9.9, 13.3
+
+model_error_pct at ff rose from 9.9 to 13.3 %, against a limit of 20 %. The model's blocks came out the same in both runs, and the comparison run again on the two transistor probes with the blocks of the later run read 9.9 and 13.3 %. The transistor's fb - ref moved by at most 2.1 ps in any cycle between the two probes, while the model's moved by up to 9 ps (cycle 3, -102.3 against -111.4 ps), so the figure follows where the probe starts more than the loop's response. If you move the probe's start, expect model_error_pct to shift by a few percent.
+
+The parts that were not changed ran 10 to 33 % faster at tt in the later run (settling 1.96 and 1.31 minutes, probe 6.60 and 5.28), because the machine carried less load, so the CPU totals of the two dates cannot be compared directly. The seed run saves about 0.5 to 0.9 minutes a corner and the band search about 0.1 to 0.2. The probe and the settling run alone take 6.6 to 8.5 minutes a corner, so the bench stays above 10 minutes a corner unless one of them is cut.
+
+Three other ideas gave nothing:
+
+* The KLU solver (``option klu``) ran the first-edge deck at tt in 45.7 s against 46.3 s with Sparse, and its operating point left the ring in another start state, with the first fb edge 1.85 ns later.
+* The probe's first fb edge cannot be taken from a run with the pump disabled. With loop_en low from the start, the first-edge deck at tt put the first fb edge 752 ps later than with loop_en high, so the first-edge run must keep the probe's own deck.
+* Sharing one kit load between decks saves little, because loading the models costs 0.3 s of CPU a deck. The operating point of the whole deck costs about 13 s of CPU at tt, once for each of the four transistor runs.

@@ -28,5 +28,11 @@ None of the attempts below was kept, and the bench is unchanged.
      - more CPU, and the held currents landed in another state (mismatch_pct 1.384 against 0.444)
    * - Near-lock runs with 5 ps steps only from 3.5 to 6 ns (a PWL of breakpoints) and a larger step elsewhere
      - with 50 ps elsewhere each charge moved by 0.09 fC, with 20 ps by 0.02 fC, and with 10 ps the charges held within 0.003 fC but only a fifth of the near-lock time was saved
+   * - Held runs with steps of up to 1 ns in place of 200 ps
+     - every held current at tt within 0.07 % and 4 s saved a deck, but at ff the up current at code 1 and 0.85 V read 0.42 % low, which moved gain_error_pct from 2.385 to 2.818 %
+   * - Near-lock runs with a pulse source that puts a breakpoint every 5 ps from 3.5 to 6 ns, and a 10 ps step elsewhere
+     - the lead and lag charges read 1.767 and -0.228 fC against 1.718 and -0.214 fC, for 39 % less CPU on the two runs
+
+Loading the kit costs 0.3 s of CPU a deck, so nothing is gained by sharing it. The 18 operating points of a sample took 8.8 of its 20 s at tt.
 
 The held runs depend on the state in which the operating point leaves the detector and pump, as the source-stepping run shows, so any change to how the operating point is reached must be checked against the held currents of every code.

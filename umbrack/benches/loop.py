@@ -22,10 +22,14 @@ GAIN_CONSTANT = 920
 TAP_CYCLES = 128
 TRIM_FROM = 0.06e-6
 OPEN_STOP = 0.12e-6
+SEED_FROM = 30e-9
+SEED_STOP = 60e-9
 CORRECTOR_TAIL = 20e-9
 REFERENCE_START = 1e-9
 PRESET_STOP = 60e-9
 PRESET_SKIP = 20e-9
+SEARCH_STOP = 40e-9
+SEARCH_SKIP = 15e-9
 LOOP_ON = 0.6e-6
 STOP = 2.8e-6
 MODEL_STOP = 2.0e-6
@@ -85,14 +89,14 @@ cw_dn dn 0 4f
 """
 
 
-def preset_sweep(points, vdd, tag):
+def preset_sweep(points, vdd, tag, stop=PRESET_STOP, skip=PRESET_SKIP):
     """Return the frequency at each (band, ctrl) point, the ring fed by the bias block."""
     body = preset_circuit() + ".option method=trap\n.control\noption numdgt=9\n"
     for index, (band, control) in enumerate(points):
         for bit, level in enumerate(levels(band, 4, vdd)):
             body += f"alter vb{bit} dc={level}\n"
         body += f"alter vctrl dc={control}\n"
-        body += f"tran 20p {PRESET_STOP:.3g} 0 20p\nwrdata {tag}_{index}.txt v(osc)\ndestroy all\n"
+        body += f"tran 20p {stop:.3g} 0 20p\nwrdata {tag}_{index}.txt v(osc)\ndestroy all\n"
     body += "quit\n.endc\n"
     print(f"running {len(points)} preset points ({tag})", flush=True)
     spice.run(tag, body, ["bias", "ring", "prescaler", "dcc"])
@@ -100,7 +104,7 @@ def preset_sweep(points, vdd, tag):
     for index, point in enumerate(points):
         t, v = measure.load_waveform(spice.work_dir() / f"{tag}_{index}.txt")
         try:
-            frequencies.append(measure.frequency(t, v, vdd / 2, skip=PRESET_SKIP))
+            frequencies.append(measure.frequency(t, v, vdd / 2, skip=skip))
         except ValueError as error:
             raise spice.SimulationError(f"preset point {point} gave no oscillation: {error}")
     return frequencies
@@ -140,18 +144,20 @@ def presets(vdd):
     mid, tap_a, tap_b = ladder_taps(vdd)
     print(f"ladder taps on ctrl: A {tap_a:.4f} V, mid {mid:.4f} V, B {tap_b:.4f} V", flush=True)
 
-    # Search the bands at the mid tap, slowest first, keeping a band that is still fast enough
+    # Search the bands at the mid tap, slowest first, keeping a band that is still fast enough.
+    # The search decks stop at 40 ns, because a band only has to be placed to about 0.1 %.
     middle = {}
     band = 0
     for bit in (8, 4, 2, 1):
         trial = band | bit
-        middle[trial] = preset_sweep([(trial, mid)], vdd, f"preset_band{trial}")[0]
+        middle[trial] = preset_sweep([(trial, mid)], vdd, f"preset_band{trial}", SEARCH_STOP, SEARCH_SKIP)[0]
         if middle[trial] >= TARGET:
             band = trial
     candidates = [b for b in (band, band + 1) if b < 16]
     missing = [b for b in candidates if b not in middle]
     if missing:
-        middle.update(zip(missing, preset_sweep([(b, mid) for b in missing], vdd, "preset_bands")))
+        middle.update(zip(missing, preset_sweep([(b, mid) for b in missing], vdd, "preset_bands", SEARCH_STOP,
+                                                SEARCH_SKIP)))
     print("band search at the mid tap: " + ", ".join(f"{b} {middle[b] / 1e9:.4f} GHz" for b in sorted(middle)),
           flush=True)
 
@@ -397,38 +403,37 @@ def output_figures(waves, start, stop, vdd, kvco, output="clk"):
     return spur, ripple, nbfm, power, trend
 
 
-def open_loop(vdd, band, code, control, controls, frequencies, corrector, tag):
+def open_loop(vdd, band, code, control, controls, frequencies, corrector, tag, stop=OPEN_STOP, trim_from=TRIM_FROM):
     """Run the whole deck with the pump off and return the trimmed ctrl and its edge data."""
 
     # Give the reference a single edge, for the receiver's latency. Edges in every cycle let the idle
     # pump's switches push ctrl 0.2 mV above C1 at ss.
-    waves, cpu = run_loop(vdd, band, code, control, probe_reference(vdd, [REFERENCE_START]), OPEN_STOP, 1.0,
+    waves, cpu = run_loop(vdd, band, code, control, probe_reference(vdd, [REFERENCE_START]), stop, 1.0,
                           tag, corrector=corrector)
     print(f"open-loop run took {cpu:.1f} s of CPU", flush=True)
     t = waves["t"]
     ref_edges = measure.crossings(t, waves["ref"], vdd / 2)
     fb_edges = measure.crossings(t, waves["fb"], vdd / 2)
-    if len(fb_edges) < 2 or len(ref_edges) != 1:
+    if len(fb_edges) < 1 or len(ref_edges) != 1:
         raise spice.SimulationError(f"the open-loop run gave {len(ref_edges)} reference and {len(fb_edges)} fb edges")
 
     # Count ring edges, not fb edges, because the run holds only a few fb periods
     try:
-        frequency = measure.frequency(t, waves["osc"], vdd / 2, skip=TRIM_FROM)
+        frequency = measure.frequency(t, waves["osc"], vdd / 2, skip=trim_from)
     except ValueError as error:
         raise spice.SimulationError(f"open-loop run: {error}")
-    fb_frequency = N * (len(fb_edges) - 1) / (fb_edges[-1] - fb_edges[0])
-    window = t > TRIM_FROM
+    window = t > trim_from
     bias_gate = float(np.mean(waves["gate"][window]))
     level = float(np.mean(waves["ctrl"][window]))
     vctl_start = corrector
-    corrector = float(np.mean(waves["vctl"][t > OPEN_STOP - CORRECTOR_TAIL]))
-    print(f"fb periods {np.round(np.diff(fb_edges) * 1e9, 4)} ns ({fb_frequency / 1e9:.5f} GHz), ring bias gate "
-          f"{bias_gate:.6f} V, corrector vctl {vctl_start:.4f} V to {corrector:.4f} V", flush=True)
+    corrector = float(np.mean(waves["vctl"][t > stop - CORRECTOR_TAIL]))
+    print(f"fb periods {np.round(np.diff(fb_edges) * 1e9, 4)} ns, ring bias gate {bias_gate:.6f} V, corrector vctl "
+          f"{vctl_start:.4f} V to {corrector:.4f} V", flush=True)
 
     # Trim on the quadratic through the preset sweep, scaled to this run at the ctrl it ran at. The ring
     # starts by kicking ctrl up, so ctrl is not the preset.
     fitted, trimmed = fit_oscillator(controls, frequencies, level, frequency)
-    print(f"open loop runs at {frequency / 1e9:.5f} GHz after {TRIM_FROM * 1e9:.0f} ns with ctrl at {level:.5f} V "
+    print(f"open loop runs at {frequency / 1e9:.5f} GHz after {trim_from * 1e9:.0f} ns with ctrl at {level:.5f} V "
           f"(preset {control:.5f} V), ctrl trimmed to {trimmed:.5f} V", flush=True)
     return dict(frequency=frequency, control=trimmed, bias_gate=bias_gate, corrector=corrector,
                 latency=ref_edges[0] - REFERENCE_START, fb_edges=fb_edges, shift=(TARGET - frequency) / frequency,
@@ -669,7 +674,8 @@ def main(argv):
 
     # Measure the whole deck with the pump off and trim ctrl to the target, twice. The whole deck's
     # gain is a few percent above the preset sweep's, which left the ring 130 ppm slow at ss after one trim.
-    opened = open_loop(vdd, band, code, control, controls, frequencies, vdd / 2, "loop_open")
+    # The first run only seeds the second, so it stops at 60 ns.
+    opened = open_loop(vdd, band, code, control, controls, frequencies, vdd / 2, "loop_open", SEED_STOP, SEED_FROM)
     opened = open_loop(vdd, band, code, opened["control"], controls, frequencies, opened["corrector"], "loop_trim")
 
     if args.full:
