@@ -1,7 +1,7 @@
 Umbrack datasheet
 =================
 
-Umbrack multiplies a 31.25 MHz reference by N = 16 to 32 and gives a differential clock of 0.5 to 1.0 GHz with a corrected duty cycle, from a 1.8 V supply (1.71 to 1.89 V) over -40 to 125 C. The measured figures and the runs that made them are in the results table of the README. Each figure there says whether it comes from the schematic with estimated wire loads or from the behavioural model, because no block is drawn yet. The loop's lock verdict also rests on a settling run in which the model's oscillator and divider stand in for the ring and the divider, as the README describes.
+Umbrack multiplies a 31.25 MHz reference by N = 16 to 32 and gives a differential clock of 0.5 to 1.0 GHz with a corrected duty cycle, from a 1.8 V supply (1.71 to 1.89 V) over -40 to 125 C. The measured figures and the runs that made them are in the results table of the README. Each figure there says whether it comes from the schematic with estimated wire loads, from the behavioural model or from the extracted layout of the ring, the one block drawn so far. The loop's lock verdict also rests on a settling run in which the model's oscillator and divider stand in for the ring and the divider, as the README describes.
 
 Core ports
 ----------
@@ -65,9 +65,71 @@ Loop values
    * - pump current
      - code x 1.85 uA, code set by the gain calibration as the nearest of 920 / dc
    * - oscillator gain
-     - about 0.9 f per volt at tt (930 MHz/V near 1 GHz, osc bench at tt in the sign-off run of da6bac6, schematic)
+     - about 0.9 f per volt at tt (930 MHz/V near 1 GHz, osc bench at tt in the sign-off runs of da6bac6 and bc8b96c, schematic)
    * - feedback
      - a pulse one prescaler cycle wide at the reference rate, used on its rising edge
+
+Jitter
+------
+
+The integrated jitter from 10 kHz to 15 MHz at 1.0 GHz and N = 32 is a model estimate, because ngspice's devices are silent in transient. The jitter bench takes the ring's impulse sensitivity from 20 charge kicks on each ring node, the noise of every source from .noise at 12 bias points of the ring's cycle, and shapes each source by the loop's transfer with the model's fitted values at tt. At tt the loop runs in band 2 at pump code 15 with a bandwidth of 1.75 MHz.
+
+.. list-table:: jitter bench at tt, sign-off run of bc8b96c, schematic, model estimate
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Source
+     - rms jitter (ps)
+   * - ring switches and starving devices
+     - 8.14
+   * - ring bias path and mirrors
+     - 9.78
+   * - V-to-I
+     - 8.20
+   * - filter resistor
+     - 2.48
+   * - pump in lock
+     - 0.95
+   * - detector, divider and reference receiver
+     - 0.09
+   * - total
+     - 15.37
+
+The total misses the specification's 15 ps by 0.37 ps. The three ring groups are of one size, so the ring's mirrors and V-to-I pair at longer channels and more ring current are the levers (note on the jitter budget).
+
+.. image:: plots/phase_noise.png
+
+Ring layout
+-----------
+
+The ring cell (ring stages, bank, bias filter, V-to-I and mirrors, temperature scaler and output inverters) is drawn by ``layout/ring.py`` with gdstk into ``build/gds/ring.gds`` (``make layout``). It measures 240 by 70 um (16,895 um2). The three ring nodes run as met3 tracks of equal length, and every port is labelled on metal in the top cell. Magic's full rules and the kit's KLayout deck find no error. The drawing matches the schematic without its estimated wire loads (73 devices, sizes within 1 %), and the match against the schematic that still carries them stays open in ``signoff/pending``.
+
+The ``ring`` bench runs the ring alone, loaded by the prescaler and the corrector, in band 0 with ctrl at 1.25 V. The corners are those of the drawn ring's configuration (ss at 125 C with res and cap high, ff at -40 C with res and cap low).
+
+.. list-table:: band 0 at ctrl = 1.25 V, ring bench, schematic with estimated wire loads (2026-12-23) and extracted layout (sign-off run of bc8b96c)
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Corner
+     - Schematic (GHz)
+     - Extracted (GHz)
+     - Ratio
+   * - tt
+     - 1.813
+     - 1.560
+     - 0.86
+   * - ss
+     - 1.409
+     - 1.228
+     - 0.87
+   * - ff
+     - 2.410
+     - 2.019
+     - 0.84
+
+The extracted ring meets the 1.0 GHz of its own row at every corner. The other benches still simulate the schematic, because on the extracted ring band 0 at ss and -40 C no longer reaches 1.0 GHz at tap B, so the drift row would miss (-0.048 V, drift bench at ss on the extracted ring, 2026-12-23).
+
+.. image:: plots/ring_layout.png
 
 Controller
 ----------

@@ -49,7 +49,7 @@ Findings on the plan
      - About three quarters of the ring current is a copy of the bias, whose noise alone gives 12 to 17 ps.
      - high
      - The ring's bias gate is low-passed at about 100 kHz inside the ring block, with a bypass switch for start-up.
-     - The filter is in ``spice/ring.spice`` (see below), with the mirrors after it enlarged (V2). The jitter bench that reports it by source is not built yet.
+     - The filter is in ``spice/ring.spice`` (see below), with the mirrors after it enlarged (V2). Jitter bench at tt in the sign-off run of bc8b96c (schematic, model estimate): the ring's bias path and mirrors give 9.78 ps of the 15.37 ps total.
    * - R8
      - If ctrl runs high and the divider drops cycles at the ring's top, fb reads slow and the loop never recovers.
      - high
@@ -59,7 +59,7 @@ Findings on the plan
      - An extracted ring runs at 0.45 to 0.8 of its bare schematic, so a ring that just reaches 1.0 GHz in schematic misses after layout.
      - high
      - Honest wire loads, and a schematic reach of 1.15 GHz at ss and 0.45 GHz at ff.
-     - osc bench at ss and ff (see below). The extracted ring is not drawn yet.
+     - osc bench at ss and ff (see below), and the ring bench on the drawn ring's extraction.
    * - R10
      - 450 devices for 5 us at 1 GHz take 20 to 60 minutes a corner, and a run-time switch to the two-run form wastes the first 30.
      - medium
@@ -102,7 +102,7 @@ Each run below is on the schematic with its wire loads.
      - In the sign-off run of da6bac6 every N from 16 to 32 divides exactly at 2.090 GHz at tt, 1.609 GHz at ss and 2.813 GHz at ff (1.1 times the ring at ctrl = vdd in band 0, with the bank switches halved). By hand, N = 16, 17 and 31 still divide at 3.34, 2.47 and 4.23 GHz, and above that odd N read N + 1, the direction that would hang the loop (note on divider overspeed).
    * - R9
      - osc bench at ss and ff.
-     - In the sign-off run of da6bac6, band 0 reaches 1.407 GHz at ss against the 1.15 GHz asked, and band 15 goes down to 0.229 GHz at ff against 0.45 GHz. At ss every band reaches at least 27.97 % below and 19.29 % above its frequency at ctrl = 0.85 V, and at least 25.10 % below and 23.97 % above at tt and ff. The extracted ring is not drawn yet.
+     - In the sign-off run of da6bac6, band 0 reaches 1.407 GHz at ss against the 1.15 GHz asked, and band 15 goes down to 0.229 GHz at ff against 0.45 GHz. At ss every band reaches at least 27.97 % below and 19.29 % above its frequency at ctrl = 0.85 V, and at least 25.10 % below and 23.97 % above at tt and ff. The drawn ring alone reaches 1.560, 1.228 and 2.019 GHz in band 0 at tt, ss (125 C) and ff (-40 C) in the sign-off run of bc8b96c (extracted layout), 0.84 to 0.87 of the schematic.
    * - R10
      - Loop bench at tt, ss and ff, CPU time of the settling run.
      - The first locked run took 26.1 minutes of CPU at tt, but the sign-off run of 2026-12-22 took 36.1, 33.7 and 41.2 minutes at tt, ss and ff, and the bench at ff came within 3.3 minutes of its time-out. The loop bench now runs the plan's two-run form, and the full settling run stays as ``make loop-full`` (see the note on the loop's run time).
@@ -266,7 +266,7 @@ The first loop was read as a designer would at a design review. Each finding bel
      - The ring's summing mirror (1.25 by 0.3 um) carried 94 % of the bias path's noise.
      - high
      - Summing mirror 6 by 5 um (80 times the gate area), V-to-I pair 64 by 1 um, bias copy at L 1. The transfer from ctrl to the starving gates is -3 dB at 46.6 MHz, above ten times f_ugb.
-     - ``python3 -m umbrack.benches.ring_noise --corner tt`` (.noise at the DC point): 322 nV/rtHz referred to ctrl at 1 MHz before, 69.7 after, about -74.6 and -86.9 dBc/Hz free-running at 1 MHz. The jitter bench by source is not built yet.
+     - ``python3 -m umbrack.benches.ring_noise --corner tt`` (.noise at the DC point): 322 nV/rtHz referred to ctrl at 1 MHz before, 69.7 after, about -74.6 and -86.9 dBc/Hz free-running at 1 MHz. Jitter bench at tt in the sign-off run of bc8b96c (model estimate): bias path 9.78 ps and V-to-I 8.20 ps, with the summing diode xmsum the largest single device (note on the jitter budget).
    * - V3
      - The 430 ps reset pulse at ss blinded the detector for 0.89 ns, so at 350 degrees the charge was that of about 40 degrees.
      - high
@@ -388,3 +388,30 @@ The third loop mended the open rows of the second review. None of its changes al
      - The first two clean-clone runs took 211.8 and 195.2 CPU-minutes.
      - The osc bench runs each band at the window's ends and the mid tap only, the divider bench runs every N in one transient, the corrector bench presets its control for each case, the model compiles its pump, ladder and bypass into Verilog-A and sizes its ring points from the period, the logic bench ends a case at a wrong band, and the loop bench's presets and settling run are shorter (notes on each bench's run time).
      - Sign-off run of da6bac6: 176.3 CPU-minutes with the tests. In bench runs before and after the cuts the corrector's duty errors moved by at most 0.001 %, the divider's verdicts not at all, and the model's ring points by at most 0.12 %.
+
+Findings of the drawing and the jitter budget
+---------------------------------------------
+
+The ring is drawn by ``layout/ring.py`` and its jitter is budgeted by the jitter bench. Neither changes the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Finding
+     - Fix
+     - Run or status
+   * - G1
+     - The model estimate of integrated jitter at tt is 15.37 ps against 15 ps. The ring's switches and starving devices (8.14 ps), its bias path and mirrors (9.78 ps) and the V-to-I (8.20 ps) are of one size.
+     - Not made yet. Copies of the ring with the V-to-I pair and the bias copy at L 2 um estimate 14.57 ps from .noise alone, and the change needs the osc bench and the drawing again.
+     - Open (``umbrack:spec:jitter``). Jitter bench at tt in the sign-off run of bc8b96c.
+   * - G2
+     - The extracted ring runs at 0.84 to 0.87 of the schematic. The wiring on the ring nodes is 16.6 to 18.8 fF against the 12 fF estimated, so band 0 at ss and -40 C no longer reaches 1.0 GHz at tap B and the drift bench reads -0.048 V on the extraction.
+     - The ring must be sped up and drawn again before the models configuration simulates the extraction.
+     - Open (``ring-extracted-in-loop``). Drift bench at ss on the extracted ring, 2026-12-23.
+   * - G3
+     - The schematic's estimated wire loads are ideal capacitors, which lvs refuses, so the drawing can't be matched against the schematic that the other benches still simulate.
+     - The wire loads go once the extraction carries them (G2).
+     - Open (``ring:lvs``, ``ring:faults``). Against a copy without them the drawing matched (73 devices) and the planted missing via was caught.
+

@@ -33,7 +33,7 @@ bias (constant gm) --> pump, ring (through an RC filter), ladder, dcc      ladde
 
 ## Results
 
-Every figure below is from one sign-off run (`.ci/run` on a clean clone of commit da6bac6 with an empty HOME, 2026-12-22). Figures of the bw, phase margin and lock time rows are from the behavioural model fitted to the transistor blocks at the corner. Every other figure is from the schematic with estimated wire loads, and the lock rows also rest on the model's settling run, as described under Running it. No block is drawn yet. Rows that are missed or not built stand in `signoff/pending`.
+Every figure below is from one sign-off run (`.ci/run` on a clean clone of commit bc8b96c with an empty HOME, 2026-12-23). Figures of the bw, phase margin and lock time rows are from the behavioural model fitted to the transistor blocks at the corner, and jitter is a model estimate from the schematic's noise and the ring's impulse sensitivity. The drawn ring's reach is from its extracted layout. Every other figure is from the schematic with estimated wire loads, and the lock rows also rest on the model's settling run, as described under Running it. Rows that are missed or not built stand in `signoff/pending`.
 
 | figure | specification | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
@@ -41,6 +41,7 @@ Every figure below is from one sign-off run (`.ci/run` on a clean clone of commi
 | highest frequency, band 0 (GHz) | at least 1.0 | 1.8131 | 1.4071 | 2.4114 | osc | schematic |
 | least overlap of adjacent bands (%) | at least 10 | 72.87 | 67.70 | 71.94 | osc | schematic |
 | ring output duty, least and largest (%) | 40 to 60 | 48.55, 49.87 | 49.43, 51.00 | 48.72, 49.10 | osc | schematic |
+| highest frequency of the drawn ring alone, band 0 (GHz) | at least 1.0 | 1.5596 | 1.2281 (125 C) | 2.0191 (-40 C) | ring | extracted layout |
 | divider exact for N = 16 to 32 at 1.1 x the top frequency | 1 (yes) | 1 | 1 | 1 | divider | schematic |
 | band drift margin (V) | at least 0 | 0.1885 | 0.0542 | 0.3166 | drift | schematic |
 | detector gain error over +-2 pi (%) | at most 10 | 1.454 | 3.885 | 2.385 | pump | schematic |
@@ -53,20 +54,23 @@ Every figure below is from one sign-off run (`.ci/run` on a clean clone of commi
 | least phase margin (deg) | at least 55 | 59.96 | 58.02 | 60.26 | model | model |
 | longest cold start to lock (us) | at most 25 | 21.90 | 21.90 | 21.90 | model | model |
 | loop locked, N = 32 | 1 (yes) | 1 | 1 | 1 | loop | schematic and model |
-| static phase error (ps) | at most 100 | 19.53 | 40.81 | 16.07 | loop | schematic |
-| reference spur (dBc) | at most -32 | -67.96 | -86.55 | -70.27 | loop | schematic |
-| narrowband-FM prediction (dBc) | printed | -66.75 | -80.08 | -68.28 | loop | schematic |
-| model against transistors (%) | at most 20 | 6.05 | 13.19 | 9.91 | loop | model and schematic |
+| static phase error (ps) | at most 100 | 19.52 | 40.81 | 16.84 | loop | schematic |
+| reference spur (dBc) | at most -32 | -68.13 | -89.29 | -69.27 | loop | schematic |
+| narrowband-FM prediction (dBc) | printed | -66.88 | -80.05 | -66.71 | loop | schematic |
+| model against transistors (%) | at most 20 | 7.05 | 12.63 | 13.32 | loop | model and schematic |
+| integrated jitter, 10 kHz to 15 MHz (ps) | at most 15 | 15.37 (missed) | | | jitter | model estimate |
 | loop, corrector and buffer power (mW) | at most 24 | 3.240 | | | loop | schematic |
 | controller bench failures and cases | 0, at least 10 | 0, 12 | | | logic | model |
 | unknown outputs after reset | 0 | 0 | | | logic | Icarus |
 
-The three planted faults (the pump's unit mirror at half ratio, the corrector's integrator inputs swapped and the band search keeping a bit on the wrong count) were each caught by their rows. The run exited 0 and its last line was `SIGNOFF OPEN umbrack (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`, with only the jitter and flow rows failing, both listed as not built. It took 176.3 CPU-minutes with the tests (about 30 minutes on 8 cores), inside the 180 CPU-minutes that a 2-core CI allows. The spur window's carrier still drifts by +60 to +125 ppm after the probe's moves, which `signoff/pending` lists with the other open items. The jitter bench, the controller's OpenROAD flow and the drawn ring are not built yet. Only a last line of `SIGNOFF PASS` is signed off.
+The three planted faults of the models configuration (the pump's unit mirror at half ratio, the corrector's integrator inputs swapped and the band search keeping a bit on the wrong count) were each caught by their rows. The run exited 0. The models configuration ended `SIGNOFF OPEN umbrack (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`, with the jitter row (15.37 ps) and the flow rows, which are not built yet, failing. The drawn ring's configuration ended `SIGNOFF OPEN ring (not signed off): 3 passed; open: lvs, faults; not applicable: lock, lef, rebuilt, goals`: DRC is clean and the extracted ring meets its row, but lvs refuses the schematic's estimated wire loads, so the planted missing via can't be caught yet. The run took 161.8 CPU-minutes with the tests (about 28 minutes on 8 cores), inside the 180 CPU-minutes that a 2-core CI allows. Every open item is listed in `signoff/pending` with its reason. Only a last line of `SIGNOFF PASS` is signed off.
 
-The plots are drawn by `make plots` from the same run at tt: the ring's tuning curves (schematic) and the settling run from a 1 ns reference step (transistor bias, receiver, detector, pump, filter and ladder around the model's oscillator and divider).
+The tuning curves and the lock transient are drawn by `make plots` from the same run at tt: the ring's tuning curves (schematic) and the settling run from a 1 ns reference step (transistor bias, receiver, detector, pump, filter and ladder around the model's oscillator and divider). The phase noise by source (`python3 -m umbrack.jitter_plot`) is from its jitter bench, and the ring's layout (`make layout-picture`) from its drawing.
 
 ![Ring tuning curves at tt](doc/plots/tuning.png)
 ![Lock from a 1 ns step at tt](doc/plots/lock.png)
+![Phase noise by source at tt, model estimate](doc/plots/phase_noise.png)
+![Ring layout](doc/plots/ring_layout.png)
 
 ## Running it
 
@@ -80,12 +84,12 @@ make loop
 
 The loop bench settles the loop from a 1 ns reference step with the transistor bias, receiver, detector, pump, filter and ladder around the model's oscillator and divider fitted to the ring at the corner. Two short open-loop runs of the whole deck then trim ctrl to the reference. The whole transistor loop runs for 14 reference cycles, started in lock at the offset where the pump's net charge is zero and with the corrector preset. The reference is moved by +100, -100, -100 and +100 ps in cycles 1 to 4, and the bench checks that the ring runs 32 cycles a feedback period and that the pump corrects with the right sign. The static phase error is the offset at which the pump's net charge per cycle is zero. Spur, ripple and power come from the last four whole cycles, with the carrier's offset and drift over that window printed beside the spur. The model, fitted at the corner and driven by the same reference edges, runs the same 14 cycles for `model_error_pct`. `make loop-full` settles the whole transistor loop from the step instead, which takes about an hour at one corner.
 
-This runs the tests, prints `signoff/pending`, and then runs `signoff run` on each configuration in `signoff/`:
+`make layout` draws the ring into `build/gds/ring.gds` from `layout/ring.py`, which the drawn ring's configuration (`signoff/ring.toml`) needs. This runs the tests, prints `signoff/pending`, and then runs `signoff run` on each configuration in `signoff/`:
 
 ```
 make check
 ```
 
-A single bench runs at one corner with `make osc CORNER=ss` (also `pump`, `dcc`, `divider`, `drift`, `model`, `logic`, `ctrl_cap`). `make crossings` runs each block's shortest bench at the four crossings of `doc/crossings.rst`, outside CI. `make tables` makes the kit tables again.
+A single bench runs at one corner with `make osc CORNER=ss` (also `pump`, `dcc`, `divider`, `drift`, `model`, `logic`, `ctrl_cap`, `jitter`, and `ring` on the schematic). `make crossings` runs each block's shortest bench at the four crossings of `doc/crossings.rst`, outside CI. `make tables` makes the kit tables again.
 
 Design notes, one per failure met on the way, are in `doc/notes/`. The findings of the design review and the tests that cover them are in `doc/design_review.rst`.
