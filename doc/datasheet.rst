@@ -95,7 +95,7 @@ The integrated jitter from 10 kHz to 15 MHz at 1.0 GHz and N = 32 is a model est
    * - total
      - 15.37
 
-The total misses the specification's 15 ps by 0.37 ps. The three ring groups are of one size, so the ring's mirrors and V-to-I pair at longer channels and more ring current are the levers (note on the jitter budget).
+The total misses the specification's 15 ps by 0.37 ps. The three ring groups are of one size, and the figure also follows the band in which the loop locks at 1.0 GHz (notes on the jitter budget and on the drawn ring's speed).
 
 .. image:: plots/phase_noise.png
 

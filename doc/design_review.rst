@@ -404,7 +404,7 @@ The ring is drawn by ``layout/ring.py`` and its jitter is budgeted by the jitter
      - Run or status
    * - G1
      - The model estimate of integrated jitter at tt is 15.37 ps against 15 ps. The ring's switches and starving devices (8.14 ps), its bias path and mirrors (9.78 ps) and the V-to-I (8.20 ps) are of one size.
-     - Not made yet. Copies of the ring with the V-to-I pair and the bias copy at L 2 um estimate 14.57 ps from .noise alone, and the change needs the osc bench and the drawing again.
+     - Not made yet. Copies of the ring with the V-to-I pair and the bias copy at L 2 um estimated 14.57 ps from .noise alone, but the whole bench on copies with the extracted node wiring gave 15.68 ps, and 13.94 ps only with faster bank switches that move the lock band (note on the drawn ring's speed).
      - Open (``umbrack:spec:jitter``). Jitter bench at tt in the sign-off run of bc8b96c.
    * - G2
      - The extracted ring runs at 0.84 to 0.87 of the schematic. The wiring on the ring nodes is 16.6 to 18.8 fF against the 12 fF estimated, so band 0 at ss and -40 C no longer reaches 1.0 GHz at tap B and the drift bench reads -0.048 V on the extraction.
