@@ -76,7 +76,7 @@ The tuning curves and the lock transient are drawn by `make plots` from the same
 
 The project needs ngspice (45, with KLU and the XSPICE d_cosim bridge to Icarus), Icarus Verilog, OpenVAF, Yosys, `signoff`, Python 3.11 with numpy and pytest, and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool: it runs the benches of `signoff/umbrack.toml` at every corner and holds each figure to the specification's locked limits. Only a last line of `SIGNOFF PASS` is signed off. Until then its last line is `SIGNOFF OPEN`, and `signoff/pending` lists every row that is not met and every part that is not built yet, each with its reason.
 
-On a fresh machine, this runs the loop bench at the typical corner and prints its figures (about 15 minutes of CPU):
+On a fresh machine, this runs the loop bench at the typical corner and prints its figures (about 11 minutes of CPU):
 
 ```
 make loop
