@@ -5,7 +5,7 @@ CORNER ?= tt
 RUN ?= build/run
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff layout layout-picture loop loop-full osc pump dcc divider ctrl_cap drift model logic ring jitter crossings tables plots clean
+.PHONY: check test signoff layout extract layout-picture loop loop-full osc pump dcc divider ctrl_cap drift model logic ring jitter crossings tables plots clean
 
 # Run the tests and the sign-off
 check: test signoff
@@ -26,16 +26,23 @@ layout:
 	$(PYTHON) layout/ring.py
 	@test -s build/gds/ring.gds || { echo "layout/ring.py wrote no build/gds/ring.gds" >&2; exit 1; }
 
+# Extract the drawn ring, which the benches below simulate as signoff does
+# The GDS is drawn again first, so the extraction never lags the script.
+extract:
+	$(MAKE) layout
+	signoff extract signoff/ring.toml ring
+	@test build/extracted/ring.spice -nt build/gds/ring.gds || { echo "signoff extract wrote no new build/extracted/ring.spice" >&2; exit 1; }
+
 # Draw the ring's layout picture
 layout-picture: layout
 	klayout -zz -rd gds=build/gds/ring.gds -rd png=doc/plots/ring_layout.png -r layout/picture.py
 
 # Run one bench at one corner
-loop osc pump dcc divider ctrl_cap drift model logic ring jitter:
+loop osc pump dcc divider ctrl_cap drift model logic ring jitter: extract
 	UMBRACK_CORNER=$(CORNER) UMBRACK_DIR=$(RUN)/$@-$(CORNER) $(PYTHON) -m umbrack.bench $@
 
 # Settle the whole transistor loop from the step, in place of the two-run form
-loop-full:
+loop-full: extract
 	UMBRACK_CORNER=$(CORNER) UMBRACK_DIR=$(RUN)/$@-$(CORNER) $(PYTHON) -m umbrack.bench loop --full
 
 # Draw the datasheet plots from the last signoff run
@@ -46,7 +53,7 @@ plots:
 	  --loop-label "signoff run at tt, schematic with oscillator and divider models"
 
 # Run each block's shortest bench at the corner crossings, outside the sign-off
-crossings:
+crossings: extract
 	$(PYTHON) -m umbrack.crossings
 
 # Regenerate the kit tables

@@ -183,11 +183,16 @@ def mim(name, w, l):
     """An M3 MIM cap: top plate pin on met4 (t), bottom plate pin on met1 (b) to the right."""
     cell = gdstk.Cell(name)
     rect(cell, CAPM, 0, 0, w, l)
-    rect(cell, MET3, -0.2, -0.2, w + 1.6, l + 0.2)
-    cuts(cell, VIA3, 0.2, 0.4, 0.3, 0.3, w - 0.3, l - 0.3)
-    pins = {"t": rect(cell, MET4, 0.195, 0.195, w - 0.195, l - 0.195)}
     x = w + 1.2
     y = min(l / 2, 1.0)
+
+    # Bottom plate with a tab to its via
+    # The tab reaches out only beside the via, because a strip along the whole side couples to the
+    # top plate's edge, which cost each ring node about 1 fF.
+    rect(cell, MET3, -0.2, -0.2, w + 0.2, l + 0.2)
+    rect(cell, MET3, w, y - 0.45, w + 1.6, y + 0.45)
+    cuts(cell, VIA3, 0.2, 0.4, 0.3, 0.3, w - 0.3, l - 0.3)
+    pins = {"t": rect(cell, MET4, 0.195, 0.195, w - 0.195, l - 0.195)}
     via_stack(cell, x, y, MET1, MET3)
     pins["b"] = (x - 0.16, y - 0.16, x + 0.16, y + 0.16)
     return cell, pins

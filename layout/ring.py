@@ -7,7 +7,7 @@ import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from devices import (LABEL_PURPOSE, MET1, MET2, MET3, MET4, NWELL, PIN_PURPOSE, diffusion_resistor,
-                     mim, mos, poly_resistor, rect, via_stack)
+                     mim, mos, poly_resistor, rect, tap_strip, via_stack)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "ring.gds")
@@ -65,34 +65,38 @@ def tie_sources(pins):
 
 
 # Draw the ring stages
-# The columns sit over the middle bank, with pfets mirrored so that drains and gates face the tracks.
+# Stage 1 sits between stages 2 and 3, so the long track goes to n2, whose bank lies right under the
+# stages, and n1 and n3 reach the banks to the left and right. The columns are centred so that those
+# two risers run about the same distance. The pfets are mirrored so that drains and gates face the tracks.
 STAGE_PITCH = 6.0
 BANK_PITCH = 25.8
-X0 = BANK_PITCH
-Y_SWITCH, Y_INPUT_P, Y_INPUT_N = 0.0, -6.9, -20.9
+X0 = BANK_PITCH + 1.8
+STAGE_X = (X0 + STAGE_PITCH, X0, X0 + 2 * STAGE_PITCH)
+Y_SWITCH, Y_INPUT_P, Y_INPUT_N = 0.0, -11.9, -29.9
 Y_STARVE = Y_INPUT_N - 0.6 - 0.6 - 5.2
-NODE_TRACKS = {"n1": -12.6, "n2": -14.4, "n3": -16.2}
-VBP_TRACK, VBN_TRACK = 2.5, -29.6
-TRACK_LEFT, TRACK_RIGHT = X0 - 1.2, X0 + 17.6
+NODE_TRACKS = {"n1": -21.6, "n2": -23.4, "n3": -25.2}
+VBP_TRACK, VBN_TRACK = 2.5, -38.6
+TRACK_LEFT = X0 - 1.2
+WELL_LEFT = TRACK_LEFT - 1.3
 
 stage = {}
+node_x = {net: [] for net in NODE_TRACKS}
 for k in range(3):
-    x = X0 + k * STAGE_PITCH
+    x = STAGE_X[k]
     node, previous = f"n{k + 1}", f"n{(k + 2) % 3 + 1}"
 
     # Place the stage
     # The input pair has no taps of its own and shares the well and substrate ties of the
     # starving devices, which leaves room for straight links between the stacked drains.
-    ps = place(device(mos, "ring_ps", "p", 25, 0.3, fingers=5), x, Y_SWITCH, mirror=True)
-    pi = place(device(mos, "ring_pi", "p", 8, 0.15, fingers=2, tap=False), x, Y_INPUT_P, mirror=True)
-    ni = place(device(mos, "ring_ni", "n", 3, 0.15, lvt=True, tap=False), x, Y_INPUT_N)
-    ns = place(device(mos, "ring_ns", "n", 4.4, 0.3), x, Y_STARVE)
+    ps = place(device(mos, "ring_ps", "p", 50, 0.3, fingers=5), x, Y_SWITCH, mirror=True)
+    pi = place(device(mos, "ring_pi", "p", 16, 0.15, fingers=2, tap=False), x, Y_INPUT_P, mirror=True)
+    ni = place(device(mos, "ring_ni", "n", 6, 0.15, fingers=2, lvt=True, tap=False), x, Y_INPUT_N)
+    ns = place(device(mos, "ring_ns", "n", 8.8, 0.3, fingers=2), x, Y_STARVE)
     stage[k] = (ps, pi, ni, ns)
 
     # Join the starving devices to the switches
     rect(top, MET1, x + 0.62, pi["s"][1], x + 0.85, ps["d"][3])
-    rect(top, MET1, x + 0.03, ns["d"][3] + 0.3, x + 0.26, ni["s"][3])
-    rect(top, MET1, x + 0.03, ns["d"][3] + 0.3, x + 0.85, ns["d"][3] + 0.53)
+    rect(top, MET1, x + 0.03, ns["d"][3] + 0.3, x + 0.85, ni["s"][3])
     rect(top, MET1, x + 0.62, ns["d"][1], x + 0.85, ns["d"][3] + 0.53)
 
     # Tie supply-side sources
@@ -108,6 +112,8 @@ for k in range(3):
     vwire(MET2, gate_x, middle(pi["g"])[1], middle(ni["g"])[1], 0.3)
     via_stack(top, drain_x, NODE_TRACKS[node], MET2, MET3)
     via_stack(top, gate_x, NODE_TRACKS[previous], MET2, MET3)
+    node_x[node].append(drain_x)
+    node_x[previous].append(gate_x)
 
     # Connect the bias gates
     via_stack(top, *middle(ps["g"]), MET1, MET2)
@@ -117,18 +123,15 @@ for k in range(3):
     vwire(MET2, gate_x, middle(ns["g"])[1], VBN_TRACK, 0.3)
     via_stack(top, gate_x, VBN_TRACK, MET2, MET3)
 
-# Run the node tracks
-# All three span the same length, including the part that only n3 needs for the output inverter.
-# They are 1.3 um apart because at 0.4 um the middle one took 2.7 fF from each neighbour.
-for y in NODE_TRACKS.values():
-    hwire(MET3, TRACK_LEFT, TRACK_RIGHT, y, 0.5)
-
 # Draw the output inverters
-X_BUFFER = X0 + 18.0
+X_BUFFER = X0 + 2 * STAGE_PITCH + 4.8
 buffer = []
 for j, (p_width, p_fingers, n_width) in enumerate(((1.5, 1, 1), (6, 2, 2))):
     x = X_BUFFER + 3.5 * j
-    pmos = place(device(mos, f"out_p{j + 1}", "p", p_width, 0.15, fingers=p_fingers), x, Y_INPUT_P,
+
+    # Align the pfet drains with those of the input pfets to keep the n3 gate link short
+    p_drop = 16 / 2 - p_width / p_fingers
+    pmos = place(device(mos, f"out_p{j + 1}", "p", p_width, 0.15, fingers=p_fingers), x, Y_INPUT_P - p_drop,
                  mirror=True)
     nmos = place(device(mos, f"out_n{j + 1}", "n", n_width, 0.15), x, Y_INPUT_N + 3.8 - n_width - 0.8)
     tie_sources(pmos)
@@ -143,9 +146,16 @@ for j, (p_width, p_fingers, n_width) in enumerate(((1.5, 1, 1), (6, 2, 2))):
 
 # Connect the inverter inputs
 via_stack(top, buffer[0][3], NODE_TRACKS["n3"], MET2, MET3)
+node_x["n3"].append(buffer[0][3])
 via_stack(top, buffer[0][2], NODE_TRACKS["n2"], MET2, MET3)
 via_stack(top, buffer[1][3], NODE_TRACKS["n2"], MET2, MET3)
 hwire(MET3, buffer[0][2], buffer[1][3], NODE_TRACKS["n2"], 0.5)
+
+# Run the node tracks
+# Each track spans only its own links. They are 1.3 um apart because at 0.4 um the middle one took
+# 2.7 fF from each neighbour.
+for net, y in NODE_TRACKS.items():
+    hwire(MET3, min(node_x[net]), max(node_x[net]), y, 0.5)
 
 # Tie the inverters to the rails
 vdd_rail = stage[0][0]["b"]
@@ -159,13 +169,15 @@ hwire(MET3, TRACK_LEFT, X0 + 2 * STAGE_PITCH - 0.5, VBP_TRACK, 0.5)
 hwire(MET3, TRACK_LEFT, X0 + 2 * STAGE_PITCH - 0.5, VBN_TRACK, 0.5)
 
 # Draw the band banks, one for each node
-BITS = ((2, 1.5, 0.5), (2, 3, 1), (4, 3, 2), (4, 6, 4))
-CAP_TOP = -31.6
-BAND_TRACKS = (-38.6, -39.4, -40.2, -41.0)
-SWITCH_GATE = -42.2
-BANK_VSS = -63.95
+BITS = ((2, 3, 1), (2, 6, 2), (4, 6, 4), (4, 12, 8))
+CAP_TOP = -40.6
+BAND_TRACKS = (-53.6, -54.4, -55.2, -56.0)
+SWITCH_GATE = -57.2
+BANK_VSS = -78.95
 BANK_LEFT = -1.0
+GROUND_X = BANK_LEFT + BANK_PITCH - 0.6
 bank_right = BANK_LEFT + 3 * BANK_PITCH
+buses = []
 for k in range(3):
     left = BANK_LEFT + k * BANK_PITCH
     bus_left = left + 0.195
@@ -199,64 +211,61 @@ for k in range(3):
 
     # Join the top plates
     rect(top, MET4, bus_left, CAP_TOP - 0.595, bus_right, CAP_TOP - 0.195)
+    buses.append((bus_left, bus_right))
 
 # Run the band lines and the bank ground
 for y in BAND_TRACKS:
     hwire(MET2, BANK_LEFT - 0.2, bank_right, y, 0.3)
 hwire(MET1, BANK_LEFT, bank_right, BANK_VSS, 0.3)
-vwire(MET1, X0 - 1.6, BANK_VSS, middle(stage[0][3]["b"])[1], 0.3)
+vwire(MET1, GROUND_X, BANK_VSS, middle(stage[0][3]["b"])[1], 0.3)
 
 # Connect the plates to the nodes
-# The middle bank sits under the stages and the outer ones do not, so the shorter runs get open
-# met4 stubs that bring every node to 27 um of met4 and keep the three nodes alike.
+# Each riser climbs from its bus to the nearest end of its node track, with no stub. The middle bank
+# lies under the n2 track, and the outer ones meet n1 and n3 at the track ends that face them.
 bus_y = CAP_TOP - 0.395
-turn_y = -21.8
-riser = (X0 - 1.0, X0 + STAGE_PITCH + 2.5, X0 + 16.8)
-ends = (BANK_LEFT + BANK_PITCH - 6.0, riser[1], BANK_LEFT + 2 * BANK_PITCH + 0.4)
+turn_y = CAP_TOP + 0.9
+landing = (min(node_x["n1"]), (min(node_x["n2"]) + max(node_x["n2"])) / 2, max(node_x["n3"]))
 for k in range(3):
     track_y = NODE_TRACKS[f"n{k + 1}"]
-    vwire(MET4, ends[k], bus_y, turn_y, 0.4)
-    hwire(MET4, ends[k], riser[k], turn_y, 0.4)
-    vwire(MET4, riser[k], turn_y, track_y, 0.4)
-    via_stack(top, riser[k], track_y, MET3, MET4)
-    run = abs(turn_y - bus_y) + abs(riser[k] - ends[k]) + abs(track_y - turn_y)
-    stub = 27.0 - run
-    if stub > 0.5:
-        hwire(MET4, ends[k], ends[k] - stub, bus_y - 1.0 if k else bus_y + 1.2, 0.4)
-        vwire(MET4, ends[k], bus_y, bus_y - 1.0 if k else bus_y + 1.2, 0.4)
+    start = min(max(landing[k], buses[k][0] + 0.2), buses[k][1] - 0.2)
+    vwire(MET4, start, bus_y, turn_y, 0.4)
+    hwire(MET4, start, landing[k], turn_y, 0.4)
+    vwire(MET4, landing[k], turn_y, track_y, 0.4)
+    via_stack(top, landing[k], track_y, MET3, MET4)
 
 for j, y in enumerate(BAND_TRACKS):
     port(MET2, f"b{j}", (BANK_LEFT - 0.2, y - 0.15, BANK_LEFT + 0.8, y + 0.15))
 
 # Place the bias devices
 # The pfets share the switch row and the nfets the starving row. Mirror pairs are drawn from
-# fingers of one width (xmref as four of xmtm), because the kit's threshold depends on width.
-# The nfets whose source is not vss sit right of the banks, to keep their met2 source lines clear
-# of the plate vias.
-P_ROW = (("xmpd", 4.5, 0.3, 1, "vbp", "vbp", "vdd"),
-         ("xmvm", 64, 1, 8, "vbn", "nvi", "vdd"),
-         ("xmvd", 64, 1, 8, "nvi", "nvi", "vdd"),
-         ("xmcopy", 7.5, 1, 2, "vbn", "pbf", "vdd"),
+# fingers of one width (xmref as four of xmtm, xmcopy as twice xmpb), because the kit's threshold
+# depends on width. The nfets whose source is not vss sit right of the banks, to keep their met2
+# source lines clear of the plate vias, and every nfet sits where its links to the channel clear
+# those of the pfets above it.
+P_ROW = (("xmpd", 9, 0.3, 2, "vbp", "vbp", "vdd"),
+         ("xmvm", 128, 1, 16, "vbn", "nvi", "vdd"),
+         ("xmvd", 128, 1, 16, "nvi", "nvi", "vdd"),
+         ("xmcopy", 15, 1, 4, "vbn", "pbf", "vdd"),
          ("xmpb", 7.5, 1, 2, "pb", "pb", "vdd"),
          ("xmbip", 0.84, 0.15, 1, "bypass_b", "bias_bypass", "vdd"),
          ("xmbyp", 2, 0.15, 1, "pb", "bypass_b", "pbf"),
          ("xmtm", 3, 1, 1, "tgate", "ib", "vdd"),
          ("xmref", 12, 1, 4, "ib", "ib", "vdd"))
-N_ROW = (("xmbin", 0.42, 0.15, 1, "bypass_b", "bias_bypass", "vss", 71.0),
-         ("xmsum", 6, 5, 1, "vbn", "vbn", "vss", 56.0),
-         ("xmpm", 6, 5, 1, "vbp", "vbn", "vss", 63.0),
-         ("xmbyn", 1, 0.15, 1, "pb", "bias_bypass", "pbf", 79.0),
-         ("xmvi", 10, 1, 2, "nvi", "ctrl", "nvs", 82.0),
-         ("xmto", 5, 1, 1, "pb", "tgate", "tb", 86.5),
-         ("xmtd", 2, 1, 1, "tgate", "tgate", "ta", 90.0))
+N_ROW = (("xmbin", 0.42, 0.15, 1, "bypass_b", "bias_bypass", "vss", 55.6),
+         ("xmsum", 12, 5, 2, "vbn", "vbn", "vss", 57.9),
+         ("xmpm", 12, 5, 2, "vbp", "vbn", "vss", 70.4),
+         ("xmbyn", 1, 0.15, 1, "pb", "bias_bypass", "pbf", 82.9),
+         ("xmvi", 20, 1, 4, "nvi", "ctrl", "nvs", 85.2),
+         ("xmto", 5, 1, 1, "pb", "tgate", "tb", 92.3),
+         ("xmtd", 2, 1, 1, "tgate", "tgate", "ta", 95.5))
 CHANNEL = {"vbn": -10.0, "nvi": -10.9, "pb": -11.8, "tgate": -12.7, "ib": -13.6, "bypass_b": -14.5,
            "bias_bypass": -15.4, "vbp": -16.3, "pbf": -17.2, "ctrl": -18.1}
-SOURCE_TRACKS = {"pbf": -32.2, "nvs": -31.6, "tb": -31.0, "ta": -30.4}
+SOURCE_TRACKS = {"pbf": -41.2, "nvs": -40.6, "tb": -40.0, "ta": -39.4}
 PBF_TOP = 3.4
 
 links = {net: [] for net in CHANNEL}
 drops = {net: [] for net in SOURCE_TRACKS}
-x = 50.5
+x = X_BUFFER + 6.7
 for name, w, l, fingers, drain, gate, source in P_ROW:
     tied = source == "vdd"
     pins = place(device(mos, name, "p", w, l, fingers=fingers, tap=tied), x + 0.9, Y_SWITCH, mirror=True)
@@ -294,7 +303,7 @@ for net, ends in links.items():
         via_stack(top, px, y, MET2, MET3)
 
 # Run the channel tracks and carry the bias lines to the stages
-VBP_RISER, VBN_RISER = 49.6, 53.6
+VBP_RISER, VBN_RISER = X_BUFFER + 5.8, X_BUFFER + 9.8
 links["vbp"].append((VBP_RISER, CHANNEL["vbp"]))
 links["vbn"].append((VBN_RISER, CHANNEL["vbn"]))
 X_FIELD = p_row_right + 1.5
@@ -333,8 +342,8 @@ def chain(function, args, count, x, pitch):
 resistor_ends = {}
 resistor_ends["ta"] = chain(poly_resistor, ("temp_ta", 6, True), 1, X_FIELD, 2.3)
 resistor_ends["tb"] = chain(diffusion_resistor, ("temp_tb", 0.5, 16), 5, X_FIELD + 2.3, 2.3)
-resistor_ends["nvs"] = chain(diffusion_resistor, ("degen_vi", 1, 14.6), 5, X_FIELD + 14.0, 2.8)
-x_filter = X_FIELD + 29.0
+resistor_ends["nvs"] = chain(diffusion_resistor, ("degen_vi", 2, 14.6), 5, X_FIELD + 14.0, 3.8)
+x_filter = X_FIELD + 34.0
 resistor_ends["pb"] = chain(poly_resistor, ("filter_r", 17, False), 10, x_filter, 2.3)
 
 # Run the source lines to the field
@@ -383,10 +392,16 @@ cap_vdd = (p_row_right - 1.0, middle(stage[0][0]["b"])[1])
 via_stack(top, *cap_vdd, MET1, MET4)
 hwire(MET4, cap_vdd[0], X_CAP + 1.0, cap_vdd[1], 0.6)
 
+# Tie the well beside the input pfets
+# The input pfets have no taps of their own, and the leftmost ones would otherwise lie more than
+# 15 um from a well tie.
+well_tie = tap_strip(top, WELL_LEFT + 0.5, WELL_LEFT + 0.91, Y_INPUT_P - 8.0, "n", Y_INPUT_P - 2.0)
+rect(top, MET1, well_tie[0], well_tie[1], well_tie[2], vdd_rail[3])
+
 # Draw the supply rails and the shared well
-rect(top, MET1, TRACK_LEFT - 0.5, vdd_rail[1], p_row_right, vdd_rail[3])
-rect(top, MET1, TRACK_LEFT - 0.5, vss_rail[1], pbf_x - 1.0, vss_rail[3])
-rect(top, NWELL, TRACK_LEFT - 0.5, stage[0][1]["d"][1] - 0.4, p_row_right - 0.5, vdd_rail[3] + 0.25)
+rect(top, MET1, well_tie[0], vdd_rail[1], p_row_right, vdd_rail[3])
+rect(top, MET1, GROUND_X - 0.15, vss_rail[1], pbf_x - 1.0, vss_rail[3])
+rect(top, NWELL, WELL_LEFT, stage[0][1]["d"][1] - 0.4, p_row_right - 0.5, vdd_rail[3] + 0.25)
 
 # Label the ports
 port(MET1, "vdd", (TRACK_LEFT - 0.5, vdd_rail[1], TRACK_LEFT + 0.5, vdd_rail[3]))

@@ -21,7 +21,7 @@ xra tm ta vss sky130_fd_pr__res_high_po_1p41 l=107.35
 * The same current enters at tb and leaves at ta, so the divider only sets the level.
 * About 10 uA, so a 5 % source and sink mismatch moves the taps by about 20 mV.
 xrt vdd tm vss sky130_fd_pr__res_high_po_0p35 l=89.6
-xrm tm vss vss sky130_fd_pr__res_high_po_0p35 l=80
+xrm tm vss vss sky130_fd_pr__res_high_po_0p35 l=86 $ 0.49 of vdd, 0.84 V at ss: near the window's centre, so a band kept at one temperature end has room both ways at the other
 
 * Tap decode
 xi0n t0b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from umbrack import jitter
+from umbrack.benches import jitter as bench
 
 CARRIER = 1e9
 
@@ -224,3 +225,33 @@ def test_spectra_file_refuses_a_bad_name(tmp_path, name):
     frequency = np.logspace(3, 8, 3)
     with pytest.raises(ValueError, match="comma"):
         jitter.write_spectra(tmp_path / "out.csv", frequency, {name: np.ones(3)})
+
+
+# Ring device groups by net
+NAMED = {"vdd", "vss", "ctrl", "ib", "pt1", "vbp", "vbn", "nvi", "nvs", "pb", "pbf", "n1", "k1_0", "nout", "osc"}
+
+
+def test_drawn_ring_devices_grouped_by_net(cases):
+    groups = bench.device_groups((cases / "ring_groups_drawn.spice").read_text(), NAMED)
+    assert groups == {"x0": "ring", "x1": "vtoi", "x2": "vtoi", "x3": "vtoi", "x4": "vtoi", "x5": "bias_path",
+                      "x6": "bias_path", "x7": "ring", "x8": "bias_path", "x9": "ring"}
+
+
+def test_schematic_ring_groups_match_names():
+    text = (bench.spice.ROOT / "spice" / "ring.spice").read_text()
+    named = {net for nets in bench.subcircuit_devices(text, "ring").values() for net in nets}
+    groups = bench.device_groups(text, named)
+    assert {name for name, group in groups.items() if group == "vtoi"} == {"xmvi", "xrvi", "xmvd", "xmvm"}
+    assert groups["xmcopy"] == groups["xmsum"] == groups["xrfilt"] == "bias_path"
+    assert groups["xmps1"] == groups["xs3_3"] == groups["xmop2"] == "ring"
+
+
+def test_unknown_ring_device_fails():
+    with pytest.raises(bench.spice.SimulationError, match="does not hold"):
+        bench.ring_group("xring_lock.x99", {"x0": "ring"})
+    assert bench.ring_group("xprescaler_lock.xm1", {}) is None
+
+
+def test_ring_netlist_without_end_fails():
+    with pytest.raises(bench.spice.SimulationError, match="ends"):
+        bench.subcircuit_devices(".subckt ring a b\nX0 a b vss sky130_fd_pr__res_high_po_0p35 l=1\n", "ring")

@@ -1,5 +1,7 @@
 """ngspice runner tests."""
 
+import os
+
 import pytest
 
 from umbrack import spice
@@ -63,3 +65,43 @@ def test_run_fails_without_ngspice(relative, monkeypatch):
     monkeypatch.setenv("PATH", str(relative / "empty"))
     with pytest.raises(spice.SimulationError, match="ngspice"):
         spice.run("divider", DIVIDER, [])
+
+
+def drawn_tree(root, gds_first=True):
+    """Lay out a project root with a ring schematic, layout and extraction, written in the given order."""
+    (root / "spice").mkdir()
+    (root / "spice" / "ring.spice").write_text("* schematic\n")
+    (root / "build" / "gds").mkdir(parents=True)
+    (root / "build" / "extracted").mkdir(parents=True)
+    first, second = ("gds/ring.gds", "extracted/ring.spice") if gds_first else ("extracted/ring.spice", "gds/ring.gds")
+    (root / "build" / first).write_text("first\n")
+    os.utime(root / "build" / first, (1000, 1000))
+    (root / "build" / second).write_text("second\n")
+    os.utime(root / "build" / second, (2000, 2000))
+
+
+def test_drawn_cell_takes_its_extraction(tmp_path, monkeypatch):
+    drawn_tree(tmp_path)
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    monkeypatch.delenv("UMBRACK_SCHEMATIC", raising=False)
+    assert spice.cell_file("ring") == tmp_path / "build" / "extracted" / "ring.spice"
+    assert spice.cell_file("pump") == tmp_path / "spice" / "pump.spice"
+    monkeypatch.setenv("UMBRACK_SCHEMATIC", "1")
+    assert spice.cell_file("ring") == tmp_path / "spice" / "ring.spice"
+
+
+def test_drawn_cell_fails_on_stale_extraction(tmp_path, monkeypatch):
+    drawn_tree(tmp_path, gds_first=False)
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    monkeypatch.delenv("UMBRACK_SCHEMATIC", raising=False)
+    with pytest.raises(spice.SimulationError, match="older"):
+        spice.cell_file("ring")
+
+
+def test_drawn_cell_fails_without_extraction(tmp_path, monkeypatch):
+    drawn_tree(tmp_path)
+    (tmp_path / "build" / "extracted" / "ring.spice").unlink()
+    monkeypatch.setattr(spice, "ROOT", tmp_path)
+    monkeypatch.delenv("UMBRACK_SCHEMATIC", raising=False)
+    with pytest.raises(spice.SimulationError, match="make extract"):
+        spice.cell_file("ring")

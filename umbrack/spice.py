@@ -17,6 +17,9 @@ CORNERS = {
     "ff": dict(process="ff", vdd=1.89, temp=-40, res="low", cap="low"),
 }
 
+# Drawn cells, simulated from their extraction outside signoff as in it
+DRAWN = ("ring",)
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -103,11 +106,28 @@ def header():
     return path
 
 
+def cell_file(cell):
+    """Return a cell's netlist outside signoff: the extraction of a drawn cell, else its schematic.
+
+    UMBRACK_SCHEMATIC=1 takes the schematic of every cell, drawn or not.
+    """
+    schematic = ROOT / "spice" / f"{cell}.spice"
+    if cell not in DRAWN or os.environ.get("UMBRACK_SCHEMATIC") == "1":
+        return schematic
+    extracted = ROOT / "build" / "extracted" / f"{cell}.spice"
+    layout = ROOT / "build" / "gds" / f"{cell}.gds"
+    if not extracted.exists():
+        raise SimulationError(f"{cell} is drawn and {extracted} is missing: run `make extract` first")
+    if not layout.exists() or extracted.stat().st_mtime < layout.stat().st_mtime:
+        raise SimulationError(f"{extracted} is older than {layout} or has no layout: run `make extract` again")
+    return extracted
+
+
 def netlist(cells):
     """Return the include lines for the cells, signoff's netlist when it gave one."""
     if os.environ.get("SIGNOFF_NETLIST"):
         return f".include {Path(os.environ['SIGNOFF_NETLIST']).resolve()}\n"
-    return "".join(f".include {ROOT / 'spice' / (cell + '.spice')}\n" for cell in cells)
+    return "".join(f".include {cell_file(cell)}\n" for cell in cells)
 
 
 def run(name, body, cells, timeout=None):

@@ -13,7 +13,7 @@ With ``layout = ""`` the same configuration marks drc, lvs, pex and lef not appl
 Wire loads in the schematic
 ---------------------------
 
-The first run on the drawing failed lvs with "the schematic holds ideal elements, which can't be drawn: cw_pbf, cw_pb, cw_tgate, cw_ta, cw_tb and 27 more". These are the estimated wire loads of ``spice/ring.spice``, which the extraction replaces. In a copy of the project whose ``spice/ring.spice`` had no wire loads, lvs matched 73 devices and 10 ports and the planted missing via was caught. The schematic must lose its wire loads before lvs can pass, and the models configuration must then simulate the extracted ring, because the osc, divider and loop benches would otherwise run a ring with no wiring at all.
+The first run on the drawing failed lvs with "the schematic holds ideal elements, which can't be drawn: cw_pbf, cw_pb, cw_tgate, cw_ta, cw_tb and 27 more". These are the estimated wire loads of ``spice/ring.spice``, which the extraction replaces. In a copy of the project whose ``spice/ring.spice`` had no wire loads, lvs matched 73 devices and 10 ports and the planted missing via was caught. The wire loads are now gone from the schematic, and the models configuration names the ring's layout with ``parasitics = "c"``, because the osc, divider and loop benches would otherwise run a ring with no wiring at all.
 
 Extracted node names
 --------------------

@@ -128,9 +128,24 @@ The osc bench was run on the proxy and on the two leading copies at ss and ff (s
 Every copy keeps ``f_low_ghz`` under 0.5 GHz, an overlap far above 10 % and a duty cycle within 40 to 60 %.
 With all three changes the drift bench at tt and ff reads +0.201 and +0.294 V (explorew/runs/drift-tt-all and drift-ff-all).
 
-What remains
-------------
+Fix
+---
 
-The next drawing needs band 0 at ss and -40 C clearly above 1.0 GHz at tap B on the proxy, because the coupling that the proxy leaves out costs about 0.015 V of margin more.
-You can get it from shorter ring-node wiring, mainly on n3, or from a wider tap spacing at the cold end, and neither was tried here.
-The longer V-to-I pair at W 128 um has four times the gate area, which moves the pole at nvi from near 90 MHz to near 22 MHz by estimate. The loop bench was not run on any copy.
+The stages, the banks and the bias currents after the bias filter are now twice the first cut, and the output inverters are unchanged.
+Every device of a stage and every bank switch is twice as wide, each bank capacitor has twice the area, and the bias copy, the V-to-I and the summing mirrors carry twice the current at the same current density.
+The wiring then takes about half the share of each node that it took, and the relative noise power of the stage and bias currents halves.
+
+Before the ring was drawn again, the doubled schematic was run with a heavier proxy than above: 20, 20 and 22.5 fF on n1, n2 and n3, 3 fF on each of pt1 to pt3, nb1 to nb3 and nvi, and 8 fF on vbn and vbp.
+With this proxy the ring at its first-cut sizes reads -0.102 V at ss, and the doubled ring reads +0.035 V (drift bench, schematic with proxy wiring, 2026-12-23, build/k2w/runs/drift-ss-base and drift-ss-k2).
+Band 0 at ss and -40 C reaches 1.221 GHz at tap B.
+The least margin moves to the hot end, where band 1, chosen at -40 C for 0.75 GHz, needs ctrl at 0.485 V at 125 C.
+
+The other benches on the doubled proxy (schematic, 2026-12-23, run folders under build/k2w/runs):
+
+- Jitter at tt: 11.19 ps (model estimate), with the ring at 4.77, the bias path at 7.46 and the V-to-I at 6.29 ps, in band 3.
+- Osc: ``f_high_ghz`` 1.542 and 2.647 at ss and ff, ``f_low_ghz`` 0.181 and 0.230, overlap 68.5 and 78.4 %, ring duty 48.9 to 50.9 %, ring power 1.34 and 1.96 mW.
+- Drift: +0.167 and +0.280 V at tt and ff.
+- Divider at ff: every ratio exact at 3.098 GHz.
+- Loop: locked at tt, ss and ff, static phase 23.3, 31.4 and 13.3 ps, spur -80.8, -94.0 and -60.5 dBc, ``model_error_pct`` 3.3, 7.9 and 11.5 %, power 4.01 mW at tt.
+
+The figures of the drawn ring are in the datasheet and the README.

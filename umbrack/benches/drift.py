@@ -29,9 +29,12 @@ def speed(temperature):
 
 
 def guess_frequency(band, temperature, control, middle=None):
-    """Return a frequency guess for one point, from the band's mid-tap figure when known."""
+    """Return a frequency guess for one point, from the band's mid-tap figure when known.
+
+    The slope errs low: at 0.45 V and -40 C the drawn ring runs at 0.4 to 0.55 of its mid-tap frequency.
+    """
     base = middle if middle is not None else speed(temperature) * 1.4e9 / (1.0 + 0.145 * band)
-    return base * (1.0 + 0.55 * (control - 0.85))
+    return base * max(0.3, 1.0 + 1.2 * (control - 0.85))
 
 
 def ladder_taps(vdd):

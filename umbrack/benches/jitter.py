@@ -1,8 +1,10 @@
 """Jitter bench."""
 
 import argparse
+import os
 import resource
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -33,9 +35,11 @@ EDGE_NODES = dict(ref="ref_out", up="up", dn="dn", pre="pre_out", fb="fb_out")
 # its block's output stage, since the inner stages are no larger.
 EDGE_STAGES = dict(ref=2, up=5, dn=5, pre=3, fb=3)
 
-# Devices of the ring by group; the rest of the ring and the bias block feed the starving gates
-SWITCHING = ("xmpi", "xmni", "xmps", "xmns", "xc", "xs", "xrk", "xmop", "xmon")
-VTOI = ("xmvi", "xrvi", "xmvd", "xmvm")
+# Nets that put a ring device in a group; the rest of the ring and the bias block feed the starving gates.
+# Groups go by nets, not names, because an extracted ring numbers its devices.
+SWITCHING_NETS = {"n1", "n2", "n3", "pt1", "pt2", "pt3", "nb1", "nb2", "nb3", "nout", "osc"}
+SWITCHING_PREFIX = "k"
+VTOI_NETS = {"nvi", "nvs"}
 GROUPS = dict(ring="ring switches and starving devices", bias_path="ring bias path and mirrors", vtoi="V-to-I",
               filter="filter resistor", pump="pump in lock", edges="detector, divider and reference receiver")
 
@@ -207,16 +211,82 @@ def device_densities(columns, scale=None):
     return frequency, result
 
 
-def ring_group(device):
+def subcircuit_devices(text, name):
+    """Return {instance: nets} of the X lines of one subcircuit, with the model and parameters left out."""
+    devices, inside = {}, False
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == name
+            continue
+        if words[0].lower() == ".ends":
+            if inside:
+                return devices
+            continue
+        if inside and words[0].lower().startswith("x"):
+            nets = [word for word in words[1:] if "=" not in word]
+            if len(nets) < 2:
+                raise spice.SimulationError(f"ring netlist: can't read the nets of {words[0]}")
+            devices[words[0].lower()] = {net.lower() for net in nets[:-1]}
+    raise spice.SimulationError(f"ring netlist: no subcircuit {name} closed by .ends")
+
+
+def device_groups(text, named):
+    """Return the group of each device of the ring, from the nets that it and its series parts touch.
+
+    Nets outside named join a drawn resistor's segments, so each chain takes one group.
+    """
+    devices = subcircuit_devices(text, "ring")
+    owner = {device: device for device in devices}
+
+    def root(device):
+        while owner[device] != device:
+            owner[device] = owner[owner[device]]
+            device = owner[device]
+        return device
+
+    by_net = {}
+    for device, nets in devices.items():
+        for net in nets - named:
+            by_net.setdefault(net, []).append(device)
+    for members in by_net.values():
+        for device in members[1:]:
+            owner[root(device)] = root(members[0])
+
+    touched = {}
+    for device, nets in devices.items():
+        touched.setdefault(root(device), set()).update(nets & named)
+    groups = {}
+    for device in devices:
+        nets = touched[root(device)]
+        if nets & VTOI_NETS:
+            groups[device] = "vtoi"
+        elif nets & SWITCHING_NETS or any(net.startswith(SWITCHING_PREFIX) for net in nets):
+            groups[device] = "ring"
+        else:
+            groups[device] = "bias_path"
+    return groups
+
+
+def ring_groups():
+    """Return the groups of the simulated ring's devices: signoff's netlist, else the project's."""
+    schematic = (spice.ROOT / "spice" / "ring.spice").read_text()
+    named = {net for nets in subcircuit_devices(schematic, "ring").values() for net in nets}
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    text = Path(netlist).read_text(errors="replace") if netlist else spice.cell_file("ring").read_text()
+    return device_groups(text, named)
+
+
+def ring_group(device, groups):
     """Return the group of a device in the ring noise deck, or None for the loads."""
     parts = device.split(".")
     if parts[0] == "xring_lock":
         name = parts[1] if len(parts) > 1 else ""
-        if name.startswith(VTOI):
-            return "vtoi"
-        if name.startswith(SWITCHING):
-            return "ring"
-        return "bias_path"
+        if name not in groups:
+            raise spice.SimulationError(f"noise of {device}, which the ring's netlist does not hold")
+        return groups[name]
     if parts[0] == "xbias_lock":
         return "bias_path"
     return None
@@ -227,13 +297,14 @@ def ring_sources(noise, sensitivity, phases, kvco):
     frequency = noise[0]["n1"]["frequency"]
     groups = {name: np.zeros_like(frequency) for name in ("ring", "bias_path", "vtoi")}
     devices = {}
+    owners = ring_groups()
 
     # Switching devices through each node's sensitivity
     for node in (1, 2, 3):
         tag = f"n{node}"
         weights = jitter.periodic(*sensitivity[node], phases)
         per_point = [device_densities(point[tag])[1] for point in noise]
-        names = {d for densities in per_point for d in densities if ring_group(d) == "ring"}
+        names = {d for densities in per_point for d in densities if ring_group(d, owners) == "ring"}
         for device in names:
             white = np.array([densities.get(device, (0 * frequency, 0 * frequency))[0] for densities in per_point])
             flicker = np.array([densities.get(device, (0 * frequency, 0 * frequency))[1] for densities in per_point])
@@ -247,7 +318,7 @@ def ring_sources(noise, sensitivity, phases, kvco):
         gain = columns["onoise_spectrum"] / columns["inoise_spectrum"]
         _, densities = device_densities(columns, gain)
         for device, (white, flicker) in densities.items():
-            group = ring_group(device)
+            group = ring_group(device, owners)
             if group in ("bias_path", "vtoi"):
                 density = jitter.control_phase_density(frequency, (white + flicker) / len(noise), kvco)
                 groups[group] += density

@@ -74,7 +74,7 @@ The tuning curves and the lock transient are drawn by `make plots` from the same
 
 ## Running it
 
-The project needs ngspice (45, with KLU and the XSPICE d_cosim bridge to Icarus), Icarus Verilog, OpenVAF, Yosys, `signoff`, Python 3.11 with numpy and pytest, and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool: it runs the benches of `signoff/umbrack.toml` at every corner and holds each figure to the specification's locked limits. Only a last line of `SIGNOFF PASS` is signed off. Until then its last line is `SIGNOFF OPEN`, and `signoff/pending` lists every row that is not met and every part that is not built yet, each with its reason.
+The project needs ngspice (45, with KLU and the XSPICE d_cosim bridge to Icarus), Icarus Verilog, OpenVAF, Yosys, `signoff`, Magic (which `signoff extract` runs), Python 3.11 with numpy, pytest and gdstk, and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool: it runs the benches of `signoff/umbrack.toml` at every corner and holds each figure to the specification's locked limits. Only a last line of `SIGNOFF PASS` is signed off. Until then its last line is `SIGNOFF OPEN`, and `signoff/pending` lists every row that is not met and every part that is not built yet, each with its reason.
 
 On a fresh machine, this runs the loop bench at the typical corner and prints its figures (about 11 minutes of CPU):
 
@@ -84,12 +84,14 @@ make loop
 
 The loop bench settles the loop from a 1 ns reference step with the transistor bias, receiver, detector, pump, filter and ladder around the model's oscillator and divider fitted to the ring at the corner. Two short open-loop runs of the whole deck then trim ctrl to the reference. The whole transistor loop runs for 14 reference cycles, started in lock at the offset where the pump's net charge is zero and with the corrector preset. The reference is moved by +100, -100, -100 and +100 ps in cycles 1 to 4, and the bench checks that the ring runs 32 cycles a feedback period and that the pump corrects with the right sign. The static phase error is the offset at which the pump's net charge per cycle is zero. Spur, ripple and power come from the last four whole cycles, with the carrier's offset and drift over that window printed beside the spur. The model, fitted at the corner and driven by the same reference edges, runs the same 14 cycles for `model_error_pct`. `make loop-full` settles the whole transistor loop from the step instead, which takes about an hour at one corner.
 
-`make layout` draws the ring into `build/gds/ring.gds` from `layout/ring.py`, which the drawn ring's configuration (`signoff/ring.toml`) needs. This runs the tests, prints `signoff/pending`, and then runs `signoff run` on each configuration in `signoff/`:
+`make layout` draws the ring into `build/gds/ring.gds` from `layout/ring.py`, which both configurations need. `make extract` draws it and extracts it with `signoff extract` into `build/extracted/ring.spice`, and every single-bench target runs it first, so that the benches simulate the drawn ring as the sign-off does (`UMBRACK_SCHEMATIC=1` runs them on the schematic instead).
+
+The next command runs the tests, prints `signoff/pending`, and then runs `signoff run` on each configuration in `signoff/`:
 
 ```
 make check
 ```
 
-A single bench runs at one corner with `make osc CORNER=ss` (also `pump`, `dcc`, `divider`, `drift`, `model`, `logic`, `ctrl_cap`, `jitter`, and `ring` on the schematic). `make crossings` runs each block's shortest bench at the four crossings of `doc/crossings.rst`, outside CI. `make tables` makes the kit tables again.
+A single bench runs at one corner with `make osc CORNER=ss` (also `pump`, `dcc`, `divider`, `drift`, `model`, `logic`, `ctrl_cap`, `jitter` and `ring`). `make crossings` runs each block's shortest bench at the four crossings of `doc/crossings.rst`, outside CI. `make tables` makes the kit tables again.
 
 Design notes, one per failure met on the way, are in `doc/notes/`. The findings of the design review and the tests that cover them are in `doc/design_review.rst`.
