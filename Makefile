@@ -5,7 +5,7 @@ CORNER ?= tt
 RUN ?= build/run
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff layout extract layout-picture loop loop-full osc pump dcc divider ctrl_cap drift model logic ring jitter crossings tables plots clean
+.PHONY: check test signoff layout extract layout-picture loop loop-full osc pump dcc divider ctrl_cap drift model logic ring jitter flow crossings tables plots clean
 
 # Run the tests and the sign-off
 check: test signoff
@@ -41,6 +41,10 @@ layout-picture: layout
 loop osc pump dcc divider ctrl_cap drift model logic ring jitter: extract
 	UMBRACK_CORNER=$(CORNER) UMBRACK_DIR=$(RUN)/$@-$(CORNER) $(PYTHON) -m umbrack.bench $@
 
+# Run the controller through the OpenROAD flow and time it
+flow:
+	UMBRACK_DIR=$(RUN)/flow $(PYTHON) -m umbrack.bench flow
+
 # Settle the whole transistor loop from the step, in place of the two-run form
 loop-full: extract
 	UMBRACK_CORNER=$(CORNER) UMBRACK_DIR=$(RUN)/$@-$(CORNER) $(PYTHON) -m umbrack.bench loop --full
@@ -49,8 +53,8 @@ loop-full: extract
 SIGNOFF_RUNS ?= build/signoff/umbrack/spec
 plots:
 	$(PYTHON) -m umbrack.plots --osc $(SIGNOFF_RUNS)/osc/tt --loop $(SIGNOFF_RUNS)/loop/tt \
-	  --label "schematic, signoff run at tt" \
-	  --loop-label "signoff run at tt, schematic with oscillator and divider models"
+	  --label "extracted ring, signoff run at tt" \
+	  --loop-label "signoff run at tt, transistor blocks with oscillator and divider models"
 
 # Run each block's shortest bench at the corner crossings, outside the sign-off
 crossings: extract

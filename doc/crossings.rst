@@ -398,3 +398,51 @@ The bank's switches were then made half as wide, so that band 0 reaches 1.0 GHz 
      - pass
 
 The two reach misses are band 0's, whose lighter nodes let the charge shared from the starving devices' drains weigh more. Band 0 runs at 1.28 GHz or more at the mid tap at both crossings, so the search never keeps it for a target of 1.0 GHz or less, and the miss stands in ``signoff/pending`` (``crossing-osc-band0-reach-hot``). The drift margin with typical passives is met by only 4.9 mV, and you should watch it when the ring changes.
+
+Drawn ring at twice the first sizes
+-----------------------------------
+
+The ring was then doubled and drawn again, and the mid tap moved to 0.49 of vdd (notes on the drawn ring's speed and on the ring drawn at twice the first sizes). The benches that hold the ring or the ladder ran again at every crossing on 2026-12-23, with the ring extracted from its drawing (``make extract``) and every other block as schematic. That drawing had its bias devices in more fingers than the present one, which leaves the ring nodes' wiring as it was (note on the ring drawn at twice the first sizes). The drift bench sizes its runs with a steeper guess below the mid tap since this run, because at ff_rc_high its first run stopped with "band 10 at -40.0 C and ctrl 0.450 V gave 5 rising edges, expected at least 6". Its figures below are from the second run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 60 16
+
+   * - Bench
+     - Crossing
+     - Figures
+     - Verdict
+   * - osc
+     - ss_cold
+     - f_low_ghz 0.1379, f_high_ghz 1.528, overlap_pct 87.25, ring duty 50.71 to 53.11 %, reach_low_pct 46.2, reach_high_pct 34.83, kvco_per_v 1.346
+     - pass
+   * - osc
+     - ff_hot
+     - f_low_ghz 0.2255, f_high_ghz 2.227, overlap_pct 71.81, ring duty 47.45 to 48.94 %, reach_low_pct 31.18, reach_high_pct 18.84, kvco_per_v 0.947
+     - pass
+   * - osc
+     - ss_rc_low
+     - f_low_ghz 0.2368, f_high_ghz 1.686, overlap_pct 79.04, ring duty 49.77 to 51.79 %, reach_low_pct 30.64, reach_high_pct 18.2, kvco_per_v 0.794
+     - pass
+   * - osc
+     - ff_rc_high
+     - f_low_ghz 0.1701, f_high_ghz 2.485, overlap_pct 76.64, ring duty 49.01 to 50.18 %, reach_low_pct 39.58, reach_high_pct 32.27, kvco_per_v 1.295
+     - pass
+   * - drift
+     - ss_cold, ff_hot, ss_rc_low, ff_rc_high
+     - drift_margin_v 0.0643, 0.1927, 0.0839, 0.2598
+     - pass
+   * - divider
+     - ss_cold, ff_hot, ss_rc_low, ff_rc_high
+     - divider_ok 1 at 1.1 times 1.726, 2.547, 1.918 and 2.938 GHz
+     - pass
+   * - ladder
+     - ss_cold
+     - ctrl 0.629, 1.025 and 0.830 V on taps A, B and mid, spacing 198 mV, tap A to B settles in 669 ns, B to mid in 420 ns
+     - miss: both against 256 ns
+   * - ladder
+     - ff_hot, ss_rc_low, ff_rc_high
+     - ctrl on tap A 0.488, 0.481 and 0.687 V, on tap B 1.082, 1.156 and 1.067 V, settling at most 187 ns
+     - pass
+
+Band 0's reach above its mid tap now meets the 18 % at ff_hot and ss_rc_low, by 0.84 and 0.2 points, and ``crossing-osc-band0-reach-hot`` is gone from ``signoff/pending``. The higher mid tap moves ctrl on tap A to 31 mV or more inside the window at every crossing. The ladder's cold settling got longer with the higher taps (669 ns from A to B, where it was 600 ns), and it stays listed as ``crossing-lpf-switch-cold``.

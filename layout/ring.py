@@ -184,6 +184,8 @@ for k in range(3):
     for j, (w, l, switch_w) in enumerate(BITS):
         cap = place(device(mim, f"bank_c{j}", w, l), left, CAP_TOP - l)
         via_x, via_y = middle(cap["b"])
+        # The wider switches keep two fingers around one drain, because a single finger doubles the
+        # drain junction on the plate and slowed band 0 by 3.6 %.
         fingers = 2 if switch_w > 2 else 1
         finger_width = switch_w / fingers
         switch = place(device(mos, f"bank_s{j}", "n", switch_w, 0.15, fingers=fingers),
@@ -241,21 +243,25 @@ for j, y in enumerate(BAND_TRACKS):
 # fingers of one width (xmref as four of xmtm, xmcopy as twice xmpb), because the kit's threshold
 # depends on width. The nfets whose source is not vss sit right of the banks, to keep their met2
 # source lines clear of the plate vias, and every nfet sits where its links to the channel clear
-# those of the pfets above it.
-P_ROW = (("xmpd", 9, 0.3, 2, "vbp", "vbp", "vdd"),
-         ("xmvm", 128, 1, 16, "vbn", "nvi", "vdd"),
-         ("xmvd", 128, 1, 16, "nvi", "nvi", "vdd"),
-         ("xmcopy", 15, 1, 4, "vbn", "pbf", "vdd"),
-         ("xmpb", 7.5, 1, 2, "pb", "pb", "vdd"),
+# those of the pfets above it. The small pfets start right of the nfets, because their links reach
+# down to the lowest channel tracks. Fingers of xmvm and xmvd stay at 12.8 um, because at 16 um
+# the far end of the diffusion lies more than 15 um from the well tap (LU.3). xmsum and xmpm keep
+# two fingers of 6 um, because as one finger of 12 um their threshold moved against that of the
+# starving devices, and the ring at -40 C slowed enough to cost 9 mV of drift margin at ss.
+P_ROW = (("xmpd", 9, 0.3, 1, "vbp", "vbp", "vdd"),
+         ("xmvm", 128, 1, 10, "vbn", "nvi", "vdd"),
+         ("xmvd", 128, 1, 10, "nvi", "nvi", "vdd"),
+         ("xmcopy", 15, 1, 2, "vbn", "pbf", "vdd"),
+         ("xmpb", 7.5, 1, 1, "pb", "pb", "vdd"),
          ("xmbip", 0.84, 0.15, 1, "bypass_b", "bias_bypass", "vdd"),
          ("xmbyp", 2, 0.15, 1, "pb", "bypass_b", "pbf"),
          ("xmtm", 3, 1, 1, "tgate", "ib", "vdd"),
          ("xmref", 12, 1, 4, "ib", "ib", "vdd"))
-N_ROW = (("xmbin", 0.42, 0.15, 1, "bypass_b", "bias_bypass", "vss", 55.6),
-         ("xmsum", 12, 5, 2, "vbn", "vbn", "vss", 57.9),
-         ("xmpm", 12, 5, 2, "vbp", "vbn", "vss", 70.4),
+N_ROW = (("xmbin", 0.42, 0.15, 1, "bypass_b", "bias_bypass", "vss", 56.6),
+         ("xmsum", 12, 5, 2, "vbn", "vbn", "vss", 58.7),
+         ("xmpm", 12, 5, 2, "vbp", "vbn", "vss", 70.8),
          ("xmbyn", 1, 0.15, 1, "pb", "bias_bypass", "pbf", 82.9),
-         ("xmvi", 20, 1, 4, "nvi", "ctrl", "nvs", 85.2),
+         ("xmvi", 20, 1, 2, "nvi", "ctrl", "nvs", 85.2),
          ("xmto", 5, 1, 1, "pb", "tgate", "tb", 92.3),
          ("xmtd", 2, 1, 1, "tgate", "tgate", "ta", 95.5))
 CHANNEL = {"vbn": -10.0, "nvi": -10.9, "pb": -11.8, "tgate": -12.7, "ib": -13.6, "bypass_b": -14.5,
@@ -267,6 +273,8 @@ links = {net: [] for net in CHANNEL}
 drops = {net: [] for net in SOURCE_TRACKS}
 x = X_BUFFER + 6.7
 for name, w, l, fingers, drain, gate, source in P_ROW:
+    if name == "xmcopy":
+        x = max(x, N_ROW[-1][-1] + 2.5)
     tied = source == "vdd"
     pins = place(device(mos, name, "p", w, l, fingers=fingers, tap=tied), x + 0.9, Y_SWITCH, mirror=True)
     if tied:

@@ -14,8 +14,8 @@ xc1d mid vss sky130_fd_pr__cap_mim_m3_1 w=79.7 l=79.7
 
 * Ripple capacitor
 * C2 is trimmed so that ctrl carries 1.47 pF in all: 63 fF of this block's switch and wire,
-* 295 fF measured from pump, ladder, ring and top wire at ctrl = 0.85 V (ctrl_cap bench, tt)
-xc2 ctrl vss sky130_fd_pr__cap_mim_m3_1 w=23.43 l=23.43
+* 324 fF measured from pump, ladder, drawn ring and top wire at ctrl = 0.85 V (ctrl_cap bench, tt)
+xc2 ctrl vss sky130_fd_pr__cap_mim_m3_1 w=23.12 l=23.12
 
 * Bypass switch across R
 * the pair is weakest near ctrl = 1.05 V, where both channels have little overdrive (380 ohm at tt)

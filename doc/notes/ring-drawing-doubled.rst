@@ -90,3 +90,56 @@ That left 0.35 V of window below the mid tap and 0.45 V above it, and the hot en
 The mid-tap divider's lower resistor (``xrm`` in spice/ladder.spice) went from l = 80 to 86 um, which puts the mid tap at 0.49 of vdd (0.84 V at ss, 0.88 V at tt).
 With it the drift bench on the extraction reads +0.062 V at ss, with the hot end (+0.062 V, band 0 for 1.0 GHz) and the cold end (+0.064 V, band 2 for 1.0 GHz) now alike (build/tapw/drift-ss-86).
 A further step to l = 90 gave the same +0.062 V at ss and +0.196 and +0.247 V at tt and ff (build/tapw/drift-ss-90, drift-tt-90, drift-ff-90), so the smaller step was kept.
+
+Fewer fingers
+-------------
+
+Magic extracts every drawn gate finger as a transistor of its own, and the match merges them back into the schematic's devices.
+The doubled drawing gave 115 MOS instances against the schematic's 52, and simulation time in ngspice grows with that count.
+Several bias devices, which carry DC only, are now drawn with fewer and wider fingers, and the extraction holds 97 MOS instances.
+spice/ring.spice is unchanged, because only the split of each device differs.
+
+.. list-table:: Fingers per device
+   :header-rows: 1
+
+   * - Device
+     - width (um)
+     - before
+     - now
+   * - xmvm, xmvd
+     - 128 each
+     - 16 x 8
+     - 10 x 12.8
+   * - xmcopy, xmpb
+     - 15, 7.5
+     - 4 x 3.75, 2 x 3.75
+     - 2 x 7.5, 1 x 7.5
+   * - xmvi
+     - 20
+     - 4 x 5
+     - 2 x 10
+   * - xmpd
+     - 9
+     - 2 x 4.5
+     - 1 x 9
+
+Mirror pairs keep one finger width, and xmref stays at four fingers of xmtm's width.
+The pfets from xmcopy to xmref now start right of the nfets, because at the new sizes they fell above the nfet links, and their own links reach down to the lowest channel tracks.
+xmbin and xmsum moved 1 and 0.8 um to the right, and xmpm 0.4 um, to clear the gate links of xmvm and xmvd.
+The outline went from 269.4 x 83.0 um to 260.9 x 83.0 um (21645 um2).
+
+Four other splits were tried and not kept:
+
+- Eight fingers of 16 um on xmvm and xmvd failed LU.3, because the far end of each diffusion lay more than 15 um from the device's well tap. Ten fingers of 12.8 um pass.
+- One finger on the switches of bits 2 and 3 cut 6 more instances but slowed band 0 from 2.050 to 1.977 GHz at tt. Two fingers share one drain column, while one finger doubles the drain junction on the bottom plate, which sits in series with the MIM cap on the ring node. Those switches keep two fingers.
+- One finger of 12 um on xmsum and xmpm (2 fewer instances) moved their threshold against that of the starving devices. The ring at -40 C ran about 1.5 % slower at the mid tap and up to 4.5 % slower at low ctrl, and the drift bench on the extraction fell from +0.062 V (previous drawing, build/fingersw/drift-ss-orig) to +0.053 V at ss (build/fingersw/drift-ss). With two fingers of 6 um it reads +0.070 V (build/fingersw/drift-ss-sum2). Note that the band search is discrete, so a small shift can move it to another band. Drawing xmvi back at four fingers with xmsum and xmpm at one finger read -0.002 V, because the search at -40 C kept band 1 instead of band 2 for 0.75 GHz.
+- Two fingers of 25 um on the stage switches (xmps1 to xmps3) were not drawn. They would fail LU.3 in the same way, because the stage column has no well tap below the switch, and growing the column upward would also move the vdd rail.
+
+The ring test deck (the ring bench's deck at tt with the prescaler and corrector, ``ngspice -b`` with one thread) was timed in alternation with the 115-instance extraction (2026-12-23, load average near 1 on 8 cores).
+In six runs each it took 9.60 to 11.05 s of user CPU before (median 10.6 s) and 8.68 to 10.18 s with this drawing (median 10.0 s), about 6 % less.
+An earlier round on an idle machine, on the 95-instance variant with one-finger xmsum and xmpm, gave 9.27 to 9.43 s against 8.17 to 8.38 s.
+The saving is small because the deck also holds the prescaler and the corrector, and the bias devices were never the bulk of the instances.
+
+The ring nodes and the stage tails carry the same wiring as before (n1 to n3 at 21.54, 21.40 and 23.12 fF, pt1 to pt3 at 13.04, 13.03 and 12.99 fF).
+nvi and vbn fell from 54.10 and 54.08 to 49.39 and 52.41 fF, and vbp rose from 26.11 to 26.48 fF.
+The ring bench on this drawing (``signoff run signoff/ring.toml``, build/signoff/ring, 2026-12-23) reads 2.057, 1.604 and 2.675 GHz at tt, ss and ff, against 2.050, 1.596 and 2.670 GHz before.
