@@ -13,7 +13,7 @@ BANDS = range(16)
 FASTEST, SLOWEST = 0, 15
 BITS = (8, 4, 2, 1)
 SETTLE_CYCLES = 3
-CYCLES = 6
+CYCLES = 4
 STEPS_PER_CYCLE = 50
 # Run each point this much longer than its period guess, so that a slow guess still gives its cycles
 STRETCH = 1.35

@@ -14,7 +14,7 @@ TAP_A, TAP_B = 0.6, 1.1
 TARGETS = (0.5e9, 1.0e9)
 IB_RING = 40e-6
 IB_DCC = 10e-6
-CYCLES = 8
+CYCLES = 6
 SETTLE_CYCLES = 4
 STEPS_PER_CYCLE = 50
 # Run each point this much longer than its period guess
