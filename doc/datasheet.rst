@@ -1,7 +1,7 @@
 Umbrack datasheet
 =================
 
-Umbrack multiplies a 31.25 MHz reference by N = 16 to 32 and gives a differential clock of 0.5 to 1.0 GHz with a corrected duty cycle, from a 1.8 V supply (1.71 to 1.89 V) over -40 to 125 C. The measured figures and the runs that made them are in the results table of the README. Each figure there says whether it comes from the schematic with estimated wire loads, from the behavioural model or from the extracted layout of the ring, the one block drawn so far. The loop's lock verdict also rests on a settling run in which the model's oscillator and divider stand in for the ring and the divider, as the README describes.
+Umbrack multiplies a 31.25 MHz reference by N = 16 to 32 and gives a differential clock of 0.5 to 1.0 GHz with a corrected duty cycle, from a 1.8 V supply (1.71 to 1.89 V) over -40 to 125 C. The measured figures and the runs that made them are in the results table of the README. Each figure there says whether it comes from the schematic, from the behavioural model or from the extracted layout of the ring, the one block drawn so far, which every bench simulates in place of its schematic. The loop's lock verdict also rests on a settling run in which the model's oscillator and divider stand in for the ring and the divider, as the README describes.
 
 Core ports
 ----------
@@ -65,69 +65,81 @@ Loop values
    * - pump current
      - code x 1.85 uA, code set by the gain calibration as the nearest of 920 / dc
    * - oscillator gain
-     - about 0.9 f per volt at tt (930 MHz/V near 1 GHz, osc bench at tt in the sign-off runs of da6bac6 and bc8b96c, schematic)
+     - about 1.06 f per volt at tt (1103 MHz/V near 1 GHz, osc bench at tt in the sign-off run of 0745bf7, extracted ring)
    * - feedback
      - a pulse one prescaler cycle wide at the reference rate, used on its rising edge
 
 Jitter
 ------
 
-The integrated jitter from 10 kHz to 15 MHz at 1.0 GHz and N = 32 is a model estimate, because ngspice's devices are silent in transient. The jitter bench takes the ring's impulse sensitivity from 20 charge kicks on each ring node, the noise of every source from .noise at 12 bias points of the ring's cycle, and shapes each source by the loop's transfer with the model's fitted values at tt. At tt the loop runs in band 2 at pump code 15 with a bandwidth of 1.75 MHz.
+The integrated jitter from 10 kHz to 15 MHz at 1.0 GHz and N = 32 is a model estimate, because ngspice's devices are silent in transient. The jitter bench takes the extracted ring's impulse sensitivity from 20 charge kicks on each ring node, the noise of every source from .noise at 12 bias points of the ring's cycle, and shapes each source by the loop's transfer with the model's fitted values at tt. At tt the loop runs in band 3 at pump code 13 with a bandwidth of 1.67 MHz.
 
-.. list-table:: jitter bench at tt, sign-off run of bc8b96c, schematic, model estimate
+.. list-table:: jitter bench at tt, sign-off run of 0745bf7, extracted ring, model estimate
    :header-rows: 1
    :widths: 60 40
 
    * - Source
      - rms jitter (ps)
    * - ring switches and starving devices
-     - 8.14
+     - 5.28
    * - ring bias path and mirrors
-     - 9.78
+     - 8.69
    * - V-to-I
-     - 8.20
+     - 6.70
    * - filter resistor
-     - 2.48
+     - 2.78
    * - pump in lock
-     - 0.95
+     - 0.94
    * - detector, divider and reference receiver
-     - 0.09
+     - 0.08
    * - total
-     - 15.37
+     - 12.53
 
-The total misses the specification's 15 ps by 0.37 ps. The three ring groups are of one size, and the figure also follows the band in which the loop locks at 1.0 GHz (notes on the jitter budget and on the drawn ring's speed).
+The total meets the specification's 15 ps and misses its 12 ps stretch goal by 0.53 ps. The bias path, after its 100 kHz filter, is now the largest source. The first cut of the ring gave 15.37 ps on the schematic (sign-off run of bc8b96c), and the ring at twice its size halves the relative noise power of every ring current (note on the drawn ring's speed).
 
 .. image:: plots/phase_noise.png
 
 Ring layout
 -----------
 
-The ring cell (ring stages, bank, bias filter, V-to-I and mirrors, temperature scaler and output inverters) is drawn by ``layout/ring.py`` with gdstk into ``build/gds/ring.gds`` (``make layout``). It measures 240 by 70 um (16,895 um2). The three ring nodes run as met3 tracks of equal length, and every port is labelled on metal in the top cell. Magic's full rules and the kit's KLayout deck find no error. The drawing matches the schematic without its estimated wire loads (73 devices, sizes within 1 %), and the match against the schematic that still carries them stays open in ``signoff/pending``.
+The ring cell (ring stages, bank, bias filter, V-to-I and mirrors, temperature scaler and output inverters) is drawn by ``layout/ring.py`` with gdstk into ``build/gds/ring.gds`` (``make layout``). It measures 261 by 83 um (21,645 um2). Stage 1 sits between stages 2 and 3, so that each of the three ring-node tracks spans only its own links, and the banks of n1 and n3 lie left and right of n2's. Every port is labelled on metal in the top cell. Magic's full rules and the kit's KLayout deck find no error, and netgen matches the drawing to ``spice/ring.spice`` (73 devices, 10 ports). The extraction is capacitance only, and every bench of the models configuration simulates it in place of the schematic.
 
-The ``ring`` bench runs the ring alone, loaded by the prescaler and the corrector, in band 0 with ctrl at 1.25 V. The corners are those of the drawn ring's configuration (ss at 125 C with res and cap high, ff at -40 C with res and cap low).
+The ``ring`` bench runs the ring alone, loaded by the prescaler and the corrector, in band 0 with ctrl at 1.25 V, and the osc bench sweeps every band over the control window. The corners are those of the sign-off (ss at 125 C with res and cap high, ff at -40 C with res and cap low). The schematic holds no wire loads, so its column is the bare ring.
 
-.. list-table:: band 0 at ctrl = 1.25 V, ring bench, schematic with estimated wire loads (2026-12-23) and extracted layout (sign-off run of bc8b96c)
+.. list-table:: reach of the ring, schematic (bare, 2026-12-23, build/bare) against the extracted layout (sign-off run of 0745bf7)
    :header-rows: 1
-   :widths: 16 28 28 28
+   :widths: 28 12 12 12 12 12 12
 
-   * - Corner
-     - Schematic (GHz)
-     - Extracted (GHz)
-     - Ratio
-   * - tt
-     - 1.813
-     - 1.560
-     - 0.86
-   * - ss
-     - 1.409
-     - 1.228
-     - 0.87
-   * - ff
-     - 2.410
-     - 2.019
-     - 0.84
+   * - Figure
+     - tt schematic
+     - tt extracted
+     - ss schematic
+     - ss extracted
+     - ff schematic
+     - ff extracted
+   * - band 0 at 1.25 V, ring bench (GHz)
+     - 3.011
+     - 2.057
+     - 2.281
+     - 1.604
+     - 4.035
+     - 2.675
+   * - band 0 at 1.25 V, osc bench (GHz)
+     - 3.015
+     - 2.060
+     - 2.278
+     - 1.603
+     - 4.047
+     - 2.681
+   * - band 15 at 0.45 V, osc bench (GHz)
+     - 0.226
+     - 0.204
+     - 0.196
+     - 0.181
+     - 0.254
+     - 0.217
 
-The extracted ring meets the 1.0 GHz of its own row at every corner. The other benches still simulate the schematic, because on the extracted ring band 0 at ss and -40 C no longer reaches 1.0 GHz at tap B, so the drift row would miss (-0.048 V, drift bench at ss on the extracted ring, 2026-12-23).
+The extracted ring runs at 0.66 to 0.70 of the bare schematic in band 0, and band 15 moves much less, because its bank capacitors outweigh the wiring. The first drawing, at half the present sizes, reached 1.560, 1.228 and 2.019 GHz in the ring bench at tt, ss and ff (sign-off run of bc8b96c), and band 0 at ss and -40 C missed 1.0 GHz at tap B. The present drawing reaches 1.286 GHz there (drift bench at ss, sign-off run of 0745bf7).
 
 .. image:: plots/ring_layout.png
 

@@ -392,7 +392,7 @@ The third loop mended the open rows of the second review. None of its changes al
 Findings of the drawing and the jitter budget
 ---------------------------------------------
 
-The ring is drawn by ``layout/ring.py`` and its jitter is budgeted by the jitter bench. Neither changes the architecture.
+The ring is drawn by ``layout/ring.py`` and its jitter is budgeted by the jitter bench. None of the fixes below changes the architecture: the ring's power stays inside its 3 mW line of the power budget, and the ladder keeps its taps at the mid tap plus and minus the pump-matched spacing.
 
 .. list-table::
    :header-rows: 1
@@ -403,15 +403,38 @@ The ring is drawn by ``layout/ring.py`` and its jitter is budgeted by the jitter
      - Fix
      - Run or status
    * - G1
-     - The model estimate of integrated jitter at tt is 15.37 ps against 15 ps. The ring's switches and starving devices (8.14 ps), its bias path and mirrors (9.78 ps) and the V-to-I (8.20 ps) are of one size.
-     - Not made yet. Copies of the ring with the V-to-I pair and the bias copy at L 2 um estimated 14.57 ps from .noise alone, but the whole bench on copies with the extracted node wiring gave 15.68 ps, and 13.94 ps only with faster bank switches that move the lock band (note on the drawn ring's speed).
-     - Open (``umbrack:spec:jitter``). Jitter bench at tt in the sign-off run of bc8b96c.
+     - The model estimate of integrated jitter at tt was 15.37 ps against 15 ps. The ring's switches and starving devices (8.14 ps), its bias path and mirrors (9.78 ps) and the V-to-I (8.20 ps) were of one size.
+     - The stages, banks and bias currents after the bias filter are twice the first cut, which halves the relative noise power of every ring current (note on the drawn ring's speed). Longer V-to-I devices alone gave 15.68 ps on copies with the extracted node wiring, and were not adopted.
+     - Jitter bench at tt on the extracted ring: 12.53 ps (model estimate, sign-off run of 0745bf7).
    * - G2
-     - The extracted ring runs at 0.84 to 0.87 of the schematic. The wiring on the ring nodes is 16.6 to 18.8 fF against the 12 fF estimated, so band 0 at ss and -40 C no longer reaches 1.0 GHz at tap B and the drift bench reads -0.048 V on the extraction.
-     - The ring must be sped up and drawn again before the models configuration simulates the extraction.
-     - Open (``ring-extracted-in-loop``). Drift bench at ss on the extracted ring, 2026-12-23.
+     - The first drawing ran at 0.84 to 0.87 of the schematic. The wiring on the ring nodes was 16.6 to 18.8 fF against the 12 fF estimated, so band 0 at ss and -40 C no longer reached 1.0 GHz at tap B, and the drift bench read -0.048 V on the extraction.
+     - The ring at twice the first cut, drawn again with the three node tracks spanning only their own links and no padding stubs (note on the ring drawn at twice the first sizes). The wiring's share of each node falls by about half.
+     - Drift bench at ss on the extraction: band 0 reaches 1.243 GHz at tap B at -40 C (2026-12-23). Osc, divider, drift and loop rows on the extracted ring at tt, ss and ff in the sign-off run of 0745bf7.
    * - G3
-     - The schematic's estimated wire loads are ideal capacitors, which lvs refuses, so the drawing can't be matched against the schematic that the other benches still simulate.
-     - The wire loads go once the extraction carries them (G2).
-     - Open (``ring:lvs``, ``ring:faults``). Against a copy without them the drawing matched (73 devices) and the planted missing via was caught.
-
+     - The schematic's estimated wire loads are ideal capacitors, which lvs refuses, so the drawing could not be matched against the schematic that the other benches simulated.
+     - The wire loads are gone from ``spice/ring.spice``, and the models configuration simulates the ring's extraction (``[[cell]]`` with ``parasitics = "c"``).
+     - ``signoff/ring.toml`` in the sign-off run of 0745bf7: drc and lvs pass, and the planted missing via fails lvs.
+   * - G4
+     - On the doubled drawing the drift bench read -0.016 V at ss. Band 1, kept at -40 C for 0.75 GHz, needed ctrl at 0.434 V at 125 C, because the mid tap sat at 0.80 V at ss, well below the window's centre, and the ring runs about 35 % faster hot than cold there.
+     - The mid tap moves from 0.47 to 0.49 of vdd (``xrm`` in ``spice/ladder.spice``), 0.84 V at ss and 0.88 V at tt. Taps A and B keep their spacing.
+     - Drift bench at ss on the extraction: +0.062 V, with the hot and the cold end alike (2026-12-23). Sign-off run of 0745bf7: +0.149, +0.069, +0.270 V at tt, ss and ff. Ladder bench at the four crossings: ctrl on tap A stays 31 mV or more inside the window.
+   * - G5
+     - The jitter bench put ring devices into groups by their schematic names, and an extraction numbers its devices, so on the drawn ring the ring group came out empty and the bench stopped.
+     - Devices are grouped by the nets that they and their series resistor segments touch, which gives the same groups on the schematic as the names did.
+     - ``tests/test_jitter.py``: a cut-down drawn netlist with numbered devices and a segmented resistor, the schematic's own groups, and an unknown device and an unclosed subcircuit, which fail.
+   * - G6
+     - Outside the sign-off, the benches read ``spice/ring.spice``, which now has no wire loads, so ``make loop`` and ``make crossings`` would have simulated a ring with no wiring at all.
+     - ``make extract`` draws the ring and extracts it with ``signoff extract``, every single-bench target and ``make crossings`` run it first, and the benches take ``build/extracted/ring.spice`` for the ring. A missing or stale extraction stops the bench.
+     - ``tests/test_spice.py``: the extraction is taken, a stale or missing one fails, and ``UMBRACK_SCHEMATIC=1`` takes the schematic.
+   * - G7
+     - At the ff_rc_high crossing the drift bench stopped with "band 10 at -40.0 C and ctrl 0.450 V gave 5 rising edges, expected at least 6", because its run-length guess took the drawn ring to run at 0.78 of its mid-tap frequency at 0.45 V, where it runs at 0.4 to 0.55.
+     - The guess's slope below the mid tap is steeper, with a floor at 0.3 of the mid-tap frequency.
+     - Drift bench at every crossing on the extracted ring (``doc/crossings.rst``), and at tt, ss and ff in the sign-off run of 0745bf7.
+   * - G8
+     - Each drawn finger is a transistor of its own in the extraction, so the first doubled drawing held 115 transistors where the schematic has 52, and every deck that holds the ring ran slower.
+     - The bias devices are drawn in fewer fingers (97 transistors). The bank switches of bits 2 and 3 and the summing mirrors keep two fingers, because one finger cost band 0 speed and drift margin.
+     - ``signoff run signoff/ring.toml`` on the new drawing: SIGNOFF PASS, f_high_ghz 2.057, 1.604 and 2.675 GHz (2026-12-23). Ring deck at tt: 10.0 s of CPU against 10.6 s (note on the ring drawn at twice the first sizes).
+   * - G9
+     - With the extracted ring the clean-clone sign-off took 200.2 CPU-minutes (102705a) and 184.8 (95b2389), against 180.
+     - Fewer fingers (G8), and shorter ring points in the osc, drift and model benches and in the loop bench's preset and first open-loop run (note on the sign-off's CPU with the extracted ring). Not enough yet, and the controller's flow stays out of the sign-off for now.
+     - Open (``ci-cpu-budget``). Sign-off run of 0745bf7: 194.7 CPU-minutes, with the same decks 6 to 10 % slower than in the run before.

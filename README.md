@@ -33,39 +33,39 @@ bias (constant gm) --> pump, ring (through an RC filter), ladder, dcc      ladde
 
 ## Results
 
-Every figure below is from one sign-off run (`.ci/run` on a clean clone of commit bc8b96c with an empty HOME, 2026-12-23). Figures of the bw, phase margin and lock time rows are from the behavioural model fitted to the transistor blocks at the corner, and jitter is a model estimate from the schematic's noise and the ring's impulse sensitivity. The drawn ring's reach is from its extracted layout. Every other figure is from the schematic with estimated wire loads, and the lock rows also rest on the model's settling run, as described under Running it. Rows that are missed or not built stand in `signoff/pending`.
+Every figure below is from one sign-off run (`.ci/run` on a clean clone of commit 0745bf7 with an empty HOME, 2026-12-23). Figures of the bw, phase margin and lock time rows are from the behavioural model fitted to the transistor blocks at the corner, and jitter is a model estimate from the noise of the extracted ring and the schematic blocks and the ring's impulse sensitivity. The ring is simulated from the extraction of its drawing in every bench ("extracted ring"), with every other block as schematic, and the lock rows also rest on the model's settling run, as described under Running it. Rows that are missed or not built stand in `signoff/pending`.
 
 | figure | specification | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
-| lowest frequency, band 15 (GHz) | at most 0.5 | 0.1980 | 0.1696 | 0.2290 | osc | schematic |
-| highest frequency, band 0 (GHz) | at least 1.0 | 1.8131 | 1.4071 | 2.4114 | osc | schematic |
-| least overlap of adjacent bands (%) | at least 10 | 72.87 | 67.70 | 71.94 | osc | schematic |
-| ring output duty, least and largest (%) | 40 to 60 | 48.55, 49.87 | 49.43, 51.00 | 48.72, 49.10 | osc | schematic |
-| highest frequency of the drawn ring alone, band 0 (GHz) | at least 1.0 | 1.5596 | 1.2281 (125 C) | 2.0191 (-40 C) | ring | extracted layout |
-| divider exact for N = 16 to 32 at 1.1 x the top frequency | 1 (yes) | 1 | 1 | 1 | divider | schematic |
-| band drift margin (V) | at least 0 | 0.1885 | 0.0542 | 0.3166 | drift | schematic |
+| lowest frequency, band 15 (GHz) | at most 0.5 | 0.2042 | 0.1811 | 0.2169 | osc | extracted ring |
+| highest frequency, band 0 (GHz) | at least 1.0 | 2.0603 | 1.6032 | 2.6813 | osc | extracted ring |
+| least overlap of adjacent bands (%) | at least 10 | 81.22 | 72.87 | 85.84 | osc | extracted ring |
+| ring output duty, least and largest (%) | 40 to 60 | 49.47, 50.92 | 49.96, 52.24 | 49.70, 50.95 | osc | extracted ring |
+| highest frequency of the drawn ring alone, band 0 (GHz) | at least 1.0 | 2.0570 | 1.6040 | 2.6750 | ring | extracted layout |
+| divider exact for N = 16 to 32 at 1.1 x the top frequency | 1 (yes) | 1 | 1 | 1 | divider | extracted ring |
+| band drift margin (V) | at least 0 | 0.1490 | 0.0692 | 0.2699 | drift | extracted ring |
 | detector gain error over +-2 pi (%) | at most 10 | 1.454 | 3.885 | 2.385 | pump | schematic |
-| pump up/down mismatch (%) | at most 5 | 0.444 | 0.406 | 1.715 | pump | schematic |
+| pump up/down mismatch (%) | at most 5 | 0.4441 | 0.4059 | 1.715 | pump | schematic |
 | pump mismatch, worst of 10 samples (%) | at most 5 | 2.205 | | | pump | schematic |
 | duty error at the buffer (%) | at most 2 | 0.474 | 1.027 | 0.814 | dcc | schematic |
 | duty error, worst of 10 samples (%) | at most 2 | 0.835 | | | dcc | schematic |
-| least bandwidth over N = 16 to 32 (MHz) | at least 1.0 | 1.621 | 1.635 | 1.641 | model | model |
-| largest bandwidth over N = 16 to 32 (MHz) | at most 2.5 | 1.815 | 1.820 | 1.775 | model | model |
-| least phase margin (deg) | at least 55 | 59.96 | 58.02 | 60.26 | model | model |
+| least bandwidth over N = 16 to 32 (MHz) | at least 1.0 | 1.672 | 1.632 | 1.637 | model | model |
+| largest bandwidth over N = 16 to 32 (MHz) | at most 2.5 | 1.792 | 1.902 | 1.781 | model | model |
+| least phase margin (deg) | at least 55 | 60.16 | 57.09 | 60.23 | model | model |
 | longest cold start to lock (us) | at most 25 | 21.90 | 21.90 | 21.90 | model | model |
-| loop locked, N = 32 | 1 (yes) | 1 | 1 | 1 | loop | schematic and model |
-| static phase error (ps) | at most 100 | 19.52 | 40.81 | 16.84 | loop | schematic |
-| reference spur (dBc) | at most -32 | -68.13 | -89.29 | -69.27 | loop | schematic |
-| narrowband-FM prediction (dBc) | printed | -66.88 | -80.05 | -66.71 | loop | schematic |
-| model against transistors (%) | at most 20 | 7.05 | 12.63 | 13.32 | loop | model and schematic |
-| integrated jitter, 10 kHz to 15 MHz (ps) | at most 15 | 15.37 (missed) | | | jitter | model estimate |
-| loop, corrector and buffer power (mW) | at most 24 | 3.240 | | | loop | schematic |
+| loop locked, N = 32 | 1 (yes) | 1 | 1 | 1 | loop | extracted ring and model |
+| static phase error (ps) | at most 100 | 22.02 | 45.55 | 18.33 | loop | extracted ring |
+| reference spur (dBc) | at most -32 | -68.86 | -86.42 | -76.09 | loop | extracted ring |
+| narrowband-FM prediction (dBc) | printed | -66.33 | -79.60 | -76.90 | loop | extracted ring |
+| model against transistors (%) | at most 20 | 9.84 | 14.66 | 16.69 | loop | model and extracted ring |
+| integrated jitter, 10 kHz to 15 MHz (ps) | at most 15 | 12.53 |  |  | jitter | model estimate, extracted ring |
+| loop, corrector and buffer power (mW) | at most 24 | 3.945 |  |  | loop | extracted ring |
 | controller bench failures and cases | 0, at least 10 | 0, 12 | | | logic | model |
 | unknown outputs after reset | 0 | 0 | | | logic | Icarus |
 
-The three planted faults of the models configuration (the pump's unit mirror at half ratio, the corrector's integrator inputs swapped and the band search keeping a bit on the wrong count) were each caught by their rows. The run exited 0. The models configuration ended `SIGNOFF OPEN umbrack (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`, with the jitter row (15.37 ps) and the flow rows, which are not built yet, failing. The drawn ring's configuration ended `SIGNOFF OPEN ring (not signed off): 3 passed; open: lvs, faults; not applicable: lock, lef, rebuilt, goals`: DRC is clean and the extracted ring meets its row, but lvs refuses the schematic's estimated wire loads, so the planted missing via can't be caught yet. The run took 161.8 CPU-minutes with the tests (about 28 minutes on 8 cores), inside the 180 CPU-minutes that a 2-core CI allows. Every open item is listed in `signoff/pending` with its reason. Only a last line of `SIGNOFF PASS` is signed off.
+The four planted faults (the pump's unit mirror at half ratio, the corrector's integrator inputs swapped, the band search keeping a bit on the wrong count and a via missing from the ring's drawing) were each caught by their checks. The run exited 0. The models configuration ended `SIGNOFF OPEN umbrack (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`, with only the five flow rows failing. The flow is built and met all five in its own run (setup slack 0.663 and 1.800 ns, hold slack 0.667 and 0.210 ns at the slow and fast corners, no route violation, `make flow`, 2026-12-23), but its bench is not in the sign-off yet. The drawn ring's configuration ended `SIGNOFF PASS ring: 5 passed; not applicable: lock, lef, rebuilt, goals`. The run took 194.7 CPU-minutes with the tests (about 34 minutes on 8 cores), over the 180 CPU-minutes that a 2-core CI allows, and the run before it, of 95b2389, took 184.8. The overrun stands in `signoff/pending` with every other open item. Only a last line of `SIGNOFF PASS` is signed off.
 
-The tuning curves and the lock transient are drawn by `make plots` from the same run at tt: the ring's tuning curves (schematic) and the settling run from a 1 ns reference step (transistor bias, receiver, detector, pump, filter and ladder around the model's oscillator and divider). The phase noise by source (`python3 -m umbrack.jitter_plot`) is from its jitter bench, and the ring's layout (`make layout-picture`) from its drawing.
+The tuning curves and the lock transient are drawn by `make plots` from the same run at tt: the ring's tuning curves (extracted ring) and the settling run from a 1 ns reference step (transistor bias, receiver, detector, pump, filter and ladder around the model's oscillator and divider). The phase noise by source (`python3 -m umbrack.jitter_plot`) is from its jitter bench, and the ring's layout (`make layout-picture`) from its drawing.
 
 ![Ring tuning curves at tt](doc/plots/tuning.png)
 ![Lock from a 1 ns step at tt](doc/plots/lock.png)
@@ -76,7 +76,7 @@ The tuning curves and the lock transient are drawn by `make plots` from the same
 
 The project needs ngspice (45, with KLU and the XSPICE d_cosim bridge to Icarus), Icarus Verilog, OpenVAF, Yosys, `signoff`, Magic (which `signoff extract` runs), Python 3.11 with numpy, pytest and gdstk, and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool: it runs the benches of `signoff/umbrack.toml` at every corner and holds each figure to the specification's locked limits. Only a last line of `SIGNOFF PASS` is signed off. Until then its last line is `SIGNOFF OPEN`, and `signoff/pending` lists every row that is not met and every part that is not built yet, each with its reason.
 
-On a fresh machine, this runs the loop bench at the typical corner and prints its figures (about 11 minutes of CPU):
+On a fresh machine, this runs the loop bench at the typical corner and prints its figures (about 18 minutes of CPU, with the drawing and its extraction):
 
 ```
 make loop
