@@ -49,7 +49,7 @@ Findings on the plan
      - About three quarters of the ring current is a copy of the bias, whose noise alone gives 12 to 17 ps.
      - high
      - The ring's bias gate is low-passed at about 100 kHz inside the ring block, with a bypass switch for start-up.
-     - The filter is in ``spice/ring.spice`` (see below), with the mirrors after it enlarged (V2). Jitter bench at tt in the sign-off run of bc8b96c (schematic, model estimate): the ring's bias path and mirrors give 9.78 ps of the 15.37 ps total.
+     - The filter is in ``spice/ring.spice`` (see below), with the mirrors after it enlarged (V2). Jitter bench at tt in the sign-off run of bc8b96c (schematic, model estimate): the ring's bias path and mirrors give 9.78 ps of the 15.37 ps total. On the extracted ring at twice the first size, sign-off run of 0745bf7: 8.69 of 12.53 ps.
    * - R8
      - If ctrl runs high and the divider drops cycles at the ring's top, fb reads slow and the loop never recovers.
      - high
@@ -420,7 +420,7 @@ The ring is drawn by ``layout/ring.py`` and its jitter is budgeted by the jitter
      - Drift bench at ss on the extraction: +0.062 V, with the hot and the cold end alike (2026-12-23). Sign-off run of 0745bf7: +0.149, +0.069, +0.270 V at tt, ss and ff. Ladder bench at the four crossings: ctrl on tap A stays 31 mV or more inside the window.
    * - G5
      - The jitter bench put ring devices into groups by their schematic names, and an extraction numbers its devices, so on the drawn ring the ring group came out empty and the bench stopped.
-     - Devices are grouped by the nets that they and their series resistor segments touch, which gives the same groups on the schematic as the names did.
+     - Devices are grouped by the nets that they and their series resistor segments touch, which gives the same groups on the schematic as the names did (note on the jitter bench on the extracted ring).
      - ``tests/test_jitter.py``: a cut-down drawn netlist with numbered devices and a segmented resistor, the schematic's own groups, and an unknown device and an unclosed subcircuit, which fail.
    * - G6
      - Outside the sign-off, the benches read ``spice/ring.spice``, which now has no wire loads, so ``make loop`` and ``make crossings`` would have simulated a ring with no wiring at all.
@@ -428,7 +428,7 @@ The ring is drawn by ``layout/ring.py`` and its jitter is budgeted by the jitter
      - ``tests/test_spice.py``: the extraction is taken, a stale or missing one fails, and ``UMBRACK_SCHEMATIC=1`` takes the schematic.
    * - G7
      - At the ff_rc_high crossing the drift bench stopped with "band 10 at -40.0 C and ctrl 0.450 V gave 5 rising edges, expected at least 6", because its run-length guess took the drawn ring to run at 0.78 of its mid-tap frequency at 0.45 V, where it runs at 0.4 to 0.55.
-     - The guess's slope below the mid tap is steeper, with a floor at 0.3 of the mid-tap frequency.
+     - The guess's slope below the mid tap is steeper, with a floor at 0.3 of the mid-tap frequency (note on the drift bench's run length).
      - Drift bench at every crossing on the extracted ring (``doc/crossings.rst``), and at tt, ss and ff in the sign-off run of 0745bf7.
    * - G8
      - Each drawn finger is a transistor of its own in the extraction, so the first doubled drawing held 115 transistors where the schematic has 52, and every deck that holds the ring ran slower.
