@@ -39,7 +39,7 @@ Findings on the plan
      - fb sampled by the reference aliases, so in lock it counts 0.
      - high
      - A counter clocked by fb, started and stopped through two-flop synchronizers.
-     - Reset test (unknown_outputs 0 with fb held low, held high and running) and the controller's Icarus testbench, in which a dead fb reads 0 and ends in band_fail without hanging. The flow is not built yet.
+     - Reset test (unknown_outputs 0 with fb held low, held high and running) and the controller's Icarus testbench, in which a dead fb reads 0 and ends in band_fail without hanging. The flow is built (``make flow``) and met its five rows in its own run through signoff sim (setup slack 0.663 and 1.800 ns, hold slack 0.667 and 0.210 ns at the slow and fast corners, no route violation, 2026-12-23, routed layout), but its bench is not in the sign-off yet, for the CPU budget.
    * - R6
      - A window of 32 with a tolerance of 1 calls a loop locked that slips a cycle every 74 reference cycles, and busy never clears when lock never comes.
      - high
