@@ -80,13 +80,18 @@ A figure is judged against its row of the specification where one exists, and ot
      - the bench itself (the controller samples up and dn on the falling edge of ref, and the receiver's line of the power budget)
    * - ladder
      - lpf, ladder
-     - ``ctrl_a_after_mid_v``, ``ctrl_b_after_a_v``
-     - at least 0.45 V, at most 1.25 V
+     - ``ctrl_a_after_mid_v``, ``ctrl_b_after_a_v``, ``ctrl_mid_after_b_v``
+     - 0.45 to 1.25 V
      - control window
    * - ladder
      - lpf, ladder
-     - ``settle_*_ns``, ``ctrl_leak_na``
-     - under 256 ns (8 reference cycles), under 37 nA
+     - ``settle_mid_a_ns``, ``settle_a_b_ns``, ``settle_b_mid_ns``
+     - at most 256 ns
+     - 8 reference cycles before the count
+   * - ladder
+     - lpf, ladder
+     - ``ctrl_leak_na``
+     - under 18.5 nA (1 % of the pump's unit current)
      - the bench itself
    * - divider
      - prescaler, counter
@@ -334,7 +339,7 @@ Four runs missed at the slow and cold crossing, and none at the other three. Eac
    * - lpf, ladder
      - ss_cold
      - Tap A to B settles in 600 ns and B to mid in 314 ns, against 256 ns.
-     - The filter's bypass switch measures 12.5 kOhm near ctrl = 0.95 V, so C1 charges through R. See the note on the filter bypass switch.
+     - The filter's bypass switch measures 12.5 kOhm near ctrl = 0.95 V, so C1 charges through R. See the note on the filter bypass switch. Mended, see below.
    * - ring
      - ss_cold
      - ``drift_margin_v`` = -0.019 V: band 0, kept at -40 C for 0.75 GHz, needs ctrl = 0.431 V at 125 C. Mended, see below.
@@ -342,7 +347,7 @@ Four runs missed at the slow and cold crossing, and none at the other three. Eac
    * - dcc, clkbuf
      - ss_cold
      - At 1 GHz the outputs carry about one cycle in ten (worst cycle 49.1 % from 50 %, edge 2.1 ns). 0.5 GHz settles within 0.53 %.
-     - The duty-adjust stages' edge references fall to 4 to 5 uA at -40 C, and the starved nodes no longer swing within a half period. See the note on the corrector at 1 GHz.
+     - The duty-adjust stages' edge references fall to 4 to 5 uA at -40 C, and the starved nodes no longer swing within a half period. See the note on the corrector at 1 GHz. Mended, see below.
 
 Some figures pass with little margin, and you should watch them when the blocks change:
 
@@ -446,3 +451,67 @@ The ring was then doubled and drawn again, and the mid tap moved to 0.49 of vdd 
      - pass
 
 Band 0's reach above its mid tap now meets the 18 % at ff_hot and ss_rc_low, by 0.84 and 0.2 points, and ``crossing-osc-band0-reach-hot`` is gone from ``signoff/pending``. The higher mid tap moves ctrl on tap A to 31 mV or more inside the window at every crossing. The ladder's cold settling got longer with the higher taps (669 ns from A to B, where it was 600 ns), and it stays listed as ``crossing-lpf-switch-cold``.
+
+Filter without the bypass switch
+--------------------------------
+
+The filter's bypass switch was then removed, and the ladder's buffer drives the node between R and C1 while cal is high (note on the filter bypass switch when slow and cold). C2 was trimmed again to 1.47 pF in all on ctrl. The ladder bench ran again at every crossing on 2026-12-23, with the schematic filter, ladder and bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 60 16
+
+   * - Bench
+     - Crossing
+     - Figures
+     - Verdict
+   * - ladder
+     - ss_cold
+     - ctrl 0.629, 1.025 and 0.830 V on taps A, B and mid, settling 166, 186 and 199 ns
+     - pass
+   * - ladder
+     - ff_hot
+     - ctrl 0.488, 1.082 and 0.788 V on taps A, B and mid, settling 153, 169 and 125 ns, ctrl_leak_na 1.13
+     - pass
+   * - ladder
+     - ss_rc_low
+     - ctrl 0.481, 1.156 and 0.821 V on taps A, B and mid, settling 132, 135 and 97 ns, ctrl_leak_na 0.40
+     - pass
+   * - ladder
+     - ff_rc_high
+     - ctrl 0.687, 1.067 and 0.880 V on taps A, B and mid, settling 140, 189 and 132 ns
+     - pass
+
+The slow and cold case is kept as a row of every sign-off run by the crossing bench (``python3 -m umbrack.bench crossing``), which prints ``ladder_settle_ns``, the longer of A to B and B to mid at ss, 1.71 V and -40 C.
+
+Corrector with steered edge references
+--------------------------------------
+
+The corrector's edge references were then taken from a differential pair whose tail is a copy of ib_dcc, with vctl on one gate and a resistor divider at 0.63 of vdd on the other, so that their sum follows the constant-gm current (note on the corrector at 1 GHz). At ss, 1.71 V and -40 C the references carry 19.7 and 14.7 uA at the 1 GHz balance, where they carried 4 to 5 uA each. The corrector and buffer ran at that crossing through ``duty_error_at`` of the corrector bench on 2026-12-23 (schematic, a ``crossings`` header): 1.088 % at 1.0 GHz and 0.663 % at 0.5 GHz, against 2 %. The same figure at 1.0 GHz is the locked row ``duty_cold`` of the ``crossing`` bench, which the sign-off runs. The other three crossings were not run again for the corrector.
+
+Detector, pump and corrector after the repairs of the drawn loop
+----------------------------------------------------------------
+
+The detector's reset now comes from ub and db with make-before-break steering, the pump's replica amplifier has a nulling resistor, and the corrector has the steered edge references. The pump and corrector benches ran again at every crossing on 2026-12-23 (``python3 -m umbrack.crossings --bench dcc`` and ``--bench pump``, schematic), and all eight runs passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - Crossing
+     - pump
+     - dcc
+   * - ss_cold
+     - gain error 1.93 %, mismatch 0.57 %, near_lock_gain 1.028, small_phase_gain 0.80, amplifier and buffer margins 74.6 and 78.8 degrees
+     - duty error 1.087 %, settling 362 ns, edge 67.6 ps
+   * - ff_hot
+     - gain error 8.78 %, mismatch 0.54 %, near_lock_gain 1.056, small_phase_gain 1.03, margins 68.6 and 69.0 degrees
+     - duty error 0.307 %, settling 388 ns, edge 57.0 ps
+   * - ss_rc_low
+     - gain error 4.15 %, mismatch 0.41 %, near_lock_gain 1.035, small_phase_gain 0.91, margins 60.2 and 69.2 degrees
+     - duty error 1.046 %, settling 300 ns, edge 64.8 ps
+   * - ff_rc_high
+     - gain error 5.80 %, mismatch 0.43 %, near_lock_gain 1.064, small_phase_gain 0.88, margins 83.6 and 74.3 degrees
+     - duty error 0.913 %, settling 742 ns, edge 46.4 ps
+
+The detector's gain error at ff_hot (8.78 % against 10 %) has the least margin of these, and you should watch it when the detector changes.

@@ -26,7 +26,7 @@ The core netlist is ``spice/umbrack_core.spice`` (subcircuit ``umbrack_core``). 
      - 1 runs the bias and with it every analog block
    * - cal
      - input
-     - 1 bypasses the filter resistor and lets the ladder's buffer drive ctrl
+     - 1 lets the ladder's buffer drive the filter's node between R and C1, and ctrl follows through R (the pump is off)
    * - loop_en
      - input
      - 1 turns the pump's currents on, 0 leaves ctrl to the filter
@@ -63,7 +63,7 @@ Loop values
    * - filter
      - R = 12 kOhm res_high_po, C1 = 51 pF, C2 = 1.47 pF with the measured load on ctrl
    * - pump current
-     - code x 1.85 uA, code set by the gain calibration as the nearest of 920 / dc
+     - code x 1.85 uA, code set by the gain calibration as the nearest of 740 / dc
    * - oscillator gain
      - about 1.06 f per volt at tt (1103 MHz/V near 1 GHz, osc bench at tt in the sign-off run of 0745bf7, extracted ring)
    * - feedback
@@ -278,7 +278,7 @@ Once enable is set, the controller steps through the table below. The handshake 
      - ctrl held at tap A, then tap B, with fb counted over 128 cycles at each; dc = count B - count A. Band 0 with a count under 128 at tap B, or band 15 with a count over 128 at tap A, sets band_fail and stops the sequence with the pump off, because the target then lies outside the band's reach
      - 2 x (8 + 128)
    * - close
-     - ctrl back to the mid tap; the pump code becomes round(920 / dc), clamped to 1 to 31, and a dc under 8 sets cal_fail and code 31; cal and bias_bypass then fall and loop_en rises
+     - ctrl back to the mid tap; the pump code becomes round(740 / dc), clamped to 1 to 31, and a dc under 8 sets cal_fail and code 31; cal and bias_bypass then fall and loop_en rises
      - 8
    * - lock
      - locked is set after three consecutive 32-cycle windows in which the running sum of (count - 32) stays within 1 and up and dn are low at every falling edge of ref_clk

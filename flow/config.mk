@@ -23,7 +23,7 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Synthesis
 # The flow reads the first -period of the SDC as picoseconds, so give the fb period here.
-export ABC_CLOCK_PERIOD_IN_PS = 5160
+export ABC_CLOCK_PERIOD_IN_PS = 5000
 export ABC_AREA = 1
 
 # Floorplan and placement

@@ -11,7 +11,15 @@ work=$(mkdir -p "${1:-$root/build/flow}" && cd "${1:-$root/build/flow}" && pwd)
 cd "$work"
 echo "flow: running the OpenROAD flow on umbrack_ctrl in $work"
 
+# Take at most two threads, because with eight on a shared machine the global placer
+# took ten to forty times as long and the whole flow 2.5 times the CPU.
+cores=$(nproc)
+if (( cores > 2 )); then
+  cores=2
+fi
+echo "flow: $cores threads of $(nproc) cores"
+
 # Stop at the final report, because the flow's lvs fails as installed
 make --no-print-directory -f "$FLOW_HOME/Makefile" \
-  DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=1 finish
+  DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES="$cores" finish
 echo "flow: done"

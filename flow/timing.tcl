@@ -23,4 +23,17 @@ report_checks -path_delay max -group_path_count 3 -fields {slew cap} -digits 4
 report_checks -path_delay min -group_path_count 3 -fields {slew cap} -digits 4
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
+
+# Crossings, each bounded by a path delay of its own rather than by the clocks' edges
+foreach {from to} {ref_clk fb fb ref_clk} {
+  set ends [find_timing_paths -from [get_clocks $from] -to [get_clocks $to] -path_delay max \
+    -group_path_count 10000 -endpoint_path_count 1]
+  set bounded 0
+  set worst inf
+  foreach end $ends {
+    if {[$end is_path_delay]} { incr bounded }
+    set worst [expr {min($worst, [sta::time_sta_ui [$end slack]])}]
+  }
+  puts [format "crossing %s %s endpoints %d bounded %d worst %.4f" $from $to [llength $ends] $bounded $worst]
+}
 puts "timing: done"

@@ -2,10 +2,10 @@
 
 `include "disciplines.vams"
 
-module umbrack_ladder(cal, t0, t1, bias, ctrl);
+module umbrack_ladder(cal, t0, t1, bias, out);
   input cal, t0, t1, bias;
-  inout ctrl;
-  electrical cal, t0, t1, bias, ctrl;
+  inout out;
+  electrical cal, t0, t1, bias, out;
 
   parameter real supply = 1.8;
   parameter real mid = 0.85;
@@ -20,6 +20,6 @@ module umbrack_ladder(cal, t0, t1, bias, ctrl);
     a = V(t0)/supply;
     b = V(t1)/supply;
     tap = mid + a*(1 - b)*(tap_a - mid) + b*(1 - a)*(tap_b - mid);
-    I(ctrl) <+ -V(cal)/supply*V(bias)/supply*i_max*tanh(g*(tap - V(ctrl))/i_max);
+    I(out) <+ -V(cal)/supply*V(bias)/supply*i_max*tanh(g*(tap - V(out))/i_max);
   end
 endmodule

@@ -167,4 +167,3 @@ endmodule
 // The loop's other analog models share this file's compiled library
 `include "pump.va"
 `include "ladder.va"
-`include "filter.va"

@@ -6,17 +6,25 @@
 xmib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode for the 10 uA ib_dcc, L 1 for mirror accuracy
 xmcopy nb ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA copy
 xmnbias nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA diode
-xmfloorn vbn ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 uA, narrowest device
-xmfloorp vbp nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 uA, narrowest device
+xmfloorn vbn ib vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ 3 uA floor
+xmfloorp vbp nb vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ 3 uA
 
-* Convert vctl to edge currents
-* The 2 uA floors keep both edges moving at any vctl. A starved stage with no
-* floor stops toggling and can hold the output at the level that drives vctl
-* further the wrong way.
-xmvn vbp vctl srn vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ degenerated, so the slope is set by the resistor
-xrvn srn vss vss sky130_fd_pr__res_high_po_0p35 l=21 $ 20 kOhm, about 50 uA/V
-xmvp vbn vctl srp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short L, long-L pfet thresholds leave no headroom
-xrvp vdd srp vss sky130_fd_pr__res_high_po_0p35 l=21 $ 20 kOhm
+* Divide the supply
+xrtop vdd vmid vss sky130_fd_pr__res_high_po_0p35 l=69.3 $ 66 kOhm over 114 kOhm, 10 uA
+xrbottom vmid vss vss sky130_fd_pr__res_high_po_0p35 l=119.7 $ vmid at 0.63 vdd leaves the tail device 0.25 V at ss, 1.71 V, -40 C
+
+* Steer a bias copy between the edge references
+* The pair splits a fixed 20 uA between the pull-up and pull-down references, so
+* their sum (30 to 36 uA with the floors) holds at every corner and at -40 C.
+* With vctl at a rail a stage can still stop toggling at 1 GHz, but the output then
+* rests at the level that drives vctl back towards balance.
+xmsteer vtail nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA, four times the 5 uA diode in one device to save simulation time
+xrsc sc vtail vss sky130_fd_pr__res_high_po_0p35 l=3.15 $ 3 kOhm widens the pair's linear range
+xrsm sm vtail vss sky130_fd_pr__res_high_po_0p35 l=3.15
+xmvc vbp vctl sc vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for a low gate voltage, higher vctl gives more pull-up
+xmvm vm vmid sm vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmmd vm vm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, so vm keeps xmvm saturated when cold
+xmmc vbn vm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up reference, heads copy it five times
 xmdn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down reference shared by all three feet, four times the area for matching, L 0.3 centres the adjust range
 
@@ -31,8 +39,8 @@ xcn fn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * the high time of dp. Comparing clk_p with clk_n is the same as comparing
 * each with vdd/2, and needs no mid-supply reference.
 xmtail tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA tail sets the 2.5 V/us slew on 4 pF
-xmin1 o1 fn tail vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L 4, low gm/ID keeps the integrator slow and the offset small
-xmin2 vctl fp tail vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmin1 o1 fn tail vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L 4, low gm/ID keeps the integrator slow, W 2 keeps the offset small
+xmin2 vctl fp tail vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmload1 o1 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L 2 for output resistance
 xmload2 vctl o1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xci vctl vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, the 1 GHz loop stays well inside the 8 MHz averaging pole
@@ -88,8 +96,11 @@ cw_ib ib vss 5f
 cw_nb nb vss 1f
 cw_vbp vbp vss 4f
 cw_vbn vbn vss 4f
-cw_srn srn vss 1f
-cw_srp srp vss 1f
+cw_vmid vmid vss 2f
+cw_vtail vtail vss 2f
+cw_sc sc vss 1f
+cw_sm sm vss 1f
+cw_vm vm vss 2f
 cw_tail tail vss 1f
 cw_fp fp vss 2f
 cw_fn fn vss 2f

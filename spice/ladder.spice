@@ -1,5 +1,5 @@
 * Calibration ladder and buffer
-.subckt ladder vdd vss cal t0 t1 ib ctrl
+.subckt ladder vdd vss cal t0 t1 ib out
 
 * Reference diode
 * L 1 and the same W as the bias output that feeds it, vsg near 1 V at 10 uA
@@ -78,10 +78,10 @@ xnt nt nd nte vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=2
 * reaches 0.45 to 1.25 V alone at 1.71 V.
 * gm/ID about 18 at 0.75 uA/um and L 0.3 from the tables, since settling rests on gm
 xn1 gop tap nt vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xn2 d2n ctrl nt vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xn2 d2n out nt vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * L 0.15 for the lowest vsg (about 0.65 V at 0.75 uA/um), gm/ID about 15 from the tables
 xp1 gon tap pt vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xp2 d2p ctrl pt vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xp2 d2p out pt vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Pfet diodes and cross mirror
 * xp3 at 1.25 uA/um and L 0.5 keeps vsg under 1 V, which leaves the nfet pair in saturation at the top tap
@@ -97,9 +97,10 @@ xn5 gop d2p vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps
 
 * Push-pull output
 * 8 times the diodes, 240 uA at rest and up to 480 uA of slew into the filter.
+* out is the filter's node between R and C1, and ctrl follows it within R times C2 while the pump is off.
 * L 0.5 and 1 hold the buffer's gain near 100, which keeps the A to B spacing error near 1 %.
-xop ctrl gop vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.5 ad=55.68 as=55.68 pd=384.58 ps=384.58
-xon ctrl gon vss vss sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
+xop out gop vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.5 ad=55.68 as=55.68 pd=384.58 ps=384.58
+xon out gon vss vss sky130_fd_pr__nfet_01v8 w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
 
 * Output off clamps
 xgp gop cal vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -175,8 +175,13 @@ xa1p1 a1pm rep a1pt vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.5
 xa1p2 vgp ctrl a1pt vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xa1pm1 a1pm a1pm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xa1pm2 vgp a1pm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Miller capacitor splits the poles at vgp (several pF of bank gates) and rep.
-xcc1 vgp rep sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* Miller compensation with a nulling resistor
+* vgp carries up to 7 pF of bank gates, so a bare capacitor leaves too little phase at code 31.
+* The resistor must stay above 1/gm of the replica (15 kOhm) and well under 50 kOhm, where
+* code 1 crosses over near the pole of rep.
+xrz1 vgp a1z vss sky130_fd_pr__res_high_po_0p35 l=32.31  ; 33 kOhm at tt, 39 kOhm at ss
+xcc1 rep a1z sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73  ; 3 pF, bottom plate on a1z to keep rep light
+cw_a1z a1z vss 2f
 
 * Dummy buffer input stage
 xa2nt a2nt vgn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 2.5 uA tail

@@ -22,8 +22,9 @@ cw_dnb dnb vss 3f
 xpump vdd vss up upb dn dnb loop_en c0 c1 c2 c3 c4 ib_pump ctrl pump
 
 * filter, ladder and control net
-xlpf vdd vss ctrl cal lpf
-xladder vdd vss cal t0 t1 ib_ladder ctrl ladder
+xlpf vss ctrl ctrl_mid lpf
+xladder vdd vss cal t0 t1 ib_ladder ctrl_mid ladder
+cw_ctrl_mid ctrl_mid vss 10f
 cw_ctrl ctrl vss 20f
 
 * oscillator

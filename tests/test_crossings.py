@@ -80,3 +80,22 @@ def test_unknown_names_are_refused():
     with pytest.raises(SystemExit):
         crossings.select(["ss_hot"], crossings.CROSSINGS, "crossing")
     assert crossings.select(["ss_cold,ff_hot"], crossings.CROSSINGS, "crossing") == ["ss_cold", "ff_hot"]
+
+
+def test_ladder_rows_judge_settling_and_taps():
+    bench = crossings.BENCHES["ladder"]
+    good = dict(ctrl_a_after_mid_v=0.63, ctrl_b_after_a_v=1.03, ctrl_mid_after_b_v=0.83,
+                settle_mid_a_ns=170.0, settle_a_b_ns=190.0, settle_b_mid_ns=200.0)
+    _, misses = crossings.judge(bench, good, SLOW)
+    assert misses == []
+
+    # A slow step fails whichever of the two it is
+    for slow in ("settle_a_b_ns", "settle_b_mid_ns"):
+        _, misses = crossings.judge(bench, dict(good, **{slow: 669.0}), SLOW)
+        assert [miss.split()[0] for miss in misses] == [slow]
+
+    # Taps outside the control window fail at either end
+    _, misses = crossings.judge(bench, dict(good, ctrl_a_after_mid_v=0.44, ctrl_b_after_a_v=1.26), FAST)
+    assert [miss.split()[0] for miss in misses] == ["ctrl_a_after_mid_v", "ctrl_b_after_a_v"]
+    _, misses = crossings.judge(bench, {key: value for key, value in good.items() if key != "settle_a_b_ns"}, SLOW)
+    assert [miss.split()[0] for miss in misses] == ["settle_a_b_ns"]

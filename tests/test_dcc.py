@@ -235,3 +235,91 @@ def test_main_runs_an_unsettled_case_again_unless_stopped(tmp_path, monkeypatch,
     presets = {number: preset for number, _, preset in calls}
     assert presets[0] == (pytest.approx(dcc.CASES[0][2]) if sample else None)
     assert presets[3] == pytest.approx(dcc.CASES[3][2] + 0.02)
+
+
+@pytest.fixture
+def fake_runs(tmp_path, monkeypatch, short_runs):
+    """Answer spice.run with records from a list of (clk_p, clk_n) duty cycles, one a run."""
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.delenv(name, raising=False)
+    monkeypatch.setenv("UMBRACK_DIR", str(tmp_path))
+    monkeypatch.setenv("UMBRACK_CORNER", "tt")
+    monkeypatch.setattr(dcc, "STARTUP_LENGTH", 300e-9)
+    (tmp_path / "header.spice").write_text("* header\n")
+    monkeypatch.setattr(dcc.spice, "header", lambda: tmp_path / "header.spice")
+    answers, decks = [], []
+
+    def run(name, body, cells):
+        decks.append(body)
+        duty_p, duty_n = answers.pop(0)
+        if duty_p is None:
+            return {}, ""
+        cycles = round(float(body.split("tran ", 1)[1].split()[1]) / PERIOD)
+        t, clk_p = clock(duty_p if isinstance(duty_p, list) else [duty_p] * cycles)
+        _, clk_n = clock([duty_n] * cycles)
+        record = body.split("wrdata ", 1)[1].split()[0]
+        write_record(tmp_path / record, t, clk_p, clk_n, np.full_like(t, 0.9))
+        return {}, ""
+
+    monkeypatch.setattr(dcc.spice, "run", run)
+    return answers, decks
+
+
+@pytest.mark.parametrize("duty_p, duty_n", [(51.0, 50.4), (50.4, 51.0), (48.5, 50.2)])
+def test_duty_error_at_takes_the_worse_output(fake_runs, duty_p, duty_n):
+    answers, decks = fake_runs
+    answers.append((duty_p, duty_n))
+    expected = max(abs(duty_p - 50.0), abs(duty_n - 50.0))
+    assert dcc.duty_error_at(1e9) == pytest.approx(expected, abs=0.01)
+    assert len(decks) == 1
+    assert f".ic v(xdcc.vctl)={dcc.CASES[0][2]:.4f}" in decks[0]
+    assert "tran 2.0000e-11 3.000000e-07" in decks[0]
+
+
+def test_duty_error_at_other_frequency_starts_from_the_operating_point(fake_runs):
+    answers, decks = fake_runs
+    answers.append((50.6, 50.3))
+    assert dcc.duty_error_at(0.8e9) == pytest.approx(0.6, abs=0.01)
+    assert ".ic" not in decks[0]
+
+
+def test_duty_error_at_runs_a_moving_loop_again(fake_runs):
+    answers, decks = fake_runs
+    answers += [([51.5] * 200 + list(np.linspace(51.5, 48.5, 100)), 50.0), (50.8, 50.2)]
+    assert dcc.duty_error_at(1e9) == pytest.approx(0.8, abs=0.01)
+    assert len(decks) == 2
+
+
+@pytest.mark.parametrize("frequency", [0.0, -1e9, float("nan")])
+def test_duty_error_at_refuses_a_bad_frequency(fake_runs, frequency):
+    with pytest.raises(ValueError):
+        dcc.duty_error_at(frequency)
+
+
+def test_duty_error_at_fails_without_a_record(fake_runs):
+    answers, _ = fake_runs
+    answers.append((None, None))
+    with pytest.raises(dcc.spice.SimulationError, match="no record"):
+        dcc.duty_error_at(1e9)
+
+
+def test_duty_error_at_fails_on_a_garbled_record(fake_runs, tmp_path, cases, monkeypatch):
+    answers, _ = fake_runs
+    monkeypatch.setattr(dcc.spice, "run", lambda name, body, cells: shutil.copy(cases / "garbled.txt", tmp_path / f"{name}.dat"))
+    with pytest.raises(dcc.spice.SimulationError):
+        dcc.duty_error_at(1e9)
+
+
+def test_duty_error_at_passes_a_failed_run_on(fake_runs, monkeypatch):
+    def run(name, body, cells):
+        raise dcc.spice.SimulationError("ngspice failed")
+
+    monkeypatch.setattr(dcc.spice, "run", run)
+    with pytest.raises(dcc.spice.SimulationError, match="ngspice failed"):
+        dcc.duty_error_at(1e9)
+
+
+def test_duty_error_at_fails_without_a_header(fake_runs, tmp_path):
+    (tmp_path / "header.spice").unlink()
+    with pytest.raises(dcc.spice.SimulationError, match="header"):
+        dcc.duty_error_at(1e9)

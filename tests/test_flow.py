@@ -1,5 +1,7 @@
 """Tests of the flow bench's report reading."""
 
+import re
+
 import pytest
 
 from umbrack.benches import flow
@@ -53,6 +55,33 @@ def test_empty_timing_log_fails(reports):
         flow.read_report(reports / "timing_empty.log")
 
 
+# Clock crossings
+
+def test_crossings_read_from_timing_log(reports):
+    found = flow.crossings(flow.read_report(reports / "timing_met.log"))
+    assert found == {("ref_clk", "fb"): (24, pytest.approx(0.573, abs=1e-6)),
+                     ("fb", "ref_clk"): (11, pytest.approx(3.7312, abs=1e-6))}
+    assert flow.worst_crossing(found) == pytest.approx(0.573, abs=1e-6)
+
+
+def test_least_crossing_slack_taken_from_either_direction(reports):
+    found = flow.crossings(flow.read_report(reports / "timing_crossing_fb_least.log"))
+    assert flow.worst_crossing(found) == pytest.approx(-0.25, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("timing_crossing_grouped.log", "no path from ref_clk to fb is timed"),
+    ("timing_crossing_edge_timed.log", "1 of 11 paths from fb to ref_clk have no path delay bound"),
+    ("timing_crossing_garbled.log", "unreadable crossing line"),
+    ("timing_crossing_one_way.log", "no crossing line for fb to ref_clk"),
+    ("timing_crossing_twice.log", "two crossing lines for ref_clk to fb"),
+    ("timing_setup_missed.log", "no crossing line for ref_clk to fb"),
+])
+def test_bad_crossing_report_fails(reports, name, message):
+    with pytest.raises(ValueError, match=message):
+        flow.crossings(flow.read_report(reports / name))
+
+
 # Router report
 
 def test_route_violations_counted(reports):
@@ -79,3 +108,19 @@ def test_inconsistent_route_reports_fail(reports, report, log, message):
 def test_missing_drc_report_fails(reports):
     with pytest.raises(ValueError, match="missing report"):
         flow.drc_report(reports / "drc_absent.rpt")
+
+
+# Constraints
+
+def test_synthesis_period_is_the_fb_period():
+    sdc = (flow.FLOW / "constraint.sdc").read_text()
+    config = flow.CONFIG.read_text()
+    period = re.search(r"^set fb_period (\S+)$", sdc, re.MULTILINE)
+    target = re.search(r"^export ABC_CLOCK_PERIOD_IN_PS = (\d+)$", config, re.MULTILINE)
+    assert period and target
+    assert int(target.group(1)) == round(1000 * float(period.group(1)))
+
+
+def test_constraints_keep_the_clocks_in_one_group():
+    commands = [line.split("#")[0] for line in (flow.FLOW / "constraint.sdc").read_text().splitlines()]
+    assert not [line for line in commands if "set_clock_groups" in line]

@@ -40,12 +40,28 @@ def test_unknown_bits_refuses_bad_log(cases, name, message):
     (1000, 1),    # 0.92
 ])
 def test_pump_code_rounds_gain_over_dc(dc, code):
-    assert logic.expected_pump_code(dc) == code
+    assert logic.expected_pump_code(dc, gain=920) == code
 
 
 @pytest.mark.parametrize("dc", [7, 0, -1, -40])
 def test_pump_code_of_failed_calibration_is_31(dc):
-    assert logic.expected_pump_code(dc) == 31
+    assert logic.expected_pump_code(dc, gain=920) == 31
+
+
+def test_gain_read_from_rtl(cases):
+    assert logic.rtl_gain(cases / "logic_pump_code_gain460.sv") == 460
+    assert logic.expected_pump_code(51, gain=460) == 9
+    assert logic.expected_pump_code(51) == logic.expected_pump_code(51, gain=logic.rtl_gain())
+
+
+@pytest.mark.parametrize("name, message", [
+    ("logic_pump_code_no_gain.sv", "found 0"),
+    ("logic_pump_code_two_gains.sv", "found 2"),
+    ("empty.txt", "found 0"),
+])
+def test_gain_refuses_bad_rtl(cases, name, message):
+    with pytest.raises(ValueError, match=message):
+        logic.rtl_gain(cases / name)
 
 
 # Band choice
@@ -143,6 +159,43 @@ def test_changes_window_and_missing_signal():
     assert logic.changes(outputs, "cal", 0.0, 30e-6) == outputs["cal"]
     with pytest.raises(ValueError, match="band"):
         logic.changes(outputs, "band", 0.0, 1.0)
+
+
+# Tap spans and counts
+
+def test_high_spans_pair_rises_with_falls():
+    outputs = {"t1": [(0.0, 0), (12e-6, 1), (16e-6, 0), (30e-6, 1), (34e-6, 0), (40e-6, 1)]}
+    assert logic.high_spans(outputs, "t1", 0.0, 50e-6) == [(12e-6, 16e-6), (30e-6, 34e-6)]
+    # A span already high at the start, or still high at the end, is left out
+    assert logic.high_spans(outputs, "t1", 14e-6, 50e-6) == [(30e-6, 34e-6)]
+    with pytest.raises(ValueError, match="t0"):
+        logic.high_spans(outputs, "t0", 0.0, 50e-6)
+
+
+def tap_edges(rate, rise, fall):
+    """fb edges at rate over a tap span, at twice the rate while the ladder settles and the count hands back."""
+    period = 1 / F_REF
+    settled, handed = rise + 12 * period, fall - 8 * period
+    fast = edges(1 / (2 * rate), int((settled - rise) * 2 * rate), rise)
+    steady = edges(1 / rate, int((handed - settled) * rate) + 1, settled + 1e-12)
+    tail = edges(1 / (2 * rate), int((fall - handed) * 2 * rate), handed + 1e-12)
+    return fast + steady + tail
+
+
+def test_tap_count_from_settled_rate():
+    period = 1 / F_REF
+    rise, fall = 10e-6, 10e-6 + 150 * period
+    assert logic.tap_count(tap_edges(1.1 * F_REF, rise, fall), (rise, fall)) == pytest.approx(140.8, abs=0.01)
+    assert logic.tap_count(tap_edges(0.45 * F_REF, rise, fall), (rise, fall)) == pytest.approx(57.6, abs=0.01)
+
+
+def test_tap_count_needs_a_long_span_with_edges():
+    period = 1 / F_REF
+    rise = 10e-6
+    with pytest.raises(ValueError, match="too short"):
+        logic.tap_count(tap_edges(F_REF, rise, rise + 80 * period), (rise, rise + 80 * period))
+    with pytest.raises(ValueError, match="too few fb edges"):
+        logic.tap_count([rise + 5 * period, rise + 150 * period], (rise, rise + 150 * period))
 
 
 # Slip rate

@@ -5,6 +5,7 @@ import pytest
 
 from umbrack import spice
 from umbrack.benches import loop
+from umbrack.model import analysis
 
 CONTROLS = [0.48, 0.65, 0.79, 1.05, 1.095]
 
@@ -50,25 +51,80 @@ def test_trim_fails_when_the_target_is_out_of_reach():
         loop.fit_oscillator(CONTROLS, [curve(c, 0.5) for c in CONTROLS], 0.8, curve(0.8, 0.5))
 
 
-# First fb edge of the model comparison
-@pytest.mark.parametrize("lag, cycles", [(0.0, 0), (0.3e-9, 0), (-0.3e-9, 0), (0.992e-9, 1), (-0.992e-9, -1),
-                                         (1.99e-9, 2)])
-def test_missed_cycles_counts_whole_ring_cycles(lag, cycles):
-    transistor = np.array([36.811e-9, 68.811e-9])
-    assert loop.missed_cycles(transistor + lag, transistor, 1.0023e9) == cycles
+# Probe against a linear loop
+def linear_loop(offsets, gain=1.0, icp=13 * 1.862e-6 * 1.6, r=12.5e3, c1=51.0e-12, c2=1.5e-12, kvco=1.217e9):
+    """Return fb - ref of a linear charge-pump loop at N = 32, cycle by cycle, for the given reference moves.
+
+    The defaults are the loop bench's at tt: code 13, the charge slope at the lock point, the fitted filter
+    and the ring's gain at 1.0 GHz.
+    """
+    period = loop.T_REF
+    system = np.array([[-1 / (r * c1), 1 / (r * c1), 0.0],
+                       [1 / (r * c2), -1 / (r * c2), 0.0],
+                       [0.0, -kvco / loop.TARGET, 0.0]])
+
+    # Take the filter and ring over one reference cycle by scaling and squaring
+    scaled = system * period / 2 ** 12
+    step, term = np.eye(3), np.eye(3)
+    for k in range(1, 16):
+        term = term @ scaled / k
+        step = step + term
+    for _ in range(12):
+        step = step @ step
+
+    # Start in lock: mid, ctrl and the fb edge's shift all at zero
+    state = np.zeros(3)
+    errors = []
+    for offset in offsets:
+        error = state[2] + offset
+        errors.append(error)
+        state[1] += gain * icp * error / c2
+        state = step @ state
+    return np.array(errors)
 
 
-def test_missed_cycles_follows_the_ring_frequency():
-    assert loop.missed_cycles([40e-9], [36e-9], 0.5e9) == 2
-    assert loop.missed_cycles([36e-9], [40e-9], 0.5e9) == -2
+def test_linear_loop_corrects_a_late_fb():
+    errors = linear_loop([0, 20e-12] + [20e-12] * 20)
+    assert errors[1] == pytest.approx(20e-12)
+    assert 0 < errors[2] < errors[1]
+    assert abs(errors[-1]) < 3e-12
 
 
-@pytest.mark.parametrize("model, transistor, frequency, message", [
-    ([], [36e-9], 1e9, "no fb edge"),
-    ([36e-9], [], 1e9, "no fb edge"),
-    ([float("nan")], [36e-9], 1e9, "not finite"),
-    ([36e-9], [36e-9], 0.0, "positive"),
-])
-def test_missed_cycles_rejects_missing_edges(model, transistor, frequency, message):
-    with pytest.raises(ValueError, match=message):
-        loop.missed_cycles(model, transistor, frequency)
+@pytest.mark.parametrize("gain", [1.25, 1 / 1.25])
+def test_probe_reads_a_quarter_gain_error_above_the_limit(gain):
+    transistor = linear_loop(loop.PROBE_OFFSETS)
+    model = linear_loop(loop.PROBE_OFFSETS, gain=gain)
+    assert analysis.agreement_pct(model, transistor, loop.PROBE_STEP) > 20
+    assert analysis.agreement_pct(transistor, model, loop.PROBE_STEP) > 20
+
+
+@pytest.mark.parametrize("slope", [1.0, 1.6, 2.4])
+def test_probe_reads_the_same_gain_under_five_percent(slope):
+    transistor = linear_loop(loop.PROBE_OFFSETS, icp=13 * 1.862e-6 * slope)
+    model = linear_loop(loop.PROBE_OFFSETS, icp=13 * 1.862e-6 * slope, c2=1.4e-12)
+    assert analysis.agreement_pct(model, transistor, loop.PROBE_STEP) < 5
+    assert analysis.agreement_pct(model, linear_loop(loop.PROBE_OFFSETS, icp=13 * 1.862e-6 * slope * 1.25),
+                                  loop.PROBE_STEP) > 20
+
+
+def test_probe_steps_the_reference_and_holds_it():
+    moves = np.diff(loop.PROBE_OFFSETS)
+    assert np.count_nonzero(moves) == loop.PROBE_RAMP
+    assert np.allclose(moves[:loop.PROBE_RAMP], loop.PROBE_STEP)
+    assert len(loop.PROBE_OFFSETS) == loop.PROBE_CYCLES
+
+
+# Calibration constant from the RTL
+def test_gain_constant_is_read_from_the_pump_code(cases):
+    assert loop.gain_constant(cases / "loop_pump_code_gain500.sv") == 500
+
+
+@pytest.mark.parametrize("name", ["loop_pump_code_two_gains.sv", "empty.txt"])
+def test_gain_constant_without_one_gain_fails(cases, name):
+    with pytest.raises(spice.SimulationError):
+        loop.gain_constant(cases / name)
+
+
+def test_gain_constant_of_a_missing_file_fails(cases):
+    with pytest.raises(OSError):
+        loop.gain_constant(cases / "loop_pump_code_missing.sv")

@@ -114,6 +114,22 @@ def test_bandwidth_rejects_a_bad_pump_current(icp):
         analysis.bandwidth_and_margin(icp, 12e3, 51e-12, 1.47e-12, 800e6, 32, 32e-9)
 
 
+def test_control_pole_costs_its_own_phase_at_the_crossing():
+    loop = (30e-6, 12e3, 51e-12, 1.47e-12, 800e6, 32, 32e-9)
+    f, pm = analysis.bandwidth_and_margin(*loop)
+    f_pole, pm_pole = analysis.bandwidth_and_margin(*loop, pole=47e6)
+    assert f_pole == pytest.approx(f, rel=0.01)
+    assert pm - pm_pole == pytest.approx(math.degrees(math.atan(f_pole / 47e6)), abs=0.1)
+    _, pm_low = analysis.bandwidth_and_margin(*loop, pole=23.5e6)
+    assert pm - pm_low == pytest.approx(2 * (pm - pm_pole), rel=0.05)
+
+
+@pytest.mark.parametrize("pole", [0.0, -47e6, float("nan"), float("inf")])
+def test_bandwidth_rejects_a_bad_control_pole(pole):
+    with pytest.raises(ValueError):
+        analysis.bandwidth_and_margin(30e-6, 12e3, 51e-12, 1.47e-12, 800e6, 32, 32e-9, pole=pole)
+
+
 # model agreement
 def test_agreement_is_the_largest_difference_as_a_share_of_the_step():
     model = np.array([0, 100, 90, -5]) * PS
@@ -141,6 +157,16 @@ def test_ladder_step_gives_conductance_and_limit():
     assert g == pytest.approx(capacitance / tau, rel=0.03)
     assert i_max == pytest.approx(capacitance * 0.25 / tau, rel=0.03)
     assert settle == pytest.approx(tau * math.log(100), rel=0.03)
+
+
+def test_ladder_step_up_and_down_give_the_same_buffer():
+    tau, capacitance, start = 40 * NS, 52.7e-12, 50 * NS
+    t = np.linspace(0, 1 * US, 5001)
+    rise = 1 - np.exp(-np.clip(t - start, 0, None) / tau)
+    up = fit.fit_ladder_step(t, 0.6 + 0.5 * rise, start, capacitance)
+    down = fit.fit_ladder_step(t, 1.1 - 0.5 * rise, start, capacitance)
+    assert up == pytest.approx(down, rel=1e-6)
+    assert up[0] == pytest.approx(capacitance / tau, rel=0.03)
 
 
 def test_ladder_step_that_does_not_move_fails():
@@ -177,32 +203,155 @@ def test_reference_jump_moves_later_edges_only():
 
 
 # charge near lock
-def test_charge_fit_gives_gain_and_offset_of_the_line():
+def charges(line, code=16, skew=0.0):
+    raw = {fit.charge_key(code, shift): line(shift + skew) for shift in fit.CHARGE_SHIFTS}
+    raw.update({fit.offset_key(code, shift): shift + skew for shift in fit.CHARGE_SHIFTS})
+    return raw
+
+
+def test_charge_fit_gives_slope_offset_and_lock_point_of_a_line():
     held, slope, zero = 30e-6, 45e-6, -15 * PS
-    raw = {f"charge_{name}": slope * (shift - zero) for name, shift in
-           (("early", -100 * PS), ("on_time", 0.0), ("late", 100 * PS))}
-    gain, offset = fit.charge_fit(raw, [0.0, held / 16], [0.0, held / 16], 250 * PS, 16)
+    gain, offset, lock = fit.charge_fit(charges(lambda t: slope * (t - zero)), [0.0, held / 16], [0.0, held / 16],
+                                        250 * PS, 16)
     assert gain == pytest.approx(1.5)
+    assert lock == pytest.approx(zero)
     assert offset == pytest.approx(slope * 15 * PS / fit.T_REF)
 
 
-def test_charge_fit_with_falling_charge_fails():
-    raw = {"charge_early": 3e-15, "charge_on_time": 0.0, "charge_late": -3e-15}
+def test_charge_fit_takes_the_slope_at_the_lock_point_not_far_from_it():
+    held, zero = 30e-6, 12 * PS
+
+    # Steep within 30 ps of the lock point, half as steep beyond
+    def bent(t):
+        u = t - zero
+        return 60e-6 * u if abs(u) <= 30 * PS else 60e-6 * math.copysign(30 * PS, u) + 30e-6 * (u - math.copysign(30 * PS, u))
+    gain, _, lock = fit.charge_fit(charges(bent), [0.0, held / 16], [0.0, held / 16], 250 * PS, 16)
+    assert lock == pytest.approx(zero)
+    assert gain == pytest.approx(2.0, rel=0.02)
+
+
+def test_charge_fit_offset_carries_the_mismatch_times_the_gain():
+    up, dn, slope = 31e-6, 29e-6, 45e-6
+    _, offset, _ = fit.charge_fit(charges(lambda t: slope * t), [0.0, up / 16], [0.0, dn / 16], 250 * PS, 16)
+    assert offset == pytest.approx(-1.5 * 2e-6 * 250 * PS / fit.T_REF)
+
+
+@pytest.mark.parametrize("line", [
+    lambda t: -45e-6 * t,
+    lambda t: 45e-6 * (t + 200 * PS),
+    lambda t: 45e-6 * (t - 55 * PS),
+    lambda t: float("nan"),
+])
+def test_charge_fit_with_falling_charge_or_no_lock_point_fails(line):
+    with pytest.raises(spice.SimulationError):
+        fit.charge_fit(charges(line), [0.0, 1.85e-6], [0.0, 1.85e-6], 250 * PS, 16)
+
+
+def test_charge_fit_offset_takes_out_the_model_detector_skew():
+    slope, zero, skew = 45e-6, -20 * PS, -42 * PS
+    _, offset, _ = fit.charge_fit(charges(lambda t: slope * (t - zero)), [0.0, 30e-6 / 16], [0.0, 30e-6 / 16],
+                                  250 * PS, 16, skew)
+    assert offset * fit.T_REF == pytest.approx(-slope * (zero + skew))
+    assert offset > 0
+
+
+def test_charge_fit_takes_the_offsets_measured_at_the_detector():
+    held, slope, zero = 30e-6, 45e-6, -15 * PS
+    line = lambda t: slope * (t - zero)
+    _, _, lock = fit.charge_fit(charges(line, skew=-8 * PS), [0.0, held / 16], [0.0, held / 16], 250 * PS, 16)
+    assert lock == pytest.approx(zero)
+
+
+def test_charge_fit_with_offsets_out_of_order_fails():
+    raw = charges(lambda t: 45e-6 * t)
+    raw[fit.offset_key(16, fit.CHARGE_SHIFTS[2])], raw[fit.offset_key(16, fit.CHARGE_SHIFTS[3])] = \
+        raw[fit.offset_key(16, fit.CHARGE_SHIFTS[3])], raw[fit.offset_key(16, fit.CHARGE_SHIFTS[2])]
     with pytest.raises(spice.SimulationError):
         fit.charge_fit(raw, [0.0, 1.85e-6], [0.0, 1.85e-6], 250 * PS, 16)
 
 
+def test_charge_fit_without_the_code_fails():
+    with pytest.raises(spice.SimulationError, match="code 13"):
+        fit.charge_fit(charges(lambda t: 45e-6 * t, 16), [0.0, 1.85e-6], [0.0, 1.85e-6], 250 * PS, 13)
+
+
+# ring control pole
+FREQUENCIES = np.logspace(5, 9, 81)
+
+
+def poles(*values):
+    return np.prod([1 / (1 + 1j * FREQUENCIES / p) for p in values], axis=0)
+
+
+def test_control_pole_of_a_single_pole():
+    pole, corner = fit.fit_control_pole(FREQUENCIES, 0.3 * poles(47e6), -0.5 * poles(47e6))
+    assert pole == pytest.approx(47e6, rel=1e-3)
+    assert corner == pytest.approx(47e6, rel=0.02)
+
+
+def test_control_pole_adds_the_lags_of_two_poles():
+    expected = 5e6 / math.tan(math.atan(5e6 / 90e6) + math.atan(5e6 / 50e6))
+    pole, corner = fit.fit_control_pole(FREQUENCIES, poles(90e6, 50e6), poles(90e6, 50e6))
+    assert pole == pytest.approx(expected, rel=1e-3)
+    assert 35e6 < corner < 45e6
+
+
+def test_control_pole_averages_the_two_gates_in_either_order():
+    first = fit.fit_control_pole(FREQUENCIES, poles(30e6), -poles(120e6))
+    second = fit.fit_control_pole(FREQUENCIES, poles(120e6), -poles(30e6))
+    assert first == pytest.approx(second)
+    assert 30e6 < first[0] < 120e6
+
+
+@pytest.mark.parametrize("vbn, vbp", [
+    (np.full(81, np.nan), poles(47e6)),
+    (np.zeros(81), poles(47e6)),
+    (1 + 1j * FREQUENCIES / 47e6, poles(47e6)),
+    (poles(47e6)[:40], poles(47e6)),
+])
+def test_control_pole_of_a_garbled_transfer_fails(vbn, vbp):
+    with pytest.raises(ValueError):
+        fit.fit_control_pole(FREQUENCIES, vbn, vbp)
+
+
+def test_control_pole_needs_frequencies_around_the_fit():
+    low = np.logspace(5, 6, 11)
+    with pytest.raises(ValueError):
+        fit.fit_control_pole(low, np.ones(11), np.ones(11))
+
+
 # first fb edge of the comparison run
-@pytest.mark.parametrize("fb_time, first, count", [(35.95 * NS, 0.6398 * NS, 59), (20.3 * NS, 0.9576 * NS, 11)])
-def test_first_fb_sets_the_ring_phase_and_the_start_count(fb_time, first, count):
-    phase, start = run.first_fb(fb_time, 0.38 * NS, 1.002e9, 32)
-    assert -phase / (2 * math.pi * 32 * run.F_REF) == pytest.approx(first, abs=0.001 * NS)
+@pytest.mark.parametrize("trigger, shift, count", [
+    (10.25 * NS, 0.0, 21),
+    (10.5 * NS, 0.75 * NS, 20),
+    (10.0 * NS, 0.25 * NS, 21),
+    (40.25 * NS, 0.0, 55),
+])
+def test_first_fb_delays_the_run_and_sets_the_start_count(trigger, shift, count):
+    delay, start = run.first_fb(trigger + 0.38 * NS, 0.38 * NS, 1e9, 32)
+    assert delay == pytest.approx(shift, abs=1e-15)
     assert start == count
 
 
-def test_first_fb_before_the_divider_delay_fails():
+@pytest.mark.parametrize("fb_time", [20.3 * NS, 35.95 * NS, 36.811 * NS, 41.2 * NS])
+def test_first_fb_puts_a_ring_rise_on_the_trigger(fb_time):
+    frequency, delay = 1.0023e9, 0.38 * NS
+    shift, count = run.first_fb(fb_time, delay, frequency, 32)
+    assert 0 <= shift < 1 / frequency
+    rises = (32 - count) % 64
+    assert 1 / (4 * frequency) + (rises - 1) / frequency - shift == pytest.approx(fb_time - delay, abs=1e-15)
+
+
+def test_first_fb_starts_the_ring_low_a_quarter_cycle_before_a_rise():
+    assert math.cos(run.START_PHASE) == pytest.approx(0.0, abs=1e-12)
+    assert math.sin(run.START_PHASE) == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("fb_time, frequency", [(0.2 * NS, 1e9), (70 * NS, 1e9), (20 * NS, 0.0),
+                                                (20 * NS, float("nan"))])
+def test_first_fb_out_of_reach_fails(fb_time, frequency):
     with pytest.raises(spice.SimulationError):
-        run.first_fb(0.2 * NS, 0.38 * NS, 1e9, 32)
+        run.first_fb(fb_time, 0.38 * NS, frequency, 32)
 
 
 # early end at tap A

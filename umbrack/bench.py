@@ -5,7 +5,7 @@ import sys
 
 from umbrack.spice import SimulationError
 
-BENCHES = ("osc", "pump", "dcc", "loop", "divider", "ctrl_cap", "drift", "model", "logic", "ring", "jitter", "flow")
+BENCHES = ("osc", "pump", "dcc", "loop", "divider", "ctrl_cap", "drift", "model", "logic", "ring", "jitter", "flow", "crossing")
 
 
 def main(argv=None):

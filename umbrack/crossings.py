@@ -62,6 +62,7 @@ BLOCKS = "block target"
 WINDOW = "control window"
 BANDS = "band reach"
 OWN = "bench limit"
+CALIBRATION = "8 reference cycles before the count"
 
 # The pump code (1 to 31, 16 at the nominal 10 uA) can take up about half to twice the
 # nominal bias current, so a start-up that ends outside that has failed.
@@ -78,9 +79,11 @@ BENCHES = {
         ("duty_pct", "delay_rise_ps", "delay_fall_ps", "rise_ps", "fall_ps", "out_low_v", "out_high_v", "power_uw")),
     "ladder": Bench(
         ("lpf", "ladder"), ("-m", "umbrack.benches.ladder"),
-        (Row("ctrl_a_after_mid_v", low=0.45, source=WINDOW), Row("ctrl_b_after_a_v", high=1.25, source=WINDOW)),
-        ("ctrl_mid_after_b_v", "spacing_low_mv", "spacing_high_mv", "settle_mid_a_ns", "settle_a_b_ns",
-         "settle_b_mid_ns", "ctrl_leak_na")),
+        (Row("ctrl_a_after_mid_v", low=0.45, source=WINDOW), Row("ctrl_b_after_a_v", high=1.25, source=WINDOW),
+         Row("ctrl_mid_after_b_v", low=0.45, high=1.25, source=WINDOW),
+         Row("settle_mid_a_ns", high=256, source=CALIBRATION), Row("settle_a_b_ns", high=256, source=CALIBRATION),
+         Row("settle_b_mid_ns", high=256, source=CALIBRATION)),
+        ("spacing_low_mv", "spacing_high_mv", "ctrl_leak_na")),
     "divider": Bench(
         ("prescaler", "counter"), ("-m", "umbrack.bench", "divider"),
         (Row("divider_ok", low=1, source=SPEC + ", divider_overspeed"),),

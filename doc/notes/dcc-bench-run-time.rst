@@ -19,7 +19,7 @@ With both presets it settled in 1 ns, and with vctl 0.065 V off in 175 ns.
 The balance points move with corner and mismatch, over 0.95 to 1.08 V for 1 GHz and 40 %, but they move together.
 Over the ten samples and the three corners, the other three cases lay within 0.03 V of the first case's offset from tt.
 The first case (1 GHz, 40 %) therefore starts from its tt balance, and the other three from theirs moved by the first case's settled offset (the mean of vctl over its judged window).
-A corner run starts its first case from the operating point instead, with vctl at the rail, for 1.0 us as before, so that settle_ns still gives the corrector's start-up time.
+A corner run starts its first case from the operating point instead, with vctl at the rail, for 0.8 us, so that settle_ns still gives the corrector's start-up time.
 A mismatch sample does not print settle_ns and presets every case.
 
 .. list-table:: Cases of the corrector bench
@@ -29,17 +29,17 @@ A mismatch sample does not print settle_ns and presets every case.
      - Balance at tt (V)
      - Length (us)
    * - 1 GHz, 40 %
-     - 0.995
-     - 0.5
+     - 1.231
+     - 0.45
    * - 1 GHz, 60 %
-     - 0.870
+     - 1.067
      - 0.45
    * - 0.5 GHz, 40 %
-     - 1.052
-     - 0.5
+     - 1.305
+     - 0.45
    * - 0.5 GHz, 60 %
-     - 0.798
-     - 0.5
+     - 0.994
+     - 0.45
 
 Every case is judged over its last 200 ns, as before.
 It counts as settled when every cycle after its settling time stays within 0.5 % of the window mean and the means of the window's two halves differ by at most 0.1 %.
@@ -93,3 +93,39 @@ The bench with ten samples now takes about 18 CPU-minutes, against about 28 befo
 Shorter preset cases were tried (0.45 us for the first and 0.4 us for the others).
 At ss three cases drifted by 0.12 to 0.23 % over their windows and ran a second time, and samples 2 and 3 read 0.559 and 0.375 %, 0.02 % above the longer cases, because their windows were still settling.
 A first case from the operating point of 0.85 us read 0.982 % at ss against 1.027 %, with a window drift of +0.094 %, so it keeps its former 1.0 us.
+
+Corrector with the steered edge references
+------------------------------------------
+
+The corrector whose edge references are steered from a copy of ib_dcc (note on the corrector at 1 GHz when slow and cold) has five more devices. With the tail in four 1 um copies and the former lengths, one run cost about 11 % more CPU at tt and a mismatch sample about 14 % more.
+Its loop settles faster, so the runs are shorter now.
+Every preset case lasts 0.45 us, and the first case of a corner run lasts 0.8 us from the operating point, where it settles in 388, 411 and 314 ns at tt, ss and ff.
+The preset cases settled within 163 ns at the corners and within 149 ns in the ten samples, so every window starts at least 87 ns after its case settled, and no case needed its second run.
+The tail of the steering pair is one 4 um device rather than four 1 um copies, to save simulation time.
+The balance points moved with the new references, so the table above holds the new tt values.
+The other cases' balances lie within 0.03 V of the first case's offset over the ten samples, and within 0.04 V at ss and 0.011 V at ff.
+
+The CPU figures below come from single runs on the same machine, one after another, with the ring not in the deck.
+Sample 8's header was taken from the ``signoff sim`` run and the bench was run on it directly.
+
+.. list-table:: Corrector bench CPU before and after the steered references
+   :header-rows: 1
+
+   * - Run
+     - CPU-seconds before
+     - CPU-seconds after
+   * - tt
+     - 49.6
+     - 46.0
+   * - ss
+     -
+     - 42.0
+   * - ff
+     -
+     - 52.3
+   * - tt, sample 8
+     - 36.9
+     - 37.6
+
+Over the 13 runs of the sign-off (three corners and ten samples) the bench takes about the same CPU as before.
+A first case of 0.7 us was tried at ss, but its window drifted by +0.152 % and it ran a second time (61 CPU-seconds against 42), so the first case keeps 0.8 us.

@@ -8,3 +8,5 @@ The detailed router now reads the access points that the global router saved in 
 The global router's timing repair (about 50 s) is kept, because its parasitics showed the pump-code divider and the fb counter up to 2.0 ns short at the slow corner, which the repair after the clock tree had not seen.
 
 Note that ``DETAILED_ROUTE_ARGS`` replaces the flow's own router options. If the router's antenna repair ever inserts diodes, they will have no access points, and the route step will report violations or stop, which the flow bench counts as a failure.
+
+The flow then took its thread count from ``nproc``. On the 8 cores of a shared machine (2026-12-23) it took 7.5 CPU-minutes and 3.4 minutes with the timing, where the same run pinned to 2 cores (``taskset -c 0,1``) took 3.0 CPU-minutes and 2.2 minutes and gave the same figures. Nearly all of the difference lay in global placement, whose two steps took 88 s and 261 CPU-seconds with eight threads and 5 s with two. The flow now takes the cores that ``nproc`` gives, at most two, and the flow bench took 2.95 CPU-minutes and 2.1 minutes on the 8-core machine (build/run/flow/final2), with the same figures again.

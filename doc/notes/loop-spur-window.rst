@@ -3,7 +3,7 @@ Spur window of the transistor run
 
 The loop bench took the spur, ripple and nbfm prediction from the first four cycles of its 14-cycle transistor run, before the reference moved. At ss those cycles were not settled: fb - ref moved by 0.2, -7.6, -16.3 and -23.2 ps and the ring ran 214 ppm slow, so the reported -43.13 dBc was the leakage of an off-bin carrier (see the note on an off-bin carrier). The offset was also far from the pump's zero-charge offset, so the pump put a net charge into every cycle and the ripple was not that of the locked loop. The last four cycles read -33.3 dBc, because three cycles at +100 ps followed by three at -100 ps leave a phase step that the loop was still pulling in.
 
-The run still starts in lock at zero offset and keeps its 14 cycles, but the reference now moves by +100, -100, -100 and +100 ps in cycles 1 to 4. Over that sequence both the charge on C1 and the phase it causes return to their starting values, so the four moves leave no step behind. Spur, ripple and supply power are taken over the last four whole cycles (9 to 12), after the loop has had nine cycles to settle from its start and four from the last move. The bench prints, beside the spur, the carrier's offset from the target and its drift across the window (``spur_offset_ppm``, ``spur_drift_ppm``) and how far the window's mean fb - ref lies from the zero-charge offset (``spur_settling_ps``).
+The run still starts in lock at zero offset and keeps its 14 cycles, but the reference now moves by +100, -100, -100 and +100 ps in cycles 1 to 4. Over that sequence both the charge on C1 and the phase it causes return to their starting values, so the four moves leave no step behind. Spur, ripple and supply power are taken over the last four whole cycles (9 to 12), after the loop has had nine cycles to settle from its start and four from the last move. The probe was later changed to four 20 ps steps that are held (note on the probe's gain sensitivity), which leaves a phase step of 80 ps that the loop pulls in before and during the window. The bench prints, beside the spur, the carrier's offset from the target and its drift across the window (``spur_offset_ppm``, ``spur_drift_ppm``) and how far the window's mean fb - ref lies from the zero-charge offset (``spur_settling_ps``).
 
 At ss, on the schematic with the ring's enlarged mirrors (a run of the presets, the open-loop run and the transistor run only, 2026-12-22), the window's mean fb - ref lay 3.6 ps from the zero-charge offset of -34.3 ps, and the net charge per cycle was 0.0 to 0.23 fC against 4 to 6 fC in the probe cycles. The carrier was 52.5 ppm slow and drifted by -127 ppm across the window. The spur read -73.8 dBc and the nbfm prediction -68.6 dBc.
 

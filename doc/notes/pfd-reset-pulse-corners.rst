@@ -40,3 +40,30 @@ Attempts that were not kept:
 - Doubling every NAND gate gained under 50 ps, because the gates mostly load each other.
 
 With this detector the pump bench reads a gain error of 1.45 % at tt, 3.89 % at ss and 2.39 % at ff, and the gain across +-5 degrees is at least 1.07 at every corner, so there is no dead zone at ff.
+
+Reset from the outputs
+----------------------
+
+The detector now takes its reset from ub and db instead of from a NAND4 on the latch nodes (note on the pump's charge slope near lock). The chain from a late edge to the release of rstd runs through the input inverter, the input NAND, the NAND3, one inverter and the reset NAND2, and the release follows as soon as ub and db rise. That is two stages fewer than before. The reset inverters have a 1 um pull-down and the reset NAND2 has 3 um pull-ups, because ur falling and rstd rising form the release edge.
+
+The deck below sweeps the second edge at ss in 12.5 ps steps with the pump at code 16 as load. Note that it reads the detector before this change as losing the edge up to 0.800 ns, slightly later than the 25 ps sweep in the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - detector
+     - edge lost up to
+     - edge caught from
+     - overlap pulse at ss
+   * - NAND4 reset
+     - 0.800 ns
+     - 0.8125 ns
+     - 310 ps
+   * - reset from ub and db
+     - 0.700 ns
+     - 0.7125 ns
+     - 348 ps
+
+The 0.7 ns aimed for at ss is reached to within one step but not passed. A wider pull-up on the NAND3 reset input brought the edge lost to 0.675 ns (2.94 um) and 0.6625 ns (3.36 um), but shortened the overlap pulse, and at ff with code 1 the gain across +-5 degrees fell to 0.40 and 0.70.
+
+The detector now takes its reset from ub and db through a NAND2 that drives rstd, in place of the reset gate and the two stages above, and loses the edge up to 0.700 ns at ss in the same kind of sweep (note on the detector and pump linear near lock).

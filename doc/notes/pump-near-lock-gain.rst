@@ -38,21 +38,68 @@ The width difference grew 1.48 times as fast as the phase near lock and 1.28 tim
 
 The rest came from the pump. With up steered into the dummy, the up bank's source node (pu) sits at 1.054 V. While the two up switches change over, both are briefly off and pu rises by about 20 mV. The node carries the drains of all 31 up units and relaxes through the switch with a time constant of about 0.5 ns, longer than the pulse, so the up current into ctrl stays at about 33 uA instead of 27.9 uA to the end of the pulse. Each extra picosecond of pulse width therefore brought about 1.15 times the held current on the up side and 1.1 times on the down side.
 
+First rebuild
+-------------
+
+A first rebuild of the detector removed both causes. It was then replaced by the detector described in the note on the detector and pump linear near lock, which is in ``spice/pfd.spice`` and has the same three parts with other sizes.
+
+- The reset is taken from ub and db (an inverter on each and a NAND2 that drives rstd) instead of a NAND4 on the latch nodes. It fires only once the late side's ub or db has fallen, so both sides let go from a settled state. The NAND3 series n devices are 3.36 um (eight times the inverter) so that the output falls well before the reset, and the pull-up on the reset input is 2.52 um to keep the release fast under that load.
+- Each steering pair is driven make-before-break. An isolation inverter takes the output stages' load off ub (and db). Behind it, a NAND (up side) or NOR (down side) of the signal and its copy delayed by two inverter stages lets the switch into ctrl turn on at once and off late, and the switch into the dummy turn on late and off at once. Both switches of a pair conduct for 20 to 100 ps at each changeover, so pu and pd never float.
+- The reset path is two stages shorter than before, which is also what shortens the time after a late edge in which an edge is lost (note on the detector reset pulse).
+
+In the probe deck (detector and pump at code 16, ctrl held at 0.85 V) the width difference of the switch pulses grew 1.02 to 1.03 times as fast as the phase at every corner.
+
 Attempts
 --------
 
-NAND3 gates with series n devices of 2.52 um (six times the inverter) and pull-ups of 1.26 um let ub and db reach ground before the reset, so the release no longer depended on the time since the set. In the probe deck at tt the width difference then grew 1.11 times as fast as the phase at +-20 ps and 1.06 times at +-100 ps, and 1.11 times at +-20 ps at ss (was 1.72). This version was not kept, because the wider devices load ub and db and the overlap pulse grew to 328 ps at tt and 410 ps at ss (268 and 310 ps in the detector as it stands), which brings back the blind time at ss that the detector's fast reset release removed (note on the detector reset pulse). The detector therefore keeps its NAND3 sizes, and the near-lock excess stands in ``signoff/pending`` (``pump-near-lock-gain``).
+Every attempt was run in the probe deck above (fb +-20 ps, 5 ps largest step) and, where named, in the pump bench (``python3 -m umbrack.bench pump``, schematic). The time in which an edge is lost was swept at ss in 12.5 ps steps, with the pump at code 16 as load. In that deck the detector before this change lost an edge up to 0.800 ns and caught it at 0.8125 ns.
 
-Other attempts:
+.. list-table::
+   :header-rows: 1
 
-- Moving rstd to the top of the NAND3 stack, next to the output, made the width slope worse (1.65 at +-20 ps at tt).
-- Series n of 1.89 um with 1.26 um pull-ups kept the pulse near its former length but left a width slope of 1.18 at +-20 ps (1.22 at ss), and 1.26 times the held current with the filter as load.
-- Steering switches of twice the width (with the replica switches), on top of the wider NAND3 gates, left the charge slope unchanged (32.3 against 32.0 uA at tt, code 15, filter as load), because the wider switch adds as much capacitance at pu as it adds gain.
+   * - change
+     - near_lock_gain
+     - other figures
+     - kept
+   * - NAND3 series n 2.52 um, pull-ups 1.26 um, NAND4 reset
+     - 1.18 tt, 1.21 ss, 1.21 ff (bench)
+     - overlap pulse 410 ps at ss, so the blind time returns
+     - no
+   * - NAND3 series n 1.89 um, pull-ups 1.26 um
+     - 1.26 tt (probe with the loop filter)
+     -
+     - no
+   * - steering switches of twice the width
+     - unchanged (32.3 against 32.0 uA at tt)
+     - pu capacitance grows as much as the gain
+     - no
+   * - make-before-break drives, NAND4 reset, NAND3 series n 1.26 to 2.52 um and reset pull-up 0.84 to 2.52 um
+     - 1.06 to 1.89 tt (probe)
+     - the best gain (1.06, 2.52 um n, 0.84 um pull-up) lost an edge up to 0.85 ns at ss; at 2.52 um pull-up, 1.08 to 1.12 and 0.725 ns
+     - no
+   * - reset from ub and db, minimum reset inverters, reset NAND2 of 1 and 2 um
+     - 1.031 tt, 1.021 ss, 1.029 ff (bench)
+     - gain error 6.17, 4.29, 4.58 %; small_phase_gain 0.81, 0.97, 0.89; edge lost up to 0.7375 ns at ss
+     - no
+   * - as above, reset inverters with 1 um n, reset NAND2 of 1.5 and 3 um, NAND3 reset pull-up 3.36 um
+     - 1.045 tt, 1.041 ss, 1.092 ff (bench)
+     - gain error 5.20, 7.76, 3.36 %; small_phase_gain 0.70 at ff; edge lost up to 0.6625 ns at ss
+     - no, ff gain 1 % from the limit
+   * - as above, NAND3 reset pull-up 2.94 um
+     - 1.049 tt, 1.039 ss, 1.061 ff (bench)
+     - small_phase_gain 0.40 at ff, code 1; edge lost up to 0.675 ns at ss
+     - no, dead zone at ff
+   * - as above, NAND3 reset pull-up 2.52 um
+     - 1.040 tt, 1.035 ss, 1.063 ff (bench)
+     - see Results; edge lost up to 0.700 ns at ss, caught at 0.7125 ns
+     - yes
 
-Results
--------
+A faster release edge (a wider pull-up on the NAND3 reset input) shortens the blind time but also the overlap pulse, and at ff with code 1 the small-phase gain then falls. That is why this rebuild stopped at 2.52 um.
 
-The probe deck (detector, pump and loop filter at tt and code 15, +-20 ps) gave 1.58 times the 27.9 uA that the dummy path carries between pulses with the detector as it stands, and 1.15 times with the wider NAND3 gates. The pump bench (signoff sim, schematic, with the wider NAND3 gates) read:
+Results of the first rebuild
+----------------------------
+
+The pump bench (schematic, one run at each corner) read:
 
 .. list-table::
    :header-rows: 1
@@ -62,22 +109,32 @@ The probe deck (detector, pump and loop filter at tt and code 15, +-20 ps) gave 
      - ss
      - ff
    * - near_lock_gain
-     - 1.18
-     - 1.21
-     - 1.21
-   * - gain_error_pct (detector as it stands)
-     - 4.28 (1.45)
-     - 6.33 (3.89)
-     - 3.44 (2.39)
+     - 1.040
+     - 1.035
+     - 1.063
+   * - gain_error_pct
+     - 3.63
+     - 4.27
+     - 4.25
    * - small_phase_gain
-     - 1.00
-     - 1.02
-     - 1.05
-   * - reset_pulse_ps (detector as it stands)
-     - 329 (268)
-     - 410 (310)
-     - 263 (229)
+     - 0.84
+     - 0.96
+     - 0.96
+   * - mismatch_pct
+     - 0.46
+     - 0.41
+     - 0.41
+   * - reset_pulse_ps
+     - 262
+     - 348
+     - 210
+   * - lock_charge_fc
+     - 1.48
+     - 1.14
+     - 0.51
 
-Note that lock_charge_fc comes from a run with a 50 ps step and reads -1.18 fC at tt, while the mean of the two 5 ps runs at +-20 ps is +0.74 fC (1.36 fC at ss and 0.50 fC at ff), so read the static phase error from the fine runs.
+The largest gain error was at code 1 at every corner, where a fixed charge of about 0.5 fC a cycle from the switch edges weighs most. The mean of the two 5 ps runs at +-20 ps (0.53 fC at tt, 0.67 fC at ss and 0.32 fC at ff) is the charge at lock, so read the static phase error from those runs rather than from lock_charge_fc, which uses a 50 ps step.
 
-With the wider gates the larger gain error was at code 1 and 90 degrees at every corner, where the longer overlap pulse weighs most, and an excess of about 20 % remained from the pump's source-node recovery described above. With the detector as it stands the probe deck read 1.58, as above. The behavioural model takes the held currents, because its agreement with the transistor probe was best that way (note on the model's pump charge gain), so its bandwidth rows do not carry this excess. Setting the calibration constant G from the measured near_lock_gain needs the model to carry the same gain.
+Note that small_phase_gain at code 1 is sensitive. The 5 degree step there is a charge of 0.8 fC, close to the charge from the switch edges, and the same sizes gave 0.75 and 0.96 at ff when only the junction areas of the reset inverter were rounded. Read its margin to 0.5 as thinner than the figure shows.
+
+The kept detector has NAND3 series n of 2.52 um, a reset NAND2 with series n of 1.0 um and stronger output inverters. It brings the slope to 1.03 at every corner with a more robust small-phase gain (0.98 to 1.00), at the cost of a larger gain error at ss (7.17 %), and its figures are in the note on the detector and pump linear near lock.

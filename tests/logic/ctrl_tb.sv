@@ -177,7 +177,7 @@ module ctrl_tb;
       cases++;
       read(3'd4, dc);
       read(3'd5, value);
-      check(value == ($signed(dc) < 8 ? 31 : ((1840 + $signed(dc)) / (2 * $signed(dc)))),
+      check(value == ($signed(dc) < 8 ? 31 : ((2 * dut.steps.calculator.GAIN + $signed(dc)) / (2 * $signed(dc)))),
             $sformatf("N = %0d pump code %0d from dc %0d", n, value, $signed(dc)));
     end
 

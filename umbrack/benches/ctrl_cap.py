@@ -11,7 +11,7 @@ C_TOTAL = 1.47e-12
 
 
 def deck(vdd, control):
-    """Return pump, ladder and ring on ctrl, with ctrl driven by a small-signal source."""
+    """Return pump and ring on ctrl, with ctrl driven by a small-signal source."""
     return f"""
 vdd vdd 0 {{vdd}}
 vctrl ctrl 0 dc {control} ac 1
@@ -25,19 +25,14 @@ vc1 c1 0 0
 vc2 c2 0 0
 vc3 c3 0 0
 vc4 c4 0 {vdd}
-vcal cal 0 0
-vt0 t0 0 0
-vt1 t1 0 0
 vb0 b0 0 {vdd}
 vb1 b1 0 0
 vb2 b2 0 0
 vb3 b3 0 0
 vbyp bias_bypass 0 0
 ipump ib_pump 0 10u
-iladder ib_ladder 0 10u
 iring ib_ring 0 40u
 xpump vdd 0 up upb dn dnb loop_en c0 c1 c2 c3 c4 ib_pump ctrl pump
-xladder vdd 0 cal t0 t1 ib_ladder ctrl ladder
 xring vdd 0 ctrl b0 b1 b2 b3 ib_ring bias_bypass osc ring
 cw_ctrl ctrl 0 20f
 .control
@@ -56,7 +51,7 @@ def main(argv):
     caps = []
     for control in CONTROLS:
         print(f"ctrl load at {control} V", flush=True)
-        figures, _ = spice.run(f"ctrl_cap_{int(control * 100)}", deck(vdd, control), ["pump", "ladder", "ring"])
+        figures, _ = spice.run(f"ctrl_cap_{int(control * 100)}", deck(vdd, control), ["pump", "ring"])
         if "cap" not in figures or math.isnan(figures["cap"]):
             raise spice.SimulationError(f"no capacitance measured at ctrl = {control} V")
         caps.append(figures["cap"])

@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import sys
 
 import numpy as np
 
@@ -11,19 +12,19 @@ from umbrack import measure, spice
 # Each run presets vctl near its case's balance point and the averaging nodes at
 # mid-supply, because a loop started with vctl at the rail spends most of its run
 # slewing. Mismatch and corners move every case's balance by nearly the same amount
-# (within 0.03 V over ten samples and three corners), so the first case starts from
+# (within 0.04 V over ten samples and three corners), so the first case starts from
 # its tt balance and the others from theirs moved by the first one's settled offset.
 CASES = (
-    (1.0e9, 0.40, 0.995, 0.5e-6),
-    (1.0e9, 0.60, 0.870, 0.45e-6),
-    (0.5e9, 0.40, 1.052, 0.5e-6),
-    (0.5e9, 0.60, 0.798, 0.5e-6),
+    (1.0e9, 0.40, 1.231, 0.45e-6),
+    (1.0e9, 0.60, 1.067, 0.45e-6),
+    (0.5e9, 0.40, 1.305, 0.45e-6),
+    (0.5e9, 0.60, 0.994, 0.45e-6),
 )
 
 # A corner run starts its first case from the operating point instead, where vctl sits at
 # the rail, so that settle_ns keeps the corrector's start-up time. A sample prints only
 # the duty error and starts every case from its preset.
-STARTUP_LENGTH = 1.0e-6
+STARTUP_LENGTH = 0.8e-6
 
 # A case that still moves in its window is run again from its preset, this much longer
 RETRY = 0.3e-6
@@ -229,11 +230,53 @@ def main(argv):
 
 def run_case(folder, number, vdd, frequency, duty, preset, length, sample):
     """Run one case and return its judged result."""
-    record = folder / f"dcc_run{number}.dat"
+    return run_named(folder, f"dcc_run{number}", vdd, frequency, duty, preset, length, sample)
+
+
+def run_named(folder, name, vdd, frequency, duty, preset, length, sample):
+    """Run one deck of the given name and return its judged result."""
+    record = folder / f"{name}.dat"
     record.unlink(missing_ok=True)
-    spice.run(f"dcc_run{number}", deck(vdd, frequency, duty, preset, length, record.name, sample),
-              ["dcc", "clkbuf"])
+    spice.run(name, deck(vdd, frequency, duty, preset, length, record.name, sample), ["dcc", "clkbuf"])
     return judge_run(load_run(record, 3 if sample else 4, length), ((frequency, duty, length),), vdd)[0]
+
+
+def duty_error_at(frequency):
+    """Run the corrector and buffer at one input frequency (Hz) at the corner that the environment names, and return the largest duty error of either output in percent."""
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise ValueError(f"no input frequency {frequency!r} Hz to run the corrector at")
+    vdd = spice.corner()["vdd"]
+    header = spice.header()
+    if not header.is_file():
+        raise spice.SimulationError(f"the model header {header} is missing")
+
+    # Start from the first case's preset at this frequency, else from the operating point
+    matches = [case for case in CASES if case[0] == frequency]
+    if matches:
+        _, duty, preset, length = matches[0]
+    else:
+        duty, preset, length = CASES[0][1], None, STARTUP_LENGTH
+    name = f"dcc_at_{frequency / 1e6:.0f}mhz"
+    folder = spice.work_dir()
+    start = "from the operating point" if preset is None else f"vctl preset {preset:.3f} V"
+    print(f"dcc at {frequency / 1e9:g} GHz, input duty {100 * duty:g} % for {length * 1e6:g} us, {start}",
+          file=sys.stderr, flush=True)
+
+    # Give a loop that still moves one longer run, as the bench does
+    # Save no supply current, as for a mismatch sample, because no power is measured here
+    try:
+        result = run_named(folder, name, vdd, frequency, duty, preset, length, "single")
+        if result["toggles"] and not result["settled"]:
+            length += RETRY
+            print(f"dcc at {frequency / 1e9:g} GHz: not settled, run again for {length * 1e6:g} us",
+                  file=sys.stderr, flush=True)
+            result = run_named(folder, name, vdd, frequency, duty, preset, length, "single")
+    except (OSError, ValueError) as error:
+        raise spice.SimulationError(f"the corrector run at {frequency / 1e9:g} GHz gave no record: {error}")
+    print(f"dcc at {frequency / 1e9:g} GHz: clk_p {result['duty_p']:.3f} %, clk_n {result['duty_n']:.3f} %, "
+          f"vctl {result['vctl']:.3f} V, {'settled' if result['settled'] else 'NOT settled'}",
+          file=sys.stderr, flush=True)
+    return float(result["error"])
 
 
 def preset_offset(path, vectors, length, balance):

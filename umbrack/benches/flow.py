@@ -20,6 +20,8 @@ SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$")
 TIME_UNIT = re.compile(r"^\s*time 1(\S*)s\s*$")
 VIOLATION_TOTAL = re.compile(r"Number of violations = (\d+)\.?\s*$")
 VIOLATION_ENTRY = re.compile(r"^\s*violation type:", re.IGNORECASE)
+CROSSING = re.compile(r"^crossing (\S+) (\S+) endpoints (\d+) bounded (\d+) worst (\S+)$")
+CROSSINGS = (("ref_clk", "fb"), ("fb", "ref_clk"))
 
 
 def progress(text):
@@ -95,6 +97,46 @@ def worst_slacks(text):
     return found["max"], found["min"]
 
 
+def crossings(text):
+    """Return {(from, to): (endpoints, worst slack in ns)} for both clock crossings of a timing log."""
+    found = {}
+    for line in text.splitlines():
+        line = line.strip()
+        if not line.startswith("crossing "):
+            continue
+        match = CROSSING.match(line)
+        if not match:
+            raise ValueError(f"unreadable crossing line: {line!r}")
+        source, target, endpoints, bounded, worst = match.groups()
+        key = (source, target)
+        if key not in CROSSINGS:
+            raise ValueError(f"unexpected crossing {source} to {target}")
+        if key in found:
+            raise ValueError(f"two crossing lines for {source} to {target}")
+        endpoints, bounded = int(endpoints), int(bounded)
+        if endpoints == 0:
+            raise ValueError(f"no path from {source} to {target} is timed")
+        if bounded != endpoints:
+            raise ValueError(f"{endpoints - bounded} of {endpoints} paths from {source} to {target} "
+                             "have no path delay bound")
+        try:
+            slack = float(worst)
+        except ValueError:
+            raise ValueError(f"unreadable crossing line: {line!r}") from None
+        if not math.isfinite(slack):
+            raise ValueError(f"the crossing from {source} to {target} has no finite slack")
+        found[key] = (endpoints, slack)
+    for source, target in CROSSINGS:
+        if (source, target) not in found:
+            raise ValueError(f"no crossing line for {source} to {target}")
+    return found
+
+
+def worst_crossing(found):
+    """Return the least slack of the crossings."""
+    return min(slack for _, slack in found.values())
+
+
 def drc_report(path):
     """Return the router's DRC report, which is empty when it left no violation but must exist."""
     path = Path(path)
@@ -147,7 +189,7 @@ def flow_variables(folder, names):
 
 
 def corner_timing(folder, corner, library, results):
-    """Time the routed design with one corner's Liberty alone and return (setup, hold)."""
+    """Time the routed design with one corner's Liberty alone and return (setup, hold, crossings)."""
     env = dict(os.environ, TIMING_LIB=library, TIMING_ODB=str(results / "6_final.odb"),
                TIMING_SPEF=str(results / "6_final.spef"), TIMING_SDC=str(FLOW / "constraint.sdc"))
     for name in ("TIMING_ODB", "TIMING_SPEF"):
@@ -156,7 +198,8 @@ def corner_timing(folder, corner, library, results):
     command = ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", FLOW / "timing.tcl"]
     run_logged(command, folder, f"timing_{corner}.log", env)
     try:
-        return worst_slacks(read_report(folder / f"timing_{corner}.log"))
+        text = read_report(folder / f"timing_{corner}.log")
+        return (*worst_slacks(text), crossings(text))
     except ValueError as error:
         raise spice.SimulationError(f"{corner} corner timing: {error}; see {folder / f'timing_{corner}.log'}")
 
@@ -189,7 +232,10 @@ def main(argv):
             raise spice.SimulationError(f"expected one Liberty file for {corner}, got {library!r}")
         progress(f"timing the routed design at {corner} ({Path(library).name})")
         slacks[corner] = corner_timing(folder, corner, library, results)
-        progress(f"{corner}: setup {slacks[corner][0]:.4f} ns, hold {slacks[corner][1]:.4f} ns")
+        setup, hold, crossed = slacks[corner]
+        progress(f"{corner}: setup {setup:.4f} ns, hold {hold:.4f} ns")
+        for (source, target), (endpoints, slack) in crossed.items():
+            progress(f"{corner}: {endpoints} paths from {source} to {target}, least slack {slack:.4f} ns")
 
     # Count what the detailed router left
     report = Path(variables["REPORTS_DIR"]) / "5_route_drc.rpt"
@@ -202,6 +248,7 @@ def main(argv):
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ns = {slacks[corner][0]:.4f}")
         print(f"hold_slack_{corner}_ns = {slacks[corner][1]:.4f}")
+        print(f"crossing_slack_{corner}_ns = {worst_crossing(slacks[corner][2]):.4f}")
     print(f"route_violations = {violations}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     sys.stdout.flush()

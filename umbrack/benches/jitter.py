@@ -329,11 +329,9 @@ def ring_sources(noise, sensitivity, phases, kvco):
 def filter_noise(control, vdd):
     """Return the filter's open-loop noise density on ctrl (V^2/Hz) by .noise."""
     body = f"""
-vdd vdd 0 {{vdd}}
-vcal cal 0 0
 vlock lock 0 dc {control:.6f} ac 1
 rdc ctrl lock 1e12
-xlpf vdd 0 ctrl cal lpf
+xlpf 0 ctrl filter_mid lpf
 .options sparse
 .control
 set wr_vecnames
@@ -476,7 +474,7 @@ op
 
 def loop_values(vdd, band, code, control, controls, frequencies):
     """Return the model's loop at N = 32 after calibration, and the detector's reset pulse."""
-    r, c1, c2, _ = model_fit.filter_values(vdd, control)
+    r, c1, c2 = model_fit.filter_values(vdd, control)
     raw = model_fit.pump(vdd, control, code)
     up = np.polyfit(model_fit.CODES, [raw[f"i_up_{c}"] for c in model_fit.CODES], 1)
     dn = np.polyfit(model_fit.CODES, [-raw[f"i_dn_{c}"] for c in model_fit.CODES], 1)

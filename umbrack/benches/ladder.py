@@ -10,10 +10,14 @@ from umbrack import spice
 STEPS = (((0, 0), "mid"), ((0, 1), "a"), ((1, 0), "b"), ((0, 0), "mid"))
 WINDOW_NS = 1500
 TOLERANCE_MV = 2.0
-SETTLE_LIMIT_NS = 256
-# Ctrl hold check point and the pump's unit current
+CELLS = ["bias", "ladder", "lpf"]
+
+# Hold check point and the pump's unit current
 HOLD_V = 0.85
 PUMP_UNIT_NA = 1850
+
+# Pump and ring on ctrl, less the top wire (ctrl_cap bench, tt)
+LOAD_FF = 120
 
 
 def pwl(bits):
@@ -38,11 +42,14 @@ def build():
         f"vcal cal 0 {vdd}",
         "vt1 t1 0 " + pwl([code[0] for code, _ in STEPS]),
         "vt0 t0 0 " + pwl([code[1] for code, _ in STEPS]),
-        "xladder vdd 0 cal t0 t1 ib_ladder ctrl ladder",
-        "xlpf vdd 0 ctrl cal lpf",
+        "xladder vdd 0 cal t0 t1 ib_ladder mid ladder",
+        "xlpf 0 ctrl mid lpf",
+        "cw_mid mid 0 10f",
+        "cw_ctrl ctrl 0 20f",
+        f"cload ctrl 0 {LOAD_FF}f",
     ]
 
-    # Second copy held at ctrl by a source with the buffer off, for leakage
+    # Second copy with the buffer off, its output held by a source, for leakage
     lines += [
         "xbias2 vdd 0 en vdd vdd ib2 vdd bias",
         f"vhold hold 0 {HOLD_V}",
@@ -70,10 +77,10 @@ def build():
         'echo "supply_cal_ua = $&isupply"',
     ]
 
-    # Tap steps into the filter
+    # Tap steps into the filter, settling taken on ctrl
     control += [
         f"tran 0.2n {stop}n",
-        "wrdata ladder_settle.txt v(ctrl)",
+        "wrdata ladder_settle.txt v(ctrl) v(mid)",
     ]
     control.append(".endc")
     return "\n".join(lines + control)
@@ -81,13 +88,16 @@ def build():
 
 def settle_times(time, ctrl):
     """Return the settled level and settle time of each step after the first."""
+    time, ctrl = np.asarray(time, dtype=float), np.asarray(ctrl, dtype=float)
+    if time.shape != ctrl.shape or not (np.all(np.isfinite(time)) and np.all(np.isfinite(ctrl))):
+        raise spice.SimulationError("ladder transient is ragged or holds a value that is not a number")
     results = []
     for index in range(1, len(STEPS)):
         start = index * WINDOW_NS * 1e-9
         end = (index + 1) * WINDOW_NS * 1e-9
         window = (time >= start) & (time <= end)
-        if window.sum() < 10:
-            raise spice.SimulationError("ladder transient has no points in a step window")
+        if window.sum() < 10 or time[window][-1] < end - 0.01 * WINDOW_NS * 1e-9:
+            raise spice.SimulationError(f"ladder transient does not cover the step window after {start * 1e9:.0f} ns")
         final = ctrl[window][-1]
         outside = np.abs(ctrl[window] - final) > TOLERANCE_MV * 1e-3
         late = time[window][outside]
@@ -96,32 +106,42 @@ def settle_times(time, ctrl):
     return results
 
 
+def load_settle(path):
+    """Return time and ctrl from the bench's transient listing."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise spice.SimulationError(f"ladder transient {path} is missing or garbled: {error}")
+    if data.shape[1] < 2:
+        raise spice.SimulationError(f"ladder transient {path} has no ctrl column")
+    return data[:, 0], data[:, 1]
+
+
+def measure(tag):
+    """Run the bench deck and return its figures, the settle times included."""
+    figures, _ = spice.run(tag, build(), CELLS)
+    figures = {key: value for key, value in figures.items() if key.endswith(("_v", "_mv", "_na", "_ua"))}
+    for previous, tap, final, settle in settle_times(*load_settle(spice.work_dir() / "ladder_settle.txt")):
+        figures[f"ctrl_{tap}_after_{previous}_v"] = final
+        figures[f"settle_{previous}_{tap}_ns"] = settle
+    return figures
+
+
 def main(argv=None):
     name = spice.select_corner(argv, "python3 -m umbrack.benches.ladder")
 
     # Run the bench
     print(f"ladder bench at {name}", file=sys.stderr, flush=True)
-    figures, _ = spice.run(f"ladder_{name}", build(), ["bias", "ladder", "lpf"])
+    figures = measure(f"ladder_{name}")
     for key, value in figures.items():
-        if key.endswith(("_v", "_mv", "_na", "_ua")):
-            print(f"{key} = {value:.4g}", flush=True)
-
-    # Measure settling from each tap to the next
-    data = np.loadtxt(spice.work_dir() / "ladder_settle.txt")
-    failures = []
-    for previous, tap, final, settle in settle_times(data[:, 0], data[:, 1]):
-        print(f"ctrl_{tap}_after_{previous}_v = {final:.4f}", flush=True)
-        print(f"settle_{previous}_{tap}_ns = {settle:.1f}", flush=True)
-        if settle > SETTLE_LIMIT_NS:
-            failures.append(f"{previous} to {tap} settles in {settle:.0f} ns")
+        print(f"{key} = {value:.4g}", flush=True)
 
     # Check the hold leakage against the pump unit
     leak = abs(figures.get("ctrl_leak_na", float("inf")))
-    if leak > PUMP_UNIT_NA / 100:
-        failures.append(f"ctrl leakage {leak:.1f} nA with the buffer off")
-    for message in failures:
-        print(f"fail: {message}", file=sys.stderr, flush=True)
-    return 1 if failures else 0
+    if not leak <= PUMP_UNIT_NA / 100:
+        print(f"fail: ctrl leakage {leak:.1f} nA with the buffer off", file=sys.stderr, flush=True)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -8,6 +8,8 @@ import resource
 import subprocess
 import sys
 from contextlib import contextmanager
+from functools import lru_cache
+from pathlib import Path
 
 from umbrack import spice
 
@@ -16,7 +18,7 @@ TESTBENCHES = spice.ROOT / "tests" / "logic"
 F_REF = 31.25e6
 T_REF = 1.0 / F_REF
 TARGET_COUNT = 32
-GAIN = 920
+TAP_CYCLES = 128
 LEAST_DIFFERENCE = 8
 FB_MODES = {0: "held low", 1: "held high", 2: "running"}
 
@@ -35,7 +37,14 @@ BAND_FAIL_STOP = 19e-6
 AUTO_RESTART = 0x05
 ENABLE_ONLY = 0x01
 
+# Middle of the tap B count of a start at N = 16, after enable
+TAP_B_COUNT_AT = 13.6e-6
+
+# Band 15 this much faster than the target at tap A
+FAST_AT_TAP_A = 1.25
+
 RESET_FIGURE = re.compile(r"^reset_tb: fb (.+): unknown_bits = (\d+)\s*$")
+GAIN_PARAMETER = re.compile(r"^\s*parameter\s+int\s+GAIN\s*=\s*(\d+)\s*,?\s*$", re.MULTILINE)
 
 
 # Reset test
@@ -117,11 +126,21 @@ def signed_byte(value):
     return value - 256 if value > 127 else value
 
 
-def expected_pump_code(dc):
+@lru_cache(maxsize=None)
+def rtl_gain(path=RTL / "pump_code.sv"):
+    """Return the calibration constant G of the controller's pump code."""
+    found = GAIN_PARAMETER.findall(Path(path).read_text())
+    if len(found) != 1:
+        raise ValueError(f"expected one GAIN parameter in {path}, found {len(found)}")
+    return int(found[0])
+
+
+def expected_pump_code(dc, gain=None):
     """Return the pump code that calibration must choose for a count difference dc."""
+    gain = rtl_gain() if gain is None else gain
     if dc < LEAST_DIFFERENCE:
         return 31
-    code = (2 * GAIN + dc) // (2 * dc)
+    code = (2 * gain + dc) // (2 * dc)
     return min(max(code, 1), 31)
 
 
@@ -167,6 +186,35 @@ def changes(outputs, signal, start, stop):
     if signal not in outputs:
         raise ValueError(f"no output {signal!r} in the run")
     return [(time, value) for time, value in outputs[signal] if start <= time < stop]
+
+
+def high_spans(outputs, signal, start, stop):
+    """Return (rise, fall) of each stretch in which an output went high and low again within [start, stop)."""
+    spans = []
+    rise = None
+    for time, value in changes(outputs, signal, start, stop):
+        if value == 1 and rise is None:
+            rise = time
+        elif value != 1 and rise is not None:
+            spans.append((rise, time))
+            rise = None
+    return spans
+
+
+def tap_count(fb_edges, span, settle=12, tail=8):
+    """Return the fb count over 128 reference cycles that the fb rate within a tap span gives.
+
+    The first cycles of the span settle the ladder and the last ones hand the
+    count back, so only the stretch between them is timed.
+    """
+    rise, fall = span
+    start, stop = rise + settle * T_REF, fall - tail * T_REF
+    if stop - start < TAP_CYCLES / 2 * T_REF:
+        raise ValueError(f"tap span of {(fall - rise) / T_REF:.0f} cycles is too short to time fb")
+    edges = [edge for edge in fb_edges if start <= edge < stop]
+    if len(edges) < 2:
+        raise ValueError(f"too few fb edges between {start:g} and {stop:g} s")
+    return TAP_CYCLES * T_REF * (len(edges) - 1) / (edges[-1] - edges[0])
 
 
 # Cases
@@ -318,6 +366,71 @@ def case_divide(run, fit):
     return case
 
 
+def case_divide_tap_b(run, fit):
+    """A write of N = 32 during the tap B count of a start at 16 restarts the calibration.
+
+    The start at 16 never reaches close, so dc and pump must still hold their
+    reset values after the write, and the dc read after the new lock must match
+    the fb rate of the new tap spans.
+    """
+    case = Case("divide_tap_b")
+    old, new = 16, 32
+    write_at = ENABLE_AT + TAP_B_COUNT_AT
+    stop = write_at + COLD_STOP
+    held_at = write_at + 1e-6
+    reads = (polls(run.model, stop) + [(held_at, GAIN_REGISTER), (held_at + 0.1e-6, PUMP)]
+             + final_reads(stop))
+    _, bands = band_choices(fit.band_mid_hz, old * F_REF)
+    result = run(fit, bands, name=case.name, n=old, stop=stop, reads=reads, ctrl_value=ENABLE_ONLY,
+                 writes=[(write_at, DIVIDE, new)])
+    reads = result.reads
+    outputs = result.outputs
+    check_tap_a(case, result)
+
+    # Check that the write lands in the tap B count
+    rise = max((time for time, value in changes(outputs, "t1", 0.0, write_at) if value == 1), default=None)
+    into = (write_at - rise) / T_REF if rise is not None else math.nan
+    case.expect(result.value("t1", write_at) == 1 and 12 <= into <= 8 + TAP_CYCLES,
+                f"write of {new} lands {into:.0f} cycles after tap B was selected at N = {old}")
+
+    # Check that the interrupted calibration is dropped
+    soon = write_at + 6 * T_REF
+    case.expect(result.value("t1", soon) == 0 and result.value("band", soon) == 0 and result.value("cal", soon) == 1,
+                "tap B, band and calibration return to power-up within 6 cycles of the write")
+    case.expect(signed_byte(last_read(reads, GAIN_REGISTER, held_at + 0.5e-6)) == 0
+                and last_read(reads, PUMP, held_at + 0.5e-6) == 16,
+                "dc and pump keep their reset values after the write")
+
+    # Check that search, both taps and close run again
+    searched = [value for _, value in changes(outputs, "band", soon, stop)]
+    taps_a = high_spans(outputs, "t0", write_at, stop)
+    taps_b = high_spans(outputs, "t1", write_at, stop)
+    closes = [time for time, value in changes(outputs, "loop_en", 0.0, stop) if value == 1]
+    case.expect(searched[:1] == [8], f"band search starts again at band 8 (bands {searched[:6]})")
+    ran = (len(taps_a) == 1 and len(taps_b) == 1 and taps_a[0][1] <= taps_b[0][0] and len(closes) == 1
+           and closes[0] > taps_b[0][1])
+    case.expect(ran, f"one tap A and one tap B after the write, then one close "
+                     f"({len(taps_a)} tap A, {len(taps_b)} tap B, {len(closes)} closes)")
+    if closes:
+        busy = reads_of(reads, STATUS, soon, closes[0])
+        case.expect(bool(busy) and all(status_bit(data, "busy") and not status_bit(data, "locked")
+                                       for _, data in busy),
+                    "busy and not locked from the write to the close")
+
+    # Check the new calibration's read-back
+    check_cold_start(case, result, fit.band_mid_hz, new, write_at, stop)
+    case.expect(result.value("p", stop) == new // 2 and result.value("s", stop) == new % 2, f"divider set to {new}")
+    if ran:
+        dc = signed_byte(last_read(reads, GAIN_REGISTER, stop))
+        counts = [tap_count(result.fb_edges, span) for span in (taps_a[0], taps_b[0])]
+        earlier = [tap_count(result.fb_edges, span) for span in high_spans(outputs, "t0", 0.0, write_at)]
+        case.expect(abs(dc - (counts[1] - counts[0])) <= 2,
+                    f"dc {dc} from the new taps' fb rate {counts[1] - counts[0]:.1f} "
+                    f"(counts {counts[0]:.1f} and {counts[1]:.1f} at N = {new}, "
+                    f"tap A at N = {old} {' '.join(f'{count:.1f}' for count in earlier) or 'not seen'})")
+    return case
+
+
 def case_cal_fail(run, fit):
     case = Case("cal_fail")
     stop = 19e-6
@@ -334,12 +447,9 @@ def case_cal_fail(run, fit):
     return case
 
 
-def case_band_fail(run, fit):
-    case = Case("band_fail")
-    stop = BAND_FAIL_STOP
-    scale = 0.7 * 32 * F_REF / max(fit.band_mid_hz)
-    result = run(fit, name=case.name, n=32, stop=stop, ring_scale=scale,
-                 reads=polls(run.model, stop) + final_reads(stop))
+def check_band_fail(case, result, scale, band, stop):
+    """Check that a start ends in band_fail after both tap counts, stopped with the pump off in an end band."""
+    check_tap_a(case, result)
     reads = result.reads
     failed = status_seen(reads, "band_fail")
     case.expect(failed is not None, f"band_fail set with the ring at {scale:.3f} of its speed")
@@ -352,7 +462,34 @@ def case_band_fail(run, fit):
         case.expect(not any(changes(result.outputs, signal, failed, stop) for signal in ("band", "t0", "t1")),
                     "sequence stopped")
     case.expect(result.value("loop_en", stop) == 0, "pump off")
-    case.expect(last_read(reads, BAND, stop) == 0, "band 0 kept")
+    case.expect(last_read(reads, BAND, stop) == band, f"band {band} kept")
+
+
+def case_band_fail(run, fit):
+    case = Case("band_fail")
+    stop = BAND_FAIL_STOP
+    scale = 0.7 * 32 * F_REF / max(fit.band_mid_hz)
+    result = run(fit, {0}, name=case.name, n=32, stop=stop, ring_scale=scale,
+                 reads=polls(run.model, stop) + final_reads(stop))
+    check_band_fail(case, result, scale, 0, stop)
+    return case
+
+
+def case_band_fail_fast(run, fit):
+    """Band 15 still too fast at tap A for N = 16 ends in band_fail."""
+    case = Case("band_fail_fast")
+    n = 16
+    stop = BAND_FAIL_STOP
+    target = n * F_REF
+    scale = FAST_AT_TAP_A * target / fit.frequency(15, fit.tap_a)
+    counts = [TAP_CYCLES * fit.frequency(15, control, scale) / target for control in (fit.tap_a, fit.tap_b)]
+    print(f"logic: {case.name}: ring at {scale:.3f} of its speed, "
+          f"band 15 counts {counts[0]:.1f} at tap A and {counts[1]:.1f} at tap B", file=sys.stderr, flush=True)
+    result = run(fit, {15}, name=case.name, n=n, stop=stop, ring_scale=scale,
+                 reads=polls(run.model, stop) + final_reads(stop))
+    check_band_fail(case, result, scale, 15, stop)
+    case.expect(not any(value == 1 for _, value in changes(result.outputs, "loop_en", 0.0, stop)),
+                "loop never closed")
     return case
 
 
@@ -530,8 +667,8 @@ def case_bias_bypass(run, base):
 
 
 # Run the ff case first, so that a fit that fails at ff stops the bench before the long cases
-CASES = ("bias_bypass_ff", "cold16", "cold17", "cold32", "divide", "cal_fail", "band_fail", "band0_reach",
-         "slip", "never_locks", "phase_jump", "reset_enable")
+CASES = ("bias_bypass_ff", "cold16", "cold17", "cold32", "divide", "divide_tap_b", "cal_fail", "band_fail",
+         "band_fail_fast", "band0_reach", "slip", "never_locks", "phase_jump", "reset_enable")
 
 
 def model_cases(names):
@@ -549,8 +686,10 @@ def model_cases(names):
         "cold17": lambda: case_cold(run, fit, 17),
         "cold32": lambda: case_cold(run, fit, 32),
         "divide": lambda: case_divide(run, fit),
+        "divide_tap_b": lambda: case_divide_tap_b(run, fit),
         "cal_fail": lambda: case_cal_fail(run, fit),
         "band_fail": lambda: case_band_fail(run, fit),
+        "band_fail_fast": lambda: case_band_fail_fast(run, fit),
         "band0_reach": lambda: case_band0_reach(run, fit),
         "slip": lambda: case_slip(run, fit),
         "never_locks": lambda: case_never_locks(run, fit),

@@ -1,9 +1,11 @@
 """Closed-loop bench."""
 
 import argparse
+import re
 import resource
 import sys
 import time
+from pathlib import Path
 
 import numpy as np
 
@@ -18,7 +20,7 @@ P, S = N // 2, N % 2
 TARGET = N * F_REF
 STEP = 1e-9
 EDGE = 300e-12
-GAIN_CONSTANT = 920
+PUMP_CODE_RTL = spice.ROOT / "rtl" / "pump_code.sv"
 TAP_CYCLES = 128
 TRIM_FROM = 0.06e-6
 OPEN_STOP = 0.12e-6
@@ -36,15 +38,20 @@ MODEL_STOP = 2.0e-6
 MAX_STEP = 20e-12
 MODEL_MAX_STEP = 0.5e-9
 LOCK_CYCLES = 32
-PROBE = 100e-12
-# Move the reference +, -, -, + so that the probe leaves neither a frequency nor a phase step behind
-PROBE_OFFSETS = (0, PROBE, -PROBE, -PROBE, PROBE, 0, 0, 0, 0, 0, 0, 0, 0, 0)
+# Step the reference PROBE_STEP earlier in each of PROBE_RAMP cycles and hold it there. The loop's own
+# correction then outweighs each step, so a loop-gain error shows: in a linear loop with the tt values,
+# 1.25 times the gain moves fb - ref by about a third of a step, where the +-100 ps probe that came before
+# moved it by under a tenth.
+PROBE_STEP = 20e-12
+PROBE_RAMP = 4
+PROBE_CYCLES = 14
+PROBE_OFFSETS = tuple(PROBE_STEP * min(cycle, PROBE_RAMP) for cycle in range(PROBE_CYCLES))
 QUIET_CYCLES = 4
 # Half a ring period, so that a move of the detector's edge by a whole ring cycle fails the run
 IN_LOCK = 0.5e-9
 LEAST_GAIN = 0.5
 ALIGN = 1e-12
-ALIGN_RUNS = 6
+ZERO_LIMIT = 100e-12
 PUMP_UNIT = 1.85e-6
 SAMPLE_LEAD = 2e-9
 C1 = 51.0e-12
@@ -52,8 +59,16 @@ C_CTRL = 1.47e-12
 CONTROLS = (0.65, 1.05)
 CELLS = ["bias", "refrx", "pfd", "pump", "lpf", "ladder", "ring", "prescaler", "counter", "dcc", "clkbuf"]
 CORE = spice.ROOT / "spice" / "umbrack_core.spice"
-PFD_IDLE = dict(ra=0, rb=1, rc=0, ub=1, fa=0, fbd=1, fc=0, db=1, rst=1, rsta=0, rstd=1)
+PFD_IDLE = dict(ra=0, rb=1, rc=0, ub=1, fa=0, fbd=1, fc=0, db=1, ur=0, dr=0, rstd=1)
 MODEL_CELLS = ["bias", "refrx", "pfd", "pump", "lpf", "ladder"]
+
+
+def gain_constant(path=PUMP_CODE_RTL):
+    """Return the calibration constant G of the controller, as the pump code takes it from the RTL."""
+    found = re.findall(r"^\s*parameter\s+int\s+GAIN\s*=\s*(\d+)\s*,?\s*$", Path(path).read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise spice.SimulationError(f"expected one GAIN parameter in {path}, found {len(found)}")
+    return int(found[0])
 
 
 def levels(value, width, vdd):
@@ -119,8 +134,8 @@ vcal cal 0 {vdd}
 vt0 t0 0 0
 vt1 t1 0 0
 xbias vdd 0 en ib_pump ib_ring ib_ladder ib_dcc bias
-xladder vdd 0 cal t0 t1 ib_ladder ctrl ladder
-xlpf vdd 0 ctrl cal lpf
+xladder vdd 0 cal t0 t1 ib_ladder filter_mid ladder
+xlpf 0 ctrl filter_mid lpf
 vpump ib_pump_load 0 {vdd-0.7}
 rpump ib_pump ib_pump_load 1k
 vring ib_ring_load 0 {vdd-0.7}
@@ -176,7 +191,7 @@ def presets(vdd):
         difference = round((count[tap_b] - count[tap_a]) * TAP_CYCLES * T_REF / N)
         if difference < 8:
             raise spice.SimulationError(f"tap count difference {difference} would set cal_fail")
-        code = max(1, min(31, round(GAIN_CONSTANT / difference)))
+        code = max(1, min(31, (2 * gain_constant() + difference) // (2 * difference)))
         print(f"calibration count difference {difference}, pump code {code}", flush=True)
         return band, code, control, kvco, controls, frequencies
     raise spice.SimulationError(f"no band reaches {TARGET / 1e9} GHz between ctrl {controls[0]} and {controls[-1]} V")
@@ -236,7 +251,7 @@ def loop_deck(vdd, band, code, control, reference, stop, loop_on, tag, bias_gate
                 "c0 c1 c2 c3 c4 p0 p1 p2 p3 p4 s clk_p clk_n umbrack_core")
     body = f".include {CORE}\n" + core_sources(vdd, band, code, reference, loop_on, bias_gate)
     body += "cload_p clk_p 0 100f\ncload_n clk_n 0 100f\n" + instance + "\n"
-    body += f".ic v(xcore.ctrl)={control:.5f} v(xcore.xlpf.mid)={control:.5f}\n"
+    body += f".ic v(xcore.ctrl)={control:.5f} v(xcore.ctrl_mid)={control:.5f}\n"
     if bias_gate is not None:
         body += f".ic v(xcore.xring.pbf)={bias_gate:.7f}\n"
 
@@ -246,7 +261,7 @@ def loop_deck(vdd, band, code, control, reference, stop, loop_on, tag, bias_gate
         body += f".ic v(xcore.xdcc.vctl)={corrector:.5f} v(xcore.xdcc.fp)={vdd / 2:g} v(xcore.xdcc.fn)={vdd / 2:g}\n"
     if loop_on is None:
         body += pfd_idle("xcore.xpfd.", vdd)
-    vectors = ("v(xcore.ref) v(xcore.fb) v(xcore.ctrl) v(clk_p) i(vdd) v(xcore.xring.pbf) v(xcore.xlpf.mid) "
+    vectors = ("v(xcore.ref) v(xcore.fb) v(xcore.ctrl) v(clk_p) i(vdd) v(xcore.xring.pbf) v(xcore.ctrl_mid) "
                "v(xcore.osc) v(xcore.xdcc.vctl)")
     body += f".option method=trap\n.control\noption numdgt=9\nsave {vectors.replace('i(vdd)', 'vdd#branch')}\n"
     body += f"tran 1p {stop:.6e} 0 {MAX_STEP:.3g}\nwrdata {tag}.txt {vectors}\nquit\n.endc\n"
@@ -317,7 +332,7 @@ def ring_model(fit, vdd):
                      gate_ratios=[1.0] * 6, tau_filter=1e-6, tau_bypass=1e-8, tau_bias=1e-9, pump_up=[0.0, 0.0],
                      pump_dn=[0.0, 0.0], pump_codes=[], pump_up_measured=[], pump_dn_measured=[], delay_up=0.3e-9,
                      delay_dn=0.3e-9, reset_pulse=0.3e-9, divider_delay=0.4e-9, r_ohm=12e3, c1_f=51e-12,
-                     c2_f=1.47e-12, r_switch=1e9, ladder_g=1e-9, ladder_i_max=1e-12)
+                     c2_f=1.47e-12, ladder_g=1e-9, ladder_i_max=1e-12)
 
 
 def model_deck(vdd, code, control, fit, ring_load, delay, stop, tag):
@@ -344,9 +359,10 @@ cw_upb upb 0 3f
 cw_dn dn 0 3f
 cw_dnb dnb 0 3f
 xpump vdd 0 up upb dn dnb loop_en c0 c1 c2 c3 c4 ib_pump ctrl pump
-xlpf vdd 0 ctrl cal lpf
-xladder vdd 0 cal t0 t1 ib_ladder ctrl ladder
+xlpf 0 ctrl filter_mid lpf
+xladder vdd 0 cal t0 t1 ib_ladder filter_mid ladder
 cw_ctrl ctrl 0 20f
+cw_ctrl_mid filter_mid 0 10f
 cring_ctrl ctrl 0 {ring_load:.4e}
 nring ctrl b0 b1 b2 b3 vdd bias_bypass cal t0 t1 p0 p1 p2 p3 p4 s osc ring_x ring_y ring_gate ring_freq ringmodel
 .model ringmodel umbrack_ring {parameters}
@@ -355,7 +371,7 @@ asense [osc] [clk] sense
 xdivider clk p0_d p1_d p2_d p3_d p4_d s_d fb_d model_divider
 adrive_fb [fb_d] [fb] drive
 cw_fb fb 0 10f
-.ic v(ctrl)={control:.5f} v(xlpf.mid)={control:.5f} v(ring_x)=0 v(ring_y)=-1 v(ring_gate)=1
+.ic v(ctrl)={control:.5f} v(filter_mid)={control:.5f} v(ring_x)=0 v(ring_y)=-1 v(ring_gate)=1
 {pfd_idle("xpfd.", vdd)}.option method=trap
 .control
 pre_osdi ring.osdi
@@ -504,37 +520,24 @@ def corner_blocks(vdd, code, opened, divider_delay):
     """Fit the loop model's pump, detector and filter at the corner, and return them with the zero-charge offset."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     blocks = ring_model(opened["fitted"], vdd)
-    raw = model_fit.pump(vdd, opened["control"], code)
+    raw = model_fit.pump(vdd, opened["control"], (code,))
     up = [raw[f"i_up_{c}"] for c in model_fit.CODES]
     dn = [-raw[f"i_dn_{c}"] for c in model_fit.CODES]
     blocks.pump_up = [float(x) for x in np.polyfit(model_fit.CODES, up, 1)[::-1]]
     blocks.pump_dn = [float(x) for x in np.polyfit(model_fit.CODES, dn, 1)[::-1]]
     blocks.delay_up, blocks.delay_dn, blocks.reset_pulse = raw["up_delay"], raw["dn_delay"], raw["reset_pulse"]
-    blocks.pump_charge_ratio, blocks.pump_offset_a = model_fit.charge_fit(raw, blocks.pump_up, blocks.pump_dn,
-                                                                   blocks.reset_pulse, code)
-    blocks.r_ohm, blocks.c1_f, blocks.c2_f, _ = model_fit.filter_values(vdd, opened["control"])
+    blocks.pump_charge_ratio, blocks.pump_offset_a, zero = model_fit.charge_fit(
+        raw, blocks.pump_up, blocks.pump_dn, blocks.reset_pulse, code, blocks.delay_dn - blocks.delay_up)
+    blocks.lock_point_s = zero
+    blocks.r_ohm, blocks.c1_f, blocks.c2_f = model_fit.filter_values(vdd, opened["control"])
     blocks.divider_delay = divider_delay
 
-    # Take the detector and pump's own zero-charge offset as the offset the probe starts at
-    charges = [raw["charge_early"], raw["charge_on_time"], raw["charge_late"]]
-    zero, _ = measure.zero_charge_offset([-PROBE, 0.0, PROBE], charges)
-    if abs(zero) > PROBE:
-        raise spice.SimulationError(f"the pump's zero-charge offset {zero * 1e12:.1f} ps lies beyond the probe")
+    # Take the detector and pump's own lock point as the offset the probe starts at
+    if abs(zero) > ZERO_LIMIT:
+        raise spice.SimulationError(f"the pump's zero-charge offset {zero * 1e12:.1f} ps lies beyond "
+                                    f"{ZERO_LIMIT * 1e12:.0f} ps")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     return blocks, zero, cpu
-
-
-def missed_cycles(model_edges, transistor_edges, frequency):
-    """Return the whole ring cycles by which the model's first fb edge lags the transistor run's."""
-    model_edges = np.asarray(model_edges, dtype=float)
-    transistor_edges = np.asarray(transistor_edges, dtype=float)
-    if len(model_edges) == 0 or len(transistor_edges) == 0:
-        raise ValueError("a run gave no fb edge")
-    if not (np.isfinite(model_edges[0]) and np.isfinite(transistor_edges[0])):
-        raise ValueError("a first fb edge is not finite")
-    if not (np.isfinite(frequency) and frequency > 0):
-        raise ValueError(f"the ring frequency must be positive, got {frequency}")
-    return int(round((model_edges[0] - transistor_edges[0]) * frequency))
 
 
 def model_comparison(vdd, code, band, opened, blocks):
@@ -548,46 +551,29 @@ def model_comparison(vdd, code, band, opened, blocks):
     transistor = analysis.phase_errors(ref_edges, fb_edges, T_REF)
 
     # Start the model's ring and count so that its first fb edge falls on the transistor run's
-    frequency = blocks.frequency(band, opened["control"])
-    phase, count = run.first_fb(fb_edges[0], blocks.divider_delay, frequency, N)
     stop = ref_edges[-1] + T_REF / 2
-    cpu = 0.0
-
-    # Move the count by the ring cycles that the first edge missed, then the phase by what is left. A ring
-    # that starts high within a step of its fall gives the bridge no rise, so the start rule can be one
-    # count out.
-    for attempt in range(ALIGN_RUNS):
-        model_ref, model_fb, run_cpu = run.run_open(blocks, "loop_compare", ref_edges, stop, opened["control"],
-                                                    phase, N, band, code, count)
-        cpu += run_cpu
-        try:
-            missed = missed_cycles(model_fb, fb_edges, frequency)
-        except ValueError as error:
-            raise spice.SimulationError(f"model comparison: {error}")
-        lag = model_fb[0] - fb_edges[0]
-        print(f"model's first fb edge {lag * 1e12:+.1f} ps from the transistor run's, start count {count}",
-              flush=True)
-        if missed != 0:
-            count = (count + missed) % 64
-        elif abs(lag) > ALIGN:
-            phase += 2 * np.pi * TARGET * lag
-        else:
-            break
-    else:
-        raise spice.SimulationError("the model comparison's first fb edge could not be put on the transistor run's")
+    model_ref, model_fb, cpu = run.run_from_fb(blocks, "loop_compare", ref_edges, stop, opened["control"],
+                                               fb_edges[0], N, band, code)
+    if len(model_fb) == 0:
+        raise spice.SimulationError("model comparison: the model gave no fb edge")
+    lag = model_fb[0] - fb_edges[0]
+    print(f"model's first fb edge {lag * 1e12:+.2f} ps from the transistor run's", flush=True)
+    if abs(lag) > ALIGN:
+        raise spice.SimulationError(f"the model's first fb edge lies {lag * 1e12:+.2f} ps from the transistor "
+                                    f"run's, beyond {ALIGN * 1e12:.0f} ps")
 
     modelled = analysis.phase_errors(model_ref, model_fb, T_REF)
     for index, (a, b) in enumerate(zip(transistor, modelled)):
         print(f"cycle {index:2d}: fb - ref transistor {a * 1e12:8.1f} ps, model {b * 1e12:8.1f} ps", flush=True)
-    error = analysis.agreement_pct(modelled[:len(transistor)], transistor, PROBE)
+    error = analysis.agreement_pct(modelled[:len(transistor)], transistor, PROBE_STEP)
     total = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    print(f"model against transistors: largest difference {error:.1f} % of the {PROBE * 1e12:.0f} ps step; "
+    print(f"model against transistors: largest difference {error:.1f} % of the {PROBE_STEP * 1e12:.0f} ps step; "
           f"model run {cpu:.1f} s of CPU for {stop * 1e6:.3f} us, {total / 60:.2f} min in all", flush=True)
     return error, total
 
 
 def probe_lock(vdd, band, code, kvco, opened, settled_offset):
-    """Run the whole transistor deck for a few cycles started in lock, with the reference moved by PROBE."""
+    """Run the whole transistor deck for a few cycles started in lock, with the reference moved by PROBE_OFFSETS."""
 
     # Find the first feedback edge of this deck with the reference held low, because the ring's
     # start from the operating point moves it by a nanosecond or more from the open-loop run's
@@ -654,7 +640,7 @@ def probe_lock(vdd, band, code, kvco, opened, settled_offset):
           f"{settled * 1e12:.2f} ps ({(settled - zero) * 1e12:+.2f} ps from zero net charge), "
           f"in lock {int(in_lock)}", flush=True)
     return dict(count_ok=all(count == N for count in counts), sign_ok=gain > LEAST_GAIN, in_lock=in_lock,
-                phase=zero, spur=spur, spur_offset=shift, spur_drift=drift, spur_settling=settled - zero,
+                phase=zero, slope=slope, spur=spur, spur_offset=shift, spur_drift=drift, spur_settling=settled - zero,
                 ripple=ripple, nbfm=nbfm, power=power,
                 ctrl=float(np.mean(np.interp(quiet, t, waves["ctrl"]))), cpu=cpu)
 
@@ -687,6 +673,8 @@ def main(argv):
 
         # Fit the model's blocks, then probe the transistor loop in lock from the zero-charge offset
         blocks, zero, fit_cpu = corner_blocks(vdd, code, opened, divider_delay)
+        blocks.notes = dict(control=opened["control"], band=band, code=code)
+        blocks.save(spice.work_dir() / "loop_model.json")
         probe = probe_lock(vdd, band, code, kvco, opened, zero)
         print(f"model settling locked {int(settled)}, transistor run in lock {int(probe['in_lock'])}, "
               f"counts right {int(probe['count_ok'])}, correction of the right sign {int(probe['sign_ok'])}",
@@ -702,9 +690,14 @@ def main(argv):
                        power_mw=probe["power"] * 1e3, ctrl_final_v=probe["ctrl"],
                        settling_cpu_minutes=model_cpu / 60, transistor_cpu_minutes=probe["cpu"] / 60)
 
-        # Run the loop model through the probe's cycles
+        # Run the loop model through the probe's cycles, and set the probe's charge slope beside the model's
         error, compare_cpu = model_comparison(vdd, code, band, opened, blocks)
-        figures.update(model_error_pct=error, model_cpu_minutes=(fit_cpu + compare_cpu) / 60)
+        held = blocks.charge_current(code)
+        print(f"charge slope: {probe['slope'] * 1e6:.2f} uA from the transistor probe, {blocks.charge_slope(code) * 1e6:.2f} "
+              f"uA in the model ({probe['slope'] / held:.3f} and {blocks.pump_charge_ratio:.3f} of the "
+              f"{held * 1e6:.2f} uA held current)", flush=True)
+        figures.update(model_error_pct=error, probe_charge_ratio=probe["slope"] / held,
+                       model_charge_ratio=blocks.pump_charge_ratio, model_cpu_minutes=(fit_cpu + compare_cpu) / 60)
 
     figures.update(kvco_mhz_per_v=kvco / 1e6, pump_code=code, band=band,
                    cpu_minutes=resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60)

@@ -38,19 +38,21 @@ def cold_start(fit, n, rtl, osdi, vvp, name=None, **stimuli):
     status = result.status(case.stop)
     figures.update({name: status[name] for name in ("cal_fail", "band_fail", "lock_timeout")} if status else {})
 
-    # Loop gain at the ctrl that the loop settled at
+    # Take the loop gain at the ctrl that the loop settled at, with the charge slope at the lock point
     control = result.ctrl_mean(case.stop - SETTLED, case.stop)
     kvco = fit.gain_hz_per_v(band, control, stimuli.get("ring_scale", 1.0), stimuli.get("gain_scale", 1.0))
-    icp = fit.charge_current(code)
-    bw, pm = analysis.bandwidth_and_margin(icp, fit.r_ohm, fit.c1_f, fit.c2_f, kvco, n, T_REF)
-    figures.update(ctrl_v=control, kvco_mhz_per_v=kvco / 1e6, icp_ua=icp * 1e6, bw_mhz=bw / 1e6, pm_deg=pm)
+    icp = fit.charge_slope(code)
+    pole = fit.control_pole(control)
+    bw, pm = analysis.bandwidth_and_margin(icp, fit.r_ohm, fit.c1_f, fit.c2_f, kvco, n, T_REF, pole)
+    figures.update(ctrl_v=control, kvco_mhz_per_v=kvco / 1e6, icp_ua=icp * 1e6, pole_mhz=pole / 1e6,
+                   bw_mhz=bw / 1e6, pm_deg=pm)
     return result, figures
 
 
 def from_vdd(fit, n, band, code):
     """Return the time from which a loop closed with ctrl at vdd holds its phase error, and the CPU seconds."""
     edges = T_REF / 2 + T_REF * np.arange(int(RECOVERY / T_REF))
-    ref, fb, cpu = run.run_open(fit, "ctrl_at_vdd", edges, RECOVERY, fit.vdd, 0.0, n, band, code)
+    ref, fb, cpu = run.run_open(fit, "ctrl_at_vdd", edges, RECOVERY, fit.vdd, n, band, code)
     errors = analysis.phase_errors(ref, fb, T_REF)
     settled = analysis.settled_from(ref, errors, LOCK_TOLERANCE)
     return (math.inf if settled is None else settled), cpu
@@ -59,7 +61,8 @@ def from_vdd(fit, n, band, code):
 def report(figures):
     text = (f"N {figures['n']:2d}: band {figures['band']:2d}, dc {figures['dc']}, code {figures['code']:2d}, "
             f"ctrl {figures['ctrl_v']:.3f} V, K_vco {figures['kvco_mhz_per_v']:.0f} MHz/V, "
-            f"I_cp {figures['icp_ua']:.1f} uA, f_ugb {figures['bw_mhz']:.3f} MHz, PM {figures['pm_deg']:.1f} deg, "
+            f"charge slope {figures['icp_ua']:.1f} uA, pole {figures['pole_mhz']:.1f} MHz, "
+            f"f_ugb {figures['bw_mhz']:.3f} MHz, PM {figures['pm_deg']:.1f} deg, "
             f"lock {figures['lock_us']:.2f} us, {figures['cpu_s']:.1f} s of CPU")
     progress(text)
 
@@ -119,6 +122,9 @@ def main(argv):
         ctrl_at_vdd_lock_us=recovery * 1e6,
         bias_filter_slow_ratio=ratio,
         pump_unit_ua=(fit.pump_up[1] + fit.pump_dn[1]) / 2 * 1e6,
+        charge_ratio=fit.pump_charge_ratio,
+        lock_point_ps=fit.lock_point_s * 1e12,
+        control_pole_min_mhz=min(row["pole_mhz"] for row in rows),
         fit_cpu_minutes=fit.cpu_s / 60,
         runs_cpu_minutes=(sum(row["cpu_s"] for row in rows) + recovery_cpu) / 60,
         cpu_minutes=resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60,

@@ -280,4 +280,11 @@ def main(argv):
     figures = evaluate(raw, vdd, sample)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+
+    # Replica amplifier and dummy buffer loops
+    # Import here, because pump_amp imports this module.
+    if not sample:
+        from umbrack.benches import pump_amp
+        for name, value in pump_amp.figures(vdd).items():
+            print(f"{name} = {value:.4g}")
     return 0

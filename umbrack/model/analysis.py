@@ -113,32 +113,42 @@ def lock_time(start, ref_edges, errors, locked_samples, tolerance=100e-12):
     return max(phase, bit) - start
 
 
-def open_loop_gain(frequency, icp, r, c1, c2, kvco, n, t_ref):
-    """Return the open-loop gain of the charge-pump loop at a frequency, with the detector's sampling delay."""
+def open_loop_gain(frequency, icp, r, c1, c2, kvco, n, t_ref, pole=None):
+    """Return the open-loop gain of the charge-pump loop at a frequency, with the detector's sampling delay
+    and, when given, the ring's control pole (Hz)."""
     s = 2j * math.pi * frequency
     impedance = (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
-    return icp / (2 * math.pi) * impedance * 2 * math.pi * kvco / (s * n) * cmath.exp(-s * t_ref / 2)
+    gain = icp / (2 * math.pi) * impedance * 2 * math.pi * kvco / (s * n) * cmath.exp(-s * t_ref / 2)
+    if pole is not None:
+        gain /= 1 + s / (2 * math.pi * pole)
+    return gain
 
 
-def bandwidth_and_margin(icp, r, c1, c2, kvco, n, t_ref):
+def bandwidth_and_margin(icp, r, c1, c2, kvco, n, t_ref, pole=None):
     """Return the unity-gain frequency (Hz) and phase margin (degrees) of the open loop."""
-    for name, value in (("icp", icp), ("r", r), ("c1", c1), ("c2", c2), ("kvco", kvco), ("n", n), ("t_ref", t_ref)):
+    values = [("icp", icp), ("r", r), ("c1", c1), ("c2", c2), ("kvco", kvco), ("n", n), ("t_ref", t_ref)]
+    if pole is not None:
+        values.append(("pole", pole))
+    for name, value in values:
         if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
             raise ValueError(f"{name} must be a positive finite number, got {value}")
+
+    def gain(f):
+        return open_loop_gain(f, icp, r, c1, c2, kvco, n, t_ref, pole)
     grid = np.logspace(3, math.log10(0.5 / t_ref), 2000)
-    magnitude = np.array([abs(open_loop_gain(f, icp, r, c1, c2, kvco, n, t_ref)) for f in grid])
+    magnitude = np.array([abs(gain(f)) for f in grid])
     above = np.flatnonzero(magnitude >= 1)
     if len(above) == 0 or above[-1] == len(grid) - 1:
         raise ValueError("the open-loop gain does not cross unity below half the reference frequency")
     low, high = grid[above[-1]], grid[above[-1] + 1]
     for _ in range(60):
         middle = math.sqrt(low * high)
-        if abs(open_loop_gain(middle, icp, r, c1, c2, kvco, n, t_ref)) >= 1:
+        if abs(gain(middle)) >= 1:
             low = middle
         else:
             high = middle
     crossing = math.sqrt(low * high)
-    phase = math.degrees(cmath.phase(open_loop_gain(crossing, icp, r, c1, c2, kvco, n, t_ref)))
+    phase = math.degrees(cmath.phase(gain(crossing)))
     margin = 180 + phase if phase <= 0 else phase - 180
     return crossing, margin
 

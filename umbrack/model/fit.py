@@ -30,7 +30,19 @@ LADDER_STEP = 50e-9
 LADDER_STOP = 1.05e-6
 DIVIDER_PERIOD = 1e-9
 DIVIDER_N = 32
-PROBE = 100e-12
+NEAR_LOCK = 20e-12
+# The detector's lock point lies early at every corner (-21 ps at tt, -50 ps at ss)
+CHARGE_SHIFTS = tuple(step * 1e-12 for step in (-100, -80, -60, -40, -20, 0, 20, 40))
+CHARGE_STEP = 10e-12
+CHARGE_IDLE_STEP = 100e-12
+CHARGE_BEFORE = 0.2e-9
+CHARGE_AFTER = 2.5e-9
+CHARGE_CODES = (16,)
+REF_EDGE = 300e-12
+POLE_LOW = 100e3
+POLE_HIGH = 1e9
+POLE_POINTS = 20
+POLE_FIT = 5e6
 AC_LOW = 1e3
 AC_HIGH = 100e6
 
@@ -74,11 +86,14 @@ class Fit:
     r_ohm: float
     c1_f: float
     c2_f: float
-    r_switch: float
     ladder_g: float
     ladder_i_max: float
     pump_charge_ratio: float = 1.0
     pump_offset_a: float = 0.0
+    lock_point_s: float = 0.0
+    pole_controls: list = field(default_factory=list)
+    pole_hz: list = field(default_factory=list)
+    pole_corner_hz: list = field(default_factory=list)
     cpu_s: float = 0.0
     notes: dict = field(default_factory=dict)
 
@@ -137,6 +152,17 @@ class Fit:
 
     def charge_current(self, code):
         return (self.pump_up_a(code) + self.pump_dn_a(code)) / 2
+
+    def charge_slope(self, code):
+        """Return the detector and pump's charge per second of phase error at their lock point."""
+        return self.pump_charge_ratio * self.charge_current(code)
+
+    # ring control pole
+    def control_pole(self, ctrl):
+        """Return the ring's control pole in Hz at a ctrl, between the measured points."""
+        if not self.pole_hz:
+            raise ValueError("the fit holds no control pole of the ring")
+        return float(np.interp(ctrl, self.pole_controls, self.pole_hz))
 
     def save(self, path):
         with open(path, "w") as out:
@@ -312,8 +338,82 @@ quit
         raise spice.SimulationError(f"ring bias filter corner {missing} was not measured")
 
 
+def control_transfer(vdd, controls, ib_ring):
+    """Return the transfer from ctrl to the ring's starving gates (vbn, vbp) at each ctrl, by AC at the operating point."""
+    body = f"""
+vdd vdd 0 {{vdd}}
+vctrl ctrl 0 dc {controls[0]} ac 1
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 0
+vbyp bias_bypass 0 0
+iring ib_ring 0 {ib_ring:.6e}
+xring vdd 0 ctrl b0 b1 b2 b3 ib_ring bias_bypass osc ring
+cw_osc osc 0 10f
+.control
+"""
+    for index, control in enumerate(controls):
+        body += (f"alter vctrl dc={control}\nac dec {POLE_POINTS} {POLE_LOW:.3g} {POLE_HIGH:.3g}\n"
+                 f"wrdata pole_{index}.txt v(xring.vbn) v(xring.vbp)\ndestroy all\n")
+    body += "quit\n.endc\n"
+    progress(f"ring control pole at ctrl " + ", ".join(f"{c:.3f}" for c in controls) + " V")
+    spice.run("fit_control_pole", body, ["ring"])
+    transfers = []
+    for index in range(len(controls)):
+        path = spice.work_dir() / f"pole_{index}.txt"
+        try:
+            data = np.loadtxt(path, ndmin=2)
+        except (OSError, ValueError) as error:
+            raise spice.SimulationError(f"control pole run wrote no usable {path.name}: {error}") from None
+        if data.shape[1] != 6:
+            raise spice.SimulationError(f"{path.name} holds {data.shape[1]} columns, expected 6")
+        transfers.append((data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 4] + 1j * data[:, 5]))
+    return transfers
+
+
+def fit_control_pole(frequency, vbn, vbp, at=None):
+    """Return the single pole that gives the ring's current the measured phase lag at `at`, and the -3 dB frequency.
+
+    Each starving gate sets one edge of every stage, so the ring's current follows the mean of the two
+    transfers, each taken against its own low-frequency value.
+    """
+    at = at or POLE_FIT
+    frequency = np.asarray(frequency, dtype=float)
+    vbn = np.asarray(vbn, dtype=complex)
+    vbp = np.asarray(vbp, dtype=complex)
+    if frequency.ndim != 1 or len(frequency) < 3 or vbn.shape != frequency.shape or vbp.shape != frequency.shape:
+        raise ValueError("the control pole needs equal runs of at least 3 frequencies")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(vbn)) and np.all(np.isfinite(vbp))):
+        raise ValueError("the control pole's transfer is not finite")
+    if np.any(np.diff(frequency) <= 0) or not frequency[0] <= at / 10 or not at < frequency[-1]:
+        raise ValueError(f"the frequencies must rise from below {at / 10:.3g} Hz to above {at:.3g} Hz")
+    if vbn[0].real == 0 or vbp[0].real == 0:
+        raise ValueError("a starving gate does not follow ctrl")
+
+    # Scale each by its real low-frequency value, which keeps the phase that the lowest frequency already has
+    transfer = (vbn / vbn[0].real + vbp / vbp[0].real) / 2
+    lag = -np.unwrap(np.angle(transfer))
+    lag_at = float(np.interp(math.log(at), np.log(frequency), lag))
+    if not 0 < lag_at < math.pi / 2:
+        raise ValueError(f"the ring's current lags ctrl by {math.degrees(lag_at):.2f} degrees at {at:.3g} Hz")
+
+    # Interpolate tan(lag) / f, which a single pole holds constant
+    inside = lag < math.pi / 2
+    slope = np.tan(np.where(inside, lag, 0)) / frequency
+    pole = 1 / float(np.interp(math.log(at), np.log(frequency[inside]), slope[inside]))
+    below = np.flatnonzero(np.abs(transfer) < 1 / math.sqrt(2))
+    if len(below) == 0:
+        corner = math.inf
+    else:
+        i = below[0]
+        corner = float(np.exp(np.interp(-1 / math.sqrt(2), -np.abs(transfer[i - 1:i + 1]),
+                                        np.log(frequency[i - 1:i + 1]))))
+    return pole, corner
+
+
 def ladder(vdd):
-    """Return the ladder taps, the buffer's fit into the whole filter, and the bias start time."""
+    """Return the ladder taps, the buffer's step into the filter's mid node, and the bias start time."""
     body = f"""
 vdd vdd 0 {{vdd}}
 ven en 0 pulse({{vdd}} {{vdd}} 0 1n 1n 1 2)
@@ -321,12 +421,13 @@ vcal cal 0 {{vdd}}
 vt0 t0 0 pulse(0 0 0 1n 1n 1 2)
 vt1 t1 0 0
 xbias vdd 0 en ib_pump ib_ring ib_ladder ib_dcc bias
-xladder vdd 0 cal t0 t1 ib_ladder ctrl ladder
-xlpf vdd 0 ctrl cal lpf
+xladder vdd 0 cal t0 t1 ib_ladder filter_mid ladder
+xlpf 0 ctrl filter_mid lpf
 vbias_load bias_load 0 {{vdd-0.7}}
 rpump_load ib_pump bias_load 1k
 rdcc_load ib_dcc bias_load 1k
 cw_ctrl ctrl 0 20f
+cw_ctrl_mid filter_mid 0 10f
 vring_sense ib_ring ring_diode 0
 xring_diode ring_diode ring_diode vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .option method=trap
@@ -337,11 +438,11 @@ option numdgt=9
         body += f"alter vt0 dc={t0}\nalter vt1 dc={t1}\nop\necho \"tap_{name} = $&v(ctrl)\"\n"
     body += "let ib_ring = abs(i(vring_sense))\necho \"ib_ring = $&ib_ring\"\n"
 
-    # Step from the mid tap to tap A with the whole filter hanging on ctrl
+    # Step from the mid tap to tap A, the buffer driving the filter's mid node
     body += f"""alter vt1 dc=0
 alter @vt0[pulse] = [ 0 {vdd} {LADDER_STEP} 100p 100p 1 2 ]
 tran 1n {LADDER_STOP} 0 2n
-wrdata ladder_step.txt v(ctrl)
+wrdata ladder_step.txt v(filter_mid)
 destroy all
 alter @vt0[pulse] = [ 0 0 0 1n 1n 1 2 ]
 alter @ven[pulse] = [ 0 {vdd} 20n 1n 1n 1 2 ]
@@ -390,7 +491,7 @@ def bias_start(t, i):
     return max(reach - 20e-9, 1e-9), start - 20e-9
 
 
-def pump(vdd, mid, code_in_loop=16):
+def pump(vdd, mid, charge_codes=CHARGE_CODES):
     """Measure the pump currents per code, the detector's edge delays and the charge per cycle near lock."""
     half = T_REF / 2 - EDGE
     body = f"""
@@ -455,23 +556,94 @@ option numdgt=9
                if key not in figures]
     if missing:
         raise spice.SimulationError(f"pump fit lost {len(missing)} measurements, first {missing[0]}")
-    figures.update(pump_charge(vdd, mid, code_in_loop))
+    figures.update(pump_charge(vdd, mid, charge_codes))
     return figures
 
 
-def pump_charge(vdd, mid, code):
-    """Measure the pump's charge per cycle near lock into the filter, fb 100 ps early, on time and 100 ps late."""
+def edge_paths(vdd):
+    """Return the reference receiver and a copy of the counter's output stage in front of the detector.
 
-    # Let ctrl move on the transistor filter, as in the loop
-    half = T_REF / 2 - EDGE
-    sources = "\n".join(f"vc{bit} c{bit} 0 {level}" for bit, level in enumerate(bits(code, 5, vdd)))
+    ref_src and fb_src are ideal; ref and fb get the edges that the detector sees in the loop.
+    """
+    return f"""
+rref ref_src ref_in 50
+cpad ref_in 0 1p
+xrefrx vdd 0 ref_in ref refrx
+cw_ref ref 0 15f
+xfb_drive_p fbb fb_src vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xfb_drive_n fbb fb_src 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfb_out_p fb fbb vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xfb_out_n fb fbb 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+cw_fbb fbb 0 1f
+cw_fb fb 0 14f
+"""
+
+
+def path_skew(vdd):
+    """Return how much later the reference reaches the detector than fb, for edges at the same time."""
     body = f"""
 vdd vdd 0 {{vdd}}
+vref ref_src 0 pulse(0 {vdd} 2n {REF_EDGE} {REF_EDGE} {T_REF / 2 - REF_EDGE} {T_REF})
+vfb fb_src 0 pulse(0 {vdd} 2n {EDGE} {EDGE} {T_REF / 2 - EDGE} {T_REF})
+{edge_paths(vdd)}
+xpfd vdd 0 ref fb up upb dn dnb pfd
+cw_up up 0 3f
+cw_upb upb 0 3f
+cw_dn dn 0 3f
+cw_dnb dnb 0 3f
+.control
+option method=trap
+tran 1p 6n 0 5p
+meas tran skew trig v(fb) val={vdd / 2} rise=1 targ v(ref) val={vdd / 2} rise=1
+echo "skew = $&skew"
+quit
+.endc
+"""
+    figures, _ = spice.run("fit_path_skew", body, ["refrx", "pfd"])
+    if "skew" not in figures:
+        raise spice.SimulationError("the skew between the reference and fb paths was not measured")
+    return figures["skew"]
+
+
+def pump_charge(vdd, mid, codes):
+    """Measure the charge per cycle into the filter at each code, with fb shifted by each of CHARGE_SHIFTS.
+
+    The reference passes the receiver and fb a copy of the counter's output stage, because the detector's
+    lock point moves with the shape of its input edges. fb - ref is measured at the detector's inputs.
+    """
+
+    # Give fb one settling cycle on time, then one cycle at each shift, both at the detector
+    skew = path_skew(vdd)
+    half = T_REF / 2 - EDGE
+    sources = "\n".join(f"vc{bit} c{bit} 0 0" for bit in range(5))
+    start = 1.5e-9
+    fb_points = ["0 0"]
+    for cycle, shift in enumerate((0.0,) + CHARGE_SHIFTS):
+        rise = 2e-9 + cycle * T_REF + shift + skew
+        fb_points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {vdd}", f"{rise + EDGE + half:.6e} {vdd}",
+                      f"{rise + 2 * EDGE + half:.6e} 0"]
+
+    # Hold the step to CHARGE_STEP only around the edges. A bench source with a point every CHARGE_STEP
+    # there sets breakpoints, and the rest of each cycle runs at CHARGE_IDLE_STEP. A 50 ps step over the
+    # whole cycle moved the lock point by 12 ps, and 10 ps over the whole cycle cost twice the CPU.
+    grid = ["0 0"]
+    for cycle in range(len(CHARGE_SHIFTS) + 1):
+        first = 2e-9 + cycle * T_REF + min(CHARGE_SHIFTS) - CHARGE_BEFORE
+        count = int(round((max(CHARGE_SHIFTS) - min(CHARGE_SHIFTS) + skew + CHARGE_BEFORE + CHARGE_AFTER)
+                          / CHARGE_STEP))
+        grid += [f"{first + k * CHARGE_STEP:.6e} {k % 2}" for k in range(count + 1)]
+
+    # Let ctrl move on the transistor filter, as in the loop
+    body = f"""
+vgrid grid 0 pwl({" ".join(grid)})
+rgrid grid 0 1k
+vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
-vref ref ref_start pulse(0 {vdd} 2n {EDGE} {EDGE} {half} {T_REF})
-vfb fb fb_start pulse(0 {vdd} 2n {EDGE} {EDGE} {half} {T_REF})
+vref ref_src ref_start pulse(0 {vdd} 2n {REF_EDGE} {REF_EDGE} {T_REF / 2 - REF_EDGE} {T_REF})
+vfb fb_src fb_start pwl({" ".join(fb_points)})
 vref_start ref_start 0 pulse(0 {vdd} 0.4n {EDGE} {EDGE} 0.4n 1)
 vfb_start fb_start 0 pulse(0 {vdd} 0.4n {EDGE} {EDGE} 0.4n 1)
+{edge_paths(vdd)}
 vloop loop_en 0 {{vdd}}
 vcal cal 0 0
 {sources}
@@ -479,7 +651,7 @@ xbias vdd 0 en ib_pump ib_ring ib_ladder ib_dcc bias
 xpfd vdd 0 ref fb up upb dn dnb pfd
 xpump vdd 0 up upb dn dnb loop_en c0 c1 c2 c3 c4 ib_pump pump_out pump
 vsense pump_out ctrl 0
-xlpf vdd 0 ctrl cal lpf
+xlpf 0 ctrl filter_mid lpf
 cw_ib_pump ib_pump 0 5f
 cw_up up 0 3f
 cw_upb upb 0 3f
@@ -490,51 +662,91 @@ vbias_load bias_load 0 {{vdd-0.7}}
 rring_load ib_ring bias_load 1k
 rladder_load ib_ladder bias_load 1k
 rdcc_load ib_dcc bias_load 1k
-.ic v(ctrl)={mid} v(xlpf.mid)={mid}
+.ic v(ctrl)={mid} v(filter_mid)={mid}
 .control
 option method=trap
 option numdgt=9
 """
-    start = 1.5e-9
-    for name, shift in (("early", -PROBE), ("on_time", 0.0), ("late", PROBE)):
-        body += (f"alter @vfb[pulse] = [ 0 {vdd} {2e-9 + shift} {EDGE} {EDGE} {half} {T_REF} ]\n"
-                 f"tran 10p {start + 2 * T_REF + 0.5e-9} 0 50p\n"
-                 f"meas tran charge_{name} integ i(vsense) from={start + T_REF} to={start + 2 * T_REF}\n"
-                 f"echo \"charge_{name} = $&charge_{name}\"\ndestroy all\n")
+
+    # Integrate the current into the filter over each cycle after the first
+    stop = start + (len(CHARGE_SHIFTS) + 1) * T_REF + 0.5e-9
+    names = []
+    for code in codes:
+        body += "".join(f"alter vc{bit} dc={level}\n" for bit, level in enumerate(bits(code, 5, vdd)))
+        body += f"tran {CHARGE_STEP / 2:.3g} {stop:.6e} 0 {CHARGE_IDLE_STEP:.3g}\n"
+        for cycle, shift in enumerate(CHARGE_SHIFTS, start=1):
+            key, offset = charge_key(code, shift), offset_key(code, shift)
+            names += [key, offset]
+            level, after = vdd / 2, start + cycle * T_REF
+            body += (f"meas tran {key} integ i(vsense) from={after:.6e} to={after + T_REF:.6e}\n"
+                     f"echo \"{key} = $&{key}\"\n"
+                     f"meas tran {offset} trig v(ref) val={level} rise=1 td={after:.6e} "
+                     f"targ v(fb) val={level} rise=1 td={after:.6e}\necho \"{offset} = $&{offset}\"\n")
+        body += "destroy all\n"
     body += "quit\n.endc\n"
-    figures, _ = spice.run("fit_charge", body, ["bias", "pfd", "pump", "lpf"])
-    missing = [name for name in ("charge_early", "charge_on_time", "charge_late") if name not in figures]
+    figures, _ = spice.run("fit_charge", body, ["bias", "refrx", "pfd", "pump", "lpf"])
+    missing = [name for name in names if name not in figures]
     if missing:
         raise spice.SimulationError(f"pump charge fit lost {missing}")
     return figures
 
 
-def charge_fit(raw, up_fit, dn_fit, reset, code):
-    """Return the charge slope near lock against the held current, and the offset current that the model needs."""
-    charges = [raw["charge_early"], raw["charge_on_time"], raw["charge_late"]]
-    slope = (charges[2] - charges[0]) / (2 * PROBE)
+def charge_key(code, shift):
+    return f"charge_{code}_{'m' if shift < 0 else 'p'}{abs(shift) * 1e12:.0f}"
+
+
+def offset_key(code, shift):
+    return f"offset_{code}_{'m' if shift < 0 else 'p'}{abs(shift) * 1e12:.0f}"
+
+
+def charge_fit(raw, up_fit, dn_fit, reset, code, skew=0.0):
+    """Return the charge slope at the lock point against the held current, the offset current that the model
+    needs, and the lock point (fb - ref at zero net charge). skew is the detector's dn delay less its up delay,
+    which the model's detector also carries."""
+    try:
+        charges = np.array([raw[charge_key(code, shift)] for shift in CHARGE_SHIFTS], dtype=float)
+        shifts = np.array([raw[offset_key(code, shift)] for shift in CHARGE_SHIFTS], dtype=float)
+    except KeyError as missing:
+        raise spice.SimulationError(f"no charge near lock at code {code}: {missing} was not measured") from None
+    if not (np.all(np.isfinite(charges)) and np.all(np.isfinite(shifts))):
+        raise spice.SimulationError(f"charge near lock at code {code} is not finite: {charges} at {shifts}")
+    if np.any(np.diff(shifts) <= 0):
+        raise spice.SimulationError(f"fb - ref at the detector does not rise from cycle to cycle: {shifts}")
+
+    # Take the zero crossing nearest on time, then the slope over NEAR_LOCK either side of it
+    rising = np.flatnonzero((charges[:-1] <= 0) & (charges[1:] > 0))
+    if len(rising) == 0:
+        raise spice.SimulationError(f"the charge at code {code} does not rise through zero between "
+                                    f"{shifts[0] * 1e12:.0f} and {shifts[-1] * 1e12:.0f} ps")
+    i = min(rising, key=lambda k: abs(shifts[k] + shifts[k + 1]))
+    zero = float(shifts[i] - charges[i] * (shifts[i + 1] - shifts[i]) / (charges[i + 1] - charges[i]))
+    if not (shifts[0] <= zero - NEAR_LOCK and zero + NEAR_LOCK <= shifts[-1]):
+        raise spice.SimulationError(f"the lock point at code {code}, {zero * 1e12:+.1f} ps, lies too near the end "
+                                    "of the measured shifts")
+    slope = float((np.interp(zero + NEAR_LOCK, shifts, charges) - np.interp(zero - NEAR_LOCK, shifts, charges))
+                  / (2 * NEAR_LOCK))
     up, dn = up_fit[0] + up_fit[1] * code, dn_fit[0] + dn_fit[1] * code
     if not slope > 0.2 * (up + dn) / 2:
         raise spice.SimulationError(f"charge near lock rises by {slope * 1e6:.2f} uA against {(up + dn) / 2e-6:.2f} uA held")
+    ratio = slope / ((up + dn) / 2)
 
-    # Take the line's charge at zero phase error, so that a bend at zero does not set the offset alone
-    at_zero = sum(charges) / 3
-    offset = (at_zero - (up - dn) * reset) / T_REF
-    progress(f"charge near lock at code {code}: " + ", ".join(f"{q * 1e15:+.3f}" for q in charges) +
-             f" fC at -100, 0 and +100 ps, {slope * 1e6:.2f} uA a second of phase error ({slope / ((up + dn) / 2):.3f} "
-             f"of the held current), zero net charge at fb - ref = {-at_zero / slope * 1e12:+.1f} ps")
-    return slope / ((up + dn) / 2), offset
+    # The model's pump carries the slope, so its own net charge at lock is ratio times that of the held currents.
+    # Its detector widens up against dn by skew, which the lock point measured here already holds.
+    offset = (-slope * (zero + skew) - ratio * (up - dn) * reset) / T_REF
+    progress(f"charge near lock at code {code}: " + ", ".join(f"{q * 1e15:+.3f}" for q in charges) + " fC at "
+             + ", ".join(f"{t * 1e12:+.1f}" for t in shifts) + f" ps; zero net charge at fb - ref = {zero * 1e12:+.1f} ps, "
+             f"where it rises by {slope * 1e6:.2f} uA a second of phase error over +-{NEAR_LOCK * 1e12:.0f} ps "
+             f"({ratio:.3f} of the held current)")
+    return ratio, offset, zero
 
 
 def filter_values(vdd, mid):
-    """Return R, C1, the whole capacitance on ctrl and the bypass switch's resistance."""
+    """Return R, C1 and the whole capacitance on ctrl."""
     body = f"""
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vctrl ctrl 0 dc {mid} ac 1
-vctrl2 ctrl2 0 dc {mid} ac 1
 vcal cal 0 0
-vcal2 cal2 0 {{vdd}}
 vloop loop_en 0 {{vdd}}
 vzero zero 0 0
 vb0 b0 0 0
@@ -544,11 +756,11 @@ vb3 b3 0 {{vdd}}
 vbyp bias_bypass 0 0
 xbias vdd 0 en ib_pump ib_ring ib_ladder ib_dcc bias
 xpump vdd 0 zero vdd zero vdd loop_en vdd vdd vdd vdd zero ib_pump ctrl pump
-xlpf vdd 0 ctrl cal lpf
-xladder vdd 0 cal zero zero ib_ladder ctrl ladder
+xlpf 0 ctrl filter_mid lpf
+xladder vdd 0 cal zero zero ib_ladder filter_mid ladder
 xring vdd 0 ctrl b0 b1 b2 b3 ib_ring bias_bypass osc ring
 cw_ctrl ctrl 0 20f
-xlpf2 vdd 0 ctrl2 cal2 lpf
+cw_ctrl_mid filter_mid 0 10f
 vbias_load bias_load 0 {{vdd-0.7}}
 rdcc_load ib_dcc bias_load 1k
 .control
@@ -558,16 +770,14 @@ echo "c_low = $&c_low"
 ac lin 1 {AC_HIGH} {AC_HIGH}
 let c_high = -imag(i(vctrl))/(2*pi*{AC_HIGH})
 let g_high = -real(i(vctrl))
-let g_switch = -real(i(vctrl2))
 echo "c_high = $&c_high"
 echo "g_high = $&g_high"
-echo "g_switch = $&g_switch"
 quit
 .endc
 """
     progress("filter and the capacitance on ctrl")
     figures, _ = spice.run("fit_filter", body, ["bias", "pump", "lpf", "ladder", "ring"])
-    missing = [key for key in ("c_low", "c_high", "g_high", "g_switch") if key not in figures]
+    missing = [key for key in ("c_low", "c_high", "g_high") if key not in figures]
     if missing:
         raise spice.SimulationError(f"filter fit lost {missing}")
     r = 1 / figures["g_high"]
@@ -575,9 +785,7 @@ quit
     c1 = figures["c_low"] - c2
     if not (5e3 < r < 30e3 and 20e-12 < c1 < 100e-12 and 0.5e-12 < c2 < 5e-12):
         raise spice.SimulationError(f"filter fit out of range: R {r:.4g}, C1 {c1:.4g}, C2 {c2:.4g}")
-    r_both = 1 / figures["g_switch"]
-    r_switch = 1 / (1 / r_both - 1 / r) if r_both < r else 1e9
-    return r, c1, c2, r_switch
+    return r, c1, c2
 
 
 def divider_delay(vdd):
@@ -653,6 +861,16 @@ def _fit_blocks(base, shapes=True):
     progress("taps on ctrl: A {1:.4f} V, mid {0:.4f} V, B {2:.4f} V".format(*taps))
     tau_filter, tau_bypass = ring_filter(vdd, taps[0])
     progress(f"ring bias filter {tau_filter * 1e6:.3f} us, bypassed {tau_bypass * 1e9:.1f} ns")
+    pole_controls = sorted({WINDOW[0], *taps, WINDOW[1]})
+    try:
+        poles = [fit_control_pole(*transfer) for transfer in control_transfer(vdd, pole_controls, ib_ring)]
+    except ValueError as error:
+        raise spice.SimulationError(f"ring control pole: {error}") from None
+    progress("ring control pole " + ", ".join(f"{pole / 1e6:.1f} MHz (-3 dB at {corner / 1e6:.1f} MHz) at "
+                                               f"{control:.3f} V" for control, (pole, corner) in
+                                               zip(pole_controls, poles)))
+    pole_values = dict(pole_controls=pole_controls, pole_hz=[pole for pole, _ in poles],
+                       pole_corner_hz=[corner for _, corner in poles])
     points, frequencies, gate_on = ring_points(vdd, taps, ib_ring, shapes)
     band_mid, shape, shape_points, gates, gate_ratios = fit_ring(points, frequencies, taps, vdd, gate_on)
     if not shapes:
@@ -663,15 +881,15 @@ def _fit_blocks(base, shapes=True):
     if base is not None:
         fit = replace(base, corner=c["name"], vdd=vdd, tap_mid=taps[0], tap_a=taps[1], tap_b=taps[2],
                       band_mid_hz=band_mid, shape=shape, shape_points=shape_points, gate_on=gate_on, gates=gates,
-                      gate_ratios=gate_ratios, tau_filter=tau_filter, tau_bypass=tau_bypass, tau_bias=tau_bias)
+                      gate_ratios=gate_ratios, tau_filter=tau_filter, tau_bypass=tau_bypass, tau_bias=tau_bias,
+                      **pole_values)
         kept = "" if shapes else " and the ring's ctrl shapes"
         fit.notes = dict(base.notes, partial=f"ladder and ring at {c['name']}, other blocks{kept} at {base.corner}")
         fit.cpu_s = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         progress(f"ring fit took {fit.cpu_s / 60:.2f} min of CPU")
         return fit
-    r, c1, c2, r_switch = filter_values(vdd, taps[0])
-    progress(f"R {r / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 with loads {c2 * 1e12:.3f} pF, "
-             f"bypass {r_switch:.0f} Ohm")
+    r, c1, c2 = filter_values(vdd, taps[0])
+    progress(f"R {r / 1e3:.3f} kOhm, C1 {c1 * 1e12:.2f} pF, C2 with loads {c2 * 1e12:.3f} pF")
     g, i_max, settle = fit_ladder_step(t_step, v_step, LADDER_STEP, c1 + c2)
     progress(f"ladder buffer {g * 1e3:.3f} mS, limit {i_max * 1e6:.1f} uA, mid to A within 1 % in "
              f"{settle * 1e9:.0f} ns; bias starts {bias_delay * 1e9:.0f} ns after en, time constant "
@@ -683,7 +901,7 @@ def _fit_blocks(base, shapes=True):
     up_fit = np.polyfit(CODES, up, 1)[::-1]
     dn_fit = np.polyfit(CODES, dn, 1)[::-1]
     delay_up, delay_dn, reset = raw["up_delay"], raw["dn_delay"], raw["reset_pulse"]
-    ratio, offset = charge_fit(raw, up_fit, dn_fit, reset, 16)
+    ratio, offset, zero = charge_fit(raw, up_fit, dn_fit, reset, CHARGE_CODES[0], delay_dn - delay_up)
     progress(f"pump per code: up {up_fit[1] * 1e6:.4f} uA, dn {dn_fit[1] * 1e6:.4f} uA "
              f"(code 16: {up[1] * 1e6:.2f} and {dn[1] * 1e6:.2f} uA); detector delays up {delay_up * 1e12:.0f} ps, "
              f"dn {delay_dn * 1e12:.0f} ps, reset pulse {reset * 1e12:.0f} ps")
@@ -697,7 +915,8 @@ def _fit_blocks(base, shapes=True):
               tau_bias=tau_bias, pump_up=[float(x) for x in up_fit], pump_dn=[float(x) for x in dn_fit],
               pump_codes=list(CODES), pump_up_measured=up, pump_dn_measured=dn, delay_up=delay_up,
               delay_dn=delay_dn, reset_pulse=reset, divider_delay=delay, r_ohm=r, c1_f=c1, c2_f=c2,
-              r_switch=r_switch, ladder_g=g, ladder_i_max=i_max, pump_charge_ratio=ratio, pump_offset_a=offset)
+              ladder_g=g, ladder_i_max=i_max, pump_charge_ratio=ratio, pump_offset_a=offset, lock_point_s=zero,
+              **pole_values)
     fit.notes = dict(ladder_settle_s=settle, bias_delay_s=bias_delay, ring_points=[
         [b, c, g, f] for (b, c, g), f in zip(points, frequencies)])
     fit.cpu_s = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before

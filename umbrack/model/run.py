@@ -24,6 +24,10 @@ BRIDGE_EDGE = 50e-12
 GATE_DELAY = 1e-12
 LAND = 2e-12
 STATUS = 2
+# Start every ring a quarter cycle before a rise, with its output low, so that the bridge's first sample
+# never falls on an edge
+START_PHASE = -math.pi / 2
+PUMP_LEAD = 1e-9
 HOST_OUTPUTS = ["rst_n", "addr2", "addr1", "addr0"] + [f"wdata{bit}" for bit in range(7, -1, -1)] + ["wen", "ren"]
 CTRL_OUTPUTS = ([f"rdata{bit}" for bit in range(7, -1, -1)] + ["en", "cal", "loop_en", "bias_bypass", "t0", "t1"]
                 + [f"band{bit}" for bit in range(3, -1, -1)] + [f"pump{bit}" for bit in range(4, -1, -1)]
@@ -255,9 +259,9 @@ rbias en_a bias {fit.tau_bias / 1e-12:.6g}
 cbias bias 0 1p
 nring ctrl b0_a b1_a b2_a b3_a bias {bypass_node} cal_a t0_a t1_a p0_a p1_a p2_a p3_a p4_a s_a osc ring_x ring_y ring_gate ring_freq ringmodel
 .model ringmodel umbrack_ring {parameters}
-xpump vdd up_a dn_a c0_a c1_a c2_a c3_a c4_a loop_en_a bias ctrl model_pump supply={fit.vdd} up_a={fit.pump_up[0]:.6g} up_b={fit.pump_up[1]:.6g} dn_a={fit.pump_dn[0]:.6g} dn_b={fit.pump_dn[1]:.6g} offset={fit.pump_offset_a:.6g} enabled={enabled}
-xfilter vdd ctrl cal_a model_filter supply={fit.vdd} r={fit.r_ohm:.6g} c1={fit.c1_f:.6g} c2={fit.c2_f:.6g} r_switch={fit.r_switch:.6g}
-xladder vdd cal_a t0_a t1_a bias ctrl model_ladder supply={fit.vdd} mid={fit.tap_mid:.6g} tap_a={fit.tap_a:.6g} tap_b={fit.tap_b:.6g} g={fit.ladder_g:.6g} i_max={fit.ladder_i_max:.6g}
+xpump vdd up_a dn_a c0_a c1_a c2_a c3_a c4_a loop_en_a bias ctrl model_pump supply={fit.vdd} up_a={fit.pump_up[0]:.6g} up_b={fit.pump_up[1]:.6g} dn_a={fit.pump_dn[0]:.6g} dn_b={fit.pump_dn[1]:.6g} offset_charge={fit.pump_offset_a * T_REF:.6g} overlap={fit.reset_pulse - BRIDGE_EDGE / 6:.6g} gain={fit.pump_charge_ratio:.6g} enabled={enabled}
+xfilter ctrl filter_mid model_filter r={fit.r_ohm:.6g} c1={fit.c1_f:.6g} c2={fit.c2_f:.6g}
+xladder vdd cal_a t0_a t1_a bias filter_mid model_ladder supply={fit.vdd} mid={fit.tap_mid:.6g} tap_a={fit.tap_a:.6g} tap_b={fit.tap_b:.6g} g={fit.ladder_g:.6g} i_max={fit.ladder_i_max:.6g}
 """
 
 
@@ -295,7 +299,7 @@ adrive [{' '.join(drive)}] [{analog_names}] drive
 xdivider clk p0 p1 p2 p3 p4 s fb model_divider
 xdetector ref fb up dn model_detector
 adrive_pump [up dn] [up_a dn_a] drive
-.ic v(ctrl)={ctrl_start} v(xfilter.mid)={ctrl_start} v(ring_x)=1 v(ring_y)=0 v(ring_gate)=0 v(bias)=0
+.ic v(ctrl)={ctrl_start} v(xfilter.mid)={ctrl_start} v(ring_x)={math.cos(START_PHASE):.9f} v(ring_y)={math.sin(START_PHASE):.9f} v(ring_gate)=0 v(bias)=0
 .control
 pre_osdi {osdi.name}
 """ + (tap_a_check(fit, case) if case.bands is not None else f"""save v(ctrl) v(ring_freq)
@@ -404,41 +408,48 @@ def early_stop(output):
 
 
 def first_fb(fb_time, delay, frequency, n):
-    """Return the ring's start phase and the divider's start count that put the first fb edge at fb_time."""
+    """Return the delay of a run and the divider's start count that put the first fb edge at fb_time.
+
+    The ring starts at START_PHASE, so its first rise comes a quarter cycle after the run's start, and the
+    run is delayed so that the rise that gives the first fb edge falls where it must.
+    """
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise spice.SimulationError(f"the ring frequency must be positive, got {frequency}")
     trigger = fb_time - delay
-    cycles = math.ceil(trigger * frequency) - 1
-    if trigger <= 0 or cycles + 1 > 64:
+    quarter = 1 / (4 * frequency)
+    shift = (quarter - trigger) % (1 / frequency)
+    rises = round((trigger + shift - quarter) * frequency) + 1
+    if trigger <= 0 or rises > 64:
         raise spice.SimulationError(f"no start count of the divider gives an fb edge at {fb_time * 1e9:.3f} ns")
-    first = trigger - cycles / frequency
-    phase = -2 * math.pi * n * F_REF * first
-
-    # The output starts at 0 V before its first step, so a ring that starts high gives the bridge one more rise
-    rises = cycles + 1 + (1 if math.sin(phase) > 0 else 0)
     count = n - rises if rises <= n else 64 + n - rises
-    return phase, count
+    return shift, count
 
 
-def constant_levels(fit, n, band, code):
-    """Return sources that hold the controller's outputs as in lock at N, band and pump code."""
+def constant_levels(fit, n, band, code, pump_from=None):
+    """Return sources that hold the controller's outputs as in lock at N, band and pump code, with loop_en
+    rising at pump_from when given."""
     p, s = divmod(n, 2)
     levels = {"en": 1, "cal": 0, "loop_en": 1, "t0": 0, "t1": 0, "bias_bypass": 0, "s": s}
     levels.update({f"b{bit}": (band >> bit) & 1 for bit in range(4)})
     levels.update({f"c{bit}": (code >> bit) & 1 for bit in range(5)})
     levels.update({f"p{bit}": (p >> bit) & 1 for bit in range(5)})
-    lines = [f"v{name} {name}_a 0 {fit.vdd * value}" for name, value in levels.items()]
+    lines = [f"v{name} {name}_a 0 {fit.vdd * value}" for name, value in levels.items()
+             if not (name == "loop_en" and pump_from is not None)]
+    if pump_from is not None:
+        lines.append(f"vloop_en loop_en_a 0 pwl(0 0 {pump_from:.6e} 0 {pump_from + BRIDGE_EDGE:.6e} {fit.vdd})")
     lines += ["ahigh high det_high", "alow low low"]
     for name, value in [(f"p{bit}", (p >> bit) & 1) for bit in range(5)] + [("s", s)]:
         lines.append(f"a{name}_hold {'high' if value else 'low'} {name} buffer")
     return "\n".join(lines) + "\n"
 
 
-def open_deck(fit, name, ref_edges, stop, ctrl_start, phase, n, band, code, count=0):
+def open_deck(fit, name, ref_edges, stop, ctrl_start, n, band, code, count=0, pump_from=None):
     """Return the loop model deck without the controller, held as in lock, from a given state."""
     case = Case(name=name, n=n)
     body = f"* {name}\n" + includes() + digital_models(fit, count)
     body += ".model buffer d_buffer(rise_delay=1e-12 fall_delay=1e-12)\n"
     body += analog_blocks(fit, case, "bias_bypass_a").replace("rbias en_a bias", "rbias vdd bias")
-    body += constant_levels(fit, n, band, code)
+    body += constant_levels(fit, n, band, code, pump_from)
     body += f"""
 .model reference d_source(input_file="{name}_ref.txt")
 aref [ref] reference
@@ -446,7 +457,7 @@ asense [osc] [clk] sense
 xdivider clk p0 p1 p2 p3 p4 s fb model_divider
 xdetector ref fb up dn model_detector
 adrive_pump [up dn] [up_a dn_a] drive
-.ic v(ctrl)={ctrl_start} v(xfilter.mid)={ctrl_start} v(ring_x)={math.cos(phase)} v(ring_y)={math.sin(phase)} v(ring_gate)={fit.gate_on} v(bias)={fit.vdd}
+.ic v(ctrl)={ctrl_start} v(xfilter.mid)={ctrl_start} v(ring_x)={math.cos(START_PHASE):.9f} v(ring_y)={math.sin(START_PHASE):.9f} v(ring_gate)={fit.gate_on} v(bias)={fit.vdd}
 .control
 pre_osdi ring.osdi
 save v(ctrl)
@@ -481,15 +492,28 @@ def read_edges(path):
     return np.array(rising[0]), np.array(rising[1])
 
 
-def run_open(fit, name, ref_edges, stop, ctrl_start, phase, n, band, code, count=0):
+def run_open(fit, name, ref_edges, stop, ctrl_start, n, band, code, count=0, pump_from=None):
     """Run the model held as in lock from a state, and return its reference and fb edges and its CPU seconds."""
     folder = spice.work_dir()
     compile_ring(folder)
     (folder / f"{name}_ref.txt").write_text(reference_source(ref_edges))
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    run_deck(name, open_deck(fit, name, ref_edges, stop, ctrl_start, phase, n, band, code, count))
+    run_deck(name, open_deck(fit, name, ref_edges, stop, ctrl_start, n, band, code, count, pump_from))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     ref, fb = read_edges(folder / f"{name}_edges.txt")
     if len(ref) == 0 or len(fb) == 0:
         raise spice.SimulationError(f"{name}: no reference or fb edges in {name}_edges.txt")
     return ref, fb, cpu
+
+
+def run_from_fb(fit, name, ref_edges, stop, ctrl_start, fb_time, n, band, code):
+    """Run the model held as in lock with its first fb edge at fb_time, and return its edges and CPU seconds."""
+    shift, count = first_fb(fb_time, fit.divider_delay, fit.frequency(band, ctrl_start), n)
+    ref_edges = np.asarray(ref_edges) + shift
+
+    # Turn the pump on just before the first edge. The transistor pump's net charge at lock comes with the
+    # edges, while the model's offset current flows all the time, and before the first edge it moved the
+    # model's first fb edge 4.2 ps early at tt.
+    pump_from = min(ref_edges[0], fb_time + shift) - PUMP_LEAD
+    ref, fb, cpu = run_open(fit, name, ref_edges, stop + shift, ctrl_start, n, band, code, count, pump_from)
+    return ref - shift, fb - shift, cpu

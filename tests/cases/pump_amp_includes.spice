@@ -1,0 +1,3 @@
+* Netlist of includes
+.include ../../spice/pfd.spice
+.include ../../spice/pump.spice

@@ -20,8 +20,8 @@ bias (constant gm) --> pump, ring (through an RC filter), ladder, dcc      ladde
 | refrx | `spice/refrx.spice` | Schmitt-trigger reference receiver after the pad |
 | pfd | `spice/pfd.spice` | 9-gate NAND tri-state phase-frequency detector with a reset delay |
 | pump | `spice/pump.spice` | steered charge pump, replica amplifier, I_cp = code x 1.85 uA |
-| lpf | `spice/lpf.spice` | R = 12 kOhm, C1 = 51 pF, C2 to 1.47 pF with the ctrl load, bypass switch across R |
-| ladder | `spice/ladder.spice` | mid tap and taps A and B with a unity-gain buffer onto ctrl |
+| lpf | `spice/lpf.spice` | R = 12 kOhm, C1 = 51 pF, C2 to 1.47 pF with the ctrl load, the node between R and C1 brought out for the ladder |
+| ladder | `spice/ladder.spice` | mid tap and taps A and B with a unity-gain buffer onto the filter's node between R and C1 |
 | ring | `spice/ring.spice` | three starved inverters, V-to-I, 4-bit MIM bank per node, filtered bias gate, output inverter |
 | prescaler | `spice/prescaler.spice` | TSPC divide-by-2/3 |
 | counter | `spice/counter.spice` | pulse-swallow programmable counter, N = 2P + S, retimed output |
