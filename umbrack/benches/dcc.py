@@ -237,7 +237,18 @@ def run_named(folder, name, vdd, frequency, duty, preset, length, sample):
     """Run one deck of the given name and return its judged result."""
     record = folder / f"{name}.dat"
     record.unlink(missing_ok=True)
-    spice.run(name, deck(vdd, frequency, duty, preset, length, record.name, sample), ["dcc", "clkbuf"])
+    text = deck(vdd, frequency, duty, preset, length, record.name, sample)
+
+    # Run a deck again with gear integration when trap stalls on a starved node at a rail, as it
+    # can with vctl at ground and the edge references at their floors.
+    try:
+        spice.run(name, text, ["dcc", "clkbuf"])
+    except spice.SimulationError:
+        log = spice.work_dir() / f"{name}.log"
+        if not log.exists() or "Timestep too small" not in log.read_text(errors="replace"):
+            raise
+        print(f"{name}: time step too small with trap, running again with gear", flush=True)
+        spice.run(name, text.replace(".option method=trap", ".option method=gear"), ["dcc", "clkbuf"])
     return judge_run(load_run(record, 3 if sample else 4, length), ((frequency, duty, length),), vdd)[0]
 
 

@@ -475,7 +475,7 @@ op
 def loop_values(vdd, band, code, control, controls, frequencies):
     """Return the model's loop at N = 32 after calibration, and the detector's reset pulse."""
     r, c1, c2 = model_fit.filter_values(vdd, control)
-    raw = model_fit.pump(vdd, control, code)
+    raw = model_fit.pump(vdd, control, (code,))
     up = np.polyfit(model_fit.CODES, [raw[f"i_up_{c}"] for c in model_fit.CODES], 1)
     dn = np.polyfit(model_fit.CODES, [-raw[f"i_dn_{c}"] for c in model_fit.CODES], 1)
     icp = (np.polyval(up, code) + np.polyval(dn, code)) / 2
