@@ -438,3 +438,94 @@ The ring is drawn by ``layout/ring.py`` and its jitter is budgeted by the jitter
      - With the extracted ring the clean-clone sign-off took 200.2 CPU-minutes (102705a) and 184.8 (95b2389), against 180.
      - Fewer fingers (G8), and shorter ring points in the osc, drift and model benches and in the loop bench's preset and first open-loop run (note on the sign-off's CPU with the extracted ring). Not enough yet, and the controller's flow stays out of the sign-off for now.
      - Open (``ci-cpu-budget``). Sign-off run of 0745bf7: 194.7 CPU-minutes, with the same decks 6 to 10 % slower than in the run before.
+
+Repairs of the drawn loop
+-------------------------
+
+The review of the loop with the drawn ring found W1 to W11. W1 to W10 were repaired as below, and W11 (band drift over supply) comes with the supply-regulated ring. Figures named "sign-off run" are from ``.ci/run`` on a clean clone of ca34848 with an empty HOME and nothing else on the machine (2026-12-23). The filter and ladder change and the corrector change alter the plan's blocks, so they were read again by a reviewer with no part in them, whose findings follow the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Run or test
+   * - W1
+     - ``.ci/run`` stopped on a fresh machine, because the jitter plot cases import matplotlib, which it did not install.
+     - ``.ci/run`` installs matplotlib with pytest, numpy and gdstk.
+     - ``.ci/run`` on a fresh machine with none of them installed by hand (this session's machine came without gdstk, matplotlib and pytest).
+   * - W2
+     - Near lock the detector and pump delivered 1.57, 1.44 and 0.95 times the held current per unit phase at tt, ss and ff, and the bw and pm rows took the held current.
+     - The reset is taken from ub and db through a NAND2, the NAND3 series n are 2.52 um, and every steering pair is driven make-before-break, so pu and pd never float (note on the detector and pump linear near lock). The model's pump and the bw and pm rows take the charge slope that the fit measures near lock at the corner, and G is 740 (note on the loop gain calibration).
+     - Row ``pump_near_lock_gain`` (0.9 to 1.1 at every corner): 1.030, 1.027 and 1.028 at tt, ss and ff (pump bench, schematic). Model bench rows bw_low, bw_high and phase_margin in the sign-off run.
+   * - W3
+     - A model 1.4 times off in loop gain passed the 20 % agreement row.
+     - The probe moves the reference by four 20 ps steps and holds it, and the comparison's first-edge count is the model's own start rule (``run.first_fb``).
+     - ``tests/test_loop.py``: a simulated linear loop with the tt values reads 1.7 to 2.1 % at the same gain and 36 to 41 % at 1.25 and 0.8 times the gain. The row is missed on the transistors (``umbrack:spec:model_agreement`` in ``signoff/pending``, note on the model agreement).
+   * - W4
+     - At ss, 1.71 V, -40 C the corrector passed one pulse in ten at 1 GHz, because its edge references fell to 4 to 5 uA.
+     - A degenerated pair with a copy of ib_dcc as tail steers the references, vctl against a divider at 0.63 of vdd, so their sum holds at 30 to 36 uA (note on the corrector at 1 GHz).
+     - Row ``duty_cold`` in the crossing bench: 1.088 % (schematic). Corrector bench at every crossing (``doc/crossings.rst``) and the duty and duty_mismatch rows.
+   * - W5
+     - The replica amplifier peaked by 11.5 to 12.9 dB near 2.5 to 7.5 MHz.
+     - A nulling resistor of about 33 kOhm in series with a 3 pF Miller capacitor (note on the pump amplifier's compensation).
+     - Rows ``pump_amp_margin`` and ``pump_buffer_margin`` (at least 45 degrees at codes 1, 16, 31 and ctrl 0.45, 0.85, 1.25 V): 65.5 degrees or more at tt, ss and ff (pump bench, schematic).
+   * - W6
+     - The filter's bypass switch was 12.5 kOhm at the cold crossing, and the ladder settled from tap A to B in 669 ns of 256.
+     - The switch is gone. The ladder's buffer drives the node between R and C1 while cal is high, ctrl follows through R, and C2 was trimmed again (note on the filter bypass switch when slow and cold).
+     - Row ``ladder_settle_cold`` (at most 256 ns, longest of the three tap steps): 199 ns at ss, 1.71 V, -40 C (crossing bench, schematic). Ladder bench at every crossing.
+   * - W7
+     - The open-loop gain left out the ring's control pole.
+     - The fit measures the pole from ctrl to the ring's current by an AC run at the corner, and the bw and pm rows include it (note on the ring's control pole).
+     - Model bench: least pole over N 29.1, 20.0 and 39.6 MHz at tt, ss and ff, phase_margin met in the sign-off run.
+   * - W8
+     - The flow made ref_clk and fb asynchronous, so no crossing path had a bound, and fb was declared at 50 % duty.
+     - No clock groups. Every path between the clocks has ``set_max_delay -ignore_clock_latency`` of one fb period (5.0 ns), fb is high for one prescaler cycle, and the flow note lists each untimed path (note on the flow's clock crossing).
+     - ``tests/test_flow.py`` (a grouped, edge-timed or one-way crossing fails). The five flow rows in the sign-off run.
+   * - W9
+     - The CPU total was measured with other simulations on the machine.
+     - The flow bench is in the sign-off, and ``.ci/run`` was run alone.
+     - The total that ``.ci/run`` prints: 83.6 CPU-minutes on 8 cores in the first run of the day, with the flow.
+   * - W10
+     - The ring's bias filter capacitor has pbf on its bottom plate, and the ring has no guard ring or decoupling.
+     - Not mended yet. It is drawn again with the regulated ring on vreg, with pbf on the top plate, a guard ring and decoupling.
+     - The regulated ring's drawing and ``signoff/ring.toml``.
+
+Review of the filter and corrector changes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The reviewer read the specification, the plan and both changes, and ran short decks on the schematic at tt, ss, ff, the four crossings, and ss at 1.71 V and -40 C with the passives high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - H1
+     - The comment on the corrector's tail device gave 20 uA, four times the diode. One 4 um device carries 1.13 (tt, ff) to 1.28 (ss, -40 C) times four 1 um copies.
+     - low
+     - The comment gives the measured ratio.
+     - Fixed.
+   * - H2
+     - The cold settling figure took A to B and B to mid only. Mid to A takes 200.8 ns at ss, 1.71 V, -40 C with the passives high.
+     - low
+     - ``ladder_settle_ns`` is the longest of the three steps.
+     - Fixed. ``tests/test_crossing_bench.py`` has a case in which mid to A is the worst.
+   * - H3
+     - With R and C high at the cold crossing the ladder settles in 200.8, 234.2 and 214.2 ns, 22 ns inside the 256 ns.
+     - low
+     - None. The row stays at the crossing as the crossings are defined, with typical passives.
+     - Recorded here.
+   * - H4
+     - model/filter.va held no module and stayed only because model/ring.va included it.
+     - low
+     - Removed.
+     - Fixed. The model bench compiles the ring.
+
+The reviewer found these to hold: the ladder buffer's phase margin driving C1 and R with C2 (77 to 86 degrees at every tap and crossing, unity gain 4.8 to 13.9 MHz), the taps inside the window, ctrl at the mid tap within 361 ns of en at the cold crossing against 1024 ns, a step of at most 0.5 mV on the inner node and 0.05 mV on ctrl when cal falls, the buffer's leakage with cal low (at most 1.21 nA, 1.7 ps of static phase error at code 12), the model's wiring against the netlists, and for the corrector the duty at every corner, the cold crossing fed by the bias's own 7.79 uA (1.052 %), start-up from either rail, 36 and 64 % inputs corrected at ff and ff_hot, and the planted integrator fault.

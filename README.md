@@ -33,7 +33,7 @@ bias (constant gm) --> pump, ring (through an RC filter), ladder, dcc      ladde
 
 ## Results
 
-Every figure below is from one sign-off run (`.ci/run` on a clean clone of commit 0745bf7 with an empty HOME, 2026-12-23). Figures of the bw, phase margin and lock time rows are from the behavioural model fitted to the transistor blocks at the corner, and jitter is a model estimate from the noise of the extracted ring and the schematic blocks and the ring's impulse sensitivity. The ring is simulated from the extraction of its drawing in every bench ("extracted ring"), with every other block as schematic, and the lock rows also rest on the model's settling run, as described under Running it. Rows that are missed or not built stand in `signoff/pending`.
+Every figure below is from one sign-off run (`.ci/run` on a clean clone of commit ca34848 with an empty HOME and nothing else on the machine, 2026-12-23). Figures of the bw, phase margin and lock time rows are from the behavioural model fitted to the transistor blocks at the corner, and jitter is a model estimate from the noise of the extracted ring and the schematic blocks and the ring's impulse sensitivity. The ring is simulated from the extraction of its drawing in every bench ("extracted ring"), with every other block as schematic, and the lock rows also rest on the model's settling run, as described under Running it. Rows that are missed or not built stand in `signoff/pending`.
 
 | figure | specification | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
@@ -44,26 +44,33 @@ Every figure below is from one sign-off run (`.ci/run` on a clean clone of commi
 | highest frequency of the drawn ring alone, band 0 (GHz) | at least 1.0 | 2.0570 | 1.6040 | 2.6750 | ring | extracted layout |
 | divider exact for N = 16 to 32 at 1.1 x the top frequency | 1 (yes) | 1 | 1 | 1 | divider | extracted ring |
 | band drift margin (V) | at least 0 | 0.1490 | 0.0692 | 0.2699 | drift | extracted ring |
-| detector gain error over +-2 pi (%) | at most 10 | 1.454 | 3.885 | 2.385 | pump | schematic |
-| pump up/down mismatch (%) | at most 5 | 0.4441 | 0.4059 | 1.715 | pump | schematic |
-| pump mismatch, worst of 10 samples (%) | at most 5 | 2.205 | | | pump | schematic |
-| duty error at the buffer (%) | at most 2 | 0.474 | 1.027 | 0.814 | dcc | schematic |
-| duty error, worst of 10 samples (%) | at most 2 | 0.835 | | | dcc | schematic |
-| least bandwidth over N = 16 to 32 (MHz) | at least 1.0 | 1.672 | 1.632 | 1.637 | model | model |
-| largest bandwidth over N = 16 to 32 (MHz) | at most 2.5 | 1.792 | 1.902 | 1.781 | model | model |
-| least phase margin (deg) | at least 55 | 60.16 | 57.09 | 60.23 | model | model |
-| longest cold start to lock (us) | at most 25 | 21.90 | 21.90 | 21.90 | model | model |
+| detector gain error over +-2 pi (%) | at most 10 | 4.834 | 7.169 | 4.781 | pump | schematic |
+| pump up/down mismatch (%) | at most 5 | 0.4595 | 0.4141 | 0.4101 | pump | schematic |
+| pump mismatch, worst of 10 samples (%) | at most 5 | 2.038 | | | pump | schematic |
+| duty error at the buffer (%) | at most 2 | 0.573 | 1.062 | 0.749 | dcc | schematic |
+| duty error, worst of 10 samples (%) | at most 2 | 0.767 | | | dcc | schematic |
+| least bandwidth over N = 16 to 32 (MHz) | at least 1.0 | 1.359 | 1.349 | 1.350 | model | model |
+| largest bandwidth over N = 16 to 32 (MHz) | at most 2.5 | 1.498 | 1.551 | 1.454 | model | model |
+| least phase margin (deg) | at least 55 | 59.67 | 56.82 | 59.46 | model | model |
+| longest cold start to lock (us) | at most 25 | 21.90 | 22.03 | 21.90 | model | model |
 | loop locked, N = 32 | 1 (yes) | 1 | 1 | 1 | loop | extracted ring and model |
-| static phase error (ps) | at most 100 | 22.02 | 45.55 | 18.33 | loop | extracted ring |
-| reference spur (dBc) | at most -32 | -68.86 | -86.42 | -76.09 | loop | extracted ring |
-| narrowband-FM prediction (dBc) | printed | -66.33 | -79.60 | -76.90 | loop | extracted ring |
-| model against transistors (%) | at most 20 | 9.84 | 14.66 | 16.69 | loop | model and extracted ring |
-| integrated jitter, 10 kHz to 15 MHz (ps) | at most 15 | 12.53 |  |  | jitter | model estimate, extracted ring |
-| loop, corrector and buffer power (mW) | at most 24 | 3.945 |  |  | loop | extracted ring |
-| controller bench failures and cases | 0, at least 10 | 0, 12 | | | logic | model |
+| static phase error (ps) | at most 100 | 19.27 | 29.35 | 14.29 | loop | extracted ring |
+| reference spur (dBc) | at most -32 | -87.14 | -79.08 | -72.08 | loop | extracted ring |
+| narrowband-FM prediction (dBc) | printed | -77.08 | -77.70 | -72.94 | loop | extracted ring |
+| model against transistors (%) | at most 20 | 122.9 | 28.62 | 61.58 | loop | model and extracted ring (missed, listed) |
+| integrated jitter, 10 kHz to 15 MHz (ps) | at most 15 | 13.70 |  |  | jitter | model estimate, extracted ring |
+| loop, corrector and buffer power (mW) | at most 24 | 4.011 |  |  | loop | extracted ring |
+| detector and pump charge slope near lock over the held current | 0.9 to 1.1 | 1.030 | 1.027 | 1.028 | pump | schematic |
+| replica amplifier and dummy buffer phase margin (deg) | at least 45 | 70.54, 72.06 | 76.72, 70.83 | 65.46, 72.79 | pump | schematic |
+| duty error at 1.0 GHz, ss, 1.71 V, -40 C (%) | at most 2 | 1.088 | | | crossing | schematic |
+| ladder settling at ss, 1.71 V, -40 C (ns) | at most 256 | 199.2 | | | crossing | schematic |
+| controller flow: setup and hold slack, slow corner (ns) | at least 0 | 0.668, 0.648 | | | flow | routed controller |
+| controller flow: setup and hold slack, fast corner (ns) | at least 0 | 1.788, 0.211 | | | flow | routed controller |
+| controller flow: route violations | 0 | 0 | | | flow | routed controller |
+| controller bench failures and cases | 0, at least 10 | 0, 14 | | | logic | model |
 | unknown outputs after reset | 0 | 0 | | | logic | Icarus |
 
-The four planted faults (the pump's unit mirror at half ratio, the corrector's integrator inputs swapped, the band search keeping a bit on the wrong count and a via missing from the ring's drawing) were each caught by their checks. The run exited 0. The models configuration ended `SIGNOFF OPEN umbrack (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals`, with only the five flow rows failing. The flow is built and met all five in its own run (setup slack 0.663 and 1.800 ns, hold slack 0.667 and 0.210 ns at the slow and fast corners, no route violation, `make flow`, 2026-12-23), but its bench is not in the sign-off yet. The drawn ring's configuration ended `SIGNOFF PASS ring: 5 passed; not applicable: lock, lef, rebuilt, goals`. The run took 194.7 CPU-minutes with the tests (about 34 minutes on 8 cores), over the 180 CPU-minutes that a 2-core CI allows, and the run before it, of 95b2389, took 184.8. The overrun stands in `signoff/pending` with every other open item. Only a last line of `SIGNOFF PASS` is signed off.
+The four planted faults (the pump's unit mirror at half ratio, the corrector's integrator inputs swapped, the band search keeping a bit on the wrong count and a via missing from the ring's drawing) were each caught by their checks. The run exited 0. The models configuration ended `SIGNOFF OPEN umbrack (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with only model_agreement failing, which is listed in `signoff/pending` with its attempts. The drawn ring's configuration ended `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals`. The run took 89.1 CPU-minutes with the tests and the flow on 8 cores, within the 180 CPU-minutes that a 2-core CI allows. Only a last line of `SIGNOFF PASS` is signed off.
 
 The tuning curves and the lock transient are drawn by `make plots` from the same run at tt: the ring's tuning curves (extracted ring) and the settling run from a 1 ns reference step (transistor bias, receiver, detector, pump, filter and ladder around the model's oscillator and divider). The phase noise by source (`python3 -m umbrack.jitter_plot`) is from its jitter bench, and the ring's layout (`make layout-picture`) from its drawing.
 
@@ -82,7 +89,7 @@ On a fresh machine, this runs the loop bench at the typical corner and prints it
 make loop
 ```
 
-The loop bench settles the loop from a 1 ns reference step with the transistor bias, receiver, detector, pump, filter and ladder around the model's oscillator and divider fitted to the ring at the corner. Two short open-loop runs of the whole deck then trim ctrl to the reference. The whole transistor loop runs for 14 reference cycles, started in lock at the offset where the pump's net charge is zero and with the corrector preset. The reference is moved by +100, -100, -100 and +100 ps in cycles 1 to 4, and the bench checks that the ring runs 32 cycles a feedback period and that the pump corrects with the right sign. The static phase error is the offset at which the pump's net charge per cycle is zero. Spur, ripple and power come from the last four whole cycles, with the carrier's offset and drift over that window printed beside the spur. The model, fitted at the corner and driven by the same reference edges, runs the same 14 cycles for `model_error_pct`. `make loop-full` settles the whole transistor loop from the step instead, which takes about an hour at one corner.
+The loop bench settles the loop from a 1 ns reference step with the transistor bias, receiver, detector, pump, filter and ladder around the model's oscillator and divider fitted to the ring at the corner. Two short open-loop runs of the whole deck then trim ctrl to the reference. The whole transistor loop runs for 14 reference cycles, started in lock at the offset where the pump's net charge is zero and with the corrector preset. The reference is moved by 20 ps in each of cycles 1 to 4 and then held, a probe small enough that a loop-gain error of 1.25 shows, and the bench checks that the ring runs 32 cycles a feedback period and that the pump corrects with the right sign. The static phase error is the offset at which the pump's net charge per cycle is zero. Spur, ripple and power come from the last four whole cycles, with the carrier's offset and drift over that window printed beside the spur. The model, fitted at the corner and driven by the same reference edges, runs the same 14 cycles for `model_error_pct`. `make loop-full` settles the whole transistor loop from the step instead, which takes about an hour at one corner.
 
 `make layout` draws the ring into `build/gds/ring.gds` from `layout/ring.py`, which both configurations need. `make extract` draws it and extracts it with `signoff extract` into `build/extracted/ring.spice`, and every single-bench target runs it first, so that the benches simulate the drawn ring as the sign-off does (`UMBRACK_SCHEMATIC=1` runs them on the schematic instead).
 
