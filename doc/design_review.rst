@@ -487,7 +487,7 @@ The review of the loop with the drawn ring found W1 to W11. W1 to W10 were repai
    * - W9
      - The CPU total was measured with other simulations on the machine.
      - The flow bench is in the sign-off, and ``.ci/run`` was run alone.
-     - The total that ``.ci/run`` prints: 83.6 CPU-minutes on 8 cores in the first run of the day, with the flow.
+     - The total that ``.ci/run`` prints: 89.1 CPU-minutes on 8 cores with the flow (sign-off run of ca34848).
    * - W10
      - The ring's bias filter capacitor has pbf on its bottom plate, and the ring has no guard ring or decoupling.
      - Not mended yet. It is drawn again with the regulated ring on vreg, with pbf on the top plate, a guard ring and decoupling.
