@@ -4,6 +4,7 @@ import math
 
 import pytest
 
+from umbrack import spice
 from umbrack.benches import logic
 
 F_REF = 31.25e6
@@ -60,8 +61,13 @@ def test_gain_read_from_rtl(cases):
     ("empty.txt", "found 0"),
 ])
 def test_gain_refuses_bad_rtl(cases, name, message):
-    with pytest.raises(ValueError, match=message):
+    with pytest.raises(spice.SimulationError, match=message):
         logic.rtl_gain(cases / name)
+
+
+def test_gain_of_a_missing_file_fails(cases):
+    with pytest.raises(OSError):
+        logic.rtl_gain(cases / "logic_pump_code_missing.sv")
 
 
 # Band choice

@@ -114,17 +114,3 @@ def test_probe_steps_the_reference_and_holds_it():
     assert len(loop.PROBE_OFFSETS) == loop.PROBE_CYCLES
 
 
-# Calibration constant from the RTL
-def test_gain_constant_is_read_from_the_pump_code(cases):
-    assert loop.gain_constant(cases / "loop_pump_code_gain500.sv") == 500
-
-
-@pytest.mark.parametrize("name", ["loop_pump_code_two_gains.sv", "empty.txt"])
-def test_gain_constant_without_one_gain_fails(cases, name):
-    with pytest.raises(spice.SimulationError):
-        loop.gain_constant(cases / name)
-
-
-def test_gain_constant_of_a_missing_file_fails(cases):
-    with pytest.raises(OSError):
-        loop.gain_constant(cases / "loop_pump_code_missing.sv")

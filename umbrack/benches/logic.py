@@ -131,7 +131,7 @@ def rtl_gain(path=RTL / "pump_code.sv"):
     """Return the calibration constant G of the controller's pump code."""
     found = GAIN_PARAMETER.findall(Path(path).read_text())
     if len(found) != 1:
-        raise ValueError(f"expected one GAIN parameter in {path}, found {len(found)}")
+        raise spice.SimulationError(f"expected one GAIN parameter in {path}, found {len(found)}")
     return int(found[0])
 
 

@@ -1,7 +1,6 @@
 """Closed-loop bench."""
 
 import argparse
-import re
 import resource
 import sys
 import time
@@ -12,6 +11,7 @@ import numpy as np
 from umbrack import measure, model, spice
 from umbrack.model import analysis, run
 from umbrack.model import fit as model_fit
+from umbrack.benches.logic import rtl_gain
 
 F_REF = 31.25e6
 T_REF = 1.0 / F_REF
@@ -20,7 +20,6 @@ P, S = N // 2, N % 2
 TARGET = N * F_REF
 STEP = 1e-9
 EDGE = 300e-12
-PUMP_CODE_RTL = spice.ROOT / "rtl" / "pump_code.sv"
 TAP_CYCLES = 128
 TRIM_FROM = 0.06e-6
 OPEN_STOP = 0.12e-6
@@ -61,14 +60,6 @@ CELLS = ["bias", "refrx", "pfd", "pump", "lpf", "ladder", "ring", "prescaler", "
 CORE = spice.ROOT / "spice" / "umbrack_core.spice"
 PFD_IDLE = dict(ra=0, rb=1, rc=0, ub=1, fa=0, fbd=1, fc=0, db=1, ur=0, dr=0, rstd=1)
 MODEL_CELLS = ["bias", "refrx", "pfd", "pump", "lpf", "ladder"]
-
-
-def gain_constant(path=PUMP_CODE_RTL):
-    """Return the calibration constant G of the controller, as the pump code takes it from the RTL."""
-    found = re.findall(r"^\s*parameter\s+int\s+GAIN\s*=\s*(\d+)\s*,?\s*$", Path(path).read_text(), re.MULTILINE)
-    if len(found) != 1:
-        raise spice.SimulationError(f"expected one GAIN parameter in {path}, found {len(found)}")
-    return int(found[0])
 
 
 def levels(value, width, vdd):
@@ -191,7 +182,7 @@ def presets(vdd):
         difference = round((count[tap_b] - count[tap_a]) * TAP_CYCLES * T_REF / N)
         if difference < 8:
             raise spice.SimulationError(f"tap count difference {difference} would set cal_fail")
-        code = max(1, min(31, (2 * gain_constant() + difference) // (2 * difference)))
+        code = max(1, min(31, (2 * rtl_gain() + difference) // (2 * difference)))
         print(f"calibration count difference {difference}, pump code {code}", flush=True)
         return band, code, control, kvco, controls, frequencies
     raise spice.SimulationError(f"no band reaches {TARGET / 1e9} GHz between ctrl {controls[0]} and {controls[-1]} V")
