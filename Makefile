@@ -5,7 +5,7 @@ CORNER ?= tt
 RUN ?= build/run
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff layout extract layout-picture loop loop-full osc pump dcc divider ctrl_cap drift model logic ring jitter flow crossings tables plots clean
+.PHONY: check test signoff layout extract layout-picture controller-picture loop loop-full osc pump dcc divider ctrl_cap drift model logic ring jitter flow crossings tables plots clean
 
 # Run the tests and the sign-off
 check: test signoff
@@ -36,6 +36,11 @@ extract:
 # Draw the ring's layout picture
 layout-picture: layout
 	klayout -zz -rd gds=build/gds/ring.gds -rd png=doc/plots/ring_layout.png -r layout/picture.py
+
+# Draw the routed controller's metals from the last make flow, or from FLOW_RUN
+controller-picture:
+	klayout -zz -rd gds=$(or $(FLOW_RUN),$(RUN)/flow)/results/sky130hd/umbrack_ctrl/base/6_final.gds -rd png=doc/plots/controller_layout.png \
+	  -rd width=600 -rd height=600 -rd layers=68/20,69/20,70/20,71/20,72/20,236/0 -r layout/picture.py
 
 # Run one bench at one corner
 loop osc pump dcc divider ctrl_cap drift model logic ring jitter: extract

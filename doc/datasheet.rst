@@ -1,12 +1,111 @@
 Umbrack datasheet
 =================
 
-Umbrack multiplies a 31.25 MHz reference by N = 16 to 32 and gives a differential clock of 0.5 to 1.0 GHz with a corrected duty cycle, from a 1.8 V supply (1.71 to 1.89 V) over -40 to 125 C. The measured figures and the runs that made them are in the results table of the README. Each figure there says whether it comes from the schematic, from the behavioural model or from the extracted layout of the ring, the one block drawn so far, which every bench simulates in place of its schematic. The loop's lock verdict also rests on a settling run in which the model's oscillator and divider stand in for the ring and the divider, as the README describes.
+Umbrack is the transmit clock PLL of a 1 to 2 Gb/s serial-link PHY on SKY130. It multiplies a 31.25 MHz reference by an integer N from 16 to 32 and gives a differential clock of 0.5 to 1.0 GHz whose duty cycle is corrected for a serializer that uses both edges. It runs from one 1.8 V supply (1.71 to 1.89 V) over -40 to 125 C.
+
+The loop is an integer-N charge-pump PLL. A NAND-based tri-state phase-frequency detector drives a steered charge pump whose replica amplifier matches its up and down currents. A second-order passive filter feeds a three-stage current-starved ring with a 4-bit MIM bank on each node, and a TSPC divide-by-2/3 prescaler with a pulse-swallow counter closes the loop. A constant-gm reference biases the pump, the ring, the ladder and the corrector. The corrector turns the ring's output into a differential pair and sets its duty cycle, and a CMOS buffer drives the serializer. A small controller on the reference clock powers the core up, chooses the oscillator band, calibrates the loop gain and watches lock.
+
+Block diagram
+-------------
+
+::
+
+   ref_in --50 ohm--> refrx --ref--+--> pfd --up/dn--> pump --ctrl--+--> ring + bank --osc--> dcc --> clkbuf --> clk_p, clk_n
+                                   |     ^                    lpf --+        |
+                                   |     +---fb---- counter <--- prescaler <--+
+                                   +--> umbrack_ctrl --> en, cal, loop_en, bias_bypass, t0, t1, b0-b3, c0-c4, p0-p4, s
+   bias (constant gm) --> pump, ring (through an RC filter), ladder, dcc      ladder --buffer--> ctrl (calibration only)
+
+Every analog block is a hand-written SPICE subcircuit in its own file under ``spice/``, and ``spice/umbrack_core.spice`` wires them. The controller is ``rtl/umbrack_ctrl.sv``.
+
+.. list-table:: Parts and how the benches simulate them
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Part
+     - Function
+     - Simulated as
+   * - ring
+     - three starved inverters, V-to-I, 4-bit MIM bank per node, filtered bias gate, output inverters
+     - extracted layout (capacitance only)
+   * - bias, refrx, pfd, pump
+     - constant-gm reference, Schmitt-trigger receiver, detector with reset delay, steered pump with replica amplifier
+     - schematic with estimated wire loads
+   * - lpf, ladder
+     - R = 12 kOhm and C1 = 51 pF of res_high_po and cap_mim_m3_1, three taps with a unity-gain buffer
+     - schematic with estimated wire loads
+   * - prescaler, counter, dcc, clkbuf
+     - divide-by-2/3, pulse-swallow counter (N = 2P + S), duty corrector, output buffer
+     - schematic with estimated wire loads
+   * - umbrack_ctrl
+     - start-up sequencer, band search, gain calibration, lock detector, host registers
+     - RTL in Icarus, co-simulated with the loop model, and routed by the OpenROAD flow
+   * - loop model
+     - OpenVAF ring, XSPICE detector and divider, fitted pump, filter and ladder
+     - behavioural, fitted to the transistor blocks at each corner
+
+Only the ring is drawn. Every bench of the sign-off simulates the ring from the extraction of its drawing and every other analog block from its schematic. The transistor benches drive the core's control inputs from sources, and the controller is co-simulated only with the model (model and logic benches). The bandwidth, phase margin and cold start come from the model, and the jitter is a model estimate. Each figure under Results names its source.
+
+Integrating the core
+--------------------
+
+Supply and temperature
+~~~~~~~~~~~~~~~~~~~~~~
+
+The controller's outputs drive the core's inputs directly, so both run from the same vdd and vss. The sign-off judges each figure at the three corners below, which join the supply and temperature ends. Each block's shortest bench was also run outside the sign-off at the crossings of those ranges (``make crossings``), and the two cases at ss, 1.71 V and -40 C that needed a repair are rows of the results. You must feed vdd from a clean rail, because every bench uses an ideal supply and the ring has no decoupling capacitor or guard ring of its own.
+
+.. list-table:: Sign-off corners
+   :header-rows: 1
+   :widths: 16 16 16 18 34
+
+   * - Corner
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - res_high_po and cap_mim_m3_1
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - typical
+   * - ss
+     - ss
+     - 1.71
+     - 125
+     - high
+   * - ff
+     - ff
+     - 1.89
+     - -40
+     - low
+
+Reference and load
+~~~~~~~~~~~~~~~~~~
+
+Drive ref_in with the 31.25 MHz reference through 50 ohm. The benches use a 0 to vdd square wave with 300 ps edges and 1 pF of pad capacitance on ref_in, and the receiver's Schmitt trigger squares it up. clk_p and clk_n each drive 100 fF, the serializer's input load, and their duty cycle is set at the buffer's output.
+
+Connecting the controller
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Connect each core control output of ``umbrack_ctrl`` to the core input of the same name (band to b3 to b0, pump to c4 to c0, p to p4 to p0). ref_clk is the receiver's output ``ref``, fb is the counter's output ``fb``, and up and dn are the detector's outputs of the same names. The core brings all four out as ports.
+
+The host port is synchronous to ref_clk, and the controller's constraints leave the host 12.8 ns of each 32 ns cycle on either side. addr, wdata, wen and ren must arrive within 12.8 ns of the rising edge of ref_clk, and rdata is valid 12.8 ns before the next one. The wiring from the controller's outputs into the analog blocks may take 6.4 ns.
+
+Power-up through the host port
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+1. Hold rst_n low while the supply and the reference come up, then release it. Every register is then at its reset value, with the core off and N = 32.
+2. Write N to divide (address 1) and read status. n_error must be 0, otherwise the value was refused and N is unchanged.
+3. Write 0x01 to ctrl (address 0), or 0x05 to let the controller restart by itself after a loss of lock or a time-out.
+4. Read status until busy is 0. locked should then be 1, within 25 us of the write. A set band_fail means that no band reaches the target, and a set lock_timeout means that the loop did not lock after calibration. cal_fail means that the gain calibration failed and the loop runs at pump code 31.
+5. Read band, gain and pump if you need to record the calibration.
+
+To change N, write the new value to divide. The sequence restarts and the loop locks again at the new N. A write of the N in use, or of a value outside 16 to 32, leaves the loop locked. To turn the core off, write 0 to ctrl.
 
 Core ports
 ----------
 
-The core netlist is ``spice/umbrack_core.spice`` (subcircuit ``umbrack_core``). Its control inputs are logic levels from the controller (see Controller below). The transistor benches drive them from sources, and the model co-simulates the controller.
+The core is the subcircuit ``umbrack_core``. Its control inputs are logic levels from the controller.
 
 .. list-table::
    :header-rows: 1
@@ -48,6 +147,15 @@ The core netlist is ``spice/umbrack_core.spice`` (subcircuit ``umbrack_core``). 
    * - clk_p, clk_n
      - output
      - differential clock, 100 fF load each
+   * - ref
+     - output
+     - the receiver's reference clock, to the controller's ref_clk
+   * - fb
+     - output
+     - the counter's feedback pulse, to the controller's fb
+   * - up, dn
+     - output
+     - the detector's outputs, to the controller's lock detector. Load each with one logic input only.
 
 Loop values
 -----------
@@ -65,83 +173,9 @@ Loop values
    * - pump current
      - code x 1.85 uA, code set by the gain calibration as the nearest of 740 / dc
    * - oscillator gain
-     - about 1.06 f per volt at tt (1103 MHz/V near 1 GHz, osc bench at tt in the sign-off run of 0745bf7, extracted ring)
+     - about 1.06 f per volt at tt (1103 MHz/V near 1 GHz, osc bench at tt, sign-off run of ca34848, extracted ring)
    * - feedback
      - a pulse one prescaler cycle wide at the reference rate, used on its rising edge
-
-Jitter
-------
-
-The integrated jitter from 10 kHz to 15 MHz at 1.0 GHz and N = 32 is a model estimate, because ngspice's devices are silent in transient. The jitter bench takes the extracted ring's impulse sensitivity from 20 charge kicks on each ring node, the noise of every source from .noise at 12 bias points of the ring's cycle, and shapes each source by the loop's transfer with the model's fitted values at tt. At tt the loop runs in band 3 at pump code 13 with a bandwidth of 1.67 MHz.
-
-.. list-table:: jitter bench at tt, sign-off run of 0745bf7, extracted ring, model estimate
-   :header-rows: 1
-   :widths: 60 40
-
-   * - Source
-     - rms jitter (ps)
-   * - ring switches and starving devices
-     - 5.28
-   * - ring bias path and mirrors
-     - 8.69
-   * - V-to-I
-     - 6.70
-   * - filter resistor
-     - 2.78
-   * - pump in lock
-     - 0.94
-   * - detector, divider and reference receiver
-     - 0.08
-   * - total
-     - 12.53
-
-The total meets the specification's 15 ps and misses its 12 ps stretch goal by 0.53 ps. The bias path, after its 100 kHz filter, is now the largest source. The first cut of the ring gave 15.37 ps on the schematic (sign-off run of bc8b96c), and the ring at twice its size halves the relative noise power of every ring current (note on the drawn ring's speed).
-
-.. image:: plots/phase_noise.png
-
-Ring layout
------------
-
-The ring cell (ring stages, bank, bias filter, V-to-I and mirrors, temperature scaler and output inverters) is drawn by ``layout/ring.py`` with gdstk into ``build/gds/ring.gds`` (``make layout``). It measures 261 by 83 um (21,645 um2). Stage 1 sits between stages 2 and 3, so that each of the three ring-node tracks spans only its own links, and the banks of n1 and n3 lie left and right of n2's. Every port is labelled on metal in the top cell. Magic's full rules and the kit's KLayout deck find no error, and netgen matches the drawing to ``spice/ring.spice`` (73 devices, 10 ports). The extraction is capacitance only, and every bench of the models configuration simulates it in place of the schematic.
-
-The ``ring`` bench runs the ring alone, loaded by the prescaler and the corrector, in band 0 with ctrl at 1.25 V, and the osc bench sweeps every band over the control window. The corners are those of the sign-off (ss at 125 C with res and cap high, ff at -40 C with res and cap low). The schematic holds no wire loads, so its column is the bare ring.
-
-.. list-table:: reach of the ring, schematic (bare, 2026-12-23, build/bare) against the extracted layout (sign-off run of 0745bf7)
-   :header-rows: 1
-   :widths: 28 12 12 12 12 12 12
-
-   * - Figure
-     - tt schematic
-     - tt extracted
-     - ss schematic
-     - ss extracted
-     - ff schematic
-     - ff extracted
-   * - band 0 at 1.25 V, ring bench (GHz)
-     - 3.011
-     - 2.057
-     - 2.281
-     - 1.604
-     - 4.035
-     - 2.675
-   * - band 0 at 1.25 V, osc bench (GHz)
-     - 3.015
-     - 2.060
-     - 2.278
-     - 1.603
-     - 4.047
-     - 2.681
-   * - band 15 at 0.45 V, osc bench (GHz)
-     - 0.226
-     - 0.204
-     - 0.196
-     - 0.181
-     - 0.254
-     - 0.217
-
-The extracted ring runs at 0.66 to 0.70 of the bare schematic in band 0, and band 15 moves much less, because its bank capacitors outweigh the wiring. The first drawing, at half the present sizes, reached 1.560, 1.228 and 2.019 GHz in the ring bench at tt, ss and ff (sign-off run of bc8b96c), and band 0 at ss and -40 C missed 1.0 GHz at tap B. The present drawing reaches 1.286 GHz there (drift bench at ss, sign-off run of 0745bf7).
-
-.. image:: plots/ring_layout.png
 
 Controller
 ----------
@@ -187,7 +221,7 @@ The controller (``rtl/umbrack_ctrl.sv``, module ``umbrack_ctrl``) runs on the re
    * - ren
      - input
      - 1
-     - read strobe, one ref_clk cycle; a read of status clears its clear-on-read bits
+     - read strobe, one ref_clk cycle. A read of status clears its clear-on-read bits.
    * - rdata
      - output
      - 8
@@ -235,7 +269,7 @@ The controller (``rtl/umbrack_ctrl.sv``, module ``umbrack_ctrl``) runs on the re
    * - 2
      - status
      - locked [0], lock_lost [1], cal_fail [2], band_fail [3], busy [4], n_error [5], lock_timeout [6]
-     - read; bits 1, 5 and 6 clear on read
+     - read, bits 1, 5 and 6 clear on read
      - busy is high from enable until lock, band_fail or lock_timeout.
    * - 3
      - band
@@ -269,16 +303,16 @@ Once enable is set, the controller steps through the table below. The handshake 
      - en, cal and bias_bypass high, ctrl held at the mid tap, band 0
      - 32
    * - band search
-     - four binary steps at the mid tap, bit 3 first; a trial bit is kept when the fb count over 32 cycles exceeds 32, that is, when the ring is still too fast with that capacitor switched in
+     - four binary steps at the mid tap, bit 3 first. A trial bit is kept when the fb count over 32 cycles exceeds 32, that is, when the ring is still too fast with that capacitor switched in.
      - 4 x (4 + 32)
    * - neighbour
      - the one band of the pair around the target that the search has not counted, and the band whose count is nearer 32 is kept
      - 4 + 32
    * - tap A, tap B
-     - ctrl held at tap A, then tap B, with fb counted over 128 cycles at each; dc = count B - count A. Band 0 with a count under 128 at tap B, or band 15 with a count over 128 at tap A, sets band_fail and stops the sequence with the pump off, because the target then lies outside the band's reach
+     - ctrl held at tap A, then tap B, with fb counted over 128 cycles at each, and dc = count B - count A. Band 0 with a count under 128 at tap B, or band 15 with a count over 128 at tap A, sets band_fail and stops the sequence with the pump off, because the target then lies outside the band's reach.
      - 2 x (8 + 128)
    * - close
-     - ctrl back to the mid tap; the pump code becomes round(740 / dc), clamped to 1 to 31, and a dc under 8 sets cal_fail and code 31; cal and bias_bypass then fall and loop_en rises
+     - ctrl back to the mid tap. The pump code becomes round(740 / dc), clamped to 1 to 31, and a dc under 8 sets cal_fail and code 31. cal and bias_bypass then fall and loop_en rises.
      - 8
    * - lock
      - locked is set after three consecutive 32-cycle windows in which the running sum of (count - 32) stays within 1 and up and dn are low at every falling edge of ref_clk
@@ -286,13 +320,375 @@ Once enable is set, the controller steps through the table below. The handshake 
 
 After lock, the running sum starts again from 0. lock_lost is set when it leaves 1, which takes a slip of at least two cycles, or when up or dn is high at a falling edge of ref_clk, which is a phase error beyond half a cycle. The detector then looks for lock again. lock_timeout is set when lock has not come 256 cycles after close. With auto_restart, either one restarts the sequence from power-up.
 
-Power-up through the host port
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Results
+-------
 
-1. Hold rst_n low while the supply and the reference come up, then release it. Every register is then at its reset value, with the core off and N = 32.
-2. Write N to divide (address 1) and read status. n_error must be 0, otherwise the value was refused and N is unchanged.
-3. Write 0x01 to ctrl (address 0), or 0x05 to let the controller restart by itself after a loss of lock or a time-out.
-4. Read status until busy is 0. locked should then be 1, within 25 us of the write. A set band_fail means that no band reaches the target, and a set lock_timeout means that the loop did not lock after calibration. cal_fail means that the gain calibration failed and the loop runs at pump code 31.
-5. Read band, gain and pump if you need to record the calibration.
+Every figure below is from the sign-off run of ca34848 (``.ci/run`` on a clean clone, 2026-12-23). The bench column names the bench, and each figure is printed in that bench's ``command.log`` at the corner under ``build/signoff/umbrack/spec/``, or under ``build/signoff/ring/spec/`` for the ring alone. The source column says whether the figure comes from the model, the schematic blocks or the extracted ring. Rows that are missed stand in ``signoff/pending`` with their attempts.
 
-To change N, write the new value to divide. The sequence restarts and the loop locks again at the new N. A write of the N in use, or of a value outside 16 to 32, leaves the loop locked. To turn the core off, write 0 to ctrl.
+.. list-table:: Results, sign-off run of ca34848
+   :header-rows: 1
+   :widths: 30 14 9 9 9 9 20
+
+   * - Figure
+     - Specification
+     - tt
+     - ss
+     - ff
+     - Bench
+     - Source
+   * - lowest frequency, band 15 (GHz)
+     - at most 0.5
+     - 0.2041
+     - 0.1811
+     - 0.2170
+     - osc
+     - extracted ring
+   * - highest frequency, band 0 (GHz)
+     - at least 1.0
+     - 2.0603
+     - 1.6032
+     - 2.6813
+     - osc
+     - extracted ring
+   * - least overlap of adjacent bands (%)
+     - at least 10
+     - 81.22
+     - 72.87
+     - 85.84
+     - osc
+     - extracted ring
+   * - ring output duty, least and largest (%)
+     - 40 to 60
+     - 49.47, 50.92
+     - 49.96, 52.24
+     - 49.70, 50.95
+     - osc
+     - extracted ring
+   * - highest frequency of the ring alone, band 0 (GHz)
+     - at least 1.0
+     - 2.057
+     - 1.604
+     - 2.675
+     - ring
+     - extracted ring
+   * - divider exact for N = 16 to 32 at 1.1 x the top frequency
+     - 1 (yes)
+     - 1
+     - 1
+     - 1
+     - divider
+     - extracted ring, schematic divider
+   * - band drift margin (V)
+     - at least 0
+     - 0.1490
+     - 0.0692
+     - 0.2699
+     - drift
+     - extracted ring
+   * - detector gain error over +-2 pi (%)
+     - at most 10
+     - 4.834
+     - 7.169
+     - 4.781
+     - pump
+     - schematic
+   * - detector and pump charge slope near lock over the held current
+     - 0.9 to 1.1
+     - 1.030
+     - 1.027
+     - 1.028
+     - pump
+     - schematic
+   * - pump up/down mismatch (%)
+     - at most 5
+     - 0.4595
+     - 0.4141
+     - 0.4101
+     - pump
+     - schematic
+   * - pump mismatch, worst of 10 samples (%)
+     - at most 5
+     - 2.038
+     -
+     -
+     - pump
+     - schematic
+   * - replica amplifier and dummy buffer phase margin (deg)
+     - at least 45
+     - 70.54, 72.06
+     - 76.72, 70.83
+     - 65.46, 72.79
+     - pump
+     - schematic
+   * - duty error at the buffer (%)
+     - at most 2
+     - 0.573
+     - 1.062
+     - 0.749
+     - dcc
+     - schematic
+   * - duty error, worst of 10 samples (%)
+     - at most 2
+     - 0.767
+     -
+     -
+     - dcc
+     - schematic
+   * - duty error at 1.0 GHz, ss, 1.71 V, -40 C (%)
+     - at most 2
+     - 1.088
+     -
+     -
+     - crossing
+     - schematic
+   * - ladder settling at ss, 1.71 V, -40 C (ns)
+     - at most 256
+     - 199.2
+     -
+     -
+     - crossing
+     - schematic
+   * - least bandwidth over N = 16 to 32 (MHz)
+     - at least 1.0
+     - 1.359
+     - 1.349
+     - 1.350
+     - model
+     - model
+   * - largest bandwidth over N = 16 to 32 (MHz)
+     - at most 2.5
+     - 1.498
+     - 1.551
+     - 1.454
+     - model
+     - model
+   * - least phase margin (deg)
+     - at least 55
+     - 59.67
+     - 56.82
+     - 59.46
+     - model
+     - model
+   * - longest cold start to lock (us)
+     - at most 25
+     - 21.90
+     - 22.03
+     - 21.90
+     - model
+     - model
+   * - loop locked, N = 32
+     - 1 (yes)
+     - 1
+     - 1
+     - 1
+     - loop
+     - extracted ring and model
+   * - static phase error (ps)
+     - at most 100
+     - 19.27
+     - 29.35
+     - 14.29
+     - loop
+     - extracted ring
+   * - reference spur (dBc)
+     - at most -32, stretch -35
+     - -87.14
+     - -79.08
+     - -72.08
+     - loop
+     - extracted ring
+   * - narrowband-FM prediction (dBc)
+     - printed
+     - -77.08
+     - -77.70
+     - -72.94
+     - loop
+     - extracted ring
+   * - model against transistors (%)
+     - at most 20 (missed)
+     - 122.9
+     - 28.62
+     - 61.58
+     - loop
+     - model and extracted ring
+   * - loop, corrector and buffer power at 1.0 GHz (mW)
+     - at most 24
+     - 4.011
+     -
+     -
+     - loop
+     - extracted ring
+   * - integrated jitter, 10 kHz to 15 MHz (ps)
+     - at most 15, stretch 12 (stretch missed)
+     - 13.70
+     -
+     -
+     - jitter
+     - model estimate, extracted ring
+   * - controller bench failures and cases
+     - 0, at least 10
+     - 0, 14
+     -
+     -
+     - logic
+     - RTL with the model
+   * - unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     - logic
+     - RTL in Icarus
+   * - controller setup and hold slack, slow corner (ns)
+     - at least 0
+     - 0.668, 0.648
+     -
+     -
+     - flow
+     - routed controller
+   * - controller setup and hold slack, fast corner (ns)
+     - at least 0
+     - 1.788, 0.211
+     -
+     -
+     - flow
+     - routed controller
+   * - controller route violations
+     - 0
+     - 0
+     -
+     -
+     - flow
+     - routed controller
+
+The loop rows rest on two runs, because the whole transistor loop takes about an hour a corner to settle from the 1 ns step. In the settling run the transistor bias, receiver, detector, pump, filter and ladder run around the model's oscillator and divider fitted at the corner. The whole transistor loop with the extracted ring then runs 6 reference cycles in lock and 14 more with the reference moved by 20 ps in each of the first four. It shows 32 ring cycles a feedback period and a correction of the right sign, and gives the static phase error, and the spur and power over the last four cycles before the probe. The model, with its ring trimmed to the transistor ring's frequency over those four cycles, runs the same 14 probe cycles for the agreement row. ``signoff/pending`` also lists the detector's blind time at ss and the spur window that still drifts, which no row judges.
+
+.. image:: plots/tuning.png
+
+The ring's tuning curves over the control window, osc bench at tt, sign-off run of ca34848, extracted ring.
+
+.. image:: plots/lock.png
+
+The lock transient from a 1 ns reference step at N = 32, settling run of the loop bench at tt, sign-off run of ca34848, schematic blocks around the model's oscillator and divider.
+
+Jitter
+------
+
+The integrated jitter from 10 kHz to 15 MHz at 1.0 GHz and N = 32 is a model estimate, because ngspice's devices are silent in transient. The jitter bench takes the extracted ring's impulse sensitivity from 20 charge kicks on each ring node, the noise of every source from .noise at 12 bias points of the ring's cycle, and shapes each source by the loop's transfer with the model's fitted values at tt. At tt the loop runs in band 3 at pump code 11 with a bandwidth of 1.427 MHz.
+
+.. list-table:: Jitter by source, jitter bench at tt, sign-off run of ca34848, extracted ring, model estimate
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Source
+     - rms jitter (ps)
+   * - ring switches and starving devices
+     - 5.809
+   * - ring bias path and mirrors
+     - 9.679
+   * - V-to-I
+     - 7.108
+   * - filter resistor
+     - 2.928
+   * - pump in lock
+     - 0.985
+   * - detector, divider and reference receiver
+     - 0.061
+   * - total
+     - 13.70
+
+The bias path, after its 100 kHz filter, is the largest source, and the V-to-I is the next.
+
+.. image:: plots/phase_noise.png
+
+Phase noise by source, jitter bench at tt, sign-off run of ca34848, extracted ring, model estimate.
+
+Ring layout
+-----------
+
+The ring cell (ring stages, bank, bias filter, V-to-I and mirrors, temperature scaler and output inverters) is drawn by ``layout/ring.py`` with gdstk into ``build/gds/ring.gds`` (``make layout``). It measures 261 by 83 um (21,645 um2). Stage 1 sits between stages 2 and 3, so that each of the three ring-node tracks spans only its own links, and the banks of n1 and n3 lie left and right of n2's. Every port is labelled on metal in the top cell. In the sign-off run of ca34848, Magic's full rules and the kit's KLayout deck found no error, netgen matched the drawing to ``spice/ring.spice`` (73 devices, 10 ports), and the extraction gave 1185 fF of wiring and no resistors.
+
+The ring bench runs the ring alone, loaded by the prescaler and the corrector, in band 0 with ctrl at 1.25 V, and the osc bench sweeps every band over the control window. The schematic holds no wire loads, so its column is the bare ring.
+
+.. list-table:: Reach of the ring, bare schematic (2026-12-23, build/bare) against the extracted layout (sign-off run of ca34848)
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
+
+   * - Figure
+     - tt schematic
+     - tt extracted
+     - ss schematic
+     - ss extracted
+     - ff schematic
+     - ff extracted
+   * - band 0 at 1.25 V, ring bench (GHz)
+     - 3.011
+     - 2.057
+     - 2.281
+     - 1.604
+     - 4.035
+     - 2.675
+   * - band 0 at 1.25 V, osc bench (GHz)
+     - 3.015
+     - 2.060
+     - 2.278
+     - 1.603
+     - 4.047
+     - 2.681
+   * - band 15 at 0.45 V, osc bench (GHz)
+     - 0.226
+     - 0.204
+     - 0.196
+     - 0.181
+     - 0.254
+     - 0.217
+
+The extracted ring runs at 0.66 to 0.70 of the bare schematic in band 0, and band 15 moves much less, because its bank capacitors outweigh the wiring. The slowest case for the top of the range is band 0 at ss and -40 C, which reaches 1.286 GHz at tap B (drift bench at ss, sign-off run of ca34848).
+
+.. image:: plots/ring_layout.png
+
+The ring's drawing at ca34848, ``make layout-picture``.
+
+Routed controller
+-----------------
+
+The flow bench runs the kit's stock OpenROAD flow on the controller with the sky130_fd_sc_hd cells, then times the routed design alone at a slow view (ss, 100 C, 1.60 V) and a fast view (ff, -40 C, 1.95 V) with a 5 % derate. The kit's cell library has no view at 1.71 V, 1.89 V or 125 C, so the slow view lies below the supply range and at 100 C, and the fast view above the supply range. No other view was timed. ref_clk is timed at 32 ns and fb at 5 ns, and the paths that cross between them are bounded by one fb period.
+
+.. list-table:: Routed controller, flow bench, sign-off run of ca34848
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Quantity
+     - Value
+   * - die
+     - 196.6 by 196.6 um (38,646 um2)
+   * - cells, without fill
+     - 1988, of which 182 flip-flops and 468 tap cells
+   * - cell area and utilization
+     - 13,587 um2, 37 %
+   * - least slack of the crossing paths, slow and fast
+     - 2.607 and 4.002 ns
+
+.. image:: plots/controller_layout.png
+
+The routed controller's metals (met1 to met5), flow bench of the sign-off run of ca34848, ``make controller-picture FLOW_RUN=build/signoff/umbrack/spec/flow/tt``.
+
+Drawing the plots
+-----------------
+
+The committed plots were drawn from the run folders of the sign-off run of ca34848. You can draw them again from a run of your own with the commands below, where ``RUN`` is the folder that holds the benches' run folders (``build/signoff/umbrack/spec`` after a sign-off run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Plot
+     - Command
+   * - tuning.png, lock.png
+     - ``python3 -m umbrack.plots --osc RUN/osc/tt --loop RUN/loop/tt --label "..." --loop-label "..."``
+   * - phase_noise.png
+     - ``python3 -m umbrack.jitter_plot RUN/jitter/tt --label "..." --out doc/plots/phase_noise.png``
+   * - ring_layout.png
+     - ``make layout-picture``
+   * - controller_layout.png
+     - ``make controller-picture`` after ``make flow``, or with ``FLOW_RUN`` set to the flow bench's run folder

@@ -48,6 +48,7 @@ module sequencer (
   logic signed [10:0] difference;
   logic [4:0]        code;
   logic              code_fail;
+  logic              code_ready;
 
   // Measurement lengths
   logic              long_count;
@@ -71,7 +72,9 @@ module sequencer (
   assign fast_distance = fast_count > TARGET ? fast_count - TARGET : TARGET - fast_count;
   assign slow_distance = slow_count > TARGET ? slow_count - TARGET : TARGET - slow_count;
 
-  pump_code calculator (.difference(difference), .code(code), .fail(code_fail));
+  // Start the division once the difference is registered, on the first close cycle
+  pump_code calculator (.clk(clk), .rst_n(rst_n), .start(state == CLOSE && timer == 8'd0),
+                        .difference(difference), .code(code), .fail(code_fail), .ready(code_ready));
 
   assign closed = state == CLOSED;
   assign starting = state != OFF && state != CLOSED && state != STOPPED;
@@ -206,7 +209,7 @@ module sequencer (
           end
 
           CLOSE:
-            if (timer == CLOSE_CYCLES - 8'd1) begin
+            if (timer == CLOSE_CYCLES - 8'd1 && code_ready) begin
               state <= CLOSED;
               pump <= code;
               cal_fail <= code_fail;
@@ -216,7 +219,7 @@ module sequencer (
                 dc <= 8'h80;
               else
                 dc <= difference[7:0];
-            end else begin
+            end else if (timer != CLOSE_CYCLES - 8'd1) begin
               timer <= timer + 8'd1;
             end
 

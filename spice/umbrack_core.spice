@@ -1,6 +1,6 @@
 * Umbrack core
 .subckt umbrack_core vdd vss ref_in en cal loop_en bias_bypass t0 t1 b0 b1 b2 b3
-+ c0 c1 c2 c3 c4 p0 p1 p2 p3 p4 s clk_p clk_n
++ c0 c1 c2 c3 c4 p0 p1 p2 p3 p4 s clk_p clk_n ref fb up dn
 
 * bias
 xbias vdd vss en ib_pump ib_ring ib_ladder ib_dcc bias

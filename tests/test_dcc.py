@@ -254,6 +254,9 @@ def fake_runs(tmp_path, monkeypatch, short_runs):
         duty_p, duty_n = answers.pop(0)
         if duty_p is None:
             return {}, ""
+        if isinstance(duty_p, str):
+            (tmp_path / f"{name}.log").write_text(duty_n)
+            raise dcc.spice.SimulationError(f"ngspice failed on {name}")
         cycles = round(float(body.split("tran ", 1)[1].split()[1]) / PERIOD)
         t, clk_p = clock(duty_p if isinstance(duty_p, list) else [duty_p] * cycles)
         _, clk_n = clock([duty_n] * cycles)
@@ -323,3 +326,29 @@ def test_duty_error_at_fails_without_a_header(fake_runs, tmp_path):
     (tmp_path / "header.spice").unlink()
     with pytest.raises(dcc.spice.SimulationError, match="header"):
         dcc.duty_error_at(1e9)
+
+
+def test_stalled_deck_runs_again_with_gear(fake_runs):
+    answers, decks = fake_runs
+    answers += [("stall", "doAnalyses: TRAN:  Timestep too small; time = 1.2e-07\n"), (50.7, 50.2)]
+    assert dcc.duty_error_at(1e9) == pytest.approx(0.7, abs=0.01)
+    assert len(decks) == 2
+    assert ".option method=trap" in decks[0]
+    assert ".option method=gear" in decks[1] and "method=trap" not in decks[1]
+
+
+def test_failed_deck_without_a_stall_is_not_run_again(fake_runs):
+    answers, decks = fake_runs
+    answers += [("crash", "Error: no such vector v(xdcc.vctl)\n"), (50.7, 50.2)]
+    with pytest.raises(dcc.spice.SimulationError):
+        dcc.duty_error_at(1e9)
+    assert len(decks) == 1
+
+
+def test_deck_stalled_with_gear_too_fails(fake_runs):
+    answers, decks = fake_runs
+    stall = "doAnalyses: TRAN:  Timestep too small; time = 1.2e-07\n"
+    answers += [("stall", stall), ("stall", stall)]
+    with pytest.raises(dcc.spice.SimulationError):
+        dcc.duty_error_at(1e9)
+    assert len(decks) == 2

@@ -124,3 +124,49 @@ def test_synthesis_period_is_the_fb_period():
 def test_constraints_keep_the_clocks_in_one_group():
     commands = [line.split("#")[0] for line in (flow.FLOW / "constraint.sdc").read_text().splitlines()]
     assert not [line for line in commands if "set_clock_groups" in line]
+
+
+# Slow cold view
+
+def test_cold_library_found_under_the_pdk_root(reports):
+    path = flow.cold_library(reports / "pdk_cold")
+    assert path.name == "sky130_fd_sc_hd__ss_n40C_1v60.lib"
+    assert path.is_file()
+
+
+@pytest.mark.parametrize("root, message", [
+    ("pdk_without_cold", "missing Liberty file .*ss_n40C_1v60"),
+    ("pdk_absent", "missing Liberty file"),
+    ("", "no PDK root"),
+])
+def test_missing_cold_library_fails(reports, root, message):
+    with pytest.raises(ValueError, match=message):
+        flow.cold_library(reports / root if root else root)
+
+
+def test_cold_setup_miss_read_from_timing_log(reports):
+    text = flow.read_report(reports / "timing_cold_missed.log")
+    setup, hold = flow.worst_slacks(text)
+    assert setup == pytest.approx(-2.8765, abs=1e-6)
+    assert hold == pytest.approx(0.5233, abs=1e-6)
+    assert flow.worst_crossing(flow.crossings(text)) == pytest.approx(1.8681, abs=1e-6)
+
+
+def test_cold_figures_follow_the_flow_corners(reports):
+    met = flow.crossings(flow.read_report(reports / "timing_met.log"))
+    cold = flow.crossings(flow.read_report(reports / "timing_cold_missed.log"))
+    slacks = {"slow": (0.5, 0.25, met), "fast": (3.0, 0.125, met), "cold": (-2.0, 0.75, cold)}
+    rows = flow.figures(slacks, 0)
+    assert [name for name, _ in rows][-4:] == [
+        "route_violations", "setup_slack_cold_ns", "hold_slack_cold_ns", "crossing_slack_cold_ns"]
+    values = dict(rows)
+    assert values["setup_slack_cold_ns"] == -2.0 and values["setup_slack_slow_ns"] == 0.5
+    assert values["hold_slack_cold_ns"] == 0.75 and values["hold_slack_fast_ns"] == 0.125
+    assert values["crossing_slack_cold_ns"] == pytest.approx(1.8681, abs=1e-6)
+    assert values["crossing_slack_slow_ns"] == pytest.approx(0.573, abs=1e-6)
+
+
+def test_figures_without_cold_timing_fail(reports):
+    met = flow.crossings(flow.read_report(reports / "timing_met.log"))
+    with pytest.raises(ValueError, match="no timing at the cold corner"):
+        flow.figures({"slow": (0.5, 0.25, met), "fast": (3.0, 0.125, met)}, 0)

@@ -45,7 +45,10 @@ def test_controller_with_behavioural_ring(tmp_path):
 def test_pump_code_matches_bench_rule(tmp_path):
     output = simulate("pump_code_tb.sv", tmp_path)
     rows = [line.split() for line in output.splitlines() if re.match(r"^-?\d+ \d+ \d+$", line)]
-    assert "pump_code_tb: done" in output and len(rows) == 2047
+    failures = re.search(r"^pump_code_tb: failures = (\d+)$", output, re.M)
+    assert "pump_code_tb: done" in output and failures, "testbench did not finish"
+    assert int(failures.group(1)) == 0, "\n".join(line for line in output.splitlines() if "FAIL" in line)
+    assert [int(row[0]) for row in rows] == list(range(-1024, 1024))
     for dc, code, fail in rows:
         dc = int(dc)
         assert int(code) == logic.expected_pump_code(dc), f"dc {dc}"

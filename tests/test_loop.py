@@ -114,3 +114,43 @@ def test_probe_steps_the_reference_and_holds_it():
     assert len(loop.PROBE_OFFSETS) == loop.PROBE_CYCLES
 
 
+
+
+# Lead cycles and the probe's start
+def test_run_leads_the_probe_with_quiet_cycles_that_hold_the_spur_window():
+    assert loop.RUN_OFFSETS[:loop.LEAD_CYCLES] == (0.0,) * loop.LEAD_CYCLES
+    assert loop.RUN_OFFSETS[loop.LEAD_CYCLES:] == loop.PROBE_OFFSETS
+    assert loop.LEAD_CYCLES >= loop.QUIET_CYCLES + 2
+
+
+def square(t, rises, vdd=1.8, edge=20e-12):
+    """Return a clock that rises at each of rises and falls half a reference cycle later."""
+    level = np.zeros_like(t)
+    for rise in rises:
+        level += np.interp(t, [rise - edge / 2, rise + edge / 2], [0.0, vdd])
+        level -= np.interp(t, [rise + loop.T_REF / 2 - edge / 2, rise + loop.T_REF / 2 + edge / 2], [0.0, vdd])
+    return level
+
+
+def probe_waves(fb_minus_ref, count=len(loop.RUN_OFFSETS)):
+    t = np.arange(0.0, 30e-9 + loop.T_REF * (count + 1), 5e-12)
+    ref = 30e-9 + loop.T_REF * np.arange(count)
+    return dict(t=t, ref=square(t, ref), fb=square(t, ref + fb_minus_ref), ctrl=0.8 + 1e3 * t, mid=0.9 - 1e3 * t), ref
+
+
+@pytest.mark.parametrize("fb_minus_ref", [-20e-12, 35e-12])
+def test_probe_start_takes_the_cycles_after_the_lead_and_the_filter_before_the_earlier_edge(fb_minus_ref):
+    waves, ref = probe_waves(fb_minus_ref)
+    ref_edges, fb_edges, origin, ctrl, mid = loop.probe_start(1.8, waves)
+    assert len(ref_edges) == len(loop.PROBE_OFFSETS)
+    assert ref_edges[0] == pytest.approx(ref[loop.LEAD_CYCLES], abs=1e-13)
+    assert fb_edges[0] - ref_edges[0] == pytest.approx(fb_minus_ref, abs=1e-13)
+    assert origin == pytest.approx(ref_edges[0] + min(fb_minus_ref, 0.0) - loop.SAMPLE_LEAD, abs=1e-13)
+    assert ctrl == pytest.approx(0.8 + 1e3 * origin, abs=1e-9)
+    assert mid == pytest.approx(0.9 - 1e3 * origin, abs=1e-9)
+
+
+def test_probe_start_with_a_missing_reference_edge_fails():
+    waves, _ = probe_waves(-20e-12, count=len(loop.RUN_OFFSETS) - 1)
+    with pytest.raises(spice.SimulationError, match="reference edges"):
+        loop.probe_start(1.8, waves)

@@ -1,12 +1,13 @@
 """Tests of the loop model's measurements."""
 
+import json
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from umbrack import spice
+from umbrack import measure, spice
 from umbrack.model import analysis, fit, run
 
 CASES = Path(__file__).parent / "cases"
@@ -396,3 +397,39 @@ def test_ring_fit_without_shapes_gives_band_table_and_bias_copy():
 def test_fit_without_shapes_needs_a_base():
     with pytest.raises(ValueError):
         fit.fit_blocks(shapes=False)
+
+
+# model detector and pump against the fit
+def fitted(**changes):
+    values = json.loads((CASES / "model_fit_tt.json").read_text())
+    values.update(changes)
+    return fit.Fit(**values)
+
+
+def model_zero(blocks, tmp_path, monkeypatch):
+    monkeypatch.setenv("UMBRACK_DIR", str(tmp_path))
+    shifts = blocks.lock_point_s + np.asarray(run.CHARGE_SPAN)
+    return measure.zero_charge_offset(shifts, run.model_charge(blocks, 11, shifts))
+
+
+def test_model_pump_settles_at_the_fitted_lock_point_with_the_loop_step_limit(tmp_path, monkeypatch):
+    blocks = fitted()
+    zero, slope = model_zero(blocks, tmp_path, monkeypatch)
+    assert zero == pytest.approx(blocks.lock_point_s, abs=1 * PS)
+    assert slope == pytest.approx(blocks.charge_slope(11), rel=0.03)
+
+
+def test_model_pump_lock_point_moves_against_its_offset_charge(tmp_path, monkeypatch):
+    base = fitted()
+    shift = 10 * PS
+    moved = fitted(pump_offset_a=base.pump_offset_a + base.charge_slope(11) * shift / run.T_REF,
+                   lock_point_s=base.lock_point_s - shift)
+    zero, _ = model_zero(moved, tmp_path, monkeypatch)
+    assert zero == pytest.approx(base.lock_point_s - shift, abs=1 * PS)
+
+
+@pytest.mark.parametrize("shifts", [[0.0], [0.0, float("nan")], []])
+def test_model_charge_with_too_few_or_garbled_shifts_fails(shifts, tmp_path, monkeypatch):
+    monkeypatch.setenv("UMBRACK_DIR", str(tmp_path))
+    with pytest.raises(spice.SimulationError):
+        run.model_charge(fitted(), 11, shifts)

@@ -57,3 +57,50 @@ def test_target_out_of_reach_fails():
 def test_garbled_curve_fails(points, message):
     with pytest.raises(ValueError, match=message):
         osc.operating_point({0: points}, 0.95e9)
+
+
+@pytest.fixture
+def fake_sweep(tmp_path, monkeypatch):
+    """Answer each deck's points from a queue of results, one entry a measured point."""
+    monkeypatch.setattr(osc.spice, "work_dir", lambda: tmp_path)
+    monkeypatch.setattr(osc.spice, "corner", lambda: {"name": "tt", "vdd": 1.8})
+    answers, decks = [], []
+
+    def run(tag, body, cells):
+        decks.append((tag, body))
+
+    def measure_point(path, vdd, period):
+        answer = answers.pop(0)
+        if isinstance(answer, ValueError):
+            raise answer
+        return answer, 50.0, 1e-3
+
+    monkeypatch.setattr(osc.spice, "run", run)
+    monkeypatch.setattr(osc, "measure_point", measure_point)
+    return answers, decks
+
+
+def test_short_point_runs_again_at_twice_the_length(fake_sweep):
+    answers, decks = fake_sweep
+    answers += [1.0e9, ValueError("2 rising edges after start-up, expected at least 3"), 0.4e9]
+    results = osc.sweep([(0, 0.85), (5, 0.45)], 1.8, "osc")
+    assert [result[0] for result in results] == [1.0e9, 0.4e9]
+    assert [tag for tag, _ in decks] == ["osc", "osc_again"]
+    first_stop = 2 * osc.STRETCH * osc.guess_period(5, 0.45) * (osc.SETTLE_CYCLES + osc.CYCLES)
+    assert decks[1][1].count("tran ") == 1
+    assert f"{first_stop:.4g}" in decks[1][1]
+
+
+def test_point_short_twice_fails(fake_sweep):
+    answers, decks = fake_sweep
+    answers += [ValueError("0 rising edges"), 1.0e9, ValueError("0 rising edges")]
+    with pytest.raises(osc.spice.SimulationError, match="band 0 at ctrl 0.45"):
+        osc.sweep([(0, 0.45), (0, 0.85)], 1.8, "osc")
+    assert len(decks) == 2
+
+
+def test_clean_sweep_runs_one_deck(fake_sweep):
+    answers, decks = fake_sweep
+    answers += [1.2e9, 0.9e9]
+    osc.sweep([(0, 0.85), (3, 0.85)], 1.8, "osc")
+    assert len(decks) == 1

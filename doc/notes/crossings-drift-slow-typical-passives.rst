@@ -8,3 +8,5 @@ For 0.75 GHz the search at -40 C keeps band 0, which runs 0.802 GHz at the mid t
 The miss is 19 mV, and it comes from the constant-gm current's rise with temperature that the note on the ring's bias current describes. A little more reach below the mid tap at 125 C, or a little less drift in band 0, closes it. The case stands in ``signoff/pending`` until the ring is mended.
 
 With the bank switches halved (see the note on the bank switches' load) the same crossing gives ``drift_margin_v`` = +0.0049 V (drift bench at ss, 1.71 V, typical passives, schematic, run build/ringw/crossing-ss_cold-drift, 2026-12-22). For 0.75 GHz the search at -40 C now keeps band 1, 5.5 % above the target at the mid tap (0.791 GHz, with band 2 at 0.686 GHz), and at 125 C band 1 gives 0.747 GHz at 0.45 V, so the target needs 0.455 V. The cause is the one described above. A band kept above the target at the cold end rises by about 30 % at the hot end, and its reach below the mid tap there is about 27 %. The case now passes, with under 5 mV to spare.
+
+On the present drawn ring, with the mid tap at 0.49 of vdd, the same crossing gives +0.066 V (``python3 -m umbrack.crossings --bench drift``, extracted ring, 2026-12-23).

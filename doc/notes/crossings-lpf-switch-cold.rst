@@ -69,4 +69,4 @@ The ladder bench at every crossing and sign-off corner gave the following (schem
 
 The model's ladder is now fitted from the buffer's step into the filter's mid node, and the model filter has no switch. At tt the fit gives 2.64 mS and 379 uA, and the model settles on ctrl in 143, 178 and 142 ns where the transistors take 135, 161 and 115 ns.
 
-The crossing bench (``python3 -m umbrack.bench crossing``) repeats the ladder's steps at the slow and cold crossing in every sign-off run and prints ``ladder_settle_ns``, the longer of A to B and B to mid (199 ns). The model bench at tt locked every N within 21.9 us after the change, with bandwidths of 1.68 to 1.82 MHz and at least 60.2 degrees of margin.
+The crossing bench (``python3 -m umbrack.bench crossing``) repeats the ladder's steps at the slow and cold crossing in every sign-off run and prints ``ladder_settle_ns``, the longest of the three steps (199.2 ns in the sign-off run of ca34848). The ladder bench at the four crossings gave the same figures again on 2026-12-23. The model bench at tt locked every N within 21.9 us after the change, with bandwidths of 1.68 to 1.82 MHz and at least 60.2 degrees of margin.

@@ -31,4 +31,4 @@ The former probe moved the reference by +100, -100, -100 and +100 ps in cycles 1
 
 The former probe read a gain error of 1.4 as 19.1 %, under the 20 % of the row. With the new probe the same gain with C2 7 % off reads under 2.1 %. The pytest cases in ``tests/test_loop.py`` run this linear loop.
 
-The step is small so that fb - ref stays near the lock point, where the fit measures the charge slope (within 40 ps above it at tt). The probe leaves a phase step of 80 ps behind and no frequency step, and the spur window (cycles 9 to 12) still sees the loop's recovery from it.
+The step is small so that fb - ref stays near the lock point, where the fit measures the charge slope (within 40 ps above it at tt). The probe leaves a phase step of 80 ps behind and no frequency step. The spur window therefore lies in six lead cycles held in lock ahead of the probe (note on the spur window).

@@ -8,7 +8,7 @@ That is over the plan's line of 30 minutes a corner, so the loop bench now runs 
 1. Presets as before, with the band found by a 4-step binary search at the mid tap and the nearer of the two bands around the target swept in ctrl.
 2. An open-loop run of the whole transistor deck for 0.25 us with the pump off, which trims ctrl to the target and measures the ring's bias gate. The open-loop fb periods of the sign-off run were steady from the first period (31.982 to 31.989 ns at tt), so the earlier 0.6 us were not needed.
 3. The settling run from a 1 ns reference step, with the transistor bias, receiver, detector, pump, filter and ladder around the behavioural model's oscillator and divider (``model/ring.va`` and ``model/divider.spice``, fitted at the corner; a quadratic in ctrl in ``model/oscillator.spice`` served before the model was built), and the ring's own capacitance on ctrl, measured at the corner, is added. Lock is judged over its last 32 reference cycles.
-4. Fourteen reference cycles of the whole transistor deck started in lock. Every fb - ref, less the reference's move, must stay within half a ring period (500 ps), the ring must run 32 cycles for every fb period, and the pump's net charge per cycle, read from the filter's two capacitors, must rise with fb - ref at more than half the nominal pump current. The reference steps 20 ps earlier in each of cycles 1 to 4 and stays there (note on the probe's gain sensitivity), and the static phase error is the offset at which a line fitted to the charge crosses zero. Spur, ripple and supply power come from the last four whole cycles (9 to 12), once the loop has settled from its start and from the probe (see the note on the spur window). The spur is taken at the ring's output, because the corrector's integrator starts at the rail and its outputs only toggle after about 270 ns (see the note on the integrator slew).
+4. Fourteen reference cycles of the whole transistor deck started in lock. Every fb - ref, less the reference's move, must stay within half a ring period (500 ps), the ring must run 32 cycles for every fb period, and the pump's net charge per cycle, read from the filter's two capacitors, must rise with fb - ref at more than half the nominal pump current. The reference steps 20 ps earlier in each of cycles 1 to 4 and stays there (note on the probe's gain sensitivity), and the static phase error is the offset at which a line fitted to the charge crosses zero. Spur, ripple and supply power came from the last four whole cycles (9 to 12). Six cycles in lock now lead the probe, and the spur window is their last four (see the note on the spur window). The spur is taken at the ring's output, because the corrector's integrator starts at the rail and its outputs only toggle after about 270 ns (see the note on the integrator slew).
 
 In the sign-off run of 2026-12-22 on a clean clone (commit 80c8b3f, eight benches at a time on eight cores) the bench took 25.4, 24.0 and 29.1 minutes of CPU at tt, ss and ff, of which the settling run took 4.4 to 4.5 and the transistor runs 10.2 to 14.3, and the bench at ff ended 29.5 minutes after it started. The transistor runs took 6.2 to 7.5 minutes of CPU when three benches shared the machine, so the load of a whole sign-off run costs about a factor of 1.6.
 

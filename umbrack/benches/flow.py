@@ -14,6 +14,8 @@ from umbrack import spice
 FLOW = spice.ROOT / "flow"
 CONFIG = FLOW / "config.mk"
 CORNERS = ("slow", "fast")
+COLD = "cold"
+COLD_LIBRARY = "sky130_fd_sc_hd__ss_n40C_1v60.lib"
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
 
 SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$")
@@ -158,6 +160,30 @@ def route_violations(report, log):
     return entries
 
 
+def cold_library(pdk_root):
+    """Return the kit's slow cold Liberty file, refusing a missing one."""
+    if not pdk_root:
+        raise ValueError("no PDK root to find the slow cold view in")
+    path = Path(pdk_root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / COLD_LIBRARY
+    if not path.is_file():
+        raise ValueError(f"missing Liberty file {path}")
+    return path
+
+
+def figures(slacks, violations):
+    """Return the printed (name, value) figures, the slow cold view's after the flow corners'."""
+    rows = []
+    for corner in (*CORNERS, COLD):
+        if corner not in slacks:
+            raise ValueError(f"no timing at the {corner} corner")
+        setup, hold, crossed = slacks[corner]
+        rows += [(f"setup_slack_{corner}_ns", setup), (f"hold_slack_{corner}_ns", hold),
+                 (f"crossing_slack_{corner}_ns", worst_crossing(crossed))]
+        if corner == CORNERS[-1]:
+            rows.append(("route_violations", violations))
+    return rows
+
+
 # Runs
 
 def run_logged(command, folder, log_name, env=None):
@@ -213,6 +239,14 @@ def main(argv):
             raise spice.SimulationError(f"{name} is not set")
     folder = work_dir()
 
+    # Find the slow cold view before the flow runs
+    # The supply may be 1.71 V at -40 C, and the kit has no view at 1.71 V, so the
+    # 1.60 V cold view is the nearest one outside the range that covers that crossing.
+    try:
+        cold = cold_library(os.environ["PDK_ROOT"])
+    except ValueError as error:
+        raise spice.SimulationError(f"{COLD} corner timing: {error}")
+
     # Remove an earlier run, so that make redoes every step and no figure rests on stale files
     for name in FLOW_FOLDERS:
         shutil.rmtree(folder / name, ignore_errors=True)
@@ -237,6 +271,14 @@ def main(argv):
         for (source, target), (endpoints, slack) in crossed.items():
             progress(f"{corner}: {endpoints} paths from {source} to {target}, least slack {slack:.4f} ns")
 
+    # Time the slow cold view alone, which the flow's corners leave out
+    progress(f"timing the routed design at {COLD} ({cold.name})")
+    slacks[COLD] = corner_timing(folder, COLD, str(cold), results)
+    setup, hold, crossed = slacks[COLD]
+    progress(f"{COLD}: setup {setup:.4f} ns, hold {hold:.4f} ns")
+    for (source, target), (endpoints, slack) in crossed.items():
+        progress(f"{COLD}: {endpoints} paths from {source} to {target}, least slack {slack:.4f} ns")
+
     # Count what the detailed router left
     report = Path(variables["REPORTS_DIR"]) / "5_route_drc.rpt"
     log = Path(variables["LOG_DIR"]) / "5_2_route.log"
@@ -245,11 +287,8 @@ def main(argv):
     except ValueError as error:
         raise spice.SimulationError(f"route violations: {error}")
 
-    for corner in CORNERS:
-        print(f"setup_slack_{corner}_ns = {slacks[corner][0]:.4f}")
-        print(f"hold_slack_{corner}_ns = {slacks[corner][1]:.4f}")
-        print(f"crossing_slack_{corner}_ns = {worst_crossing(slacks[corner][2]):.4f}")
-    print(f"route_violations = {violations}")
+    for name, value in figures(slacks, violations):
+        print(f"{name} = {value}" if name == "route_violations" else f"{name} = {value:.4f}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     sys.stdout.flush()
     return 0

@@ -46,11 +46,18 @@ PROBE_RAMP = 4
 PROBE_CYCLES = 14
 PROBE_OFFSETS = tuple(PROBE_STEP * min(cycle, PROBE_RAMP) for cycle in range(PROBE_CYCLES))
 QUIET_CYCLES = 4
+# Run the reference in lock for LEAD_CYCLES before the probe. The ring and the corrector settle from the
+# deck's start over the first 100 to 150 ns, and the last QUIET_CYCLES of the lead are the spur window.
+LEAD_CYCLES = 6
+RUN_OFFSETS = (0.0,) * LEAD_CYCLES + PROBE_OFFSETS
 # Half a ring period, so that a move of the detector's edge by a whole ring cycle fails the run
 IN_LOCK = 0.5e-9
 LEAST_GAIN = 0.5
 ALIGN = 1e-12
 ZERO_LIMIT = 100e-12
+# How far the model's own zero-charge offset may lie from the transistors'. A step limit that skipped the
+# bridge's ramps once moved it by 20 ps at tt.
+MODEL_ZERO_LIMIT = 2e-12
 PUMP_UNIT = 1.85e-6
 SAMPLE_LEAD = 2e-9
 C1 = 51.0e-12
@@ -239,7 +246,7 @@ def probe_reference(vdd, starts):
 def loop_deck(vdd, band, code, control, reference, stop, loop_on, tag, bias_gate=None, corrector=None):
     """Return the whole transistor loop with its bench sources."""
     instance = ("xcore vdd 0 ref_in en cal loop_en bias_bypass t0 t1 b0 b1 b2 b3 "
-                "c0 c1 c2 c3 c4 p0 p1 p2 p3 p4 s clk_p clk_n umbrack_core")
+                "c0 c1 c2 c3 c4 p0 p1 p2 p3 p4 s clk_p clk_n ref fb up dn umbrack_core")
     body = f".include {CORE}\n" + core_sources(vdd, band, code, reference, loop_on, bias_gate)
     body += "cload_p clk_p 0 100f\ncload_n clk_n 0 100f\n" + instance + "\n"
     body += f".ic v(xcore.ctrl)={control:.5f} v(xcore.ctrl_mid)={control:.5f}\n"
@@ -252,7 +259,7 @@ def loop_deck(vdd, band, code, control, reference, stop, loop_on, tag, bias_gate
         body += f".ic v(xcore.xdcc.vctl)={corrector:.5f} v(xcore.xdcc.fp)={vdd / 2:g} v(xcore.xdcc.fn)={vdd / 2:g}\n"
     if loop_on is None:
         body += pfd_idle("xcore.xpfd.", vdd)
-    vectors = ("v(xcore.ref) v(xcore.fb) v(xcore.ctrl) v(clk_p) i(vdd) v(xcore.xring.pbf) v(xcore.ctrl_mid) "
+    vectors = ("v(ref) v(fb) v(xcore.ctrl) v(clk_p) i(vdd) v(xcore.xring.pbf) v(xcore.ctrl_mid) "
                "v(xcore.osc) v(xcore.xdcc.vctl)")
     body += f".option method=trap\n.control\noption numdgt=9\nsave {vectors.replace('i(vdd)', 'vdd#branch')}\n"
     body += f"tran 1p {stop:.6e} 0 {MAX_STEP:.3g}\nwrdata {tag}.txt {vectors}\nquit\n.endc\n"
@@ -527,24 +534,52 @@ def corner_blocks(vdd, code, opened, divider_delay):
     if abs(zero) > ZERO_LIMIT:
         raise spice.SimulationError(f"the pump's zero-charge offset {zero * 1e12:.1f} ps lies beyond "
                                     f"{ZERO_LIMIT * 1e12:.0f} ps")
+
+    # Check that the model's detector and pump, run as the loop decks run them, settle at the same offset
+    shifts = zero + np.asarray(run.CHARGE_SPAN)
+    model_zero, model_slope = measure.zero_charge_offset(shifts, run.model_charge(blocks, code, shifts))
+    print(f"model detector and pump: zero net charge at fb - ref = {model_zero * 1e12:.2f} ps, slope "
+          f"{model_slope * 1e6:.2f} uA, against {zero * 1e12:.2f} ps and {blocks.charge_slope(code) * 1e6:.2f} uA "
+          "fitted", flush=True)
+    if abs(model_zero - zero) > MODEL_ZERO_LIMIT:
+        raise spice.SimulationError(f"the model's zero-charge offset {model_zero * 1e12:.2f} ps lies "
+                                    f"{(model_zero - zero) * 1e12:+.2f} ps from the transistors'")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     return blocks, zero, cpu
 
 
-def model_comparison(vdd, code, band, opened, blocks):
+def probe_start(vdd, waves):
+    """Return the probe's reference and fb edges from its cycle 0 on, and the time, ctrl and mid the model starts from."""
+    t = waves["t"]
+    ref_edges = measure.crossings(t, waves["ref"], vdd / 2)
+    fb_edges = measure.crossings(t, waves["fb"], vdd / 2)
+    if len(ref_edges) != len(RUN_OFFSETS):
+        raise spice.SimulationError(f"the transistor run gave {len(ref_edges)} reference edges, "
+                                    f"expected {len(RUN_OFFSETS)}")
+    ref_edges = ref_edges[LEAD_CYCLES:]
+    fb_edges = fb_edges[fb_edges > ref_edges[0] - T_REF / 2]
+    if len(fb_edges) == 0:
+        raise spice.SimulationError("the transistor run gave no fb edge in the probe")
+    origin = min(ref_edges[0], fb_edges[0]) - SAMPLE_LEAD
+    return ref_edges, fb_edges, origin, float(np.interp(origin, t, waves["ctrl"])), float(np.interp(origin, t, waves["mid"]))
+
+
+def model_comparison(vdd, code, band, blocks):
     """Run the loop model fitted at the corner through the transistor probe's cycles and return its error."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
-    # Take the transistor run's reference and fb edges at the detector
-    t, ref, fb, *_ = measure.load_waveform(spice.work_dir() / "loop_lock.txt")
-    ref_edges = measure.crossings(t, ref, vdd / 2)
-    fb_edges = measure.crossings(t, fb, vdd / 2)
+    # Take the transistor run's edges at the detector from the probe's cycle 0, and its filter just before
+    names = ("t", "ref", "fb", "ctrl", "clk", "current", "gate", "mid")
+    waves = dict(zip(names, measure.load_waveform(spice.work_dir() / "loop_lock.txt")))
+    ref_edges, fb_edges, origin, ctrl, mid = probe_start(vdd, waves)
     transistor = analysis.phase_errors(ref_edges, fb_edges, T_REF)
+    print(f"model started {origin * 1e9:.3f} ns into the transistor run, ctrl {ctrl:.6f} V, mid {mid:.6f} V", flush=True)
 
     # Start the model's ring and count so that its first fb edge falls on the transistor run's
     stop = ref_edges[-1] + T_REF / 2
-    model_ref, model_fb, cpu = run.run_from_fb(blocks, "loop_compare", ref_edges, stop, opened["control"],
-                                               fb_edges[0], N, band, code)
+    model_ref, model_fb, cpu = run.run_from_fb(blocks, "loop_compare", ref_edges - origin, stop - origin, ctrl,
+                                               fb_edges[0] - origin, N, band, code, mid_start=mid)
+    model_ref, model_fb = model_ref + origin, model_fb + origin
     if len(model_fb) == 0:
         raise spice.SimulationError("model comparison: the model gave no fb edge")
     lag = model_fb[0] - fb_edges[0]
@@ -559,12 +594,12 @@ def model_comparison(vdd, code, band, opened, blocks):
     error = analysis.agreement_pct(modelled[:len(transistor)], transistor, PROBE_STEP)
     total = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     print(f"model against transistors: largest difference {error:.1f} % of the {PROBE_STEP * 1e12:.0f} ps step; "
-          f"model run {cpu:.1f} s of CPU for {stop * 1e6:.3f} us, {total / 60:.2f} min in all", flush=True)
+          f"model run {cpu:.1f} s of CPU for {(stop - origin) * 1e6:.3f} us, {total / 60:.2f} min in all", flush=True)
     return error, total
 
 
 def probe_lock(vdd, band, code, kvco, opened, settled_offset):
-    """Run the whole transistor deck for a few cycles started in lock, with the reference moved by PROBE_OFFSETS."""
+    """Run the whole transistor deck started in lock, with the reference moved by RUN_OFFSETS."""
 
     # Find the first feedback edge of this deck with the reference held low, because the ring's
     # start from the operating point moves it by a nanosecond or more from the open-loop run's
@@ -579,8 +614,8 @@ def probe_lock(vdd, band, code, kvco, opened, settled_offset):
           f"open-loop run's, found in {cpu / 60:.2f} min of CPU", flush=True)
 
     # Start fb - ref at the pump's zero-charge offset, so that the loop starts where it settles
-    predicted = first + T_REF * np.arange(len(PROBE_OFFSETS))
-    starts = predicted - np.asarray(PROBE_OFFSETS) - settled_offset - opened["latency"]
+    predicted = first + T_REF * np.arange(len(RUN_OFFSETS))
+    starts = predicted - np.asarray(RUN_OFFSETS) - settled_offset - opened["latency"]
     print(f"reference placed for fb - ref = {settled_offset * 1e12:.1f} ps before the moves", flush=True)
     stop = predicted[-1] + T_REF - SAMPLE_LEAD / 2
     waves, lock_cpu = run_loop(vdd, band, code, opened["control"], probe_reference(vdd, starts), stop, None,
@@ -591,7 +626,7 @@ def probe_lock(vdd, band, code, kvco, opened, settled_offset):
     ref_edges = measure.crossings(t, waves["ref"], vdd / 2)
     fb_edges = measure.crossings(t, waves["fb"], vdd / 2)
     ring_edges = measure.crossings(t, waves["osc"], vdd / 2)
-    if len(ref_edges) != len(PROBE_OFFSETS) or len(fb_edges) < len(PROBE_OFFSETS):
+    if len(ref_edges) != len(RUN_OFFSETS) or len(fb_edges) < len(RUN_OFFSETS):
         raise spice.SimulationError(f"transistor run gave {len(ref_edges)} reference and {len(fb_edges)} fb edges")
     offsets = measure.edge_offsets(ref_edges, fb_edges)
     if len(offsets) != len(ref_edges):
@@ -609,7 +644,7 @@ def probe_lock(vdd, band, code, kvco, opened, settled_offset):
     charges = C1 * np.diff(mid) + C_CTRL * np.diff(ctrl)
     for index, (offset, charge) in enumerate(zip(offsets, charges)):
         count = counts[index] if index < len(counts) else float("nan")
-        print(f"cycle {index:2d}: reference moved {PROBE_OFFSETS[index] * 1e12:6.0f} ps, fb - ref "
+        print(f"cycle {index:2d}: reference moved {RUN_OFFSETS[index] * 1e12:6.0f} ps, fb - ref "
               f"{offset * 1e12:8.1f} ps, net charge {charge * 1e15:8.3f} fC, {count} ring cycles", flush=True)
 
     # Fit the charge against the offset
@@ -619,19 +654,26 @@ def probe_lock(vdd, band, code, kvco, opened, settled_offset):
           f"({gain:.2f} of the nominal pump current)", flush=True)
 
     # Check that every offset, less the reference's move, stayed within half a ring period
-    in_lock = bool(np.all(np.abs(offsets - np.asarray(PROBE_OFFSETS) - settled_offset) <= IN_LOCK))
+    in_lock = bool(np.all(np.abs(offsets - np.asarray(RUN_OFFSETS) - settled_offset) <= IN_LOCK))
 
-    # Take spur, ripple and power over the last cycles, once the loop has settled from the probe.
+    # Take spur, ripple and power over the last lead cycles, in lock before the probe moves the reference.
     # Take the spur at the ring's output, ahead of the corrector, whose integrator still moves from its preset.
-    quiet = ref_edges[-(QUIET_CYCLES + 1):]
+    first_window = LEAD_CYCLES + 1 - QUIET_CYCLES
+    quiet = ref_edges[first_window:LEAD_CYCLES + 2]
     spur, ripple, nbfm, power, (shift, drift) = output_figures(waves, quiet[0], quiet[-1], vdd, kvco, output="osc")
-    settled = np.mean(offsets[-(QUIET_CYCLES + 1):-1])
-    print(f"spur over cycles {len(ref_edges) - QUIET_CYCLES - 1} to {len(ref_edges) - 2}: {spur:.2f} dBc, "
+    settled = np.mean(offsets[first_window:LEAD_CYCLES + 1])
+
+    # Measure the ring over the window, where it runs at the reference's rate, for the model's oscillator
+    window = ring_edges[(ring_edges >= quiet[0]) & (ring_edges <= quiet[-1])]
+    ring_frequency = (len(window) - 1) / (window[-1] - window[0])
+    ring_ctrl = float(np.mean(np.interp(np.linspace(quiet[0], quiet[-1], 4000), t, waves["ctrl"])))
+    print(f"spur over cycles {first_window} to {LEAD_CYCLES}: {spur:.2f} dBc, "
           f"carrier {shift:+.1f} ppm from the target and drifting {drift:+.1f} ppm, mean fb - ref "
           f"{settled * 1e12:.2f} ps ({(settled - zero) * 1e12:+.2f} ps from zero net charge), "
           f"in lock {int(in_lock)}", flush=True)
     return dict(count_ok=all(count == N for count in counts), sign_ok=gain > LEAST_GAIN, in_lock=in_lock,
                 phase=zero, slope=slope, spur=spur, spur_offset=shift, spur_drift=drift, spur_settling=settled - zero,
+                ring_frequency=ring_frequency, ring_ctrl=ring_ctrl,
                 ripple=ripple, nbfm=nbfm, power=power,
                 ctrl=float(np.mean(np.interp(quiet, t, waves["ctrl"]))), cpu=cpu)
 
@@ -681,13 +723,21 @@ def main(argv):
                        power_mw=probe["power"] * 1e3, ctrl_final_v=probe["ctrl"],
                        settling_cpu_minutes=model_cpu / 60, transistor_cpu_minutes=probe["cpu"] / 60)
 
+        # Scale the model's oscillator to the transistor ring in lock over the spur window. The open-loop
+        # trim leaves the ring tens of ppm off, and 55 ppm moved the model by up to 4 ps in the probe at tt.
+        scale = probe["ring_frequency"] / blocks.frequency(band, probe["ring_ctrl"])
+        blocks.band_mid_hz = [f * scale for f in blocks.band_mid_hz]
+        print(f"model ring scaled by {(scale - 1) * 1e6:+.1f} ppm to the transistor ring's "
+              f"{probe['ring_frequency'] / 1e9:.6f} GHz at ctrl {probe['ring_ctrl']:.6f} V", flush=True)
+
         # Run the loop model through the probe's cycles, and set the probe's charge slope beside the model's
-        error, compare_cpu = model_comparison(vdd, code, band, opened, blocks)
+        error, compare_cpu = model_comparison(vdd, code, band, blocks)
         held = blocks.charge_current(code)
         print(f"charge slope: {probe['slope'] * 1e6:.2f} uA from the transistor probe, {blocks.charge_slope(code) * 1e6:.2f} "
               f"uA in the model ({probe['slope'] / held:.3f} and {blocks.pump_charge_ratio:.3f} of the "
               f"{held * 1e6:.2f} uA held current)", flush=True)
-        figures.update(model_error_pct=error, probe_charge_ratio=probe["slope"] / held,
+        figures.update(model_error_pct=error, model_ring_scale_ppm=(scale - 1) * 1e6,
+                       probe_charge_ratio=probe["slope"] / held,
                        model_charge_ratio=blocks.pump_charge_ratio, model_cpu_minutes=(fit_cpu + compare_cpu) / 60)
 
     figures.update(kvco_mhz_per_v=kvco / 1e6, pump_code=code, band=band,

@@ -129,22 +129,42 @@ def sweep(points, vdd, tag, frequencies=None):
     the others for STRETCH times the period guess.
     """
     print(f"running {len(points)} ring points ({tag})", flush=True)
-    folder = spice.work_dir()
     if frequencies is None:
         periods = [STRETCH * guess_period(band, control) for band, control in points]
     else:
         periods = [STRETCH_MEASURED / frequency for frequency in frequencies]
+
+    results = run_points(points, vdd, tag, periods)
+
+    # Run points whose record held too few cycles once more at twice the length, because a guess
+    # can run fast where process, temperature and passives combine the other way
+    short = [index for index, result in enumerate(results) if isinstance(result, ValueError)]
+    if short:
+        print(f"running {len(short)} ring points again at twice the length ({tag})", flush=True)
+        again = run_points([points[index] for index in short], vdd, f"{tag}_again",
+                           [2.0 * periods[index] for index in short])
+        for index, result in zip(short, again):
+            results[index] = result
+    for (band, control), result in zip(points, results):
+        if isinstance(result, ValueError):
+            raise spice.SimulationError(f"band {band} at ctrl {control} V gave no clean oscillation: {result}")
+    return results
+
+
+def run_points(points, vdd, tag, periods):
+    """Run the points in one deck and return their figures, or the ValueError of a point that could not be measured."""
+    folder = spice.work_dir()
 
     # Remove old waveforms so that a skipped point cannot pass on stale data
     for old in folder.glob(f"{tag}_*.txt"):
         old.unlink()
     spice.run(tag, deck(points, vdd, tag, periods), CELLS)
     results = []
-    for index, ((band, control), period) in enumerate(zip(points, periods)):
+    for index, period in enumerate(periods):
         try:
             results.append(measure_point(folder / f"{tag}_{index}.txt", vdd, period))
         except ValueError as error:
-            raise spice.SimulationError(f"band {band} at ctrl {control} V gave no clean oscillation: {error}")
+            results.append(error)
     return results
 
 

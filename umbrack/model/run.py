@@ -443,8 +443,9 @@ def constant_levels(fit, n, band, code, pump_from=None):
     return "\n".join(lines) + "\n"
 
 
-def open_deck(fit, name, ref_edges, stop, ctrl_start, n, band, code, count=0, pump_from=None):
+def open_deck(fit, name, ref_edges, stop, ctrl_start, n, band, code, count=0, pump_from=None, mid_start=None):
     """Return the loop model deck without the controller, held as in lock, from a given state."""
+    mid_start = ctrl_start if mid_start is None else mid_start
     case = Case(name=name, n=n)
     body = f"* {name}\n" + includes() + digital_models(fit, count)
     body += ".model buffer d_buffer(rise_delay=1e-12 fall_delay=1e-12)\n"
@@ -457,7 +458,7 @@ asense [osc] [clk] sense
 xdivider clk p0 p1 p2 p3 p4 s fb model_divider
 xdetector ref fb up dn model_detector
 adrive_pump [up dn] [up_a dn_a] drive
-.ic v(ctrl)={ctrl_start} v(xfilter.mid)={ctrl_start} v(ring_x)={math.cos(START_PHASE):.9f} v(ring_y)={math.sin(START_PHASE):.9f} v(ring_gate)={fit.gate_on} v(bias)={fit.vdd}
+.ic v(ctrl)={ctrl_start} v(xfilter.mid)={mid_start} v(ring_x)={math.cos(START_PHASE):.9f} v(ring_y)={math.sin(START_PHASE):.9f} v(ring_gate)={fit.gate_on} v(bias)={fit.vdd}
 .control
 pre_osdi ring.osdi
 save v(ctrl)
@@ -492,13 +493,13 @@ def read_edges(path):
     return np.array(rising[0]), np.array(rising[1])
 
 
-def run_open(fit, name, ref_edges, stop, ctrl_start, n, band, code, count=0, pump_from=None):
+def run_open(fit, name, ref_edges, stop, ctrl_start, n, band, code, count=0, pump_from=None, mid_start=None):
     """Run the model held as in lock from a state, and return its reference and fb edges and its CPU seconds."""
     folder = spice.work_dir()
     compile_ring(folder)
     (folder / f"{name}_ref.txt").write_text(reference_source(ref_edges))
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    run_deck(name, open_deck(fit, name, ref_edges, stop, ctrl_start, n, band, code, count, pump_from))
+    run_deck(name, open_deck(fit, name, ref_edges, stop, ctrl_start, n, band, code, count, pump_from, mid_start))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     ref, fb = read_edges(folder / f"{name}_edges.txt")
     if len(ref) == 0 or len(fb) == 0:
@@ -506,8 +507,11 @@ def run_open(fit, name, ref_edges, stop, ctrl_start, n, band, code, count=0, pum
     return ref, fb, cpu
 
 
-def run_from_fb(fit, name, ref_edges, stop, ctrl_start, fb_time, n, band, code):
-    """Run the model held as in lock with its first fb edge at fb_time, and return its edges and CPU seconds."""
+def run_from_fb(fit, name, ref_edges, stop, ctrl_start, fb_time, n, band, code, mid_start=None):
+    """Run the model held as in lock with its first fb edge at fb_time, and return its edges and CPU seconds.
+
+    ctrl and the filter's mid node start at ctrl_start, or mid at mid_start when given.
+    """
     shift, count = first_fb(fb_time, fit.divider_delay, fit.frequency(band, ctrl_start), n)
     ref_edges = np.asarray(ref_edges) + shift
 
@@ -515,5 +519,58 @@ def run_from_fb(fit, name, ref_edges, stop, ctrl_start, fb_time, n, band, code):
     # edges, while the model's offset current flows all the time, and before the first edge it moved the
     # model's first fb edge 4.2 ps early at tt.
     pump_from = min(ref_edges[0], fb_time + shift) - PUMP_LEAD
-    ref, fb, cpu = run_open(fit, name, ref_edges, stop + shift, ctrl_start, n, band, code, count, pump_from)
+    ref, fb, cpu = run_open(fit, name, ref_edges, stop + shift, ctrl_start, n, band, code, count, pump_from, mid_start)
     return ref - shift, fb - shift, cpu
+
+# fb - ref around the lock point, in seconds, for the model's own charge per cycle
+CHARGE_SPAN = tuple(step * 1e-12 for step in (-40, -20, 0, 20, 40))
+
+
+def charge_deck(fit, name, code, cycles):
+    """Return a deck of the model's detector and pump into a held ctrl, one reference cycle for each of cycles."""
+    lines = [f"vc{bit} c{bit}_a 0 {fit.vdd * ((code >> bit) & 1)}" for bit in range(5)]
+    pump = [line for line in analog_blocks(fit, Case(name=name), "bias_bypass_a").splitlines()
+            if line.startswith("xpump")][0].replace(" ctrl ", " pump_out ")
+    measures = "".join(f"meas tran q{k} integ i(vsense) from={start:.9e} to={start + T_REF:.9e}\n"
+                       f"echo \"q{k} = $&q{k}\"\n" for k, start in enumerate(cycles))
+    return (f"* {name}\n" + includes() + digital_models(fit) + f"""
+vdd vdd 0 {fit.vdd}
+vbias bias 0 {fit.vdd}
+vloop_en loop_en_a 0 {fit.vdd}
+""" + "\n".join(lines) + "\n" + pump + f"""
+vsense pump_out ctrl 0
+vctrl ctrl 0 {fit.tap_mid:.6g}
+.model reference d_source(input_file="{name}_ref.txt")
+.model feedback d_source(input_file="{name}_fb.txt")
+aref [ref] reference
+afb [fb] feedback
+xdetector ref fb up dn model_detector
+adrive_pump [up dn] [up_a dn_a] drive
+.control
+pre_osdi ring.osdi
+tran 1n {cycles[-1] + 2 * T_REF:.9e} 0 {MAX_STEP}
+""" + measures + "quit\n.endc\n.end\n")
+
+
+def model_charge(fit, code, shifts, name="model_charge"):
+    """Return the model detector and pump's net charge per cycle into ctrl with fb - ref at each of shifts.
+
+    The deck runs with the loop decks' step limit, so that it sees what they integrate.
+    """
+    shifts = np.asarray(shifts, dtype=float)
+    if shifts.ndim != 1 or len(shifts) < 2 or not np.all(np.isfinite(shifts)):
+        raise spice.SimulationError(f"the model's charge needs at least 2 finite shifts, got {shifts}")
+    folder = spice.work_dir()
+    compile_ring(folder)
+
+    # Settle one cycle on time, then one cycle at each shift, and integrate from 2 ns before each edge
+    ref = T_REF / 2 + T_REF * np.arange(len(shifts) + 1)
+    fb = ref + np.concatenate([[0.0], shifts])
+    (folder / f"{name}_ref.txt").write_text(reference_source(ref))
+    (folder / f"{name}_fb.txt").write_text(reference_source(fb))
+    output = run_deck(name, charge_deck(fit, name, code, ref[1:] - PUMP_LEAD * 2))
+    values = dict(re.findall(r"^(q\d+) = ([-+0-9.eE]+)\s*$", output, re.MULTILINE))
+    try:
+        return np.array([float(values[f"q{k}"]) for k in range(len(shifts))])
+    except KeyError as missing:
+        raise spice.SimulationError(f"{name}: the model's charge {missing} was not measured") from None

@@ -4,6 +4,8 @@ Umbrack is the transmit clock PLL of a 1 to 2 Gb/s serial-link PHY on SKY130. It
 
 The loop is an integer-N charge-pump PLL. A NAND-based tri-state phase-frequency detector, with a gain of I_cp/2π over ±2π, drives a steered charge pump whose replica amplifier matches its up and down currents. A second-order passive filter of res_high_po and cap_mim_m3_1 feeds a three-stage current-starved ring with a 4-bit MIM bank on each node. A TSPC divide-by-2/3 prescaler and a pulse-swallow counter close the loop, and a constant-gm reference biases the pump, ring, ladder and corrector. A SystemVerilog controller on the reference clock powers the core up, searches the oscillator band, calibrates the loop gain from two ladder taps and watches lock, and a behavioural model of the loop in ngspice, fitted to the transistor blocks at each corner, judges bandwidth, phase margin and cold start with the controller co-simulated in Icarus.
 
+The datasheet (`doc/datasheet.rst`) is the guide to using the IP: how to connect its supply, reference, load and controller, its ports and registers, the start-up sequence, and every result with its run and source.
+
 ```
 ref_in --50 ohm--> refrx --ref--+--> pfd --up/dn--> pump --ctrl--+--> ring + bank --osc--> dcc --> clkbuf --> clk_p, clk_n
                                 |     ^                    lpf --+        |
@@ -11,6 +13,56 @@ ref_in --50 ohm--> refrx --ref--+--> pfd --up/dn--> pump --ctrl--+--> ring + ban
                                 +--> umbrack_ctrl (rtl/) --> en, cal, loop_en, bias_bypass, t0, t1, b0-b3, c0-c4, p0-p4, s
 bias (constant gm) --> pump, ring (through an RC filter), ladder, dcc      ladder --buffer--> ctrl (calibration only)
 ```
+
+## Results
+
+Every figure below is from one sign-off run (`.ci/run` on a clean clone of commit ca34848 with an empty HOME and nothing else on the machine, 2026-12-23). Figures of the bw, phase margin and lock time rows are from the behavioural model fitted to the transistor blocks at the corner, and jitter is a model estimate from the noise of the extracted ring and the schematic blocks and the ring's impulse sensitivity. Only the ring is drawn. Every bench simulates it from the extraction of its drawing ("extracted ring") and every other block from its schematic, and the lock rows also rest on the model's settling run, as described under Running it. Rows that are missed or not built stand in `signoff/pending`.
+
+| figure | specification | tt | ss | ff | bench | source |
+|---|---|---|---|---|---|---|
+| lowest frequency, band 15 (GHz) | at most 0.5 | 0.2041 | 0.1811 | 0.2170 | osc | extracted ring |
+| highest frequency, band 0 (GHz) | at least 1.0 | 2.0603 | 1.6032 | 2.6813 | osc | extracted ring |
+| least overlap of adjacent bands (%) | at least 10 | 81.22 | 72.87 | 85.84 | osc | extracted ring |
+| ring output duty, least and largest (%) | 40 to 60 | 49.47, 50.92 | 49.96, 52.24 | 49.70, 50.95 | osc | extracted ring |
+| highest frequency of the ring alone, band 0 (GHz) | at least 1.0 | 2.057 | 1.604 | 2.675 | ring | extracted ring |
+| divider exact for N = 16 to 32 at 1.1 x the top frequency | 1 (yes) | 1 | 1 | 1 | divider | extracted ring, schematic divider |
+| band drift margin (V) | at least 0 | 0.1490 | 0.0692 | 0.2699 | drift | extracted ring |
+| detector gain error over +-2 pi (%) | at most 10 | 4.834 | 7.169 | 4.781 | pump | schematic |
+| detector and pump charge slope near lock over the held current | 0.9 to 1.1 | 1.030 | 1.027 | 1.028 | pump | schematic |
+| pump up/down mismatch (%) | at most 5 | 0.4595 | 0.4141 | 0.4101 | pump | schematic |
+| pump mismatch, worst of 10 samples (%) | at most 5 | 2.038 | | | pump | schematic |
+| replica amplifier and dummy buffer phase margin (deg) | at least 45 | 70.54, 72.06 | 76.72, 70.83 | 65.46, 72.79 | pump | schematic |
+| duty error at the buffer (%) | at most 2 | 0.573 | 1.062 | 0.749 | dcc | schematic |
+| duty error, worst of 10 samples (%) | at most 2 | 0.767 | | | dcc | schematic |
+| duty error at 1.0 GHz, ss, 1.71 V, -40 C (%) | at most 2 | 1.088 | | | crossing | schematic |
+| ladder settling at ss, 1.71 V, -40 C (ns) | at most 256 | 199.2 | | | crossing | schematic |
+| least bandwidth over N = 16 to 32 (MHz) | at least 1.0 | 1.359 | 1.349 | 1.350 | model | model |
+| largest bandwidth over N = 16 to 32 (MHz) | at most 2.5 | 1.498 | 1.551 | 1.454 | model | model |
+| least phase margin (deg) | at least 55 | 59.67 | 56.82 | 59.46 | model | model |
+| longest cold start to lock (us) | at most 25 | 21.90 | 22.03 | 21.90 | model | model |
+| loop locked, N = 32 | 1 (yes) | 1 | 1 | 1 | loop | extracted ring and model |
+| static phase error (ps) | at most 100 | 19.27 | 29.35 | 14.29 | loop | extracted ring |
+| reference spur (dBc) | at most -32, stretch -35 | -87.14 | -79.08 | -72.08 | loop | extracted ring |
+| narrowband-FM prediction (dBc) | printed | -77.08 | -77.70 | -72.94 | loop | extracted ring |
+| model against transistors (%) | at most 20 (missed) | 122.9 | 28.62 | 61.58 | loop | model and extracted ring |
+| loop, corrector and buffer power at 1.0 GHz (mW) | at most 24 | 4.011 | | | loop | extracted ring |
+| integrated jitter, 10 kHz to 15 MHz (ps) | at most 15, stretch 12 (stretch missed) | 13.70 | | | jitter | model estimate, extracted ring |
+| controller bench failures and cases | 0, at least 10 | 0, 14 | | | logic | RTL with the model |
+| unknown outputs after reset | 0 | 0 | | | logic | RTL in Icarus |
+| controller setup and hold slack, slow corner (ns) | at least 0 | 0.668, 0.648 | | | flow | routed controller |
+| controller setup and hold slack, fast corner (ns) | at least 0 | 1.788, 0.211 | | | flow | routed controller |
+| controller route violations | 0 | 0 | | | flow | routed controller |
+
+The four planted faults (the pump's unit mirror at half ratio, the corrector's integrator inputs swapped, the band search keeping a bit on the wrong count and a via missing from the ring's drawing) were each caught by their checks. The run exited 0. The models configuration ended `SIGNOFF OPEN umbrack (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with only model_agreement failing, which is listed in `signoff/pending` with its attempts. The drawn ring's configuration ended `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals`. The run took 89.1 CPU-minutes with the tests and the flow on 8 cores, within the 180 CPU-minutes that a 2-core CI allows. Only a last line of `SIGNOFF PASS` is signed off.
+
+The plots are drawn from the same run at tt by the commands under "Drawing the plots" in the datasheet: the ring's tuning curves (osc bench, extracted ring), the settling run from a 1 ns reference step (loop bench, transistor bias, receiver, detector, pump, filter and ladder around the model's oscillator and divider), the phase noise by source (jitter bench, model estimate), the ring's drawing and the routed controller (flow bench).
+
+![Ring tuning curves at tt](doc/plots/tuning.png)
+![Lock from a 1 ns step at tt](doc/plots/lock.png)
+![Phase noise by source at tt, model estimate](doc/plots/phase_noise.png)
+![Ring layout](doc/plots/ring_layout.png)
+![Routed controller](doc/plots/controller_layout.png)
+
 
 ## Blocks
 
@@ -31,57 +83,9 @@ bias (constant gm) --> pump, ring (through an RC filter), ladder, dcc      ladde
 `spice/umbrack_core.spice` wires the blocks and is never listed as a cell. The controller is `rtl/umbrack_ctrl.sv` with one module a file under `rtl/`, and its ports, registers and start-up sequence are in the datasheet (`doc/datasheet.rst`). The behavioural model is `model/` (an OpenVAF ring with a bounded phasor and the ring's bias filter as a state, XSPICE detector and divider, and the fitted pump, filter and ladder) with its fit and run code in `umbrack/model/`.
 
 
-## Results
-
-Every figure below is from one sign-off run (`.ci/run` on a clean clone of commit ca34848 with an empty HOME and nothing else on the machine, 2026-12-23). Figures of the bw, phase margin and lock time rows are from the behavioural model fitted to the transistor blocks at the corner, and jitter is a model estimate from the noise of the extracted ring and the schematic blocks and the ring's impulse sensitivity. The ring is simulated from the extraction of its drawing in every bench ("extracted ring"), with every other block as schematic, and the lock rows also rest on the model's settling run, as described under Running it. Rows that are missed or not built stand in `signoff/pending`.
-
-| figure | specification | tt | ss | ff | bench | source |
-|---|---|---|---|---|---|---|
-| lowest frequency, band 15 (GHz) | at most 0.5 | 0.2042 | 0.1811 | 0.2169 | osc | extracted ring |
-| highest frequency, band 0 (GHz) | at least 1.0 | 2.0603 | 1.6032 | 2.6813 | osc | extracted ring |
-| least overlap of adjacent bands (%) | at least 10 | 81.22 | 72.87 | 85.84 | osc | extracted ring |
-| ring output duty, least and largest (%) | 40 to 60 | 49.47, 50.92 | 49.96, 52.24 | 49.70, 50.95 | osc | extracted ring |
-| highest frequency of the drawn ring alone, band 0 (GHz) | at least 1.0 | 2.0570 | 1.6040 | 2.6750 | ring | extracted layout |
-| divider exact for N = 16 to 32 at 1.1 x the top frequency | 1 (yes) | 1 | 1 | 1 | divider | extracted ring |
-| band drift margin (V) | at least 0 | 0.1490 | 0.0692 | 0.2699 | drift | extracted ring |
-| detector gain error over +-2 pi (%) | at most 10 | 4.834 | 7.169 | 4.781 | pump | schematic |
-| pump up/down mismatch (%) | at most 5 | 0.4595 | 0.4141 | 0.4101 | pump | schematic |
-| pump mismatch, worst of 10 samples (%) | at most 5 | 2.038 | | | pump | schematic |
-| duty error at the buffer (%) | at most 2 | 0.573 | 1.062 | 0.749 | dcc | schematic |
-| duty error, worst of 10 samples (%) | at most 2 | 0.767 | | | dcc | schematic |
-| least bandwidth over N = 16 to 32 (MHz) | at least 1.0 | 1.359 | 1.349 | 1.350 | model | model |
-| largest bandwidth over N = 16 to 32 (MHz) | at most 2.5 | 1.498 | 1.551 | 1.454 | model | model |
-| least phase margin (deg) | at least 55 | 59.67 | 56.82 | 59.46 | model | model |
-| longest cold start to lock (us) | at most 25 | 21.90 | 22.03 | 21.90 | model | model |
-| loop locked, N = 32 | 1 (yes) | 1 | 1 | 1 | loop | extracted ring and model |
-| static phase error (ps) | at most 100 | 19.27 | 29.35 | 14.29 | loop | extracted ring |
-| reference spur (dBc) | at most -32 | -87.14 | -79.08 | -72.08 | loop | extracted ring |
-| narrowband-FM prediction (dBc) | printed | -77.08 | -77.70 | -72.94 | loop | extracted ring |
-| model against transistors (%) | at most 20 | 122.9 | 28.62 | 61.58 | loop | model and extracted ring (missed, listed) |
-| integrated jitter, 10 kHz to 15 MHz (ps) | at most 15 | 13.70 |  |  | jitter | model estimate, extracted ring |
-| loop, corrector and buffer power (mW) | at most 24 | 4.011 |  |  | loop | extracted ring |
-| detector and pump charge slope near lock over the held current | 0.9 to 1.1 | 1.030 | 1.027 | 1.028 | pump | schematic |
-| replica amplifier and dummy buffer phase margin (deg) | at least 45 | 70.54, 72.06 | 76.72, 70.83 | 65.46, 72.79 | pump | schematic |
-| duty error at 1.0 GHz, ss, 1.71 V, -40 C (%) | at most 2 | 1.088 | | | crossing | schematic |
-| ladder settling at ss, 1.71 V, -40 C (ns) | at most 256 | 199.2 | | | crossing | schematic |
-| controller flow: setup and hold slack, slow corner (ns) | at least 0 | 0.668, 0.648 | | | flow | routed controller |
-| controller flow: setup and hold slack, fast corner (ns) | at least 0 | 1.788, 0.211 | | | flow | routed controller |
-| controller flow: route violations | 0 | 0 | | | flow | routed controller |
-| controller bench failures and cases | 0, at least 10 | 0, 14 | | | logic | model |
-| unknown outputs after reset | 0 | 0 | | | logic | Icarus |
-
-The four planted faults (the pump's unit mirror at half ratio, the corrector's integrator inputs swapped, the band search keeping a bit on the wrong count and a via missing from the ring's drawing) were each caught by their checks. The run exited 0. The models configuration ended `SIGNOFF OPEN umbrack (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with only model_agreement failing, which is listed in `signoff/pending` with its attempts. The drawn ring's configuration ended `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals`. The run took 89.1 CPU-minutes with the tests and the flow on 8 cores, within the 180 CPU-minutes that a 2-core CI allows. Only a last line of `SIGNOFF PASS` is signed off.
-
-The tuning curves and the lock transient are drawn by `make plots` from the same run at tt: the ring's tuning curves (extracted ring) and the settling run from a 1 ns reference step (transistor bias, receiver, detector, pump, filter and ladder around the model's oscillator and divider). The phase noise by source (`python3 -m umbrack.jitter_plot`) is from its jitter bench, and the ring's layout (`make layout-picture`) from its drawing.
-
-![Ring tuning curves at tt](doc/plots/tuning.png)
-![Lock from a 1 ns step at tt](doc/plots/lock.png)
-![Phase noise by source at tt, model estimate](doc/plots/phase_noise.png)
-![Ring layout](doc/plots/ring_layout.png)
-
 ## Running it
 
-The project needs ngspice (45, with KLU and the XSPICE d_cosim bridge to Icarus), Icarus Verilog, OpenVAF, Yosys, `signoff`, Magic (which `signoff extract` runs), Python 3.11 with numpy, pytest and gdstk, and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool: it runs the benches of `signoff/umbrack.toml` at every corner and holds each figure to the specification's locked limits. Only a last line of `SIGNOFF PASS` is signed off. Until then its last line is `SIGNOFF OPEN`, and `signoff/pending` lists every row that is not met and every part that is not built yet, each with its reason.
+The project needs ngspice (45, with KLU and the XSPICE d_cosim bridge to Icarus), Icarus Verilog, OpenVAF, Yosys, `signoff`, Magic (which `signoff extract` runs), Python 3.11 with numpy, pytest, gdstk and matplotlib, and the SKY130 kit under `$PDK_ROOT`. The flow bench also needs the OpenROAD flow under `$FLOW_HOME`, and the layout pictures need KLayout. `signoff` is the project's sign-off tool: it runs the benches of `signoff/umbrack.toml` at every corner and holds each figure to the specification's locked limits. Only a last line of `SIGNOFF PASS` is signed off. Until then its last line is `SIGNOFF OPEN`, and `signoff/pending` lists every row that is not met and every part that is not built yet, each with its reason.
 
 On a fresh machine, this runs the loop bench at the typical corner and prints its figures (about 18 minutes of CPU, with the drawing and its extraction):
 
@@ -89,7 +93,7 @@ On a fresh machine, this runs the loop bench at the typical corner and prints it
 make loop
 ```
 
-The loop bench settles the loop from a 1 ns reference step with the transistor bias, receiver, detector, pump, filter and ladder around the model's oscillator and divider fitted to the ring at the corner. Two short open-loop runs of the whole deck then trim ctrl to the reference. The whole transistor loop runs for 14 reference cycles, started in lock at the offset where the pump's net charge is zero and with the corrector preset. The reference is moved by 20 ps in each of cycles 1 to 4 and then held, a probe small enough that a loop-gain error of 1.25 shows, and the bench checks that the ring runs 32 cycles a feedback period and that the pump corrects with the right sign. The static phase error is the offset at which the pump's net charge per cycle is zero. Spur, ripple and power come from the last four whole cycles, with the carrier's offset and drift over that window printed beside the spur. The model, fitted at the corner and driven by the same reference edges, runs the same 14 cycles for `model_error_pct`. `make loop-full` settles the whole transistor loop from the step instead, which takes about an hour at one corner.
+The loop bench settles the loop from a 1 ns reference step with the transistor bias, receiver, detector, pump, filter and ladder around the model's oscillator and divider fitted to the ring at the corner. Two short open-loop runs of the whole deck then trim ctrl to the reference. The whole transistor loop then runs for 6 reference cycles in lock, started at the offset where the pump's net charge is zero and with the corrector preset, and for 14 more in which the reference is moved by 20 ps in each of the first four and then held, a probe small enough that a loop-gain error of 1.25 shows. The bench checks that the ring runs 32 cycles a feedback period and that the pump corrects with the right sign. The static phase error is the offset at which the pump's net charge per cycle is zero. Spur, ripple and power come from the last four cycles before the probe, with the carrier's offset and drift over that window printed beside the spur. The model, fitted at the corner, started from the transistor filter's state 2 ns before the probe, with its ring trimmed to the transistor ring's frequency over those four cycles, and driven by the same reference edges, runs the same 14 cycles for `model_error_pct`. `make loop-full` settles the whole transistor loop from the step instead, which takes about an hour at one corner.
 
 `make layout` draws the ring into `build/gds/ring.gds` from `layout/ring.py`, which both configurations need. `make extract` draws it and extracts it with `signoff extract` into `build/extracted/ring.spice`, and every single-bench target runs it first, so that the benches simulate the drawn ring as the sign-off does (`UMBRACK_SCHEMATIC=1` runs them on the schematic instead).
 
@@ -99,6 +103,6 @@ The next command runs the tests, prints `signoff/pending`, and then runs `signof
 make check
 ```
 
-A single bench runs at one corner with `make osc CORNER=ss` (also `pump`, `dcc`, `divider`, `drift`, `model`, `logic`, `ctrl_cap`, `jitter` and `ring`). `make crossings` runs each block's shortest bench at the four crossings of `doc/crossings.rst`, outside CI. `make tables` makes the kit tables again.
+A single bench runs at one corner with `make osc CORNER=ss` (also `pump`, `dcc`, `divider`, `drift`, `model`, `logic`, `ctrl_cap`, `jitter` and `ring`). `make flow` runs the controller through the OpenROAD flow, and `make controller-picture` then draws it. `make crossings` runs each block's shortest bench at the four crossings of `doc/crossings.rst`, outside CI. `make tables` makes the kit tables again.
 
 Design notes, one per failure met on the way, are in `doc/notes/`. The findings of the design review and the tests that cover them are in `doc/design_review.rst`.
