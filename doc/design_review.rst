@@ -174,8 +174,8 @@ The first-cut design changed the plan in seven places: the oscillator gain, the 
    * - D4
      - With G at 460 and dc of 47 to 79 at tt, the pump code is 6 to 10, and rounding alone is worth up to 7.7 % of bandwidth against the 3 % line.
      - medium
-     - Halve the pump's unit current to 1.85 uA and double G.
-     - Open. With G at 740 (W2) the model bench in the sign-off run sets codes 10 to 12, 10 to 13 and 9 to 11 at tt, ss and ff, so half a code is up to 5.6 % of bandwidth, above the 3 % line (``pump-code-resolution``). The bw rows are met: 1.35 to 1.55 MHz against 1.0 to 2.5 MHz.
+     - Halve the pump's unit current to 1.85 uA and double G. With G at 740 (W2) the codes fell to 9 to 13, so the unit was halved again to 0.925 uA and G doubled to 1480.
+     - Fixed. Model bench on the pump with the 0.925 uA unit (2026-12-23, runs in build/run/pump/tree, note on the pump code's resolution): codes 20 to 23, 19 to 26 and 18 to 21 at tt, ss and ff, so half a code is at most 2.8 % of bandwidth, and bw 1.343 to 1.523 MHz. Before (sign-off run of ca34848, G at 740): codes 9 to 13, up to 5.6 %.
    * - D5
      - A preset code of 16 x 450 MHz/V over K_vco leaves out the I_cp R factor that calibration removes, so the transistor runs at ss and ff had 25 % too much or too little pump current.
      - medium
@@ -281,8 +281,8 @@ The first loop was read as a designer would at a design review.
    * - V5
      - With a 3.7 uA unit and G = 460 the calibrated code was 6 to 10.
      - medium
-     - Unit 1.85 uA. The reference side of the unit mirror has six diode units, and the unit devices are larger for matching.
-     - Pump mismatch samples in the sign-off run: mean 1.39 %, worst 2.04 % against 5 %. The codes are 9 to 13 with G at 740, which reopens D4 (``pump-code-resolution``).
+     - Unit 1.85 uA, later 0.925 uA (D4). The reference side of the unit mirror has six diode units, and the unit devices are larger for matching.
+     - Pump mismatch samples in the sign-off run: mean 1.39 %, worst 2.04 % against 5 %. With the 0.925 uA unit, ten samples at tt (own mismatch header, seeds 1 to 10, note on the pump code's resolution): mean 1.48 %, worst 2.18 %.
    * - V6
      - A band chosen at one temperature end can need a ctrl outside the window at the other, and no row held it.
      - medium

@@ -45,6 +45,7 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(UMBRACK_FLOW)/post_cts.tcl
 
 # Routing
-# The global router's pin access is kept in the database, and the detailed router
-# would spend as long again repeating it.
-export DETAILED_ROUTE_ARGS = -no_pin_access -verbose 1
+# The detailed router finds its own pin access, because an antenna diode that it inserts
+# after the first route has none in the global router's, and the second route then stops
+# with DRT-0218.
+export DETAILED_ROUTE_ARGS = -verbose 1

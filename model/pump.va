@@ -9,8 +9,8 @@ module umbrack_pump(up, dn, c0, c1, c2, c3, c4, loop_en, bias, ctrl);
   electrical up_lag, dn_lag;
 
   parameter real supply = 1.8;
-  parameter real up_a = 0, up_b = 1.85e-6;
-  parameter real dn_a = 0, dn_b = 1.85e-6;
+  parameter real up_a = 0, up_b = 0.925e-6;
+  parameter real dn_a = 0, dn_b = 0.925e-6;
   parameter real offset_charge = 0, overlap = 250e-12;
   parameter real gain = 1;
   parameter real enabled = 1;

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module pump_code #(
-  parameter int GAIN = 740,
+  parameter int GAIN = 1480,
   parameter int LEAST_DIFFERENCE = 8
 ) (
   input  logic               clk,

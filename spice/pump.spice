@@ -4,7 +4,7 @@
 
 * Mirror ib
 xmib ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=4 ad=7.83 as=7.83 pd=54.58 ps=54.58  ; 10 uA from the bias
-xmnb vgn ib vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58  ; 11.1 uA, six down units
+xmnb vgn ib vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=4 ad=4.35 as=4.35 pd=30.58 ps=30.58  ; 5.55 uA, six down units at 0.925 uA
 xmnd0 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmnd1 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmnd2 vgn vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -80,7 +80,7 @@ xgn4o gn4 en4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 
 * Up bank
 * Bits are repeated unit devices so that the up and down ratios match at every code.
-xmup0_0 pu gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58  ; 1.85 uA at gm/ID 9, WL 39 um2
+xmup0_0 pu gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58  ; 0.925 uA at gm/ID 11.6, WL 39 um2
 xmup1_0 pu gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmup1_1 pu gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmup2_0 pu gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
@@ -113,7 +113,7 @@ xmup4_14 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.
 xmup4_15 pu gp4 vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * Down bank
-xmdn0_0 pd gn0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; 1.85 uA at gm/ID 9.5, L doubled for WL 24 um2 because the lone unit at code 1 sets the match
+xmdn0_0 pd gn0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; 0.925 uA at gm/ID 12.7, L doubled for WL 24 um2 because the lone unit at code 1 sets the match
 xmdn1_0 pd gn1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmdn1_1 pd gn1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmdn2_0 pd gn2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -146,26 +146,34 @@ xmdn4_14 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 
 xmdn4_15 pd gn4 vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Steer into ctrl or dummy
-xsu1 ctrl upb pu vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; under 40 mV at 115 uA
-xsu2 dummy up pu vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsd1 ctrl dn pd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsd2 dummy dnb pd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsu1 ctrl upb pu vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; under 40 mV at 57 uA
+xsu2 dummy up pu vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsd1 ctrl dn pd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsd2 dummy dnb pd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Replica branch
-xmrp0 rpu vgp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmrp0 rpu vgp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58  ; eight units hold 7.4 uA, so 1/gm stays well under xrz1
 xmrp1 rpu vgp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmrp2 rpu vgp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmrp3 rpu vgp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmrp4 rpu vgp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmrp5 rpu vgp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmrp6 rpu vgp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmrp7 rpu vgp vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=5.6 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xsrp rep vss rpu vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsrn rep vdd rpd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmrn0 rpd vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmrn1 rpd vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmrn2 rpd vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmrn3 rpd vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrn4 rpd vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrn5 rpd vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrn6 rpd vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmrn7 rpd vgn vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Match amplifier
 * Both input pairs are used because ctrl spans 0.45 to 1.25 V and neither pair alone covers it.
-xa1nt a1nt vgn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 2.5 uA tail
+xa1nt a1nt vgn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 2.5 uA tail
 xa1n1 a1nm rep a1nt vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; weak inversion for the lowest VGS
 xa1n2 vgp ctrl a1nt vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xa1nm1 a1nm a1nm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -177,14 +185,14 @@ xa1pm1 a1pm a1pm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 xa1pm2 vgp a1pm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Miller compensation with a nulling resistor
 * vgp carries up to 7 pF of bank gates, so a bare capacitor leaves too little phase at code 31.
-* The resistor must stay above 1/gm of the replica (15 kOhm) and well under 50 kOhm, where
+* The resistor must stay above 1/gm of the replica (11.5 kOhm) and well under 50 kOhm, where
 * code 1 crosses over near the pole of rep.
 xrz1 vgp a1z vss sky130_fd_pr__res_high_po_0p35 l=32.31  ; 33 kOhm at tt, 39 kOhm at ss
 xcc1 rep a1z sky130_fd_pr__cap_mim_m3_1 w=38.73 l=38.73  ; 3 pF, bottom plate on a1z to keep rep light
 cw_a1z a1z vss 2f
 
 * Dummy buffer input stage
-xa2nt a2nt vgn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 2.5 uA tail
+xa2nt a2nt vgn vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; 2.5 uA tail
 xa2n1 a2nm dummy a2nt vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; weak inversion for the lowest VGS
 xa2n2 a2o ctrl a2nt vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xa2nm1 a2nm a2nm vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -199,7 +207,7 @@ xa2pm2 a2o a2pm vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 * The sink is a copy of the down bank at 1.25 times its current, so the buffer can take or give
 * the whole pump current at any code for as long as one switch pair points at ctrl.
 xa2o dummy a2o vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.3 nf=4 ad=17.4 as=17.4 pd=122.3 ps=122.3  ; sources up to 300 uA with a2o above 0.8 V
-xa2b dummy vgn vss vss sky130_fd_pr__nfet_01v8 w=16.2 l=4 nf=4 ad=4.698 as=4.698 pd=34.72 ps=34.72  ; 20 uA floor keeps the output pole well above the buffer's band
+xa2b dummy vgn vss vss sky130_fd_pr__nfet_01v8 w=32.4 l=4 nf=8 ad=9.396 as=9.396 pd=69.44 ps=69.44  ; 20 uA floor keeps the output pole well above the buffer's band
 xa2s0 dummy gn0 vss vss sky130_fd_pr__nfet_01v8 w=1.875 l=4 ad=0.5437 as=0.5437 pd=4.33 ps=4.33
 xa2s1 dummy gn1 vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=4 nf=2 ad=1.087 as=1.087 pd=8.66 ps=8.66
 xa2s2 dummy gn2 vss vss sky130_fd_pr__nfet_01v8 w=7.5 l=4 nf=4 ad=2.175 as=2.175 pd=17.32 ps=17.32
@@ -216,8 +224,8 @@ cw_pu pu vss 8f
 cw_pd pd vss 8f
 cw_dummy dummy vss 8f
 cw_rep rep vss 2f
-cw_rpu rpu vss 1f
-cw_rpd rpd vss 1f
+cw_rpu rpu vss 2f
+cw_rpd rpd vss 2f
 cw_a1nt a1nt vss 1f
 cw_a1nm a1nm vss 1f
 cw_a1pt a1pt vss 1f

@@ -10,3 +10,5 @@ The global router's timing repair (about 50 s) is kept, because its parasitics s
 Note that ``DETAILED_ROUTE_ARGS`` replaces the flow's own router options. If the router's antenna repair ever inserts diodes, they will have no access points, and the route step will report violations or stop, which the flow bench counts as a failure.
 
 The flow then took its thread count from ``nproc``. On the 8 cores of a shared machine (2026-12-23) it took 7.5 CPU-minutes and 3.4 minutes with the timing, where the same run pinned to 2 cores (``taskset -c 0,1``) took 3.0 CPU-minutes and 2.2 minutes and gave the same figures. Nearly all of the difference lay in global placement, whose two steps took 88 s and 261 CPU-seconds with eight threads and 5 s with two. The flow now takes the cores that ``nproc`` gives, at most two, and the flow bench took 2.95 CPU-minutes and 2.1 minutes on the 8-core machine (build/run/flow/final2), with the same figures again.
+
+The detailed router later finds its own pin access again (``DETAILED_ROUTE_ARGS = -verbose 1``), because an antenna diode that it inserted after its first route had no access point from the global router, and the second route stopped with DRT-0218 (note on the detailed router and the antenna diode). The routing step then took about 3.2 CPU-minutes where it took 2.1.

@@ -14,7 +14,7 @@ CELLS = ["bias", "ladder", "lpf"]
 
 # Hold check point and the pump's unit current
 HOLD_V = 0.85
-PUMP_UNIT_NA = 1850
+PUMP_UNIT_NA = 925
 
 # Pump and ring on ctrl, less the top wire (ctrl_cap bench, tt)
 LOAD_FF = 120

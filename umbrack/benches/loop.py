@@ -58,7 +58,7 @@ ZERO_LIMIT = 100e-12
 # How far the model's own zero-charge offset may lie from the transistors'. A step limit that skipped the
 # bridge's ramps once moved it by 20 ps at tt.
 MODEL_ZERO_LIMIT = 2e-12
-PUMP_UNIT = 1.85e-6
+PUMP_UNIT = 0.925e-6
 SAMPLE_LEAD = 2e-9
 C1 = 51.0e-12
 C_CTRL = 1.47e-12

@@ -71,7 +71,7 @@ The plots are drawn from the same run at tt by the commands under "Drawing the p
 | bias | `spice/bias.spice` | beta-multiplier constant-gm reference with start-up and enable |
 | refrx | `spice/refrx.spice` | Schmitt-trigger reference receiver after the pad |
 | pfd | `spice/pfd.spice` | 9-gate NAND tri-state phase-frequency detector with a reset delay |
-| pump | `spice/pump.spice` | steered charge pump, replica amplifier, I_cp = code x 1.85 uA |
+| pump | `spice/pump.spice` | steered charge pump, replica amplifier, I_cp = code x 0.925 uA |
 | lpf | `spice/lpf.spice` | R = 12 kOhm, C1 = 51 pF, C2 to 1.47 pF with the ctrl load, the node between R and C1 brought out for the ladder |
 | ladder | `spice/ladder.spice` | mid tap and taps A and B with a unity-gain buffer onto the filter's node between R and C1 |
 | ring | `spice/ring.spice` | three starved inverters, V-to-I, 4-bit MIM bank per node, filtered bias gate, output inverter |
