@@ -100,7 +100,7 @@ Power-up through the host port
 4. Read status until busy is 0. locked should then be 1, within 25 us of the write. A set band_fail means that no band reaches the target, and a set lock_timeout means that the loop did not lock after calibration. cal_fail means that the gain calibration failed and the loop runs at pump code 31.
 5. Read band, gain and pump if you need to record the calibration.
 
-To change N, write the new value to divide. The sequence restarts and the loop locks again at the new N. A write of the N in use, or of a value outside 16 to 32, leaves the loop locked. To turn the core off, write 0 to ctrl.
+To change N, write the new value to divide. The sequence restarts and the loop locks again at the new N. A write of the N in use, or of a value outside 16 to 32, leaves the loop locked. To bypass the regulator, write ctrl with bit 3 set (0x09, or 0x0D with auto_restart). The sequence then restarts in the same way, and so does a later write that clears the bit. To turn the core off, write 0 to ctrl.
 
 Core ports
 ----------
@@ -140,7 +140,7 @@ The core is the subcircuit ``umbrack_core``. Its control inputs are logic levels
      - oscillator band, 0 fastest and 15 slowest
    * - c0 to c4
      - input
-     - pump code, I_cp = code x 1.85 uA
+     - pump code, I_cp = code x 0.925 uA
    * - p0 to p4, s
      - input
      - divide ratio N = 2P + S, P = 8 to 16, S = 0 or 1 (P = 16 loads zero into a 4-bit count, so p4 drives no device)
@@ -171,7 +171,7 @@ Loop values
    * - filter
      - R = 12 kOhm res_high_po, C1 = 51 pF, C2 = 1.47 pF with the measured load on ctrl
    * - pump current
-     - code x 1.85 uA, code set by the gain calibration as the nearest of 740 / dc
+     - code x 0.925 uA, code set by the gain calibration as the nearest of 1480 / dc
    * - oscillator gain
      - about 1.06 f per volt at tt (1103 MHz/V near 1 GHz, osc bench at tt, sign-off run of ca34848, extracted ring)
    * - feedback
@@ -230,6 +230,10 @@ The controller (``rtl/umbrack_ctrl.sv``, module ``umbrack_ctrl``) runs on the re
      - output
      - 1 each
      - core controls of the same names
+   * - reg_bypass
+     - output
+     - 1
+     - ctrl bit 3, for the regulator's input of the same name. The present core has no regulator, so the port is left open.
    * - t0, t1
      - output
      - 1 each
@@ -258,9 +262,9 @@ The controller (``rtl/umbrack_ctrl.sv``, module ``umbrack_ctrl``) runs on the re
      - Meaning
    * - 0
      - ctrl
-     - enable [0], soft_reset [1], auto_restart [2]
+     - enable [0], soft_reset [1], auto_restart [2], reg_bypass [3]
      - read/write
-     - enable powers the core and starts the sequence. soft_reset holds the sequence off and clears status while it is 1. auto_restart restarts the sequence after lock_lost or lock_timeout.
+     - enable powers the core and starts the sequence. soft_reset holds the sequence off and clears status while it is 1. auto_restart restarts the sequence after lock_lost or lock_timeout. reg_bypass is meant for the supply-regulated ring, whose regulator it bypasses so that the ring runs from vdd. The present core has no regulator, so the bit moves nothing in it. A write that changes reg_bypass restarts the sequence, because with the regulator the ring's frequency moves by about 20 %. Every bit is 0 after reset.
    * - 1
      - divide
      - n [5:0]
@@ -312,13 +316,15 @@ Once enable is set, the controller steps through the table below. The handshake 
      - ctrl held at tap A, then tap B, with fb counted over 128 cycles at each, and dc = count B - count A. Band 0 with a count under 128 at tap B, or band 15 with a count over 128 at tap A, sets band_fail and stops the sequence with the pump off, because the target then lies outside the band's reach.
      - 2 x (8 + 128)
    * - close
-     - ctrl back to the mid tap. The pump code becomes round(740 / dc), clamped to 1 to 31, and a dc under 8 sets cal_fail and code 31. cal and bias_bypass then fall and loop_en rises.
+     - ctrl back to the mid tap. The pump code becomes round(1480 / dc), clamped to 1 to 31, and a dc under 8 sets cal_fail and code 31. cal and bias_bypass then fall and loop_en rises.
      - 8
    * - lock
      - locked is set after three consecutive 32-cycle windows in which the running sum of (count - 32) stays within 1 and up and dn are low at every falling edge of ref_clk
      - 32 + 96
 
 After lock, the running sum starts again from 0. lock_lost is set when it leaves 1, which takes a slip of at least two cycles, or when up or dn is high at a falling edge of ref_clk, which is a phase error beyond half a cycle. The detector then looks for lock again. lock_timeout is set when lock has not come 256 cycles after close. With auto_restart, either one restarts the sequence from power-up.
+
+A write that changes N or reg_bypass restarts the sequence from power-up at any step. A write of the values in use does not.
 
 Results
 -------

@@ -35,7 +35,7 @@ set_output_delay {*}$host_clock -max $host_delay [get_ports {rdata[*]}]
 set_output_delay {*}$host_clock -min 0.0 [get_ports {rdata[*]}]
 
 # Core controls, 20 % of the cycle for the wiring into the analog blocks
-set core_outputs [get_ports {en cal loop_en bias_bypass t0 t1 band[*] pump[*] p[*] s}]
+set core_outputs [get_ports {en cal loop_en bias_bypass reg_bypass t0 t1 band[*] pump[*] p[*] s}]
 set_output_delay {*}$host_clock -max 6.4 $core_outputs
 set_output_delay {*}$host_clock -min 0.0 $core_outputs
 

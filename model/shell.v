@@ -21,12 +21,15 @@ module umbrack_shell(
   output wire [3:0] band,
   output wire [4:0] pump,
   output wire [4:0] p,
-  output wire       s
+  output wire       s,
+  // Keep reg_bypass last, because the co-simulation maps output bits in port order and ignores extra ones
+  output wire       reg_bypass
 );
 
   umbrack_ctrl ctrl(.ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .up(up), .dn(dn), .addr(addr), .wdata(wdata),
                     .wen(wen), .ren(ren), .rdata(rdata), .en(en), .cal(cal), .loop_en(loop_en),
-                    .bias_bypass(bias_bypass), .t0(t0), .t1(t1), .band(band), .pump(pump), .p(p), .s(s));
+                    .bias_bypass(bias_bypass), .reg_bypass(reg_bypass), .t0(t0), .t1(t1), .band(band), .pump(pump),
+                    .p(p), .s(s));
 
   integer log;
   reg [2:0] read_addr;
@@ -42,9 +45,9 @@ module umbrack_shell(
   always @(posedge fb) $fwrite(log, "%.6f fb\n", $realtime);
 
   // log every controller output on change
-  always @(en, cal, loop_en, bias_bypass, t0, t1, band, pump, p, s)
-    $fwrite(log, "%.6f out en=%b cal=%b loop_en=%b bias_bypass=%b t0=%b t1=%b band=%0d pump=%0d p=%0d s=%b\n",
-            $realtime, en, cal, loop_en, bias_bypass, t0, t1, band, pump, p, s);
+  always @(en, cal, loop_en, bias_bypass, reg_bypass, t0, t1, band, pump, p, s)
+    $fwrite(log, "%.6f out en=%b cal=%b loop_en=%b bias_bypass=%b reg_bypass=%b t0=%b t1=%b band=%0d pump=%0d p=%0d s=%b\n",
+            $realtime, en, cal, loop_en, bias_bypass, reg_bypass, t0, t1, band, pump, p, s);
 
   // capture read data half a cycle after the strobe is sampled
   always @(posedge ref_clk) begin

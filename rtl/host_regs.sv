@@ -12,6 +12,8 @@ module host_regs (
   output logic       enable,
   output logic       soft_reset,
   output logic       auto_restart,
+  output logic       reg_bypass,
+  output logic       bypass_changed,
   output logic [5:0] n,
   output logic       n_changed,
   input  logic       locked,
@@ -49,12 +51,17 @@ module host_regs (
       enable <= 1'b0;
       soft_reset <= 1'b0;
       auto_restart <= 1'b0;
+      reg_bypass <= 1'b0;
+      bypass_changed <= 1'b0;
       n <= 6'd32;
       n_changed <= 1'b0;
     end else begin
       n_changed <= 1'b0;
-      if (wen && addr == CTRL)
-        {auto_restart, soft_reset, enable} <= wdata[2:0];
+      bypass_changed <= 1'b0;
+      if (wen && addr == CTRL) begin
+        {reg_bypass, auto_restart, soft_reset, enable} <= wdata[3:0];
+        bypass_changed <= wdata[3] != reg_bypass;
+      end
       if (write_divide && divide_valid && wdata[5:0] != n) begin
         n <= wdata[5:0];
         n_changed <= 1'b1;
@@ -83,7 +90,7 @@ module host_regs (
       rdata <= '0;
     else if (ren)
       case (addr)
-        CTRL:    rdata <= {5'd0, auto_restart, soft_reset, enable};
+        CTRL:    rdata <= {4'd0, reg_bypass, auto_restart, soft_reset, enable};
         DIVIDE:  rdata <= {2'd0, n};
         STATUS:  rdata <= {1'b0, lock_timeout, n_error, busy, band_fail, cal_fail, lock_lost, locked};
         BAND:    rdata <= {4'd0, band};

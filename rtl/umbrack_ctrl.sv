@@ -16,6 +16,7 @@ module umbrack_ctrl (
   output logic       cal,
   output logic       loop_en,
   output logic       bias_bypass,
+  output logic       reg_bypass,
   output logic       t0,
   output logic       t1,
   output logic [3:0] band,
@@ -27,6 +28,7 @@ module umbrack_ctrl (
   logic       enable;
   logic       soft_reset;
   logic       auto_restart;
+  logic       bypass_changed;
   logic [5:0] n;
   logic       n_changed;
 
@@ -58,6 +60,7 @@ module umbrack_ctrl (
     .clk(ref_clk), .rst_n(rst_n),
     .addr(addr), .wdata(wdata), .wen(wen), .ren(ren), .rdata(rdata),
     .enable(enable), .soft_reset(soft_reset), .auto_restart(auto_restart),
+    .reg_bypass(reg_bypass), .bypass_changed(bypass_changed),
     .n(n), .n_changed(n_changed),
     .locked(locked && closed), .lock_lost_event(lost), .lock_timeout_event(timeout),
     .cal_fail(cal_fail), .band_fail(band_fail), .busy(starting || acquiring),
@@ -77,7 +80,7 @@ module umbrack_ctrl (
   sequencer steps (
     .clk(ref_clk), .rst_n(rst_n),
     .run(enable && !soft_reset),
-    .restart(n_changed || (auto_restart && (lost || timeout))),
+    .restart(n_changed || bypass_changed || (auto_restart && (lost || timeout))),
     .meter_idle(meter_idle), .meter_done(meter_done), .meter_count(meter_count),
     .boundary(sequence_boundary),
     .en(en), .cal(cal), .loop_en(loop_en), .bias_bypass(bias_bypass), .t0(t0), .t1(t1),

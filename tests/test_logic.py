@@ -250,3 +250,57 @@ def test_reach_gain_puts_the_target_between_the_taps():
 def test_reach_gain_refuses_a_target_out_of_range():
     with pytest.raises(ValueError, match="gain_scale"):
         logic.reach_gain(LineRing(), 0, 0.1, 1.0e9, 0.8)
+
+
+# Restart on a change of reg_bypass
+
+def bypass_run(restarts=True, bypass=True):
+    """Return a run in which reg_bypass rises at 10 us, with or without the restart that must follow."""
+    from umbrack.model.run import Case, Result
+
+    period = 1 / F_REF
+    start = 10e-6
+    close = start + 550 * period
+    outputs = {"t0": [(0.0, 0)], "t1": [(0.0, 0)]}
+    if bypass:
+        outputs["reg_bypass"] = [(0.0, 0), (start + period, 1)]
+    if restarts:
+        outputs.update(cal=[(0.0, 0), (start + 4 * period, 1), (close, 0)],
+                       loop_en=[(0.0, 1), (start + 4 * period, 0), (close, 1)],
+                       band=[(0.0, 4), (start + 3 * period, 0), (start + 40 * period, 8), (start + 200 * period, 4)])
+        status = [(start + 10 * period, 0b0010000), (start + 300 * period, 0b0010000), (close + 150 * period, 0b0000001)]
+    else:
+        outputs.update(cal=[(0.0, 0)], loop_en=[(0.0, 1)], band=[(0.0, 4)])
+        status = [(start + 10 * period, 0b0000001), (start + 300 * period, 0b0000001)]
+    stop = close + 200 * period
+    reads = [(time, logic.STATUS, data) for time, data in status]
+    reads += [(stop - 0.6e-6, logic.BAND, 4), (stop - 0.5e-6, logic.GAIN_REGISTER, 67),
+              (stop - 0.4e-6, logic.PUMP, logic.expected_pump_code(67))]
+    result = Result(case=Case(name="bypass", n=32), ref_edges=[], fb_edges=[], outputs=outputs, reads=reads,
+                    ctrl=([], []), cpu_s=0.0)
+    return result, start, stop
+
+
+def test_bypass_restart_passes_a_restart_and_lock():
+    result, start, stop = bypass_run()
+    case = logic.Case("bypass")
+    logic.check_bypass_restart(case, result, table(), 1, start, stop)
+    assert case.checks >= 8 and case.failures == 0
+
+
+def test_bypass_restart_fails_without_restart_or_with_the_wrong_level():
+    result, start, stop = bypass_run(restarts=False)
+    case = logic.Case("bypass")
+    logic.check_bypass_restart(case, result, table(), 1, start, stop)
+    assert case.failures == 3
+
+    result, start, stop = bypass_run()
+    case = logic.Case("bypass")
+    logic.check_bypass_restart(case, result, table(), 0, start, stop)
+    assert case.failures == 2
+
+
+def test_bypass_restart_needs_the_output():
+    result, start, stop = bypass_run(bypass=False)
+    with pytest.raises(ValueError, match="reg_bypass"):
+        logic.check_bypass_restart(logic.Case("bypass"), result, table(), 1, start, stop)

@@ -12,6 +12,7 @@ from umbrack.benches import logic
 ROOT = Path(__file__).resolve().parent.parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 TESTBENCHES = ROOT / "tests" / "logic"
+OUTPUT_PORT = re.compile(r"^\s*output\s+logic\s*(?:\[(\d+):(\d+)\])?\s*(\w+)", re.M)
 
 
 def run(command, folder):
@@ -38,7 +39,7 @@ def test_controller_with_behavioural_ring(tmp_path):
     failures = re.search(r"^ctrl_tb: failures = (\d+)$", output, re.M)
     cases = re.search(r"^ctrl_tb: cases = (\d+)$", output, re.M)
     assert failures and cases, "testbench did not finish"
-    assert int(cases.group(1)) == 15
+    assert int(cases.group(1)) == 16
     assert int(failures.group(1)) == 0, "\n".join(line for line in output.splitlines() if "FAIL" in line)
 
 
@@ -55,9 +56,22 @@ def test_pump_code_matches_bench_rule(tmp_path):
         assert int(fail) == (dc < logic.LEAST_DIFFERENCE), f"dc {dc}"
 
 
+def output_bits(path):
+    """Return the output bits that a module's port list declares."""
+    ports = OUTPUT_PORT.findall(Path(path).read_text())
+    assert ports, f"no output ports in {path}"
+    return sum(int(high) - int(low) + 1 if high else 1 for high, low, _ in ports)
+
+
 @pytest.mark.parametrize("mode", [0, 1, 2])
 def test_reset_leaves_no_unknown_output(tmp_path, mode):
-    assert logic.unknown_bits(simulate("reset_tb.sv", tmp_path, f"+fb={mode}")) == 0
+    output = simulate("reset_tb.sv", tmp_path, f"+fb={mode}")
+    assert logic.unknown_bits(output) == 0
+
+    # Check that the testbench watches every output bit of the controller
+    watched = re.findall(r"unknown bits ([01xz]+)$", output, re.M)
+    assert len(watched) == 1, "testbench printed no unknown bits"
+    assert len(watched[0]) == output_bits(ROOT / "rtl" / "umbrack_ctrl.sv")
 
 
 def test_synthesis_has_no_latch(tmp_path):

@@ -17,14 +17,14 @@ module ctrl_tb;
   logic       wen = 1'b0;
   logic       ren = 1'b0;
   logic [7:0] rdata;
-  logic       en, cal, loop_en, bias_bypass, t0, t1, s;
+  logic       en, cal, loop_en, bias_bypass, reg_bypass, t0, t1, s;
   logic [3:0] band;
   logic [4:0] pump, p;
 
   umbrack_ctrl dut (.*);
 
-  logic [28:0] outputs;
-  assign outputs = {rdata, en, cal, loop_en, bias_bypass, t0, t1, band, pump, p, s};
+  logic [29:0] outputs;
+  assign outputs = {rdata, en, cal, loop_en, bias_bypass, reg_bypass, t0, t1, band, pump, p, s};
 
   // Ring bands at the mid tap, band 0 fastest
   real  f_mid [16];
@@ -168,6 +168,8 @@ module ctrl_tb;
     #100 rst_n = 1'b1;
     cycles(4);
     check($isunknown(outputs) == 1'b0, "outputs known after reset");
+    read(3'd0, value);
+    check(!reg_bypass && value == 0, $sformatf("reg_bypass low after reset (ctrl %b)", value));
 
     $display("ctrl_tb: cold starts");
     for (int k = 0; k < 4; k++) begin
@@ -214,6 +216,47 @@ module ctrl_tb;
     fb_jump = 0.0;
     wait_status(0, 400, took);
     check(took >= 0, "locks again without auto_restart");
+
+    $display("ctrl_tb: regulator bypass");
+    cases++;
+    write(3'd0, 8'h01);
+    cycles(2);
+    read(3'd2, status);
+    check(status[0] && !status[4] && !reg_bypass,
+          $sformatf("write of the ctrl value in use changes nothing (status %b)", status));
+    write(3'd0, 8'h09);
+    check(reg_bypass, "reg_bypass follows the write");
+    cycles(2);
+    read(3'd2, status);
+    check(!status[0] && status[4] && cal && !loop_en && band == 0,
+          $sformatf("setting reg_bypass restarts from power-up (status %b, band %0d)", status, band));
+    read(3'd0, value);
+    check(value == 8'h09, $sformatf("ctrl reads back %b", value));
+    wait_status(0, 1200, took);
+    check(took >= 0, $sformatf("locks with reg_bypass set (%0d cycles)", took));
+    write(3'd0, 8'h09);
+    cycles(2);
+    read(3'd2, status);
+    check(status[0] && !status[4] && reg_bypass,
+          $sformatf("write of the same reg_bypass changes nothing (status %b)", status));
+    write(3'd0, 8'h01);
+    check(!reg_bypass, "reg_bypass clears with the write");
+    cycles(2);
+    read(3'd2, status);
+    check(!status[0] && status[4], $sformatf("clearing reg_bypass restarts (status %b)", status));
+
+    // Change the bit again during the band search
+    cycles(190);
+    value = {4'd0, band};
+    write(3'd0, 8'h09);
+    cycles(2);
+    check(value != 0 && band == 0 && cal && !t0 && !t1 && reg_bypass,
+          $sformatf("change during the search restarts from power-up (band %0d, then %0d)", value, band));
+    wait_status(0, 1200, took);
+    check(took >= 0, $sformatf("locks after the change during the search (%0d cycles)", took));
+    write(3'd0, 8'h01);
+    wait_status(0, 1200, took);
+    check(took >= 0 && !reg_bypass, $sformatf("locks again with reg_bypass clear (%0d cycles)", took));
 
     $display("ctrl_tb: slipping loop");
     cases++;

@@ -15,14 +15,14 @@ module reset_tb;
   logic       wen = 1'b0;
   logic       ren = 1'b0;
   logic [7:0] rdata;
-  logic       en, cal, loop_en, bias_bypass, t0, t1, s;
+  logic       en, cal, loop_en, bias_bypass, reg_bypass, t0, t1, s;
   logic [3:0] band;
   logic [4:0] pump, p;
 
   umbrack_ctrl dut (.*);
 
-  logic [28:0] outputs;
-  assign outputs = {rdata, en, cal, loop_en, bias_bypass, t0, t1, band, pump, p, s};
+  logic [29:0] outputs;
+  assign outputs = {rdata, en, cal, loop_en, bias_bypass, reg_bypass, t0, t1, band, pump, p, s};
 
   always #(T_REF / 2) ref_clk = !ref_clk;
 
@@ -39,14 +39,14 @@ module reset_tb;
   end
 
   // Mark every output bit that is ever unknown while checking
-  logic [28:0] unknown;
+  logic [29:0] unknown;
   bit          checking = 1'b0;
   int          samples = 0;
 
   always @(negedge ref_clk)
     if (checking) begin
       samples++;
-      for (int i = 0; i < 29; i++)
+      for (int i = 0; i < $bits(outputs); i++)
         if ($isunknown(outputs[i]))
           unknown[i] = 1'b1;
     end
@@ -87,7 +87,7 @@ module reset_tb;
     checking = 1'b0;
 
     count = 0;
-    for (int i = 0; i < 29; i++)
+    for (int i = 0; i < $bits(outputs); i++)
       count += unknown[i];
     $display("reset_tb: fb %s: %0d samples, unknown bits %b", name, samples, unknown);
     $display("reset_tb: fb %s: unknown_bits = %0d", name, count);

@@ -36,6 +36,7 @@ SEARCH_STOP = 9e-6
 BAND_FAIL_STOP = 19e-6
 AUTO_RESTART = 0x05
 ENABLE_ONLY = 0x01
+REG_BYPASS = 0x08
 
 # Middle of the tap B count of a start at N = 16, after enable
 TAP_B_COUNT_AT = 13.6e-6
@@ -431,6 +432,68 @@ def case_divide_tap_b(run, fit):
     return case
 
 
+def check_bypass_restart(case, result, band_hz, level, start, stop):
+    """Check that a change of reg_bypass at start restarts the sequence from power-up and locks again by stop."""
+    outputs, reads = result.outputs, result.reads
+    soon = start + 6 * T_REF
+    turned = [value for _, value in changes(outputs, "reg_bypass", start, soon)]
+    case.expect(turned == [level], f"reg_bypass follows the write to {level} ({turned or 'no change'})")
+    levels = {signal: result.value(signal, soon) for signal in ("cal", "loop_en", "band", "t0", "t1")}
+    case.expect(levels == {"cal": 1, "loop_en": 0, "band": 0, "t0": 0, "t1": 0},
+                f"sequence back at power-up within 6 cycles of the change to {level} ({levels})")
+
+    closes = [time for time, value in changes(outputs, "loop_en", soon, stop) if value == 1]
+    if case.expect(len(closes) == 1, f"one close after the change to {level} ({len(closes)} closes)"):
+        busy = reads_of(reads, STATUS, soon, closes[0])
+        case.expect(bool(busy) and all(status_bit(data, "busy") and not status_bit(data, "locked")
+                                       for _, data in busy),
+                    f"busy and not locked from the change to {level} to the close")
+    check_cold_start(case, result, band_hz, result.case.n, start, stop)
+    case.expect(result.value("reg_bypass", stop) == level, f"reg_bypass still {level} at the end")
+
+
+def case_reg_bypass(run, fit):
+    """reg_bypass set and cleared in lock restarts the sequence each time, and a write that keeps it does not.
+
+    The model's ring does not follow reg_bypass yet, so each relock is judged
+    against the band table of the first lock.
+    """
+    case = Case("reg_bypass")
+    n = 32
+    same_at = COLD_STOP - 0.5e-6
+    set_at = same_at + 1.5e-6
+    clear_at = set_at + COLD_STOP
+    stop = clear_at + COLD_STOP
+    reads = (polls(run.model, stop) + [(set_at + 0.5e-6, CTRL)] + final_reads(same_at - 0.1e-6)
+             + final_reads(clear_at - 0.1e-6) + final_reads(stop))
+    _, bands = band_choices(fit.band_mid_hz, n * F_REF)
+    result = run(fit, bands, name=case.name, n=n, stop=stop, reads=reads, ctrl_value=ENABLE_ONLY,
+                 writes=[(same_at, CTRL, ENABLE_ONLY), (set_at, CTRL, ENABLE_ONLY | REG_BYPASS),
+                         (clear_at, CTRL, ENABLE_ONLY)])
+    reads, outputs = result.reads, result.outputs
+    check_tap_a(case, result)
+    check_cold_start(case, result, fit.band_mid_hz, n, ENABLE_AT, same_at - 0.1e-6)
+    case.expect(result.value("reg_bypass", ENABLE_AT) == 0
+                and all(value == 0 for _, value in changes(outputs, "reg_bypass", ENABLE_AT, set_at)),
+                "reg_bypass low from reset until it is written")
+
+    # Check that a write of the ctrl value in use changes nothing
+    moved = [signal for signal in ("en", "cal", "loop_en", "reg_bypass", "t0", "t1", "band", "pump")
+             if changes(outputs, signal, same_at, set_at)]
+    case.expect(not moved,
+                f"no output moves after the write of the ctrl value in use ({', '.join(moved) or 'none moved'})")
+    held = reads_of(reads, STATUS, same_at, set_at)
+    case.expect(bool(held) and all(status_bit(data, "locked") and not status_bit(data, "busy") for _, data in held),
+                "locked holds and busy stays low after that write")
+
+    # Check both changes of the bit
+    check_bypass_restart(case, result, fit.band_mid_hz, 1, set_at, clear_at - 0.1e-6)
+    value = last_read(reads, CTRL, clear_at)
+    case.expect(value == ENABLE_ONLY | REG_BYPASS, f"ctrl reads back 0x{value:02x} with reg_bypass set")
+    check_bypass_restart(case, result, fit.band_mid_hz, 0, clear_at, stop)
+    return case
+
+
 def case_cal_fail(run, fit):
     case = Case("cal_fail")
     stop = 19e-6
@@ -667,8 +730,8 @@ def case_bias_bypass(run, base):
 
 
 # Run the ff case first, so that a fit that fails at ff stops the bench before the long cases
-CASES = ("bias_bypass_ff", "cold16", "cold17", "cold32", "divide", "divide_tap_b", "cal_fail", "band_fail",
-         "band_fail_fast", "band0_reach", "slip", "never_locks", "phase_jump", "reset_enable")
+CASES = ("bias_bypass_ff", "cold16", "cold17", "cold32", "divide", "divide_tap_b", "reg_bypass", "cal_fail",
+         "band_fail", "band_fail_fast", "band0_reach", "slip", "never_locks", "phase_jump", "reset_enable")
 
 
 def model_cases(names):
@@ -687,6 +750,7 @@ def model_cases(names):
         "cold32": lambda: case_cold(run, fit, 32),
         "divide": lambda: case_divide(run, fit),
         "divide_tap_b": lambda: case_divide_tap_b(run, fit),
+        "reg_bypass": lambda: case_reg_bypass(run, fit),
         "cal_fail": lambda: case_cal_fail(run, fit),
         "band_fail": lambda: case_band_fail(run, fit),
         "band_fail_fast": lambda: case_band_fail_fast(run, fit),

@@ -31,7 +31,7 @@ PUMP_LEAD = 1e-9
 HOST_OUTPUTS = ["rst_n", "addr2", "addr1", "addr0"] + [f"wdata{bit}" for bit in range(7, -1, -1)] + ["wen", "ren"]
 CTRL_OUTPUTS = ([f"rdata{bit}" for bit in range(7, -1, -1)] + ["en", "cal", "loop_en", "bias_bypass", "t0", "t1"]
                 + [f"band{bit}" for bit in range(3, -1, -1)] + [f"pump{bit}" for bit in range(4, -1, -1)]
-                + [f"p{bit}" for bit in range(4, -1, -1)] + ["s"])
+                + [f"p{bit}" for bit in range(4, -1, -1)] + ["s", "reg_bypass"])
 STATUS_BITS = ("locked", "lock_lost", "cal_fail", "band_fail", "busy", "n_error", "lock_timeout")
 
 
