@@ -5,7 +5,7 @@ import sys
 
 from umbrack.spice import SimulationError
 
-BENCHES = ("osc", "pump", "dcc", "loop", "divider", "ctrl_cap", "drift", "model", "logic", "ring", "jitter", "flow", "crossing")
+BENCHES = ("osc", "pump", "dcc", "loop", "divider", "ctrl_cap", "drift", "model", "logic", "ring", "jitter", "flow", "crossing", "reference", "regulator")
 
 
 def main(argv=None):
