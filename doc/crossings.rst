@@ -6,7 +6,7 @@ The sign-off corners move process, supply, temperature and the passives together
 Summary
 -------
 
-The table gives, for every block of the library and for the controller, the bench that covers it at the crossings, its latest crossing run and the verdict at each crossing. The runs of 2026-12-23 were made on the netlists of ca34848, with the ring extracted from its drawing (``build/extracted/ring.spice``) and every other block as schematic. The controller is covered by the flow's timing views rather than by a simulation at the crossings.
+The table gives, for every block of the library and for the controller, the bench that covers it at the crossings, its latest crossing run and the verdict at each crossing. The runs of 2026-12-23 were made on the netlists of ca34848, and the pump bench's on those of 747f1a0, with the ring extracted from its drawing (``build/extracted/ring.spice``) and every other block as schematic. The controller is covered by the flow's timing views rather than by a simulation at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -35,16 +35,16 @@ The table gives, for every block of the library and for the controller, the benc
      - pass
    * - pfd
      - pump
-     - 2026-12-23, schematic
+     - 2026-12-23, schematic, 747f1a0
      - pass
-     - pass
+     - miss (gain error 10.01 %)
      - pass
      - pass
    * - pump
      - pump
-     - 2026-12-23, schematic
+     - 2026-12-23, schematic, 747f1a0
      - pass
-     - pass
+     - miss (gain error 10.01 %)
      - pass
      - pass
    * - lpf
@@ -67,7 +67,7 @@ The table gives, for every block of the library and for the controller, the benc
      - pass, pass
      - pass, pass
      - pass, pass
-     - osc error (run too short), pass with a longer run; drift pass
+     - osc pass with short points run again; drift pass
    * - prescaler
      - divider
      - 2026-12-23, schematic, driven by the extracted ring
@@ -97,16 +97,16 @@ The table gives, for every block of the library and for the controller, the benc
      - pass
      - pass
    * - controller
-     - flow, slow and fast views
-     - sign-off run of ca34848, routed layout
-     - not timed at -40 C
+     - flow, slow, fast and slow cold views
+     - sign-off run of 747f1a0, routed layout
+     - pass
      - pass
      - pass
      - pass
 
-The osc bench's error at ff_rc_high is the bench's own. Its period guess below the mid tap is too high for the drawn ring when fast, cold and with the passives high, so the run of band 5 at 0.45 V held too few periods. The same bench with the drift bench's guess put in from a wrapper passed there (note on the osc bench run too short at the fast and cold crossing, ``crossing-osc-run-length`` in ``signoff/pending``).
+The osc bench's error at ff_rc_high is the bench's own. Its period guess below the mid tap is too high for the drawn ring when fast, cold and with the passives high, so the run of band 5 at 0.45 V held too few periods. The same bench with the drift bench's guess put in from a wrapper passed there. The bench now runs a point whose record holds too few cycles once more at twice the length, and with that it passed at ff_rc_high, six points run again (note on the osc bench run too short at the fast and cold crossing).
 
-The flow times the routed controller at two views of the standard cells, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V). In the sign-off run of ca34848 the worst setup slack is 0.668 and 1.788 ns, the worst hold slack 0.648 and 0.211 ns, and the least slack of the paths between ref_clk and fb 2.607 and 4.002 ns, with no route violation. The slow view's supply lies below every crossing's and the fast view's above, so the slow view stands for setup and the fast view for hold at ff_hot, ss_rc_low and ff_rc_high. Neither view is at ss and -40 C. The PDK's ss, -40 C, 1.60 V view is slower than the slow view in that corner (clock to Q of sky130_fd_sc_hd__dfxtp_1 at the least load and slew, 0.611 against 0.566 ns), so setup at ss_cold is not covered (``crossing-flow-slow-cold`` in ``signoff/pending``). The PDK holds no view at 125 C, so ff_hot and ss_rc_low rest on the 100 C view.
+The flow times the routed controller at three views of the standard cells: slow (ss, 100 C, 1.60 V), fast (ff, -40 C, 1.95 V) and slow cold (ss, -40 C, 1.60 V). In the sign-off run of 747f1a0 the worst setup slack is 0.615, 1.802 and 0.072 ns, the worst hold slack 0.631, 0.209 and 0.511 ns, and the least slack of the paths between ref_clk and fb 3.254, 4.232 and 2.773 ns, with no route violation. Every view's supply lies outside the crossings' range, below it for the slow views and above it for the fast view. The slow cold view stands for setup at ss_cold, the slow view for setup at ff_hot, ss_rc_low and ff_rc_high, and the fast view for hold at all four. The PDK holds no view at 125 C, so ff_hot and ss_rc_low rest on the 100 C view.
 
 Crossings
 ---------
@@ -157,7 +157,7 @@ You run every bench at every crossing with ``make crossings``, or a part of them
 
 Every run has its own folder, ``build/crossings/CROSSING/BENCH``. The script writes the kit's model header for the crossing there (``header.spice``, in the form that the sign-off corners use) and starts the bench with ``SIGNOFF_HEADER``, ``SIGNOFF_DIR``, ``SIGNOFF_VDD`` and ``SIGNOFF_TEMP`` pointing at it. The corner's name is the process (ss or ff), because the osc and divider benches size their runs from a speed guess keyed on that name. The folder keeps the decks, the ngspice logs, the bench's output (``bench.out``, ``bench.err``) and ``run.json`` with the exit status and CPU time. After a run the script checks that every deck in the folder includes the crossing's header. A bench that stops with an error, a deck without the header and a judged figure that was not printed each count as a failure.
 
-The script has no option for its run folder. The runs of 2026-12-23 kept theirs under ``build/crossings-review`` instead, with the module's ``RUN_ROOT`` set there from a ``python3 -c`` wrapper that then calls ``umbrack.crossings.main``.
+The script has no option for its run folder. The runs of 2026-12-23 kept theirs under ``build/crossings-review``, and the pump bench's runs on 747f1a0 under ``build/crossings-docs2``, with the module's ``RUN_ROOT`` set there from a ``python3 -c`` wrapper that then calls ``umbrack.crossings.main``.
 
 Limits
 ------
@@ -201,7 +201,7 @@ A figure is judged against its row of the specification where one exists, and ot
    * - ladder
      - lpf, ladder
      - ``ctrl_leak_na``
-     - under 18.5 nA (1 % of the pump's unit current)
+     - under 9.25 nA (1 % of the pump's unit current)
      - the bench itself
    * - divider
      - prescaler, counter
@@ -257,7 +257,7 @@ A figure is judged against its row of the specification where one exists, and ot
 Results
 -------
 
-Every figure below is from ``python3 -m umbrack.crossings --bench BENCH`` on 2026-12-23, one bench at one crossing at a time, with the ring extracted and every other block as schematic. Figures are named as the bench prints them, and the CPU time is that of the bench at each crossing.
+Every figure below is from ``python3 -m umbrack.crossings --bench BENCH`` on 2026-12-23, one bench at one crossing at a time, with the ring extracted and every other block as schematic. The pump bench ran again on the netlists of 747f1a0, after the pump's unit current was halved to 0.925 uA, with ``--crossing`` given for each crossing in turn. Figures are named as the bench prints them, and the CPU time is that of the bench at each crossing.
 
 .. list-table::
    :header-rows: 1
@@ -301,19 +301,19 @@ Every figure below is from ``python3 -m umbrack.crossings --bench BENCH`` on 202
      - pass
    * - pump
      - ss_cold
-     - gain_error_pct 1.884, mismatch_pct 0.574, small_phase_gain 1.043, near_lock_gain 1.019, reset_pulse_ps 290.3, amplifier and buffer margins 74.57 and 78.75 degrees
+     - gain_error_pct 5.449, mismatch_pct 0.4666, small_phase_gain 0.567, near_lock_gain 0.996, reset_pulse_ps 290.7, amplifier and buffer margins 83.55 and 77.51 degrees
      - pass
    * - pump
      - ff_hot
-     - gain_error_pct 4.637, mismatch_pct 0.536, small_phase_gain 1.037, near_lock_gain 1.044, reset_pulse_ps 244.8, margins 68.56 and 69.01 degrees
-     - pass
+     - gain_error_pct 10.01, mismatch_pct 0.6633, small_phase_gain 1.056, near_lock_gain 1.031, reset_pulse_ps 245.1, margins 77.76 and 67.68 degrees
+     - miss: gain_error_pct 10.01, at most 10
    * - pump
      - ss_rc_low
-     - gain_error_pct 8.641, mismatch_pct 0.408, small_phase_gain 0.988, near_lock_gain 1.026, reset_pulse_ps 340.3, margins 60.16 and 69.18 degrees
+     - gain_error_pct 5.852, mismatch_pct 0.4858, small_phase_gain 0.9801, near_lock_gain 1.007, reset_pulse_ps 341.1, margins 70.60 and 67.64 degrees
      - pass
    * - pump
      - ff_rc_high
-     - gain_error_pct 3.001, mismatch_pct 0.431, small_phase_gain 0.9995, near_lock_gain 1.028, reset_pulse_ps 189.6, margins 83.59 and 74.27 degrees
+     - gain_error_pct 1.767, mismatch_pct 0.5137, small_phase_gain 1.022, near_lock_gain 1.033, reset_pulse_ps 192.2, margins 57.54 and 73.06 degrees
      - pass
    * - ladder
      - ss_cold
@@ -350,6 +350,10 @@ Every figure below is from ``python3 -m umbrack.crossings --bench BENCH`` on 202
    * - osc, longer run
      - ff_rc_high
      - f_low_ghz 0.1718, f_high_ghz 2.485, overlap_pct 80.34, ring duty 49.57 to 51.06 %, reach_low_pct 43.18, reach_high_pct 33.95, kvco_per_v 1.325
+     - pass
+   * - osc, short points run again
+     - ff_rc_high
+     - f_low_ghz 0.1718, f_high_ghz 2.485, overlap_pct 79.92, ring duty 49.57 to 51.06 %, reach_low_pct 42.77, reach_high_pct 33.95, kvco_per_v 1.325
      - pass
    * - drift
      - ss_cold, ff_hot, ss_rc_low, ff_rc_high
@@ -399,11 +403,11 @@ Every figure below is from ``python3 -m umbrack.crossings --bench BENCH`` on 202
      - 0.19
      - 0.8
    * - pump
-     - 1.69
-     - 1.58
-     - 1.57
-     - 1.99
-     - 6.8
+     - 2.13
+     - 1.74
+     - 2.11
+     - 2.54
+     - 8.5
    * - ladder
      - 0.32
      - 0.32
@@ -435,13 +439,14 @@ Every figure below is from ``python3 -m umbrack.crossings --bench BENCH`` on 202
      - 1.30
      - 3.9
 
-The 33 runs took 29.5 CPU-minutes in all, partly while a loop bench ran on the same machine.
+The 33 runs took 31.2 CPU-minutes in all. The runs before those of the pump on 747f1a0 were made partly while a loop bench ran on the same machine.
 
-The bias, receiver, ladder and corrector figures are those of the runs before, to the printed digits, so those blocks have not changed since. The detector and pump figures differ from the runs made before the repairs of the drawn loop were committed, and the ones above are of the committed netlists.
+The bias, receiver, ladder and corrector figures are those of the runs before, to the printed digits, so those blocks have not changed since. The detector and pump figures above are those of 747f1a0. At ff_hot the gain error is 10.01 % against the specification's 10 %, at code 1 and a lag of 5 degrees, which the bench reads as 14.0 degrees. The miss stands (note on the pump's gain error when fast and hot).
 
 Some figures pass with little margin, and you should watch them when the blocks change:
 
-- The detector's gain error is 8.64 % at ss_rc_low against 10 %.
+- The least charge step across +-5 degrees (``small_phase_gain``) is 0.567 at ss_cold and code 1 against 0.5, where ca34848 gave 1.043.
+- The replica amplifier peaks by 14.4 dB at ss_cold, code 1 and ctrl at 1.25 V, with a margin of 120.8 degrees. No row judges the peaking.
 - Band 0's reach above its mid tap is 18.16 % at ss_rc_low and 19.04 % at ff_hot against 18 %. Both are band 0's, which runs at 1.43 and 1.88 GHz at the mid tap there, so the search never keeps it for a target in the output range.
 - The ladder puts ctrl at 0.481 V on tap A at ss_rc_low and 0.488 V at ff_hot, 31 and 38 mV inside the control window.
 - The drift margin is 0.066 V at ss_cold.
@@ -475,4 +480,4 @@ The crossings were first run on 2026-12-22, on the schematic with estimated wire
 
 The ring's benches ran again at every crossing after each change of the ring, always passing the divider. With the bank switches halved (2026-12-22, schematic) band 0's reach above its mid tap fell to 17.83 % at ff_hot and 17.18 % at ss_rc_low, against 18 %. The ring at twice the first sizes, drawn with its bias devices in more fingers than now (2026-12-23, extracted), met it again with 18.84 and 18.2 %, and every osc, drift and divider run passed. The drift bench at ff_rc_high first stopped on its run length there (note on the drift bench's run length). The present drawing, with fewer fingers, is the one in the results above.
 
-The detector, pump and corrector benches also ran at every crossing on 2026-12-23 before the repairs of the drawn loop were committed. All eight runs passed, the pump with a gain error of 8.78 % at ff_hot, where the committed netlists give 4.64 %. The corrector's figures were the same as now.
+The detector, pump and corrector benches also ran at every crossing on 2026-12-23 before the repairs of the drawn loop were committed. All eight runs passed, the pump with a gain error of 8.78 % at ff_hot, where the netlists of ca34848 gave 4.64 %. The corrector's figures were the same as now. The pump's unit current was then halved, and at ff_hot the pump bench gives 10.01 % on 747f1a0.

@@ -3,7 +3,7 @@ Umbrack datasheet
 
 Umbrack is the transmit clock PLL of a 1 to 2 Gb/s serial-link PHY on SKY130. It multiplies a 31.25 MHz reference by an integer N from 16 to 32 and gives a differential clock of 0.5 to 1.0 GHz whose duty cycle is corrected for a serializer that uses both edges. It runs from one 1.8 V supply (1.71 to 1.89 V) over -40 to 125 C.
 
-The loop is an integer-N charge-pump PLL. A NAND-based tri-state phase-frequency detector drives a steered charge pump whose replica amplifier matches its up and down currents. A second-order passive filter feeds a three-stage current-starved ring with a 4-bit MIM bank on each node, and a TSPC divide-by-2/3 prescaler with a pulse-swallow counter closes the loop. A constant-gm reference biases the pump, the ring, the ladder and the corrector. The corrector turns the ring's output into a differential pair and sets its duty cycle, and a CMOS buffer drives the serializer. A small controller on the reference clock powers the core up, chooses the oscillator band, calibrates the loop gain and watches lock.
+The loop is an integer-N charge-pump PLL. A NAND-based tri-state phase-frequency detector drives a steered charge pump whose replica amplifier matches its up and down currents. A second-order passive filter feeds a three-stage current-starved ring with a 4-bit MIM bank on each node, and a TSPC divide-by-2/3 prescaler with a pulse-swallow counter closes the loop. A constant-gm reference biases the pump, the ring, the ladder and the corrector. The corrector turns the ring's output into a differential pair and sets its duty cycle, and a CMOS buffer drives the serializer. A small controller on the reference clock powers the core up, chooses the oscillator band, calibrates the loop gain and watches lock. A ring supplied through its own regulator is later work, and the present ring runs from the 1.8 V supply.
 
 Block diagram
 -------------
@@ -173,7 +173,7 @@ Loop values
    * - pump current
      - code x 0.925 uA, code set by the gain calibration as the nearest of 1480 / dc
    * - oscillator gain
-     - about 1.06 f per volt at tt (1103 MHz/V near 1 GHz, osc bench at tt, sign-off run of ca34848, extracted ring)
+     - about 1.06 f per volt at tt (1103 MHz/V near 1 GHz, osc bench at tt, sign-off run of 747f1a0, extracted ring)
    * - feedback
      - a pulse one prescaler cycle wide at the reference rate, used on its rising edge
 
@@ -329,9 +329,9 @@ A write that changes N or reg_bypass restarts the sequence from power-up at any 
 Results
 -------
 
-Every figure below is from the sign-off run of ca34848 (``.ci/run`` on a clean clone, 2026-12-23). The bench column names the bench, and each figure is printed in that bench's ``command.log`` at the corner under ``build/signoff/umbrack/spec/``, or under ``build/signoff/ring/spec/`` for the ring alone. The source column says whether the figure comes from the model, the schematic blocks or the extracted ring. Rows that are missed stand in ``signoff/pending`` with their attempts.
+Every figure below is from the sign-off run of 747f1a0 (``.ci/run`` on a clean clone, 2026-12-23). The bench column names the bench, and each figure is printed in that bench's ``command.log`` at the corner under ``build/signoff/umbrack/spec/``, or under ``build/signoff/ring/spec/`` for the ring alone. The source column says whether the figure comes from the model, the schematic blocks or the extracted ring. Rows that are missed stand in ``signoff/pending`` with their attempts.
 
-.. list-table:: Results, sign-off run of ca34848
+.. list-table:: Results, sign-off run of 747f1a0
    :header-rows: 1
    :widths: 30 14 9 9 9 9 20
 
@@ -393,37 +393,37 @@ Every figure below is from the sign-off run of ca34848 (``.ci/run`` on a clean c
      - extracted ring
    * - detector gain error over +-2 pi (%)
      - at most 10
-     - 4.834
-     - 7.169
-     - 4.781
+     - 6.343
+     - 5.914
+     - 2.115
      - pump
      - schematic
    * - detector and pump charge slope near lock over the held current
      - 0.9 to 1.1
-     - 1.030
-     - 1.027
      - 1.028
+     - 1.007
+     - 1.033
      - pump
      - schematic
    * - pump up/down mismatch (%)
      - at most 5
-     - 0.4595
-     - 0.4141
-     - 0.4101
+     - 0.5245
+     - 0.4711
+     - 0.5001
      - pump
      - schematic
    * - pump mismatch, worst of 10 samples (%)
      - at most 5
-     - 2.038
+     - 2.185
      -
      -
      - pump
      - schematic
    * - replica amplifier and dummy buffer phase margin (deg)
      - at least 45
-     - 70.54, 72.06
-     - 76.72, 70.83
-     - 65.46, 72.79
+     - 80.03, 70.60
+     - 86.14, 69.31
+     - 74.66, 71.57
      - pump
      - schematic
    * - duty error at the buffer (%)
@@ -456,30 +456,30 @@ Every figure below is from the sign-off run of ca34848 (``.ci/run`` on a clean c
      - schematic
    * - least bandwidth over N = 16 to 32 (MHz)
      - at least 1.0
-     - 1.359
-     - 1.349
-     - 1.350
+     - 1.343
+     - 1.366
+     - 1.364
      - model
      - model
    * - largest bandwidth over N = 16 to 32 (MHz)
      - at most 2.5
-     - 1.498
-     - 1.551
-     - 1.454
+     - 1.490
+     - 1.5225
+     - 1.452
      - model
      - model
    * - least phase margin (deg)
      - at least 55
-     - 59.67
-     - 56.82
-     - 59.46
+     - 59.54
+     - 57.01
+     - 59.43
      - model
      - model
    * - longest cold start to lock (us)
      - at most 25
      - 21.90
      - 22.03
-     - 21.90
+     - 21.78
      - model
      - model
    * - loop locked, N = 32
@@ -491,49 +491,49 @@ Every figure below is from the sign-off run of ca34848 (``.ci/run`` on a clean c
      - extracted ring and model
    * - static phase error (ps)
      - at most 100
-     - 19.27
-     - 29.35
-     - 14.29
+     - 23.04
+     - 24.02
+     - 24.94
      - loop
      - extracted ring
    * - reference spur (dBc)
      - at most -32, stretch -35
-     - -87.14
-     - -79.08
-     - -72.08
+     - -77.42
+     - -71.15
+     - -60.20
      - loop
      - extracted ring
    * - narrowband-FM prediction (dBc)
      - printed
-     - -77.08
-     - -77.70
-     - -72.94
+     - -73.16
+     - -72.53
+     - -63.08
      - loop
      - extracted ring
    * - model against transistors (%)
-     - at most 20 (missed)
-     - 122.9
-     - 28.62
-     - 61.58
+     - at most 20 (met at tt and ss, missed at ff)
+     - 17.34
+     - 9.637
+     - 26.75
      - loop
      - model and extracted ring
    * - loop, corrector and buffer power at 1.0 GHz (mW)
      - at most 24
-     - 4.011
+     - 3.9995
      -
      -
      - loop
      - extracted ring
    * - integrated jitter, 10 kHz to 15 MHz (ps)
      - at most 15, stretch 12 (stretch missed)
-     - 13.70
+     - 13.93
      -
      -
      - jitter
      - model estimate, extracted ring
    * - controller bench failures and cases
      - 0, at least 10
-     - 0, 14
+     - 0, 15
      -
      -
      - logic
@@ -547,14 +547,21 @@ Every figure below is from the sign-off run of ca34848 (``.ci/run`` on a clean c
      - RTL in Icarus
    * - controller setup and hold slack, slow corner (ns)
      - at least 0
-     - 0.668, 0.648
+     - 0.615, 0.631
      -
      -
      - flow
      - routed controller
    * - controller setup and hold slack, fast corner (ns)
      - at least 0
-     - 1.788, 0.211
+     - 1.802, 0.209
+     -
+     -
+     - flow
+     - routed controller
+   * - controller setup and hold slack, slow cold view (ns)
+     - at least 0
+     - 0.072, 0.511
      -
      -
      - flow
@@ -571,52 +578,52 @@ The loop rows rest on two runs, because the whole transistor loop takes about an
 
 .. image:: plots/tuning.png
 
-The ring's tuning curves over the control window, osc bench at tt, sign-off run of ca34848, extracted ring.
+The ring's tuning curves over the control window, osc bench at tt, sign-off run of ca34848, extracted ring. The osc figures of the run of 747f1a0 are the same.
 
 .. image:: plots/lock.png
 
-The lock transient from a 1 ns reference step at N = 32, settling run of the loop bench at tt, sign-off run of ca34848, schematic blocks around the model's oscillator and divider.
+The lock transient from a 1 ns reference step at N = 32, settling run of the loop bench at tt, sign-off run of 747f1a0, schematic blocks around the model's oscillator and divider.
 
 Jitter
 ------
 
-The integrated jitter from 10 kHz to 15 MHz at 1.0 GHz and N = 32 is a model estimate, because ngspice's devices are silent in transient. The jitter bench takes the extracted ring's impulse sensitivity from 20 charge kicks on each ring node, the noise of every source from .noise at 12 bias points of the ring's cycle, and shapes each source by the loop's transfer with the model's fitted values at tt. At tt the loop runs in band 3 at pump code 11 with a bandwidth of 1.427 MHz.
+The integrated jitter from 10 kHz to 15 MHz at 1.0 GHz and N = 32 is a model estimate, because ngspice's devices are silent in transient. The jitter bench takes the extracted ring's impulse sensitivity from 20 charge kicks on each ring node, the noise of every source from .noise at 12 bias points of the ring's cycle, and shapes each source by the loop's transfer with the model's fitted values at tt. At tt the loop runs in band 3 at pump code 21 with a bandwidth of 1.388 MHz.
 
-.. list-table:: Jitter by source, jitter bench at tt, sign-off run of ca34848, extracted ring, model estimate
+.. list-table:: Jitter by source, jitter bench at tt, sign-off run of 747f1a0, extracted ring, model estimate
    :header-rows: 1
    :widths: 60 40
 
    * - Source
      - rms jitter (ps)
    * - ring switches and starving devices
-     - 5.809
+     - 5.910
    * - ring bias path and mirrors
-     - 9.679
+     - 9.870
    * - V-to-I
-     - 7.108
+     - 7.188
    * - filter resistor
-     - 2.928
+     - 2.962
    * - pump in lock
-     - 0.985
+     - 1.082
    * - detector, divider and reference receiver
-     - 0.061
+     - 0.058
    * - total
-     - 13.70
+     - 13.93
 
 The bias path, after its 100 kHz filter, is the largest source, and the V-to-I is the next.
 
 .. image:: plots/phase_noise.png
 
-Phase noise by source, jitter bench at tt, sign-off run of ca34848, extracted ring, model estimate.
+Phase noise by source, jitter bench at tt, sign-off run of 747f1a0, extracted ring, model estimate.
 
 Ring layout
 -----------
 
-The ring cell (ring stages, bank, bias filter, V-to-I and mirrors, temperature scaler and output inverters) is drawn by ``layout/ring.py`` with gdstk into ``build/gds/ring.gds`` (``make layout``). It measures 261 by 83 um (21,645 um2). Stage 1 sits between stages 2 and 3, so that each of the three ring-node tracks spans only its own links, and the banks of n1 and n3 lie left and right of n2's. Every port is labelled on metal in the top cell. In the sign-off run of ca34848, Magic's full rules and the kit's KLayout deck found no error, netgen matched the drawing to ``spice/ring.spice`` (73 devices, 10 ports), and the extraction gave 1185 fF of wiring and no resistors.
+The ring cell (ring stages, bank, bias filter, V-to-I and mirrors, temperature scaler and output inverters) is drawn by ``layout/ring.py`` with gdstk into ``build/gds/ring.gds`` (``make layout``). It measures 261 by 83 um (21,645 um2). Stage 1 sits between stages 2 and 3, so that each of the three ring-node tracks spans only its own links, and the banks of n1 and n3 lie left and right of n2's. Every port is labelled on metal in the top cell. In the sign-off run of 747f1a0, Magic's full rules and the kit's KLayout deck found no error, netgen matched the drawing to ``spice/ring.spice`` (73 devices, 10 ports), and the extraction gave 1185 fF of wiring and no resistors.
 
 The ring bench runs the ring alone, loaded by the prescaler and the corrector, in band 0 with ctrl at 1.25 V, and the osc bench sweeps every band over the control window. The schematic holds no wire loads, so its column is the bare ring.
 
-.. list-table:: Reach of the ring, bare schematic (2026-12-23, build/bare) against the extracted layout (sign-off run of ca34848)
+.. list-table:: Reach of the ring, bare schematic (2026-12-23, build/bare) against the extracted layout (sign-off run of 747f1a0)
    :header-rows: 1
    :widths: 28 12 12 12 12 12 12
 
@@ -649,7 +656,7 @@ The ring bench runs the ring alone, loaded by the prescaler and the corrector, i
      - 0.254
      - 0.217
 
-The extracted ring runs at 0.66 to 0.70 of the bare schematic in band 0, and band 15 moves much less, because its bank capacitors outweigh the wiring. The slowest case for the top of the range is band 0 at ss and -40 C, which reaches 1.286 GHz at tap B (drift bench at ss, sign-off run of ca34848).
+The extracted ring runs at 0.66 to 0.70 of the bare schematic in band 0, and band 15 moves much less, because its bank capacitors outweigh the wiring. The slowest case for the top of the range is band 0 at ss and -40 C, which reaches 1.286 GHz at tap B (drift bench at ss, sign-off run of 747f1a0).
 
 .. image:: plots/ring_layout.png
 
@@ -658,31 +665,31 @@ The ring's drawing at ca34848, ``make layout-picture``.
 Routed controller
 -----------------
 
-The flow bench runs the kit's stock OpenROAD flow on the controller with the sky130_fd_sc_hd cells, then times the routed design alone at a slow view (ss, 100 C, 1.60 V) and a fast view (ff, -40 C, 1.95 V) with a 5 % derate. The kit's cell library has no view at 1.71 V, 1.89 V or 125 C, so the slow view lies below the supply range and at 100 C, and the fast view above the supply range. No other view was timed. ref_clk is timed at 32 ns and fb at 5 ns, and the paths that cross between them are bounded by one fb period.
+The flow bench runs the kit's stock OpenROAD flow on the controller with the sky130_fd_sc_hd cells, then times the routed design alone at a slow view (ss, 100 C, 1.60 V) and a fast view (ff, -40 C, 1.95 V) with a 5 % derate, and at the slow cold view (ss, -40 C, 1.60 V). The kit's cell library has no view at 1.71 V, 1.89 V or 125 C, so the slow views lie below the supply range and the fast view above it. The slow cold view is there because cold cells at a low supply are slower than hot ones, and it alone covers the crossing at 1.71 V and -40 C. No other view was timed. ref_clk is timed at 32 ns and fb at 5 ns, and the paths that cross between them are bounded by one fb period.
 
-.. list-table:: Routed controller, flow bench, sign-off run of ca34848
+.. list-table:: Routed controller, flow bench, sign-off run of 747f1a0
    :header-rows: 1
    :widths: 50 50
 
    * - Quantity
      - Value
    * - die
-     - 196.6 by 196.6 um (38,646 um2)
+     - 204.7 by 204.7 um (41,902 um2)
    * - cells, without fill
-     - 1988, of which 182 flip-flops and 468 tap cells
+     - 2041, of which 225 flip-flops and 525 tap cells
    * - cell area and utilization
-     - 13,587 um2, 37 %
-   * - least slack of the crossing paths, slow and fast
-     - 2.607 and 4.002 ns
+     - 14,174 um2, 36 %
+   * - least slack of the crossing paths, slow, fast and slow cold
+     - 3.254, 4.232 and 2.773 ns
 
 .. image:: plots/controller_layout.png
 
-The routed controller's metals (met1 to met5), flow bench of the sign-off run of ca34848, ``make controller-picture FLOW_RUN=build/signoff/umbrack/spec/flow/tt``.
+The routed controller's metals (met1 to met5), flow bench of the sign-off run of 747f1a0, ``make controller-picture FLOW_RUN=build/signoff/umbrack/spec/flow/tt``.
 
 Drawing the plots
 -----------------
 
-The committed plots were drawn from the run folders of the sign-off run of ca34848. You can draw them again from a run of your own with the commands below, where ``RUN`` is the folder that holds the benches' run folders (``build/signoff/umbrack/spec`` after a sign-off run).
+The lock, phase noise and controller plots were drawn from the run folders of the sign-off run of 747f1a0, and the tuning curves and the ring's drawing from those of ca34848, whose ring and osc figures are the same. You can draw them again from a run of your own with the commands below, where ``RUN`` is the folder that holds the benches' run folders (``build/signoff/umbrack/spec`` after a sign-off run).
 
 .. list-table::
    :header-rows: 1

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it, and the design was reviewed again after each loop. Each finding below has its failing case, the fix that went into the design, and the test or run that covers it now. A finding that is not mended says so, and its item stands in ``signoff/pending``.
 
-Figures named "sign-off run" are from ``.ci/run`` on a clean clone of ca34848 with an empty HOME and nothing else on the machine (2026-12-23). In that run every bench simulates the ring's extraction and every other block as schematic, the model's figures come from the behavioural loop fitted at the corner, and the pytest cases named below ran and passed. Figures named "crossing run" are from ``python3 -m umbrack.crossings`` on 2026-12-23 on the same netlists, as listed in ``doc/crossings.rst``, and "corner run" names a single bench at tt, ss or ff on that day.
+Figures named "sign-off run" are from ``.ci/run`` on a clean clone of 747f1a0 with an empty HOME and nothing else on the machine (2026-12-23). In that run every bench simulates the ring's extraction and every other block as schematic, the model's figures come from the behavioural loop fitted at the corner, and the pytest cases named below ran and passed. Figures named "crossing run" are from ``python3 -m umbrack.crossings`` on 2026-12-23, on the netlists of ca34848 and for the pump bench on those of 747f1a0, as listed in ``doc/crossings.rst``, and "corner run" names a single bench at tt, ss or ff on that day.
 
 The supply-regulated ring (its review G1 to G5, and W11 of the drawn loop) is not built yet and is left out of this document. Its rows stand in their own locked file, which no configuration includes until the regulator is built.
 
@@ -23,12 +23,12 @@ Findings on the plan
      - At tt and N = 32, band 8 runs at 0.45 GHz and its bit is kept when the ring is too slow, so the search ends in band 15 at 0.29 GHz and nothing locks.
      - high
      - Keep a trial bit when the fb count exceeds 32 (the ring is still too fast with that capacitor in).
-     - Logic bench in the sign-off run (model, tt): cold starts at N = 16, 17, 24 and 32 keep bands 11, 10, 6 and 3, the nearest in the model's band table. The planted fault ``band_search_wrong_count`` gives 17 failed checks against at most 0.
+     - Logic bench in the sign-off run (model, tt): cold starts at N = 16, 17, 24 and 32 keep bands 11, 10, 6 and 3, the nearest in the model's band table. The planted fault ``band_search_wrong_count`` gives 18 failed checks against at most 0.
    * - R2
      - With a ring 30 % slow and N = 24, the search keeps band 0 at 0.905 GHz and lock needs ctrl = 0.42 V, below the window.
      - high
      - Count the next slower band too and keep the nearer one. Every band reaches 18 % either way.
-     - Osc bench in the sign-off run: every band reaches at least 38.09 % below and 26.30 % above its mid-tap frequency at tt, 30.98 and 19.69 % at ss, 45.00 and 34.19 % at ff. Model bench: every N from 16 to 32 ends with no band_fail and locks within 21.90, 22.03 and 21.90 us at tt, ss and ff. ``tests/test_logic_rtl.py::test_controller_with_behavioural_ring`` checks that the band kept is the nearest for each N (15 cases, 0 failures).
+     - Osc bench in the sign-off run: every band reaches at least 38.09 % below and 26.30 % above its mid-tap frequency at tt, 30.98 and 19.69 % at ss, 45.00 and 34.19 % at ff. Model bench: every N from 16 to 32 ends with no band_fail and locks within 21.90, 22.03 and 21.78 us at tt, ss and ff. ``tests/test_logic_rtl.py::test_controller_with_behavioural_ring`` checks that the band kept is the nearest for each N (15 cases, 0 failures).
    * - R3
      - A tap of a current-fed string has tens of kOhm behind it, so ctrl is still 0.09 V when the search starts and dc comes out negative.
      - high
@@ -38,12 +38,12 @@ Findings on the plan
      - One unit current through R gives 0.11 V between taps and dc = 5.6, below the cal_fail threshold.
      - high
      - Taps at the mid tap +- 0.25 V at tt, spaced by a copy of the pump's unit current through res_high_po.
-     - Ladder tap levels at three corners (below). Model bench in the sign-off run: dc 63 to 74, 58 to 76 and 69 to 81 at tt, ss and ff, no cal_fail. The logic bench's cal_fail case sets cal_fail at dc 1 and closes the loop at code 31.
+     - Ladder tap levels at three corners (below). Model bench in the sign-off run: dc 63 to 74, 58 to 76 and 70 to 81 at tt, ss and ff, no cal_fail. The logic bench's cal_fail case sets cal_fail at dc 1 and closes the loop at code 31.
    * - R5
      - fb sampled by the reference aliases, so in lock it counts 0.
      - high
      - A counter clocked by fb, started and stopped through two-flop synchronizers.
-     - Logic bench reset test in the sign-off run: 0 unknown output bits with fb held low, held high and running. ``tests/test_logic_rtl.py::test_controller_with_behavioural_ring``: a dead fb ends in band_fail without hanging. Flow bench in the sign-off run (routed layout): setup slack 0.668 and 1.788 ns, hold slack 0.648 and 0.211 ns at the slow and fast views, crossing slack 2.607 and 4.002 ns, 0 route violations.
+     - Logic bench reset test in the sign-off run: 0 unknown output bits with fb held low, held high and running. ``tests/test_logic_rtl.py::test_controller_with_behavioural_ring``: a dead fb ends in band_fail without hanging. Flow bench in the sign-off run (routed layout): setup slack 0.615, 1.802 and 0.072 ns, hold slack 0.631, 0.209 and 0.511 ns at the slow, fast and slow cold views, crossing slack 3.254, 4.232 and 2.773 ns, 0 route violations.
    * - R6
      - A window of 32 with a tolerance of 1 calls a loop locked that slips a cycle every 74 reference cycles, and busy never clears when lock never comes.
      - high
@@ -53,12 +53,12 @@ Findings on the plan
      - About three quarters of the ring current is a copy of the bias, whose noise alone gives 12 to 17 ps.
      - high
      - The ring's bias gate is low-passed at about 100 kHz inside the ring block, with a bypass switch for start-up, and the mirrors after it are enlarged (V2).
-     - Jitter bench in the sign-off run (model estimate, tt): the ring's bias path and mirrors give 9.679 ps of the 13.70 ps total, against 15 ps. The 12 ps stretch goal is missed.
+     - Jitter bench in the sign-off run (model estimate, tt): the ring's bias path and mirrors give 9.870 ps of the 13.93 ps total, against 15 ps. The 12 ps stretch goal is missed.
    * - R8
      - If ctrl runs high and the divider drops cycles at the ring's top, fb reads slow and the loop never recovers.
      - high
      - The divider divides correctly up to the ring's frequency at ctrl = vdd in band 0, with 10 % margin.
-     - Row ``divider_overspeed`` in the sign-off run: every N from 16 to 32 divides exactly at 2.380, 1.836 and 3.153 GHz at tt, ss and ff. Model bench: the loop closed from ctrl = vdd at N = 32 stays within 100 ps from 6.42, 6.67 and 4.75 us on.
+     - Row ``divider_overspeed`` in the sign-off run: every N from 16 to 32 divides exactly at 2.380, 1.836 and 3.153 GHz at tt, ss and ff. Model bench: the loop closed from ctrl = vdd at N = 32 stays within 100 ps from 6.26, 6.29 and 4.88 us on.
    * - R9
      - An extracted ring runs at 0.45 to 0.8 of its bare schematic, so a ring that just reaches 1.0 GHz in schematic misses after layout.
      - high
@@ -68,7 +68,7 @@ Findings on the plan
      - 450 devices for 5 us at 1 GHz take 20 to 60 minutes a corner, and a run-time switch to the two-run form wastes the first 30.
      - medium
      - The loop's CPU time at tt was measured when it first locked, and the bench's form was chosen once (the two-run form).
-     - Loop bench in the sign-off run: 8.25, 7.64 and 9.15 CPU-minutes at tt, ss and ff (``cpu_minutes``), of which the transistor probe takes 4.10, 3.88 and 4.63.
+     - Loop bench in the sign-off run: 12.13, 11.59 and 13.68 CPU-minutes at tt, ss and ff (``cpu_minutes``), of which the transistor runs take 6.92, 6.44 and 7.90.
    * - R11
      - Writing 40 while locked at N = 24 is refused yet restarts the sequence.
      - medium
@@ -78,7 +78,7 @@ Findings on the plan
      - 50 pF with 1.1 pF is a ratio of 45, not 35, and the margin at the slow corner was 55 degrees.
      - medium
      - C2 totals 1.47 pF with the measured ctrl parasitics.
-     - Model fit in the sign-off run (tt): R 12.526 kOhm, C1 51.19 pF, C2 with its loads 1.468 pF. Row ``phase_margin``: 59.67, 56.82 and 59.46 degrees at tt, ss and ff, with the measured charge slope and the ring's control pole.
+     - Model fit in the sign-off run (tt): R 12.512 kOhm, C1 51.19 pF, C2 with its loads 1.466 pF. Row ``phase_margin``: 59.54, 57.01 and 59.43 degrees at tt, ss and ff, with the measured charge slope and the ring's control pole.
 
 Runs that cover the findings
 ----------------------------
@@ -110,7 +110,7 @@ Runs that cover the findings
      - The first locked whole-loop run took 26.1 CPU-minutes at tt, and a later one 36.1 to 41.2 a corner, which is why the bench runs the two-run form and the full settling run stays as ``make loop-full`` (note on the loop's run time). The two-run form took 8.25, 7.64 and 9.15 CPU-minutes.
    * - R12
      - ctrl load bench (``python3 -m umbrack.bench ctrl_cap``) at tt, pump, drawn ring and top wire on ctrl. Corner run of 2026-12-23 on the extraction.
-     - 142.7 fF at ctrl = 0.85 V (184.2 fF at 0.45 V, 199.8 fF at 1.25 V), against the 139 fF that C2's MIM (25.08 um square, about 1.26 pF) was trimmed to. The 3.7 fF difference is 0.25 % of the 1.47 pF, and the model fit in the sign-off run reads C2 with its loads as 1.468 pF.
+     - 142.7 fF at ctrl = 0.85 V (184.2 fF at 0.45 V, 199.8 fF at 1.25 V), against the 139 fF that C2's MIM (25.08 um square, about 1.26 pF) was trimmed to. The 3.7 fF difference is 0.25 % of the 1.47 pF, and the model fit in the sign-off run reads C2 with its loads as 1.466 pF.
 
 Second review of the plan
 -------------------------
@@ -160,34 +160,34 @@ The first-cut design changed the plan in seven places: the oscillator gain, the 
      - At ss the reset pulse is 430 ps and the detector is blind for at least 0.89 ns, so at 350 degrees an edge is lost and detector_gain is off by 89 %.
      - high
      - A reset that tracks the corners, blind under 0.7 ns at ss.
-     - Fixed for the row (V3). Pump bench in the sign-off run: detector_gain 4.83, 7.17 and 4.78 % at tt, ss and ff, reset pulse 237, 340 and 190 ps. The blind time at ss stays above 0.7 ns (``pfd-blind-time``).
+     - Fixed for the row (V3). Pump bench in the sign-off run: detector_gain 6.34, 5.91 and 2.12 % at tt, ss and ff, reset pulse 240, 341 and 192 ps. At the ff_hot crossing the gain error is 10.01 % at code 1 (crossing run, ``crossing-pump-gain-fast-hot``). The blind time at ss stays above 0.7 ns (``pfd-blind-time``).
    * - D2
      - The unfiltered summing mirror of the ring (W 1.25 um, L 0.3 um) carried 94 % of the bias path's noise, which integrates to 50 to 65 ps.
      - high
      - Larger mirrors with their pole above ten times f_ugb, and their own line in the jitter budget (V2).
-     - Fixed. Jitter bench in the sign-off run (model estimate, tt): bias path and mirrors 9.679 ps, V-to-I 7.108 ps, total 13.70 ps.
+     - Fixed. Jitter bench in the sign-off run (model estimate, tt): bias path and mirrors 9.870 ps, V-to-I 7.188 ps, total 13.93 ps.
    * - D3
      - With K_vco doubled, the plan's 1.6 mV ripple gives -30.9 dBc at ff, above the -32 dBc limit.
      - medium
      - Hold the ripple under 1.4 mV at ff.
-     - Fixed. Loop bench in the sign-off run: ripple 7.2, 11.8 and 11.7 uV, spur -87.14, -79.08 and -72.08 dBc, narrowband-FM prediction -77.08, -77.70 and -72.94 dBc at tt, ss and ff.
+     - Fixed. Loop bench in the sign-off run: ripple 11.3, 21.5 and 36.3 uV, spur -77.42, -71.15 and -60.20 dBc, narrowband-FM prediction -73.16, -72.53 and -63.08 dBc at tt, ss and ff.
    * - D4
      - With G at 460 and dc of 47 to 79 at tt, the pump code is 6 to 10, and rounding alone is worth up to 7.7 % of bandwidth against the 3 % line.
      - medium
      - Halve the pump's unit current to 1.85 uA and double G. With G at 740 (W2) the codes fell to 9 to 13, so the unit was halved again to 0.925 uA and G doubled to 1480.
-     - Fixed. Model bench on the pump with the 0.925 uA unit (2026-12-23, runs in build/run/pump/tree, note on the pump code's resolution): codes 20 to 23, 19 to 26 and 18 to 21 at tt, ss and ff, so half a code is at most 2.8 % of bandwidth, and bw 1.343 to 1.523 MHz. Before (sign-off run of ca34848, G at 740): codes 9 to 13, up to 5.6 %.
+     - Fixed. Model bench in the sign-off run, with the 0.925 uA unit and G at 1480: codes 20 to 23, 19 to 26 and 18 to 21 at tt, ss and ff (18 to 26 in all), so half a code is at most 2.8 % of bandwidth, and bw 1.343 to 1.5225 MHz (note on the pump code's resolution). Before (sign-off run of ca34848, G at 740): codes 9 to 13, up to 5.6 %.
    * - D5
      - A preset code of 16 x 450 MHz/V over K_vco leaves out the I_cp R factor that calibration removes, so the transistor runs at ss and ff had 25 % too much or too little pump current.
      - medium
      - Preset as calibration would, from the band's frequencies at the corner's own ladder taps.
-     - Fixed. Loop bench in the sign-off run: codes 11, 12 and 11 at tt, ss and ff from G / dc, and the probe's charge slope is 1.03, 0.94 and 1.19 of the nominal pump current.
+     - Fixed. Loop bench in the sign-off run: codes 21, 25 and 21 at tt, ss and ff from G / dc, and the charge slope at zero net charge is 1.01, 0.94 and 1.13 of the nominal pump current.
    * - D6
      - Nothing drove ``bias_bypass``, and releasing it early keeps the ring more than 1 % slow for about 7 us.
      - low
      - Drive it from the logic from enable until close, and correct the comment on the bypass PMOS.
      - Fixed (S1).
 
-The reviewer found these to hold: the loop's bandwidth and margin after calibration, the ladder's taps inside the window at ss, the corrector's choice of comparing clk_p with clk_n, the counter's 16-state wrap for P = 16, and the effect of the 430 ps pulse on the static phase error budget. In the sign-off run the static phase error is 19.27, 29.35 and 14.29 ps at tt, ss and ff against 100 ps.
+The reviewer found these to hold: the loop's bandwidth and margin after calibration, the ladder's taps inside the window at ss, the corrector's choice of comparing clk_p with clk_n, the counter's 16-state wrap for P = 16, and the effect of the 430 ps pulse on the static phase error budget. In the sign-off run the static phase error is 23.04, 24.02 and 24.94 ps at tt, ss and ff against 100 ps.
 
 Review of the loop bench's two-run form
 ---------------------------------------
@@ -207,7 +207,7 @@ The change to the two-run form was read by a reviewer with no part in it, who ra
      - The pump's replica loop takes about seven cycles to recover when loop_en rises, so the charge fit read a zero-charge offset of 130 ps where the pump gives about 1 ps.
      - high
      - Enable the pump from the operating point with the detector's latches idle.
-     - Fixed (note on the pump enable kick). Loop bench in the sign-off run: zero net charge at fb - ref = -19.27, -29.35 and -14.29 ps at tt, ss and ff, within 1.4 ps of the model fit's -19.9, -28.2 and -12.9 ps.
+     - Fixed (note on the pump enable kick). Loop bench in the sign-off run: zero net charge at fb - ref = -23.04, -24.02 and -24.94 ps at tt, ss and ff, within 2.8 ps of the model fit's -22.1, -21.4 and -22.2 ps.
    * - L2
      - Spur, ripple and power were taken from the cycles right after the probe, while the loop was still recovering.
      - high
@@ -222,7 +222,7 @@ The change to the two-run form was read by a reviewer with no part in it, who ra
      - A slope that need only be positive passes a dead pump half the time and a pump at half current always.
      - medium
      - Require the slope within 30 % of the nominal pump current.
-     - Changed. The slope must exceed half the nominal current, and detector_gain holds the gain to 10 %. Loop bench in the sign-off run: ``corrects_right`` 1 at every corner with slopes of 1.03, 0.94 and 1.19. ``tests/test_measure.py::test_zero_charge_offset_reports_a_swapped_pump_as_negative_slope``.
+     - Changed. The slope must exceed half the nominal current, and detector_gain holds the gain to 10 %. Loop bench in the sign-off run: ``corrects_right`` 1 at every corner with slopes of 1.01, 0.94 and 1.13. ``tests/test_measure.py::test_zero_charge_offset_reports_a_swapped_pump_as_negative_slope``.
    * - L5
      - Pump memory gave 0.049 and 0.020 fC/ps for the +300 and -300 ps cycles, so one line through them put the zero 125 ps off.
      - medium
@@ -232,7 +232,7 @@ The change to the two-run form was read by a reviewer with no part in it, who ra
      - The charge estimate from C1 and 1.47 pF against the integrated pump current, the MIM corners, and the sample times.
      - low
      - None.
-     - Holds. The charge fit's zero agrees with the loop bench's within 1.4 ps at every corner in the sign-off run (L1).
+     - Holds. The charge fit's zero agrees with the loop bench's within 2.8 ps at every corner in the sign-off run (L1).
    * - L7
      - A divider of 31 or 33 and a swapped pump or detector input must give locked = 0 in the transistor run.
      - low
@@ -242,7 +242,7 @@ The change to the two-run form was read by a reviewer with no part in it, who ra
      - The two-run form no longer shows acquisition on transistors, and model_error_pct had no transistor step response to compare with.
      - medium
      - Compare the model with the transistor run cycle by cycle, and name both runs in the lock verdict.
-     - The locked description of the lock rows names both runs. Row ``model_agreement`` is missed: 122.9, 28.6 and 61.6 % of a step at tt, ss and ff in the sign-off run, against 20 % (``umbrack:spec:model_agreement``, W3).
+     - The locked description of the lock rows names both runs. Row ``model_agreement`` is met at tt and ss and missed at ff: 17.3, 9.6 and 26.7 % of a step at tt, ss and ff in the sign-off run, against 20 % (``umbrack:spec:model_agreement``, W3).
 
 Review of the first loop
 ------------------------
@@ -262,7 +262,7 @@ The first loop was read as a designer would at a design review.
      - The ss spur of -43.13 dBc was the leakage of a carrier 214 ppm slow over four unsettled cycles.
      - high
      - ``measure.spur_dbc`` fits the carrier's phase from the edge times, moves the carrier onto its bin and applies a Hann window. The loop bench prints the window's carrier offset and drift beside the spur.
-     - ``tests/test_measure.py::test_spur_of_clean_carrier_off_its_bin`` (214 and 500 ppm off, below -60 dBc) and ``test_spur_of_pm_carrier_off_its_bin`` (J1/J0 within 0.5 dB). Loop bench in the sign-off run: -87.14, -79.08 and -72.08 dBc at tt, ss and ff, with the window drifting by -91, -130 and -43 ppm (``loop-spur-settled``).
+     - ``tests/test_measure.py::test_spur_of_clean_carrier_off_its_bin`` (214 and 500 ppm off, below -60 dBc) and ``test_spur_of_pm_carrier_off_its_bin`` (J1/J0 within 0.5 dB). Loop bench in the sign-off run: -77.42, -71.15 and -60.20 dBc at tt, ss and ff, with the window drifting by +48, +18 and +64 ppm (``loop-spur-settled``).
    * - V2
      - The ring's summing mirror (1.25 by 0.3 um) carried 94 % of the bias path's noise.
      - high
@@ -272,7 +272,7 @@ The first loop was read as a designer would at a design review.
      - The 430 ps reset pulse at ss blinded the detector for 0.89 ns.
      - high
      - No delay element in the reset, which comes from ub and db through a NAND2 (W2).
-     - Pump bench in the sign-off run: detector_gain 4.83, 7.17 and 4.78 %, small_phase_gain 0.981, 0.984 and 0.999 at tt, ss and ff, so there is no dead zone. An edge within 0.700 ns of a late one is still lost at ss against the 0.7 ns aimed for (``pfd-blind-time``).
+     - Pump bench in the sign-off run: detector_gain 6.34, 5.91 and 2.12 %, small_phase_gain 1.004, 0.990 and 1.024 at tt, ss and ff, so there is no dead zone. At the ss_cold crossing small_phase_gain is 0.567 at code 1 (crossing run). An edge within 0.700 ns of a late one is still lost at ss against the 0.7 ns aimed for (``pfd-blind-time``).
    * - V4
      - ``make loop`` on a fresh clone stopped at once, because the run folder was relative.
      - high
@@ -282,7 +282,7 @@ The first loop was read as a designer would at a design review.
      - With a 3.7 uA unit and G = 460 the calibrated code was 6 to 10.
      - medium
      - Unit 1.85 uA, later 0.925 uA (D4). The reference side of the unit mirror has six diode units, and the unit devices are larger for matching.
-     - Pump mismatch samples in the sign-off run: mean 1.39 %, worst 2.04 % against 5 %. With the 0.925 uA unit, ten samples at tt (own mismatch header, seeds 1 to 10, note on the pump code's resolution): mean 1.48 %, worst 2.18 %.
+     - Pump mismatch samples in the sign-off run, with the 0.925 uA unit: mean 1.48 %, worst 2.19 % against 5 %.
    * - V6
      - A band chosen at one temperature end can need a ctrl outside the window at the other, and no row held it.
      - medium
@@ -292,12 +292,12 @@ The first loop was read as a designer would at a design review.
      - 116 CPU-minutes for five benches, with more to come, against a 2-core CI.
      - medium
      - Lean mismatch samples, and faults aimed at short benches. The whole run within 180 CPU-minutes.
-     - The total that ``.ci/run`` printed for the sign-off run: 89.1 CPU-minutes on 8 cores, flow included (W9).
+     - The total that ``.ci/run`` printed for the sign-off run: 125.9 CPU-minutes on 8 cores, flow included (W9).
    * - V8
      - Two behavioural oscillators and the swap runner.
      - low
      - One model: ``model/ring.va`` with the XSPICE divider and detector, the fitted pump, filter and ladder, and the controller in Icarus.
-     - The model, logic and loop benches use it. Model bench in the sign-off run: bw 1.36 to 1.50, 1.35 to 1.55 and 1.35 to 1.45 MHz, phase margin at least 59.67, 56.82 and 59.46 degrees, and every cold start locks within 21.90, 22.03 and 21.90 us at tt, ss and ff.
+     - The model, logic and loop benches use it. Model bench in the sign-off run: bw 1.34 to 1.49, 1.37 to 1.52 and 1.36 to 1.45 MHz, phase margin at least 59.54, 57.01 and 59.43 degrees, and every cold start locks within 21.90, 22.03 and 21.78 us at tt, ss and ff.
 
 Review of the second loop's changes
 -----------------------------------
@@ -317,7 +317,7 @@ The second loop changed the detector's reset path, the pump unit and G, the ring
      - Near lock the detector and pump delivered 1.58 times the held current per second of phase error (tt, code 15, +-20 ps), so the transistor loop's bandwidth lay above the calibrated one.
      - high
      - The detector and pump were made linear near lock (W2).
-     - Fixed. Row ``pump_near_lock_gain`` in the sign-off run: 1.030, 1.027 and 1.028 at tt, ss and ff, against 0.9 to 1.1.
+     - Fixed. Row ``pump_near_lock_gain`` in the sign-off run: 1.028, 1.007 and 1.033 at tt, ss and ff, against 0.9 to 1.1.
    * - E2
      - At ss, -40 C and 1.71 V band 0 counted 24 to 25.6 at the mid tap for N = 30 to 32, so band_fail stopped a start that the ring could lock at ctrl 1.055 V.
      - high
@@ -327,22 +327,22 @@ The second loop changed the detector's reset path, the pump unit and G, the ring
      - In the loop bench at ss, fb - ref stayed at -120 to -150 ps after the probe's moves, with the ring drifting.
      - high
      - The comparison's start count and the probe's settled start (F2, F3).
-     - Fixed for the drift. Loop bench in the sign-off run: the probe starts at -19.86, -28.18 and -12.94 ps, within 0.1 ps of the fit's zero-charge offset, and ``transistor_in_lock`` is 1 at every corner. The model comparison is missed (L8).
+     - Fixed for the drift. Loop bench in the sign-off run: the probe starts at -24.01, -23.43 and -22.12 ps after six lead cycles in lock, within 2.9 ps of the zero-charge offset, and ``transistor_in_lock`` is 1 at every corner. The model comparison is missed at ff (L8).
    * - E4
      - The model's charge fit at a 50 ps largest step was not monotonic at ff.
      - medium
      - The fit takes the charge slope over +-20 ps around its own lock point, and the rows take that slope (W2).
-     - Model bench in the sign-off run: charge_ratio 1.019, 1.004 and 1.025 at tt, ss and ff. ``tests/test_model.py::test_charge_fit_with_falling_charge_or_no_lock_point_fails``.
+     - Model bench in the sign-off run: charge_ratio 0.999, 0.994 and 1.008 at tt, ss and ff. ``tests/test_model.py::test_charge_fit_with_falling_charge_or_no_lock_point_fails``.
    * - E5
      - The model's ring fit at ff stopped with a point that gave no oscillation.
      - medium
      - The fit starts its ring points as the osc bench does.
-     - Model bench at ff in the sign-off run: 22 ring points, every N locks within 21.90 us.
+     - Model bench at ff in the sign-off run: 43 ring points, every N locks within 21.78 us.
    * - E6
      - The recorded runs on a loaded machine added to about 220 CPU-minutes.
      - medium
      - The logic bench fits only the ladder and ring at ff, and the benches were measured again alone.
-     - 89.1 CPU-minutes for the sign-off run (W9). The logic bench took 3.58 CPU-minutes.
+     - 125.9 CPU-minutes for the sign-off run (W9). The logic bench took 5.54 CPU-minutes.
    * - E7
      - At ss an edge within 0.75 to 0.80 ns of a late one was lost, against the 0.7 ns aimed for.
      - low
@@ -367,7 +367,7 @@ The third loop mended the open rows of the second review. None of its changes al
    * - F1
      - At ss and N = 16 the model's cold start locked at 20.96 us and then slipped a ring cycle at 25.1 us, because an edge-landing step ended within a millivolt of the bridge threshold.
      - A step of the model ring that ends less than 1 ps past an edge is followed by a short step to 2 ps past it (note on the model ring's step limit).
-     - Model bench in the sign-off run: every N from 16 to 32 locks within 21.90, 22.03 and 21.90 us at tt, ss and ff.
+     - Model bench in the sign-off run: every N from 16 to 32 locks within 21.90, 22.03 and 21.78 us at tt, ss and ff.
    * - F2
      - The comparison's model started 10 ps before a falling edge with its output high, so the divider count was one short and the model's edges came one ring cycle late at ff.
      - The comparison checks the model's first fb edge against the transistor run's and corrects the count by whole ring cycles (note on the comparison's start count).
@@ -375,7 +375,7 @@ The third loop mended the open rows of the second review. None of its changes al
    * - F3
      - At ss the probe began 330 ppm slow at the trimmed ctrl, at zero offset where the loop settles near -41 ps, and with the corrector's integrator at the rail.
      - Two open-loop trims on the quadratic, the probe started at the pump's zero-charge offset, and the corrector started at vdd/2 (note on the probe's settled start).
-     - ``tests/test_loop.py::test_trim_solves_the_quadratic_at_the_target``. Loop bench in the sign-off run: probe starts within 0.1 ps of the zero-charge offset (E3), mean offset over the spur window 0.07, 3.10 and 2.25 ps from it.
+     - ``tests/test_loop.py::test_trim_solves_the_quadratic_at_the_target``. Loop bench in the sign-off run: probe starts within 2.9 ps of the zero-charge offset (E3), mean offset over the spur window +3.24, +3.93 and +4.95 ps from it.
    * - F4
      - Even with every bit open the bank was about a third of each ring node's capacitance, so band 0 at ss and -40 C gave 0.955 GHz at tap B.
      - Bank switches half as wide (0.5 to 4 um), about 3 kOhm on the unit plate (note on the bank switches' load).
@@ -383,7 +383,7 @@ The third loop mended the open rows of the second review. None of its changes al
    * - F5
      - The first two clean-clone runs took 211.8 and 195.2 CPU-minutes.
      - Shorter ring points, the divider's every N in one transient, preset corrector cases, a compiled model, and shorter loop presets (notes on each bench's run time).
-     - 89.1 CPU-minutes for the sign-off run (W9).
+     - 125.9 CPU-minutes for the sign-off run (W9).
 
 Findings of the drawing and the jitter budget
 ---------------------------------------------
@@ -401,7 +401,7 @@ The ring is drawn by ``layout/ring.py`` and its jitter is budgeted by the jitter
    * - P1
      - The model estimate of integrated jitter at tt was 15.37 ps against 15 ps, with the ring's switches and starving devices, its bias path and mirrors, and the V-to-I of one size.
      - The stages, banks and bias currents after the bias filter are twice the first cut (note on the drawn ring's speed).
-     - Jitter bench in the sign-off run (model estimate, tt, extraction): 13.70 ps, of which ring switches and starving devices 5.809, bias path and mirrors 9.679, V-to-I 7.108, filter resistor 2.928 and pump 0.985 ps. The 12 ps stretch goal is missed.
+     - Jitter bench in the sign-off run (model estimate, tt, extraction): 13.93 ps, of which ring switches and starving devices 5.910, bias path and mirrors 9.870, V-to-I 7.188, filter resistor 2.962 and pump 1.082 ps. The 12 ps stretch goal is missed.
    * - P2
      - The first drawing ran at 0.84 to 0.87 of the schematic, because the wiring on the ring nodes was 16.6 to 18.8 fF against the 12 fF estimated.
      - The ring at twice the first cut, drawn again with the node tracks spanning only their own links (note on the ring drawn at twice the first sizes).
@@ -417,7 +417,7 @@ The ring is drawn by ``layout/ring.py`` and its jitter is budgeted by the jitter
    * - P5
      - The jitter bench grouped ring devices by their schematic names, so on the extraction the ring group came out empty.
      - Devices are grouped by the nets that they and their resistor segments touch (note on the jitter bench on the extracted ring).
-     - ``tests/test_jitter.py::test_drawn_ring_devices_grouped_by_net``, ``test_schematic_ring_groups_match_names``, ``test_unknown_ring_device_fails`` and ``test_ring_netlist_without_end_fails``. Jitter bench in the sign-off run names extracted devices (xring_lock.x41 4.334 ps).
+     - ``tests/test_jitter.py::test_drawn_ring_devices_grouped_by_net``, ``test_schematic_ring_groups_match_names``, ``test_unknown_ring_device_fails`` and ``test_ring_netlist_without_end_fails``. Jitter bench in the sign-off run names extracted devices (xring_lock.x41 4.397 ps).
    * - P6
      - Outside the sign-off the benches read ``spice/ring.spice``, which has no wire loads.
      - ``make extract`` draws and extracts the ring, the single-bench targets and ``make crossings`` run it first, and the benches take ``build/extracted/ring.spice``. A missing or stale extraction stops the bench.
@@ -433,7 +433,7 @@ The ring is drawn by ``layout/ring.py`` and its jitter is budgeted by the jitter
    * - P9
      - With the extracted ring the clean-clone sign-off took 200.2 and 184.8 CPU-minutes, against 180, and those runs shared the machine.
      - Fewer fingers (P8), shorter ring points and loop presets, and the whole run measured alone (W9).
-     - Closed. 89.1 CPU-minutes for the sign-off run, flow included.
+     - Closed. 125.9 CPU-minutes for the sign-off run, flow included.
 
 Repairs of the drawn loop
 -------------------------
@@ -454,12 +454,12 @@ The review of the loop with the drawn ring found W1 to W11. W1 to W9 were repair
      - The sign-off run, whose ``.ci/run`` installed them before ``make check`` ran the tests, ``tests/test_jitter.py::test_plot_from_a_run_folder`` among them.
    * - W2
      - Near lock the detector and pump delivered 1.57, 1.44 and 0.95 times the held current per unit phase at tt, ss and ff, and the bw and pm rows took the held current.
-     - The reset is taken from ub and db through a NAND2, the NAND3 series n are 2.52 um, and every steering pair is driven make-before-break (note on the detector and pump linear near lock). The bw and pm rows take the charge slope that the fit measures near lock, and G is 740 (note on the loop gain calibration).
-     - Row ``pump_near_lock_gain``: 1.030, 1.027 and 1.028 at tt, ss and ff (pump bench in the sign-off run). Model bench: bw_low 1.359, 1.349 and 1.350 MHz, bw_high 1.498, 1.551 and 1.454 MHz, phase_margin 59.67, 56.82 and 59.46 degrees. ``tests/test_pump_bench.py::test_near_lock_gain_reads_an_excess_and_ignores_an_offset``.
+     - The reset is taken from ub and db through a NAND2, the NAND3 series n are 2.52 um, and every steering pair is driven make-before-break (note on the detector and pump linear near lock). The bw and pm rows take the charge slope that the fit measures near lock, and G is 740 (note on the loop gain calibration), later 1480 with the 0.925 uA unit (D4).
+     - Row ``pump_near_lock_gain``: 1.028, 1.007 and 1.033 at tt, ss and ff (pump bench in the sign-off run). Model bench: bw_low 1.343, 1.366 and 1.364 MHz, bw_high 1.490, 1.5225 and 1.452 MHz, phase_margin 59.54, 57.01 and 59.43 degrees. ``tests/test_pump_bench.py::test_near_lock_gain_reads_an_excess_and_ignores_an_offset``.
    * - W3
      - A model 1.4 times off in loop gain passed the 20 % agreement row.
      - The probe moves the reference by four 20 ps steps and holds it, and the comparison's first-edge count is the model's own start rule (``run.first_fb``).
-     - ``tests/test_loop.py::test_probe_reads_a_quarter_gain_error_above_the_limit`` and ``test_probe_reads_the_same_gain_under_five_percent``. On the transistors the row is missed: 122.9, 28.6 and 61.6 % in the sign-off run (``umbrack:spec:model_agreement``, note on the model agreement).
+     - ``tests/test_loop.py::test_probe_reads_a_quarter_gain_error_above_the_limit`` and ``test_probe_reads_the_same_gain_under_five_percent``. On the transistors the row is met at tt and ss and missed at ff: 17.3, 9.6 and 26.7 % in the sign-off run (``umbrack:spec:model_agreement``, note on the model agreement).
    * - W4
      - At ss, 1.71 V, -40 C the corrector passed one pulse in ten at 1 GHz, because its edge references fell to 4 to 5 uA.
      - A degenerated pair with a copy of ib_dcc as tail steers the references (note on the corrector at 1 GHz).
@@ -467,7 +467,7 @@ The review of the loop with the drawn ring found W1 to W11. W1 to W9 were repair
    * - W5
      - The replica amplifier peaked by 11.5 to 12.9 dB near 2.5 to 7.5 MHz.
      - A nulling resistor of about 33 kOhm in series with a 3 pF Miller capacitor (note on the pump amplifier's compensation).
-     - Rows ``pump_amp_margin`` and ``pump_buffer_margin`` in the sign-off run: 70.54, 76.72 and 65.46 degrees, and 72.06, 70.83 and 72.79 degrees at tt, ss and ff. ``tests/test_pump_amp.py::test_twice_the_gain_reads_a_smaller_margin``.
+     - Rows ``pump_amp_margin`` and ``pump_buffer_margin`` in the sign-off run: 80.03, 86.14 and 74.66 degrees, and 70.60, 69.31 and 71.57 degrees at tt, ss and ff. ``tests/test_pump_amp.py::test_twice_the_gain_reads_a_smaller_margin``.
    * - W6
      - The filter's bypass switch was 12.5 kOhm at the cold crossing, and the ladder settled from tap A to B in 669 ns of 256.
      - The switch is gone. The ladder's buffer drives the node between R and C1 while cal is high (note on the filter bypass switch when slow and cold).
@@ -479,11 +479,11 @@ The review of the loop with the drawn ring found W1 to W11. W1 to W9 were repair
    * - W8
      - The flow made ref_clk and fb asynchronous, so no crossing path had a bound, and fb was declared at 50 % duty.
      - Every path between the clocks has ``set_max_delay -ignore_clock_latency`` of one fb period (5.0 ns), fb is high for one prescaler cycle, and the flow note lists each untimed path (note on the flow's clock crossing).
-     - ``tests/test_flow.py::test_constraints_keep_the_clocks_in_one_group`` and ``test_least_crossing_slack_taken_from_either_direction``. Flow bench in the sign-off run: crossing slack 2.607 and 4.002 ns at the slow and fast views (R5).
+     - ``tests/test_flow.py::test_constraints_keep_the_clocks_in_one_group`` and ``test_least_crossing_slack_taken_from_either_direction``. Flow bench in the sign-off run: crossing slack 3.254, 4.232 and 2.773 ns at the slow, fast and slow cold views (R5).
    * - W9
      - The CPU total was measured with other simulations on the machine.
      - The flow bench is in the sign-off, and ``.ci/run`` was run alone.
-     - 89.1 CPU-minutes on 8 cores, flow included, as ``.ci/run`` printed for the sign-off run.
+     - 125.9 CPU-minutes on 8 cores, flow included, as ``.ci/run`` printed for the sign-off run.
    * - W10
      - The ring's bias filter capacitor has pbf on its bottom plate, and the ring has no guard ring or decoupling.
      - Not mended. The ring is drawn again with the regulated ring, with pbf on the top plate, a guard ring and decoupling.
@@ -529,4 +529,4 @@ The reviewer found these to hold: the ladder buffer's phase margin driving C1 an
 Crossings
 ---------
 
-Every block's shortest bench ran at the four crossings outside CI (``doc/crossings.rst``). The first set of runs missed four times, all at ss, 1.71 V and -40 C: the bias reference stuck at 0.36 uA, the filter's bypass switch, the drift margin with typical passives, and the corrector at 1 GHz. Each was mended (the bias start-up, W6, F4 and P4, W4). In the crossing runs of 2026-12-23 every block passes at every crossing, except that the osc bench stopped at ff_rc_high because its run-length guess is too short for the drawn ring there. The same bench with a longer run passed (``crossing-osc-run-length``). The controller is timed at the flow's slow and fast views only, and no view covers ss at -40 C (``crossing-flow-slow-cold``).
+Every block's shortest bench ran at the four crossings outside CI (``doc/crossings.rst``). The first set of runs missed four times, all at ss, 1.71 V and -40 C: the bias reference stuck at 0.36 uA, the filter's bypass switch, the drift margin with typical passives, and the corrector at 1 GHz. Each was mended (the bias start-up, W6, F4 and P4, W4). In the crossing runs of 2026-12-23 every block passes at every crossing, with two exceptions. The osc bench stopped at ff_rc_high because its run-length guess is too short for the drawn ring there, and it passed once it ran its short points again (note on the osc bench run too short at the fast and cold crossing). The pump bench on 747f1a0 misses the detector gain at ff_hot with 10.01 % at code 1 against 10 %, because the halved unit current doubles the phase that a fixed charge per cycle is worth (``crossing-pump-gain-fast-hot``). The controller is timed at the flow's slow, fast and slow cold views, and the slow cold view covers ss at -40 C.

@@ -16,7 +16,7 @@ bias (constant gm) --> pump, ring (through an RC filter), ladder, dcc      ladde
 
 ## Results
 
-Every figure below is from one sign-off run (`.ci/run` on a clean clone of commit ca34848 with an empty HOME and nothing else on the machine, 2026-12-23). Figures of the bw, phase margin and lock time rows are from the behavioural model fitted to the transistor blocks at the corner, and jitter is a model estimate from the noise of the extracted ring and the schematic blocks and the ring's impulse sensitivity. Only the ring is drawn. Every bench simulates it from the extraction of its drawing ("extracted ring") and every other block from its schematic, and the lock rows also rest on the model's settling run, as described under Running it. Rows that are missed or not built stand in `signoff/pending`.
+Every figure below is from one sign-off run (`.ci/run` on a clean clone of commit 747f1a0 with an empty HOME and nothing else on the machine, 2026-12-23). Figures of the bw, phase margin and lock time rows are from the behavioural model fitted to the transistor blocks at the corner, and jitter is a model estimate from the noise of the extracted ring and the schematic blocks and the ring's impulse sensitivity. Only the ring is drawn. Every bench simulates it from the extraction of its drawing ("extracted ring") and every other block from its schematic, and the lock rows also rest on the model's settling run, as described under Running it. Rows that are missed or not built stand in `signoff/pending`.
 
 | figure | specification | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
@@ -27,35 +27,36 @@ Every figure below is from one sign-off run (`.ci/run` on a clean clone of commi
 | highest frequency of the ring alone, band 0 (GHz) | at least 1.0 | 2.057 | 1.604 | 2.675 | ring | extracted ring |
 | divider exact for N = 16 to 32 at 1.1 x the top frequency | 1 (yes) | 1 | 1 | 1 | divider | extracted ring, schematic divider |
 | band drift margin (V) | at least 0 | 0.1490 | 0.0692 | 0.2699 | drift | extracted ring |
-| detector gain error over +-2 pi (%) | at most 10 | 4.834 | 7.169 | 4.781 | pump | schematic |
-| detector and pump charge slope near lock over the held current | 0.9 to 1.1 | 1.030 | 1.027 | 1.028 | pump | schematic |
-| pump up/down mismatch (%) | at most 5 | 0.4595 | 0.4141 | 0.4101 | pump | schematic |
-| pump mismatch, worst of 10 samples (%) | at most 5 | 2.038 | | | pump | schematic |
-| replica amplifier and dummy buffer phase margin (deg) | at least 45 | 70.54, 72.06 | 76.72, 70.83 | 65.46, 72.79 | pump | schematic |
+| detector gain error over +-2 pi (%) | at most 10 | 6.343 | 5.914 | 2.115 | pump | schematic |
+| detector and pump charge slope near lock over the held current | 0.9 to 1.1 | 1.028 | 1.007 | 1.033 | pump | schematic |
+| pump up/down mismatch (%) | at most 5 | 0.5245 | 0.4711 | 0.5001 | pump | schematic |
+| pump mismatch, worst of 10 samples (%) | at most 5 | 2.185 | | | pump | schematic |
+| replica amplifier and dummy buffer phase margin (deg) | at least 45 | 80.03, 70.60 | 86.14, 69.31 | 74.66, 71.57 | pump | schematic |
 | duty error at the buffer (%) | at most 2 | 0.573 | 1.062 | 0.749 | dcc | schematic |
 | duty error, worst of 10 samples (%) | at most 2 | 0.767 | | | dcc | schematic |
 | duty error at 1.0 GHz, ss, 1.71 V, -40 C (%) | at most 2 | 1.088 | | | crossing | schematic |
 | ladder settling at ss, 1.71 V, -40 C (ns) | at most 256 | 199.2 | | | crossing | schematic |
-| least bandwidth over N = 16 to 32 (MHz) | at least 1.0 | 1.359 | 1.349 | 1.350 | model | model |
-| largest bandwidth over N = 16 to 32 (MHz) | at most 2.5 | 1.498 | 1.551 | 1.454 | model | model |
-| least phase margin (deg) | at least 55 | 59.67 | 56.82 | 59.46 | model | model |
-| longest cold start to lock (us) | at most 25 | 21.90 | 22.03 | 21.90 | model | model |
+| least bandwidth over N = 16 to 32 (MHz) | at least 1.0 | 1.343 | 1.366 | 1.364 | model | model |
+| largest bandwidth over N = 16 to 32 (MHz) | at most 2.5 | 1.490 | 1.5225 | 1.452 | model | model |
+| least phase margin (deg) | at least 55 | 59.54 | 57.01 | 59.43 | model | model |
+| longest cold start to lock (us) | at most 25 | 21.90 | 22.03 | 21.78 | model | model |
 | loop locked, N = 32 | 1 (yes) | 1 | 1 | 1 | loop | extracted ring and model |
-| static phase error (ps) | at most 100 | 19.27 | 29.35 | 14.29 | loop | extracted ring |
-| reference spur (dBc) | at most -32, stretch -35 | -87.14 | -79.08 | -72.08 | loop | extracted ring |
-| narrowband-FM prediction (dBc) | printed | -77.08 | -77.70 | -72.94 | loop | extracted ring |
-| model against transistors (%) | at most 20 (missed) | 122.9 | 28.62 | 61.58 | loop | model and extracted ring |
-| loop, corrector and buffer power at 1.0 GHz (mW) | at most 24 | 4.011 | | | loop | extracted ring |
-| integrated jitter, 10 kHz to 15 MHz (ps) | at most 15, stretch 12 (stretch missed) | 13.70 | | | jitter | model estimate, extracted ring |
-| controller bench failures and cases | 0, at least 10 | 0, 14 | | | logic | RTL with the model |
+| static phase error (ps) | at most 100 | 23.04 | 24.02 | 24.94 | loop | extracted ring |
+| reference spur (dBc) | at most -32, stretch -35 | -77.42 | -71.15 | -60.20 | loop | extracted ring |
+| narrowband-FM prediction (dBc) | printed | -73.16 | -72.53 | -63.08 | loop | extracted ring |
+| model against transistors (%) | at most 20 (met at tt and ss, missed at ff) | 17.34 | 9.637 | 26.75 | loop | model and extracted ring |
+| loop, corrector and buffer power at 1.0 GHz (mW) | at most 24 | 3.9995 | | | loop | extracted ring |
+| integrated jitter, 10 kHz to 15 MHz (ps) | at most 15, stretch 12 (stretch missed) | 13.93 | | | jitter | model estimate, extracted ring |
+| controller bench failures and cases | 0, at least 10 | 0, 15 | | | logic | RTL with the model |
 | unknown outputs after reset | 0 | 0 | | | logic | RTL in Icarus |
-| controller setup and hold slack, slow corner (ns) | at least 0 | 0.668, 0.648 | | | flow | routed controller |
-| controller setup and hold slack, fast corner (ns) | at least 0 | 1.788, 0.211 | | | flow | routed controller |
+| controller setup and hold slack, slow corner (ns) | at least 0 | 0.615, 0.631 | | | flow | routed controller |
+| controller setup and hold slack, fast corner (ns) | at least 0 | 1.802, 0.209 | | | flow | routed controller |
+| controller setup and hold slack, slow cold view (ns) | at least 0 | 0.072, 0.511 | | | flow | routed controller |
 | controller route violations | 0 | 0 | | | flow | routed controller |
 
-The four planted faults (the pump's unit mirror at half ratio, the corrector's integrator inputs swapped, the band search keeping a bit on the wrong count and a via missing from the ring's drawing) were each caught by their checks. The run exited 0. The models configuration ended `SIGNOFF OPEN umbrack (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with only model_agreement failing, which is listed in `signoff/pending` with its attempts. The drawn ring's configuration ended `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals`. The run took 89.1 CPU-minutes with the tests and the flow on 8 cores, within the 180 CPU-minutes that a 2-core CI allows. Only a last line of `SIGNOFF PASS` is signed off.
+The four planted faults (the pump's unit mirror at half ratio, the corrector's integrator inputs swapped, the band search keeping a bit on the wrong count and a via missing from the ring's drawing) were each caught by their checks. The run exited 0. The models configuration ended `SIGNOFF OPEN umbrack (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with only model_agreement failing, at ff alone, which is listed in `signoff/pending` with its attempts. The drawn ring's configuration ended `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals`. The run took 125.9 CPU-minutes with the tests and the flow on 8 cores, within the 180 CPU-minutes that a 2-core CI allows. Only a last line of `SIGNOFF PASS` is signed off.
 
-The plots are drawn from the same run at tt by the commands under "Drawing the plots" in the datasheet: the ring's tuning curves (osc bench, extracted ring), the settling run from a 1 ns reference step (loop bench, transistor bias, receiver, detector, pump, filter and ladder around the model's oscillator and divider), the phase noise by source (jitter bench, model estimate), the ring's drawing and the routed controller (flow bench).
+The plots are drawn from the same run at tt by the commands under "Drawing the plots" in the datasheet, except the ring's tuning curves and drawing, which are of ca34848 and unchanged since: the ring's tuning curves (osc bench, extracted ring), the settling run from a 1 ns reference step (loop bench, transistor bias, receiver, detector, pump, filter and ladder around the model's oscillator and divider), the phase noise by source (jitter bench, model estimate), the ring's drawing and the routed controller (flow bench).
 
 ![Ring tuning curves at tt](doc/plots/tuning.png)
 ![Lock from a 1 ns step at tt](doc/plots/lock.png)
