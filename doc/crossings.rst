@@ -35,16 +35,16 @@ The table gives, for every block of the library and for the controller, the benc
      - pass
    * - pfd
      - pump
-     - 2026-12-23, schematic, 747f1a0
+     - 2026-12-23, schematic, bench with 10 ps phase steps
      - pass
-     - miss (gain error 10.01 %)
+     - pass
      - pass
      - pass
    * - pump
      - pump
-     - 2026-12-23, schematic, 747f1a0
+     - 2026-12-23, schematic, bench with 10 ps phase steps
      - pass
-     - miss (gain error 10.01 %)
+     - pass
      - pass
      - pass
    * - lpf
@@ -301,19 +301,19 @@ Every figure below is from ``python3 -m umbrack.crossings --bench BENCH`` on 202
      - pass
    * - pump
      - ss_cold
-     - gain_error_pct 5.449, mismatch_pct 0.4666, small_phase_gain 0.567, near_lock_gain 0.996, reset_pulse_ps 290.7, amplifier and buffer margins 83.55 and 77.51 degrees
+     - gain_error_pct 1.64, mismatch_pct 0.4666, small_phase_gain 0.9867, reset_pulse_ps 290.7
      - pass
    * - pump
      - ff_hot
-     - gain_error_pct 10.01, mismatch_pct 0.6633, small_phase_gain 1.056, near_lock_gain 1.031, reset_pulse_ps 245.1, margins 77.76 and 67.68 degrees
-     - miss: gain_error_pct 10.01, at most 10
+     - gain_error_pct 7.575, mismatch_pct 0.6633, small_phase_gain 0.9982, reset_pulse_ps 245.1
+     - pass
    * - pump
      - ss_rc_low
-     - gain_error_pct 5.852, mismatch_pct 0.4858, small_phase_gain 0.9801, near_lock_gain 1.007, reset_pulse_ps 341.1, margins 70.60 and 67.64 degrees
+     - gain_error_pct 4.423, mismatch_pct 0.4858, small_phase_gain 0.9937, reset_pulse_ps 341.1
      - pass
    * - pump
      - ff_rc_high
-     - gain_error_pct 1.767, mismatch_pct 0.5137, small_phase_gain 1.022, near_lock_gain 1.033, reset_pulse_ps 192.2, margins 57.54 and 73.06 degrees
+     - gain_error_pct 0.745, mismatch_pct 0.5137, small_phase_gain 0.9941, reset_pulse_ps 192.2
      - pass
    * - ladder
      - ss_cold
@@ -441,7 +441,7 @@ Every figure below is from ``python3 -m umbrack.crossings --bench BENCH`` on 202
 
 The 33 runs took 31.2 CPU-minutes in all. The runs before those of the pump on 747f1a0 were made partly while a loop bench ran on the same machine.
 
-The bias, receiver, ladder and corrector figures are those of the runs before, to the printed digits, so those blocks have not changed since. The detector and pump figures above are those of 747f1a0. At ff_hot the gain error is 10.01 % against the specification's 10 %, at code 1 and a lag of 5 degrees, which the bench reads as 14.0 degrees. The miss stands (note on the pump's gain error when fast and hot).
+The bias, receiver, ladder and corrector figures are those of the runs before, to the printed digits, so those blocks have not changed since. The detector and pump figures above are from the pump bench with its phase runs held to a 10 ps step, on the netlists of 747f1a0 (2026-12-23, run folders build/crossings-final*/CROSSING/pump, 4.4 to 4.8 CPU-minutes a crossing). With the 50 ps step of 747f1a0 the bench read 10.01 % at ff_hot, at code 1 and a lag of 5 degrees, and a small-phase gain of 0.567 at ss_cold, both from an integration that had not converged at code 1 (note on the pump's gain error when fast and hot). The near-lock gain and the amplifier and buffer margins were not printed by these runs; with the 50 ps step they read 0.996 to 1.033 and at least 57.54 and 67.64 degrees, and the step does not enter those runs.
 
 Some figures pass with little margin, and you should watch them when the blocks change:
 
@@ -480,4 +480,4 @@ The crossings were first run on 2026-12-22, on the schematic with estimated wire
 
 The ring's benches ran again at every crossing after each change of the ring, always passing the divider. With the bank switches halved (2026-12-22, schematic) band 0's reach above its mid tap fell to 17.83 % at ff_hot and 17.18 % at ss_rc_low, against 18 %. The ring at twice the first sizes, drawn with its bias devices in more fingers than now (2026-12-23, extracted), met it again with 18.84 and 18.2 %, and every osc, drift and divider run passed. The drift bench at ff_rc_high first stopped on its run length there (note on the drift bench's run length). The present drawing, with fewer fingers, is the one in the results above.
 
-The detector, pump and corrector benches also ran at every crossing on 2026-12-23 before the repairs of the drawn loop were committed. All eight runs passed, the pump with a gain error of 8.78 % at ff_hot, where the netlists of ca34848 gave 4.64 %. The corrector's figures were the same as now. The pump's unit current was then halved, and at ff_hot the pump bench gives 10.01 % on 747f1a0.
+The detector, pump and corrector benches also ran at every crossing on 2026-12-23 before the repairs of the drawn loop were committed. All eight runs passed, the pump with a gain error of 8.78 % at ff_hot, where the netlists of ca34848 gave 4.64 %. The corrector's figures were the same as now. The pump's unit current was then halved, and at ff_hot the pump bench read 10.01 % on 747f1a0 with its 50 ps phase step and 7.575 % with a 10 ps step.

@@ -151,8 +151,12 @@ def phase_charges(vdd):
             ref_delay, fb_delay = (START, START + shift) if phase > 0 else (START + shift, START)
             window_from, window_to = window(phase)
             lines += set_edges(vdd, ref_delay, fb_delay)
+
+            # Hold the step to 10 ps. At 50 ps the trapezoidal rule let the switch edges' current
+            # into the held ctrl swing by microamperes from step to step, and code 1 at ff and
+            # 125 C read 10.0 % where it converges at 7.6 %.
             lines += [
-                f"tran 20p {window_to} 0 50p",
+                f"tran 5p {window_to} 0 10p",
                 f"meas tran charge integ i(vctrl) from={window_from} to={window_to}",
                 f'echo "q_{code}_{label(phase)} = $&charge"',
                 "destroy all",

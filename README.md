@@ -88,7 +88,7 @@ The plots are drawn from the same run at tt by the commands under "Drawing the p
 
 The project needs ngspice (45, with KLU and the XSPICE d_cosim bridge to Icarus), Icarus Verilog, OpenVAF, Yosys, `signoff`, Magic (which `signoff extract` runs), Python 3.11 with numpy, pytest, gdstk and matplotlib, and the SKY130 kit under `$PDK_ROOT`. The flow bench also needs the OpenROAD flow under `$FLOW_HOME`, and the layout pictures need KLayout. `signoff` is the project's sign-off tool: it runs the benches of `signoff/umbrack.toml` at every corner and holds each figure to the specification's locked limits. Only a last line of `SIGNOFF PASS` is signed off. Until then its last line is `SIGNOFF OPEN`, and `signoff/pending` lists every row that is not met and every part that is not built yet, each with its reason.
 
-On a fresh machine, this runs the loop bench at the typical corner and prints its figures (about 18 minutes of CPU, with the drawing and its extraction):
+On a fresh machine, this runs the loop bench at the typical corner and prints its figures (about 12 minutes of CPU with the drawing and its extraction, 11.7 in a run on a clean clone of e5e1304 with an empty HOME):
 
 ```
 make loop
