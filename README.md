@@ -16,7 +16,7 @@ bias (constant gm) --> pump, ring (through an RC filter), ladder, dcc      ladde
 
 ## Results
 
-Every figure below is from one sign-off run (`.ci/run` on a clean clone of commit 747f1a0 with an empty HOME and nothing else on the machine, 2026-12-23). Figures of the bw, phase margin and lock time rows are from the behavioural model fitted to the transistor blocks at the corner, and jitter is a model estimate from the noise of the extracted ring and the schematic blocks and the ring's impulse sensitivity. Only the ring is drawn. Every bench simulates it from the extraction of its drawing ("extracted ring") and every other block from its schematic, and the lock rows also rest on the model's settling run, as described under Running it. Rows that are missed or not built stand in `signoff/pending`.
+Every figure below is from one sign-off run (`.ci/run` on a clean clone of commit c86ec7b with an empty HOME and nothing else on the machine, 2026-12-23). The figures of the run of c86ec7b are those of the run of 747f1a0 in every row but the detector gain error, because only the pump bench's phase step changed between the two, and the plots drawn from the run of 747f1a0 stand for it. Figures of the bw, phase margin and lock time rows are from the behavioural model fitted to the transistor blocks at the corner, and jitter is a model estimate from the noise of the extracted ring and the schematic blocks and the ring's impulse sensitivity. Only the ring is drawn. Every bench simulates it from the extraction of its drawing ("extracted ring") and every other block from its schematic, and the lock rows also rest on the model's settling run, as described under Running it. Rows that are missed or not built stand in `signoff/pending`.
 
 | figure | specification | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
@@ -27,7 +27,7 @@ Every figure below is from one sign-off run (`.ci/run` on a clean clone of commi
 | highest frequency of the ring alone, band 0 (GHz) | at least 1.0 | 2.057 | 1.604 | 2.675 | ring | extracted ring |
 | divider exact for N = 16 to 32 at 1.1 x the top frequency | 1 (yes) | 1 | 1 | 1 | divider | extracted ring, schematic divider |
 | band drift margin (V) | at least 0 | 0.1490 | 0.0692 | 0.2699 | drift | extracted ring |
-| detector gain error over +-2 pi (%) | at most 10 | 6.343 | 5.914 | 2.115 | pump | schematic |
+| detector gain error over +-2 pi (%) | at most 10 | 2.074 | 4.497 | 0.7555 | pump | schematic |
 | detector and pump charge slope near lock over the held current | 0.9 to 1.1 | 1.028 | 1.007 | 1.033 | pump | schematic |
 | pump up/down mismatch (%) | at most 5 | 0.5245 | 0.4711 | 0.5001 | pump | schematic |
 | pump mismatch, worst of 10 samples (%) | at most 5 | 2.185 | | | pump | schematic |
@@ -54,7 +54,7 @@ Every figure below is from one sign-off run (`.ci/run` on a clean clone of commi
 | controller setup and hold slack, slow cold view (ns) | at least 0 | 0.072, 0.511 | | | flow | routed controller |
 | controller route violations | 0 | 0 | | | flow | routed controller |
 
-The four planted faults (the pump's unit mirror at half ratio, the corrector's integrator inputs swapped, the band search keeping a bit on the wrong count and a via missing from the ring's drawing) were each caught by their checks. The run exited 0. The models configuration ended `SIGNOFF OPEN umbrack (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with only model_agreement failing, at ff alone, which is listed in `signoff/pending` with its attempts. The drawn ring's configuration ended `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals`. The run took 125.9 CPU-minutes with the tests and the flow on 8 cores, within the 180 CPU-minutes that a 2-core CI allows. Only a last line of `SIGNOFF PASS` is signed off.
+The four planted faults (the pump's unit mirror at half ratio, the corrector's integrator inputs swapped, the band search keeping a bit on the wrong count and a via missing from the ring's drawing) were each caught by their checks. The run exited 0. The models configuration ended `SIGNOFF OPEN umbrack (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with only model_agreement failing, at ff alone, which is listed in `signoff/pending` with its attempts. The drawn ring's configuration ended `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals`. The run took 121.8 CPU-minutes with the tests and the flow on 8 cores, within the 180 CPU-minutes that a 2-core CI allows. Only a last line of `SIGNOFF PASS` is signed off.
 
 The plots are drawn from the same run at tt by the commands under "Drawing the plots" in the datasheet, except the ring's tuning curves and drawing, which are of ca34848 and unchanged since: the ring's tuning curves (osc bench, extracted ring), the settling run from a 1 ns reference step (loop bench, transistor bias, receiver, detector, pump, filter and ladder around the model's oscillator and divider), the phase noise by source (jitter bench, model estimate), the ring's drawing and the routed controller (flow bench).
 
