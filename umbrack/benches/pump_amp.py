@@ -135,8 +135,8 @@ def deck(vdd, probe, node="rep", prefix="pump_amp"):
     return "\n".join(lines)
 
 
-def read_complex(path, count):
-    """Return the frequency and count complex vectors of a wrdata file."""
+def read_rows(path, width, what="a sweep"):
+    """Return the rows of a wrdata file as an array, each row of exactly width finite numbers."""
     path = Path(path)
     if not path.exists():
         raise ValueError(f"{path} is missing")
@@ -148,14 +148,20 @@ def read_complex(path, count):
             values = [float(word) for word in line.split()]
         except ValueError:
             raise ValueError(f"{path} line {number} is not numbers: {line.strip()[:60]!r}") from None
-        if len(values) != 3 * count:
-            raise ValueError(f"{path} line {number} has {len(values)} columns, expected {3 * count}")
+        if len(values) != width:
+            raise ValueError(f"{path} line {number} has {len(values)} columns, expected {width}")
         rows.append(values)
     if len(rows) < 2:
-        raise ValueError(f"{path} holds {len(rows)} points, too few for a sweep")
+        raise ValueError(f"{path} holds {len(rows)} points, too few for {what}")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path} holds NaN or infinity")
+    return data
+
+
+def read_complex(path, count):
+    """Return the frequency and count complex vectors of a wrdata file."""
+    data = read_rows(path, 3 * count)
     frequency = data[:, 0]
     vectors = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
     return frequency, vectors

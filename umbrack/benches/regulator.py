@@ -136,23 +136,7 @@ def settle_time(t, v, start, tolerance=SETTLE_TOLERANCE):
 
 def read_real(path, count):
     """Return the columns of a wrdata file of count real vectors: x and each vector."""
-    path = Path(path)
-    if not path.exists():
-        raise ValueError(f"{path} is missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise ValueError(f"{path} line {number} is not numbers: {line.strip()[:60]!r}") from None
-        if len(values) != 2 * count:
-            raise ValueError(f"{path} line {number} has {len(values)} columns, expected {2 * count}")
-        rows.append(values)
-    if len(rows) < 2:
-        raise ValueError(f"{path} holds {len(rows)} points, too few")
-    data = np.array(rows)
+    data = pump_amp.read_rows(path, 2 * count, "a curve")
     return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
 
 
