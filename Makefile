@@ -5,7 +5,7 @@ CORNER ?= tt
 RUN ?= build/run
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff layout extract layout-picture controller-picture loop loop-full osc pump dcc divider ctrl_cap drift model logic ring jitter flow crossings tables plots clean
+.PHONY: check test signoff layout extract layout-picture controller-picture loop loop-full osc supply pump dcc divider ctrl_cap drift model logic ring jitter flow crossings tables plots clean
 
 # Run the tests and the sign-off
 check: test signoff
@@ -43,7 +43,7 @@ controller-picture:
 	  -rd width=600 -rd height=600 -rd layers=68/20,69/20,70/20,71/20,72/20,236/0 -r layout/picture.py
 
 # Run one bench at one corner
-loop osc pump dcc divider ctrl_cap drift model logic ring jitter: extract
+loop osc supply pump dcc divider ctrl_cap drift model logic ring jitter: extract
 	UMBRACK_CORNER=$(CORNER) UMBRACK_DIR=$(RUN)/$@-$(CORNER) $(PYTHON) -m umbrack.bench $@
 
 # Run the controller through the OpenROAD flow and time it
@@ -57,7 +57,7 @@ loop-full: extract
 # Draw the datasheet plots from the last signoff run
 SIGNOFF_RUNS ?= build/signoff/umbrack/spec
 plots:
-	$(PYTHON) -m umbrack.plots --osc $(SIGNOFF_RUNS)/osc/tt --loop $(SIGNOFF_RUNS)/loop/tt \
+	$(PYTHON) -m umbrack.plots --osc $(SIGNOFF_RUNS)/osc/tt --loop $(SIGNOFF_RUNS)/loop/tt --supply $(SIGNOFF_RUNS)/supply/tt \
 	  --label "extracted ring, signoff run at tt" \
 	  --loop-label "signoff run at tt, transistor blocks with oscillator and divider models"
 

@@ -3,7 +3,7 @@ Umbrack datasheet
 
 Umbrack is the transmit clock PLL of a 1 to 2 Gb/s serial-link PHY on SKY130. It multiplies a 31.25 MHz reference by an integer N from 16 to 32 and gives a differential clock of 0.5 to 1.0 GHz whose duty cycle is corrected for a serializer that uses both edges. It runs from one 1.8 V supply (1.71 to 1.89 V) over -40 to 125 C.
 
-The loop is an integer-N charge-pump PLL. A NAND-based tri-state phase-frequency detector drives a steered charge pump whose replica amplifier matches its up and down currents. A second-order passive filter feeds a three-stage current-starved ring with a 4-bit MIM bank on each node, and a TSPC divide-by-2/3 prescaler with a pulse-swallow counter closes the loop. A constant-gm reference biases the pump, the ring, the ladder and the corrector. The corrector turns the ring's output into a differential pair and sets its duty cycle, and a CMOS buffer drives the serializer. A small controller on the reference clock powers the core up, chooses the oscillator band, calibrates the loop gain and watches lock. A ring supplied through its own regulator is later work, and the present ring runs from the 1.8 V supply.
+The loop is an integer-N charge-pump PLL. A NAND-based tri-state phase-frequency detector drives a steered charge pump whose replica amplifier matches its up and down currents. A second-order passive filter feeds a three-stage current-starved ring with a 4-bit MIM bank on each node, and a TSPC divide-by-2/3 prescaler with a pulse-swallow counter closes the loop. A constant-gm reference biases the pump, the ring, the ladder and the corrector. The corrector turns the ring's output into a differential pair and sets its duty cycle, and a CMOS buffer drives the serializer. The ring's stages run from their own rail, vreg, which a low-dropout regulator holds at 1.40 V from a bandgap reference, so that ripple and slow changes on the 1.8 V supply move the ring's frequency far less. A small controller on the reference clock powers the core up, chooses the oscillator band, calibrates the loop gain and watches lock, and one of its register bits runs the ring from the 1.8 V supply instead.
 
 Block diagram
 -------------
@@ -13,8 +13,9 @@ Block diagram
    ref_in --50 ohm--> refrx --ref--+--> pfd --up/dn--> pump --ctrl--+--> ring + bank --osc--> dcc --> clkbuf --> clk_p, clk_n
                                    |     ^                    lpf --+        |
                                    |     +---fb---- counter <--- prescaler <--+
-                                   +--> umbrack_ctrl --> en, cal, loop_en, bias_bypass, t0, t1, b0-b3, c0-c4, p0-p4, s
-   bias (constant gm) --> pump, ring (through an RC filter), ladder, dcc      ladder --buffer--> ctrl (calibration only)
+                                   +--> umbrack_ctrl --> en, cal, loop_en, bias_bypass, reg_bypass, t0, t1, b0-b3, c0-c4, p0-p4, s
+   bias (constant gm) --> pump, ring (through an RC filter), ladder, dcc, regulator      ladder --buffer--> ctrl (calibration only)
+   reference (bandgap) --vbg 1.2 V--> regulator --vreg 1.40 V--> ring stages, their starving pfets and first output inverter
 
 Every analog block is a hand-written SPICE subcircuit in its own file under ``spice/``, and ``spice/umbrack_core.spice`` wires them. The controller is ``rtl/umbrack_ctrl.sv``.
 
@@ -26,8 +27,11 @@ Every analog block is a hand-written SPICE subcircuit in its own file under ``sp
      - Function
      - Simulated as
    * - ring
-     - three starved inverters, V-to-I, 4-bit MIM bank per node, filtered bias gate, output inverters
+     - three starved inverters on vreg, V-to-I, 4-bit MIM bank per node, filtered bias gate, output inverters
      - extracted layout (capacitance only)
+   * - reference, regulator
+     - bandgap of the kit's vertical pnp, low-dropout regulator with about 1.2 nF of decoupling on vreg
+     - schematic with estimated wire loads
    * - bias, refrx, pfd, pump
      - constant-gm reference, Schmitt-trigger receiver, detector with reset delay, steered pump with replica amplifier
      - schematic with estimated wire loads
@@ -52,7 +56,7 @@ Integrating the core
 Supply and temperature
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The controller's outputs drive the core's inputs directly, so both run from the same vdd and vss. The sign-off judges each figure at the three corners below, which join the supply and temperature ends. Each block's shortest bench was also run outside the sign-off at the crossings of those ranges (``make crossings``), and the two cases at ss, 1.71 V and -40 C that needed a repair are rows of the results. You must feed vdd from a clean rail, because every bench uses an ideal supply and the ring has no decoupling capacitor or guard ring of its own.
+The controller's outputs drive the core's inputs directly, so both run from the same vdd and vss. The sign-off judges each figure at the three corners below, which join the supply and temperature ends. Each block's shortest bench was also run outside the sign-off at the crossings of those ranges (``make crossings``), and the two cases at ss, 1.71 V and -40 C that needed a repair are rows of the results. The ring's stages take their supply from the regulator (see Supply-regulated ring), and every other block, the bias and the regulator itself run from vdd. Every bench feeds vdd from an ideal source, with a tone on it only in the supply bench, so feed vdd from a clean rail. The ring is drawn with a substrate guard ring around its stages and banks and about 3.4 pF of MOS decoupling on each of vdd and vreg, and the regulator holds about 1.2 nF on vreg.
 
 .. list-table:: Sign-off corners
    :header-rows: 1
@@ -100,7 +104,7 @@ Power-up through the host port
 4. Read status until busy is 0. locked should then be 1, within 25 us of the write. A set band_fail means that no band reaches the target, and a set lock_timeout means that the loop did not lock after calibration. cal_fail means that the gain calibration failed and the loop runs at pump code 31.
 5. Read band, gain and pump if you need to record the calibration.
 
-To change N, write the new value to divide. The sequence restarts and the loop locks again at the new N. A write of the N in use, or of a value outside 16 to 32, leaves the loop locked. To bypass the regulator, write ctrl with bit 3 set (0x09, or 0x0D with auto_restart). The sequence then restarts in the same way, and so does a later write that clears the bit. To turn the core off, write 0 to ctrl.
+To change N, write the new value to divide. The sequence restarts and the loop locks again at the new N. A write of the N in use, or of a value outside 16 to 32, leaves the loop locked. To run the ring from vdd, write ctrl with bit 3 (reg_bypass) set (0x09, or 0x0D with auto_restart). The sequence then restarts in the same way, and so does a later write that clears the bit. To turn the core off, write 0 to ctrl.
 
 Core ports
 ----------
@@ -122,7 +126,7 @@ The core is the subcircuit ``umbrack_core``. Its control inputs are logic levels
      - 31.25 MHz reference from the pad, through 50 ohm
    * - en
      - input
-     - 1 runs the bias and with it every analog block
+     - 1 runs the bias, the bandgap and the regulator, and with them every analog block
    * - cal
      - input
      - 1 lets the ladder's buffer drive the filter's node between R and C1, and ctrl follows through R (the pump is off)
@@ -131,7 +135,10 @@ The core is the subcircuit ``umbrack_core``. Its control inputs are logic levels
      - 1 turns the pump's currents on, 0 leaves ctrl to the filter
    * - bias_bypass
      - input
-     - 1 shorts the ring's bias filter resistor, held from enable until the bias has settled
+     - 1 shorts the ring's bias filter resistor and lets the regulator's start-up follower charge its reference filter, held from enable until the bias and vreg have settled
+   * - reg_bypass
+     - input
+     - 1 turns the regulator's pass device fully on, so that the ring's stages run from vdd (the unregulated mode)
    * - t0, t1
      - input
      - ladder tap on ctrl: 00 mid, 01 A (mid - 0.25 V at tt), 10 B (mid + 0.25 V at tt)
@@ -233,7 +240,7 @@ The controller (``rtl/umbrack_ctrl.sv``, module ``umbrack_ctrl``) runs on the re
    * - reg_bypass
      - output
      - 1
-     - ctrl bit 3, for the regulator's input of the same name. The present core has no regulator, so the port is left open.
+     - ctrl bit 3, to the core's reg_bypass
    * - t0, t1
      - output
      - 1 each
@@ -264,7 +271,7 @@ The controller (``rtl/umbrack_ctrl.sv``, module ``umbrack_ctrl``) runs on the re
      - ctrl
      - enable [0], soft_reset [1], auto_restart [2], reg_bypass [3]
      - read/write
-     - enable powers the core and starts the sequence. soft_reset holds the sequence off and clears status while it is 1. auto_restart restarts the sequence after lock_lost or lock_timeout. reg_bypass is meant for the supply-regulated ring, whose regulator it bypasses so that the ring runs from vdd. The present core has no regulator, so the bit moves nothing in it. A write that changes reg_bypass restarts the sequence, because with the regulator the ring's frequency moves by about 20 %. Every bit is 0 after reset.
+     - enable powers the core and starts the sequence. soft_reset holds the sequence off and clears status while it is 1. auto_restart restarts the sequence after lock_lost or lock_timeout. reg_bypass turns the regulator's pass device fully on, so that the ring's stages run from vdd (the unregulated mode). A write that changes reg_bypass restarts the sequence, because the ring's frequency moves by about 15 % with its supply and the band must be chosen again. Every bit is 0 after reset.
    * - 1
      - divide
      - n [5:0]
@@ -304,7 +311,7 @@ Once enable is set, the controller steps through the table below. The handshake 
      - Action
      - Reference cycles
    * - power-up
-     - en, cal and bias_bypass high, ctrl held at the mid tap, band 0
+     - en, cal and bias_bypass high, ctrl held at the mid tap, band 0. The bandgap and the regulator start with en, and vreg settles within this step.
      - 32
    * - band search
      - four binary steps at the mid tap, bit 3 first. A trial bit is kept when the fb count over 32 cycles exceeds 32, that is, when the ring is still too fast with that capacitor switched in.
@@ -326,12 +333,145 @@ After lock, the running sum starts again from 0. lock_lost is set when it leaves
 
 A write that changes N or reg_bypass restarts the sequence from power-up at any step. A write of the values in use does not.
 
+Supply-regulated ring
+---------------------
+
+The ring's three stages, their starving pfets, the pfet diode xmpd and the first output inverter run from vreg. A low-dropout regulator (``spice/regulator.spice``) holds vreg at 1.40 V through a 1.2 / 1.4 divider from the 1.2 V output vbg of a bandgap reference built on the kit's vertical pnp (``spice/reference.spice``). The bias block, the ring's V-to-I, its bias copy and summing mirrors, the band switches, the second output inverter, the divider and the corrector stay on vdd. The regulator's pass device is a pfet of W 1000 um that keeps 0.31 V or more across it at 1.71 V. About 1.2 nF on vreg sets the regulator's dominant pole, built as 24 MIM plates of 70 by 70 um above 24 thin-oxide MOS capacitors of 500 by 10 um (about 0.12 mm2, four times the ring's own area).
+
+What the regulator rejects
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A starved inverter's delay is C V / I, so a ring whose stages run from vdd follows every ripple and every slow change of the supply. On vreg the ring still moves by about f / vreg, 630 MHz/V at 1.0 GHz at tt (K_vreg at the lock point, supply bench), but the regulator attenuates what reaches vreg by at least 41.4 dB from 100 kHz to 10 MHz (regulator bench at ss). The bandgap removes slow changes of vdd, and below the loop's bandwidth (about 1.5 MHz at N = 32) the loop corrects what is left.
+
+The regulator cannot reject what reaches the ring around it. The bias block, the V-to-I's mirror and the ring's bias copy stay on vdd and feed the summing node vbn. The bias block's outputs are cascoded and its ring output is held by a small amplifier, so at DC the ring moves by only 3.32 MHz/V of vdd with vreg held, where it moved by 55.5 MHz/V before (ring sensitivity deck at tt, schematic, corner run of 2026-12-24). The path's transfer rises with frequency, though, and from about 1 MHz up it sets most of the ring's sensitivity. Which devices carry that rise is not yet known. The bias block's ring current is one candidate, since it follows vdd by 0.80 %/V at 100 kHz, 7.84 %/V at 1 MHz and 42.3 %/V at 10 MHz (AC run of the bias block at tt, schematic). At 1.5 MHz, near the loop's bandwidth, 3.6 MHz/V of the ring's sensitivity passes the regulator and 9.2 MHz/V goes around it (supply bench at tt, extracted ring, corner run of 2026-12-24).
+
+The supply bench finds the band and ctrl that the loop uses at N = 32 as the search and the calibration would, and measures K_vreg and K_vdd there by short transients with the other rail held. It takes the regulator's response from vdd to vreg from an AC run loaded by the ring's current. The path around the regulator is taken through vbn, whose AC response to vdd is scaled by the ring's gain from ctrl, and the part of the quasi-static K_vdd that vbn does not carry is added as it is. The sensitivity is the largest magnitude of the sum from 100 kHz to 10 MHz. The tone jitter is a model estimate, J = K a abs(S) / (2 pi f_m f_0) for a 10 mV peak tone from 100 kHz to 100 MHz, with the loop's transfer S at N = 32 after calibration. One open-loop transient with 10 mV tones at 1.5 and 10 MHz checks the product on the transistors, and the bench fails when either tone differs from it by more than 25 %.
+
+.. list-table:: Supply bench on the extracted ring on vreg, corner runs of 2026-12-24
+   :header-rows: 1
+   :widths: 40 20 13 13 14
+
+   * - Figure
+     - Specification
+     - tt
+     - ss
+     - ff
+   * - supply sensitivity, 100 kHz to 10 MHz, regulator on (MHz/V)
+     - at most 7, every corner
+     - 44.57
+     - 34.05
+     - 36.88
+   * - the same with reg_bypass set (MHz/V)
+     - printed
+     - 91.73
+     - 307.1
+     - 187.4
+   * - supply tone jitter, 10 mV peak, regulator on (ps, model estimate)
+     - at most 10, stretch 3, tt
+     - 11.88
+     - 16.21
+     - 12.77
+   * - the same with reg_bypass set (ps, model estimate)
+     - printed
+     - 116.6
+     - 380.9
+     - 205.3
+   * - tone check at 1.5 and 10 MHz, transient against the product (%)
+     - within 25
+     - -10.18, +18.63
+     - -5.45, +13.51
+     - -11.28, +16.45
+   * - K_vreg and quasi-static K_vdd at the lock point (MHz/V)
+     - printed
+     - 630.3, -2.33
+     - 747.9, +3.93
+     - 584.5, -3.13
+   * - band and ctrl at N = 32, regulator on
+     - printed
+     - 1, 0.796 V
+     - 0, 0.859 V
+     - 4, 0.897 V
+
+Both supply rows are missed. The sensitivity is largest at the top of the band, 10 MHz, where the path around the regulator peaks, and the tone check's 10 MHz tone confirms it on the transistors. The tone jitter at tt is 11.88 ps, largest for a tone at 1.62 MHz, against 10 ps and the 3 ps stretch. With reg_bypass set the ring is two to nine times as sensitive. The regulator and the bandgap are simulated from their schematics in these runs, and the bias block is the cascoded one.
+
+.. image:: plots/supply_sensitivity.png
+
+The ring's supply sensitivity against the ripple frequency on vdd, regulator on and with reg_bypass set, supply bench at tt, corner run of 2026-12-24 on the extracted ring on vreg.
+
+Unregulated mode
+~~~~~~~~~~~~~~~~
+
+Setting reg_bypass (ctrl bit 3) pulls the pass device's gate to vss, so vreg follows vdd less the pass device's drop (1.677 V at 1.71 V and 4 mA, regulator bench at tt). This mode is kept for comparison and as a fallback, and no row judges it. The ring runs faster bypassed than on vreg, although it was first estimated to run about 20 % faster on vreg at the same current. In band 4 at the mid tap it runs 0.9582 GHz on vreg and 1.1010 GHz bypassed, 14.9 % faster (supply bench at tt, design review's run on the schematic of 2026-12-23), and the search keeps band 5 bypassed where it keeps band 4 on vreg. On the extracted ring band 1 runs 1.0613 GHz on vreg and 1.2333 GHz bypassed at the mid tap, 16.2 % faster, and the search keeps band 3 bypassed where it keeps band 1 (supply bench at tt, corner run of 2026-12-24). A write that changes reg_bypass therefore restarts the sequence, and the band search and the gain calibration run again.
+
+Setting the bit draws up to 38.2 mA from vdd for about 10 ns while the decoupling charges to vdd. Clearing it lets vreg fall from 1.795 to 1.396 V, within 1 % after 0.671 us at a 0.44 mA load, inside the 1.02 us of power-up that follows the restart. The ring's duty cycle at 1 GHz is 51.2 to 52.2 % on vreg and 47.2 to 47.9 % bypassed. These figures are from the design review's decks at tt on the schematic of 2026-12-23. Both duty cycles lie inside the corrector's 40 to 60 % input range.
+
+vreg at power-up
+~~~~~~~~~~~~~~~~
+
+The bandgap and the regulator start with en. The regulator's reference filter (about 2.3 MOhm and 22 pF, a 3 kHz corner) is charged by a follower inside the regulator while bias_bypass is high, so that vbg carries only the follower's gate and settles as it would alone. vreg then settles within the 32 reference cycles (1.02 us) of power-up, before the band search counts its first band. When bias_bypass falls, the follower turns off and vreg steps by 0.91 mV, which moves the ring by about 0.6 MHz.
+
+.. list-table:: Regulator, regulator bench with the bandgap and the bias block before its outputs were cascoded, schematic, runs of 2026-12-23
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - vreg (V)
+     - 1.402
+     - 1.396
+     - 1.398
+   * - vbg (V)
+     - 1.201
+     - 1.195
+     - 1.197
+   * - least rejection from vdd to vreg, 100 kHz to 10 MHz, 2 mA load (dB)
+     - 43.04
+     - 41.38
+     - 43.64
+   * - least phase margin, loads of 0.3 to 4 mA (deg)
+     - 51.74
+     - 59.11
+     - 49.78
+   * - noise on vreg at 1 MHz (nV/rtHz)
+     - 12.52
+     - 14.75
+     - 10.99
+   * - pass device above its saturation voltage at 1.71 V and 4 mA (V)
+     - 0.113
+     - 0.085
+     - 0.144
+   * - vreg within 1 % after en (ns)
+     - 419.5
+     - 516.2
+     - 377.1
+   * - vreg step when bias_bypass falls (mV)
+     - 0.91
+     - 0.93
+     - 0.91
+   * - supply power less the power delivered at vreg, 2 mA load (mW)
+     - 2.645
+     - 2.392
+     - 2.979
+
+At ss, 1.71 V and -40 C vreg settles in 623.5 ns (regulator bench, design review's run). The bench's power figure includes the load current's drop across the pass device, which belongs to the ring's own supply power. What the bandgap and the regulator add is 1.55 mW at the ring's 0.5 mA and 1.93 mW at 2 mA (operating points at tt, design review's run), so with the loop's 4.00 mW of the sign-off run of c86ec7b the core takes about 5.6 mW at 1.0 GHz, against the specification's 24 mW.
+
+The bandgap misses its target of 1.2 V within 3 % under device mismatch. The worst of 20 seeded mismatch samples lies 7.45 % from 1.2 V at tt, 7.26 % at ss and 7.20 % at ff (reference bench, schematic, runs of 2026-12-23), and vreg follows vbg in proportion. No row judges it, because the band search and the gain calibration take the ring as they find it. A high vreg takes from the pass device's headroom at 1.71 V, and a low one from the ring's reach.
+
+Band drift over temperature and supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The supply may sit anywhere from 1.71 to 1.89 V and drift after lock, and the temperature may drift over the whole range. The drift bench therefore takes the band that the search chooses at one end of temperature and supply and finds the ctrl that 0.5, 0.75 and 1.0 GHz need at the opposite end of both. It pairs -40 C at 1.71 V with 125 C at 1.89 V and -40 C at 1.89 V with 125 C at 1.71 V, each in both directions, and the row ``drift_margin`` takes the least distance of that ctrl inside the 0.45 to 1.25 V window over the twelve cases. On the schematic ring on vreg the row reads +0.1836 V at tt and +0.1815 V at ff (drift bench, corner runs of 2026-12-23), and +0.1589 V at ss with the cascoded bias block (corner run of 2026-12-24). The least case at every corner is the search at -40 C and 1.71 V with lock at 125 C and 1.89 V. The sign-off run of c86ec7b, whose ring ran from vdd, took only the temperature ends at the corner's own supply.
+
 Results
 -------
 
-Every figure below is from the sign-off run of c86ec7b (``.ci/run`` on a clean clone, 2026-12-23). The figures of the run of c86ec7b are those of the run of 747f1a0 in every row but the detector gain error, because only the pump bench's phase step changed between the two, and the plots and the tables below drawn from the run of 747f1a0 stand for it. The bench column names the bench, and each figure is printed in that bench's ``command.log`` at the corner under ``build/signoff/umbrack/spec/``, or under ``build/signoff/ring/spec/`` for the ring alone. The source column says whether the figure comes from the model, the schematic blocks or the extracted ring. Rows that are missed stand in ``signoff/pending`` with their attempts.
+Every figure below but those of the three rows of the supply-regulated ring is from the sign-off run of c86ec7b (``.ci/run`` on a clean clone, 2026-12-23). The figures of the run of c86ec7b are those of the run of 747f1a0 in every row but the detector gain error, because only the pump bench's phase step changed between the two, and the plots and the tables below drawn from the run of 747f1a0 stand for it. The bench column names the bench, and each figure is printed in that bench's ``command.log`` at the corner under ``build/signoff/umbrack/spec/``, or under ``build/signoff/ring/spec/`` for the ring alone. The source column says whether the figure comes from the model, the schematic blocks or the extracted ring. Rows that are missed stand in ``signoff/pending`` with their attempts.
 
-.. list-table:: Results, sign-off run of c86ec7b
+The run of c86ec7b predates the supply-regulated ring, so in it the ring's stages ran from vdd on the earlier drawing, and its drift row took the temperature ends at the corner's own supply. The rows of the regulated ring (supply sensitivity, supply tone jitter, and the drift margin over the ends of temperature and supply) are from single-bench corner runs with the ring on vreg, named in their source column and under Supply-regulated ring, and no sign-off run has judged them yet.
+
+.. list-table:: Results, sign-off run of c86ec7b, and corner runs for the rows of the regulated ring
    :header-rows: 1
    :widths: 30 14 9 9 9 9 20
 
@@ -384,13 +524,20 @@ Every figure below is from the sign-off run of c86ec7b (``.ci/run`` on a clean c
      - 1
      - divider
      - extracted ring, schematic divider
-   * - band drift margin (V)
+   * - band drift margin, temperature ends at the corner's supply, ring on vdd (V)
      - at least 0
      - 0.1490
      - 0.0692
      - 0.2699
      - drift
      - extracted ring
+   * - band drift margin, ends of temperature and supply, both pairings and directions (V)
+     - at least 0
+     - +0.1836
+     - +0.1589
+     - +0.1815
+     - drift
+     - schematic ring on vreg, corner runs of 2026-12-23 (tt, ff) and 2026-12-24 (ss)
    * - detector gain error over +-2 pi (%)
      - at most 10
      - 2.074
@@ -531,6 +678,20 @@ Every figure below is from the sign-off run of c86ec7b (``.ci/run`` on a clean c
      -
      - jitter
      - model estimate, extracted ring
+   * - supply sensitivity, 100 kHz to 10 MHz, open loop (MHz/V)
+     - at most 7
+     - 44.57
+     - 34.05
+     - 36.88
+     - supply
+     - extracted ring on vreg, corner runs of 2026-12-24
+   * - supply tone jitter, 10 mV peak, 100 kHz to 100 MHz (ps)
+     - at most 10, stretch 3
+     - 11.88
+     -
+     -
+     - supply
+     - model estimate, extracted ring on vreg, corner run of 2026-12-24
    * - controller bench failures and cases
      - 0, at least 10
      - 0, 15
@@ -612,6 +773,8 @@ The integrated jitter from 10 kHz to 15 MHz at 1.0 GHz and N = 32 is a model est
 
 The bias path, after its 100 kHz filter, is the largest source, and the V-to-I is the next.
 
+With the ring on vreg the jitter bench holds the ring's vreg from an ideal source in its own decks and adds a source group for the bandgap and the regulator. Their noise on vreg (12.65 nV/rtHz at 1 MHz) reaches the ring through K_vreg (719 MHz/V). In a corner run at tt on the schematic ring on vreg of 2026-12-24, made before the bias block's outputs were cascoded, that group gave 1.965 ps of a 12.92 ps total, and the ring's bias path and mirrors 11.16 ps (model estimate).
+
 .. image:: plots/phase_noise.png
 
 Phase noise by source, jitter bench at tt, sign-off run of 747f1a0, extracted ring, model estimate.
@@ -619,7 +782,7 @@ Phase noise by source, jitter bench at tt, sign-off run of 747f1a0, extracted ri
 Ring layout
 -----------
 
-The ring cell (ring stages, bank, bias filter, V-to-I and mirrors, temperature scaler and output inverters) is drawn by ``layout/ring.py`` with gdstk into ``build/gds/ring.gds`` (``make layout``). It measures 261 by 83 um (21,645 um2). Stage 1 sits between stages 2 and 3, so that each of the three ring-node tracks spans only its own links, and the banks of n1 and n3 lie left and right of n2's. Every port is labelled on metal in the top cell. In the sign-off run of 747f1a0, Magic's full rules and the kit's KLayout deck found no error, netgen matched the drawing to ``spice/ring.spice`` (73 devices, 10 ports), and the extraction gave 1185 fF of wiring and no resistors.
+The ring cell (ring stages, bank, bias filter, V-to-I and mirrors with their cascodes, temperature scaler, output inverters and local decoupling) is drawn by ``layout/ring.py`` with gdstk into ``build/gds/ring.gds`` (``make layout``). On vreg it measures 283.2 by 104.6 um (29,635 um2). The stages' pfets, the pfet diode xmpd and the first output inverter share one n-well on vreg, and the bias pfets and the second output inverter keep their well on vdd. A p+ ring on vss encloses the stages, the first inverter, xmpd, the vreg decoupling and the three banks, and an n+ ring on vdd runs 1.5 um outside it. The bias filter capacitor has pbf on its top plate, which cut pbf's capacitance to vss from 95.4 to 33.5 fF. Stage 1 sits between stages 2 and 3, so that each of the three ring-node tracks spans only its own links, and the banks of n1 and n3 lie left and right of n2's. Every port is labelled on metal in the top cell. On the drawing of 2026-12-23 Magic's full rules and the kit's KLayout deck found no error, and ``signoff extract signoff/ring.toml ring`` matched it to ``spice/ring.spice`` with 136 MOS instances in the extraction. No sign-off run has checked it yet. The sign-off run of 747f1a0 checked the earlier drawing on vdd (261 by 83 um, 73 devices, 10 ports), whose extraction gave 1185 fF of wiring and no resistors.
 
 The ring bench runs the ring alone, loaded by the prescaler and the corrector, in band 0 with ctrl at 1.25 V, and the osc bench sweeps every band over the control window. The schematic holds no wire loads, so its column is the bare ring.
 
@@ -656,11 +819,11 @@ The ring bench runs the ring alone, loaded by the prescaler and the corrector, i
      - 0.254
      - 0.217
 
-The extracted ring runs at 0.66 to 0.70 of the bare schematic in band 0, and band 15 moves much less, because its bank capacitors outweigh the wiring. The slowest case for the top of the range is band 0 at ss and -40 C, which reaches 1.286 GHz at tap B (drift bench at ss, sign-off run of 747f1a0).
+The extracted ring runs at 0.66 to 0.70 of the bare schematic in band 0, and band 15 moves much less, because its bank capacitors outweigh the wiring. The slowest case for the top of the range is band 0 at ss and -40 C, which reaches 1.286 GHz at tap B (drift bench at ss, sign-off run of 747f1a0). The table is of the ring on vdd. On vreg the ring bench reaches 1.499, 1.176 and 1.912 GHz on the extraction at tt, ss and ff, and 2.032 and 1.556 GHz on the schematic at tt and ss, a ratio of 0.74 and 0.76 (corner runs of 2026-12-23). Band 0 on vreg thus reaches about a quarter less than on vdd, and it still clears 1.0 GHz at ss by 18 %.
 
 .. image:: plots/ring_layout.png
 
-The ring's drawing at ca34848, ``make layout-picture``.
+The ring's drawing on vreg, with its guard rings and decoupling, ``make layout-picture`` on the uncommitted drawing of 2026-12-23.
 
 Routed controller
 -----------------
@@ -689,7 +852,7 @@ The routed controller's metals (met1 to met5), flow bench of the sign-off run of
 Drawing the plots
 -----------------
 
-The lock, phase noise and controller plots were drawn from the run folders of the sign-off run of 747f1a0, and the tuning curves and the ring's drawing from those of ca34848, whose ring and osc figures are the same. You can draw them again from a run of your own with the commands below, where ``RUN`` is the folder that holds the benches' run folders (``build/signoff/umbrack/spec`` after a sign-off run).
+The lock, phase noise and controller plots were drawn from the run folders of the sign-off run of 747f1a0, the tuning curves from those of ca34848, whose ring and osc figures are the same, and the supply sensitivity from a corner run of the supply bench. The ring's drawing is that of the working tree. You can draw them again from a run of your own with the commands below, where ``RUN`` is the folder that holds the benches' run folders (``build/signoff/umbrack/spec`` after a sign-off run).
 
 .. list-table::
    :header-rows: 1
@@ -701,6 +864,8 @@ The lock, phase noise and controller plots were drawn from the run folders of th
      - ``python3 -m umbrack.plots --osc RUN/osc/tt --loop RUN/loop/tt --label "..." --loop-label "..."``
    * - phase_noise.png
      - ``python3 -m umbrack.jitter_plot RUN/jitter/tt --label "..." --out doc/plots/phase_noise.png``
+   * - supply_sensitivity.png
+     - ``python3 -m umbrack.plots --supply RUN/supply/tt --label "..."``, which reads the supply bench's ``supply_sensitivity.csv``
    * - ring_layout.png
      - ``make layout-picture``
    * - controller_layout.png

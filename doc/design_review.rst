@@ -5,7 +5,7 @@ The plan was reviewed before design by reviewers who had no part in it, and the 
 
 Figures named "sign-off run" are from ``.ci/run`` on a clean clone of c86ec7b with an empty HOME and nothing else on the machine (2026-12-23). In that run every bench simulates the ring's extraction and every other block as schematic, the model's figures come from the behavioural loop fitted at the corner, and the pytest cases named below ran and passed. Figures named "crossing run" are from ``python3 -m umbrack.crossings`` on 2026-12-23, on the netlists of ca34848 and for the pump bench on those of 747f1a0, as listed in ``doc/crossings.rst``, and "corner run" names a single bench at tt, ss or ff on that day.
 
-The supply-regulated ring (its review G1 to G5, and W11 of the drawn loop) is not built yet and is left out of this document. Its rows stand in their own locked file, which no configuration includes until the regulator is built.
+The supply-regulated ring came after that run. Its findings (G1 to G5 of the plan's review, W11 of the drawn loop's review, and Q1 to Q7 of the review of the design as built) are in the last two sections, and their figures name their own runs, which were made on the schematic on 2026-12-23 and 2026-12-24.
 
 Findings on the plan
 --------------------
@@ -438,7 +438,7 @@ The ring is drawn by ``layout/ring.py`` and its jitter is budgeted by the jitter
 Repairs of the drawn loop
 -------------------------
 
-The review of the loop with the drawn ring found W1 to W11. W1 to W9 were repaired as below, W10 waits for the next drawing, and W11 (band drift over supply) comes with the supply-regulated ring. The filter and ladder change and the corrector change alter the plan's blocks, so they were read again by a reviewer with no part in them, whose findings follow the table.
+The review of the loop with the drawn ring found W1 to W11. W1 to W9 were repaired as below, W10 was repaired when the ring was drawn again on vreg, and W11 (band drift over supply) is covered with the supply-regulated ring. The filter and ladder change and the corrector change alter the plan's blocks, so they were read again by a reviewer with no part in them, whose findings follow the table.
 
 .. list-table::
    :header-rows: 1
@@ -486,8 +486,8 @@ The review of the loop with the drawn ring found W1 to W11. W1 to W9 were repair
      - 121.8 CPU-minutes on 8 cores, flow included, as ``.ci/run`` printed for the sign-off run.
    * - W10
      - The ring's bias filter capacitor has pbf on its bottom plate, and the ring has no guard ring or decoupling.
-     - Not mended. The ring is drawn again with the regulated ring, with pbf on the top plate, a guard ring and decoupling.
-     - Open (``ring-drawing-filter-plate``). The extraction that the crossing runs took gives pbf 95.4 fF to vss.
+     - The ring is drawn again on vreg with pbf on the filter capacitor's top plate, a p+ ring on vss around the stages, the first inverter and the banks with an n+ ring on vdd outside it, and about 3.4 pF of MOS decoupling on each of vreg and vdd beside the stages (note on the ring drawn on the regulated rail).
+     - ``signoff extract signoff/ring.toml ring`` on the drawing of 2026-12-23: pbf has 33.5 fF to vss, against 95.4 fF on the drawing that the crossing runs took. No sign-off run has checked the new drawing yet.
 
 Review of the filter and corrector changes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -525,6 +525,96 @@ The reviewer read the specification, the plan and both changes, and ran short de
      - Fixed. The model bench compiles the ring in the sign-off run.
 
 The reviewer found these to hold: the ladder buffer's phase margin driving C1 and R with C2 (77 to 86 degrees at every tap and crossing), the taps inside the window, ctrl at the mid tap within 361 ns of en at the cold crossing against 1024 ns, a step of at most 0.5 mV on the inner node and 0.05 mV on ctrl when cal falls, the buffer's leakage with cal low (at most 1.21 nA), the model's wiring against the netlists, and for the corrector the duty at every corner, the cold crossing fed by the bias's own current, start-up from either rail, 36 and 64 % inputs corrected at ff and ff_hot, and the planted integrator fault (``dcc_integrator_swap``, caught by ``duty`` at 50 % in the sign-off run).
+
+The supply-regulated ring
+-------------------------
+
+The ring's stages now run from vreg, which a low-dropout regulator holds at 1.40 V from a bandgap reference, and the controller's ``reg_bypass`` bit runs them from vdd instead. The plan of this change was reviewed before design (G1 to G5), and it carries W11 of the drawn loop's review. The change is built on the schematic and in the core, and the ring is drawn again on vreg. Its figures are from corner runs on the schematic (``UMBRACK_SCHEMATIC=1``) of 2026-12-23 and 2026-12-24, on the uncommitted netlists that follow 11c3dd0, except where the extracted ring is named. The sign-off run of c86ec7b predates the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Run or test
+   * - G1
+     - The pfet diode on vreg put its gate at 0.21 to 0.36 V, below the 0.49 V saturation voltage of the nfet mirror that feeds it, so at the top of the window the mirror passed only 55 to 65 % of the summing current.
+     - The pfet diode xmpd and the starving pfets are pfet_01v8_lvt at L 0.35 um with their ratio kept, and the summing diode and xmpm are low-threshold nfets of 10 by 0.5 um, which also track the starving devices over temperature (note on the ring stages on the regulated rail).
+     - Operating point at ss, 1.71 V, ctrl 1.25 V, vreg 1.40 V: xmpm 0.376 V above its saturation voltage against 0.1 V, and 0.317 V in the operating points of the review below. Osc bench: band 0 reaches 2.041, 1.562 and 2.656 GHz at tt, ss and ff. Ring bench on the extraction of the drawing on vreg: 1.499, 1.176 and 1.912 GHz at tt, ss and ff (corner runs of 2026-12-23), against 1.0 GHz.
+   * - G2
+     - A ring at 20 MHz/V and a regulator at 30 dB each met their drafted rows, while a 10 mV tone near the loop's bandwidth gave 18.7 and 20 ps.
+     - Rows ``supply_sensitivity`` (at most 7 MHz/V from 100 kHz to 10 MHz, every corner), ``supply_jitter`` (at most 10 ps at tt) and ``supply_jitter_stretch`` (3 ps), judged by the supply bench, and at least 40 dB of rejection for the drawn regulator. The bench prints the same figures with ``reg_bypass`` set.
+     - Supply bench on the extracted ring on vreg (corner runs of 2026-12-24): sensitivity 44.57, 34.05 and 36.88 MHz/V at tt, ss and ff, each largest at 10 MHz, and tone jitter 11.88 ps at tt (model estimate), so both rows are missed. The bench's tone transient agrees with its product within -11.28 to +18.63 % at 1.5 and 10 MHz at every corner (note on the supply bench's path around the regulator). Regulator bench: least rejection 43.04, 41.38 and 43.64 dB at tt, ss and ff.
+   * - G3
+     - The V-to-I's pfet mirror and the bias copy on vdd feed the summing diode, so their drain voltage follows vdd, and with channel-length modulation alone this path gives 10 to 100 MHz/V.
+     - pfet cascodes xmvc and xmcc with their gates on ib, nfet cascodes xmtk and xmvk with their gates on vreg, the tempering resistors at 0.2 V, and xmtm at 15 by 4 um (note on the ring stages on the regulated rail).
+     - Sensitivity deck at tt, band 4, ctrl 0.89 V, vreg held: K_vdd 280.3 MHz/V with cascodes on ib only, and 3.07 MHz/V for the final ring with an ideal ib, against 2 MHz/V. With the bias block's ``ib_ring`` the ring moves by 55.5 MHz/V, and the supply bench read +42.37 MHz/V at its lock point (Q1). With the bias block's outputs cascoded and its ring output held by an amplifier (note on the bias ring output that follows vdd), the deck reads 3.32 MHz/V with the bias block at tt (corner run of 2026-12-24), still above 2 MHz/V. The bias block's ring current follows vdd by 0.80, 7.84 and 42.3 %/V at 100 kHz, 1 MHz and 10 MHz (AC run at tt), and the supply bench reads the path around the regulator as the larger part of the sensitivity from about 1 MHz up (G2). Open.
+   * - G4
+     - A 50 uA amplifier puts the pass gate's pole near 12 MHz, below the regulator's crossing, and the loop is unstable.
+     - A 500 uA error amplifier and a current-chain gate driver that the pass device copies 10:1, with about 1.2 nF of MIM and MOS decoupling, so the crossing lies at 36 to 63 MHz at 4 mA, below the amplifier's output pole near 80 MHz (note on the regulator loop margin).
+     - Regulator bench: least phase margin 51.74, 59.11 and 49.78 degrees over loads of 0.3 to 4 mA, noise on vreg 12.52, 14.75 and 10.99 nV/rtHz at 1 MHz against 15, at tt, ss and ff. The bandgap and the regulator add 1.55 mW at the ring's current (Q6).
+   * - G5
+     - With the reference a low-passed fraction of vdd, a 5 % supply step after lock moved ctrl by 0.06 to 0.073 V at ss, against the 0.069 V drift margin.
+     - A bandgap of pnp_05v5 (vbg 1.2 V), filtered at about 3 kHz by 2.3 MOhm and 22 pF and charged by a start-up follower while ``bias_bypass`` is high, with vreg at 1.40 V (notes on the regulator reference filter at start-up and on the bandgap output and the regulator's filter).
+     - Regulator bench: vbg 1.201, 1.195 and 1.197 V, and vreg within 1 % 419.5, 516.2 and 377.1 ns after en at tt, ss and ff, within the 1.02 us of power-up. Reference bench: the worst of 20 seeded mismatch samples lies 7.45, 7.26 and 7.20 % from 1.2 V, against 3 % (note on the bandgap output under device mismatch, open). Drift row with the supply ends (W11).
+   * - W11
+     - The drift row took the temperature ends at the corner's own supply, while a 5 % supply change after lock moved a ring on vdd by about 0.06 to 0.07 V of ctrl at ss, against a margin of 0.069 V.
+     - The ring's stages are on vreg, and the drift bench chooses the band at one end of temperature and supply and finds the ctrl at the opposite end of both, for both pairings and in both directions (note on band drift with the supply ends).
+     - Row ``drift_margin`` on the schematic ring on vreg: +0.1836 V at tt and +0.1815 V at ff (drift bench, corner runs of 2026-12-23), and +0.1589 V at ss with the cascoded bias block (corner run of 2026-12-24), each least for the search at -40 C and 1.71 V with lock at 125 C and 1.89 V. Earlier copies of the ring read -0.2192 V at tt and -0.1981 V at ss (note on band drift with the supply ends). The drift bench costs 1.33 to 1.37 times its former CPU time.
+
+Unless another run is named, the figures of the table come from corner runs of the ring's, the regulator's and the bandgap's benches on the schematic, recorded in the notes named beside each fix. The review of the change as built (Q1 to Q7) follows.
+
+Review of the supply-regulated ring's design
+--------------------------------------------
+
+The supply-regulated ring was reviewed as built, before it lands: the bandgap, the regulator, the bias block's ``ib_reg`` output, the ring on vreg with its G1 and G3 devices, the core netlist, the controller's ``reg_bypass`` bit, and the regulator and supply benches with their notes. The cases were worked by hand and with short decks on the schematic (``UMBRACK_SCHEMATIC=1``), one at a time, on the uncommitted netlists of 2026-12-23 that follow 11c3dd0 (ring as of 23:28 UTC, regulator as of 22:52 UTC). "Supply bench" is ``python3 -m umbrack.bench supply`` at tt, and "regulator bench" is ``python3 -m umbrack.bench regulator`` at the corner named, both from the review's runs in build/run/review. "Operating point", "AC run" and "ring run" name the review's own decks, which hold the bias block and the ring with its prescaler and an inverter load, with vreg from an ideal source unless the regulator is named. Figures from the model of the loop are labelled so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 65 10
+
+   * - #
+     - Finding
+     - Severity
+   * - Q1
+     - The path from vdd around the regulator is 21 times its budget
+     - high
+   * - Q2
+     - The supply bench's product misses the ring's bias filter, and its tone check fails
+     - high
+   * - Q3
+     - vreg settled after the band search had begun
+     - high
+   * - Q4
+     - The temperature scaler takes another operating point at ss
+     - medium
+   * - Q5
+     - The ring on vreg runs slower than on vdd
+     - medium
+   * - Q6
+     - The regulator's power counts the ring's own supply current
+     - low
+   * - Q7
+     - The decoupling is sized for the loop's stability, and its area is in no budget
+     - low
+
+**Q1. The path around the regulator.** At the supply bench's lock point (band 4, ctrl 0.905 V, 1.0 GHz) the ring moves by +42.37 MHz/V of vdd with vreg held, against the 2 MHz/V of its budget. The cascodes of G3 now hold the V-to-I mirror (+0.94 %/V), the scaler's output and the copy, but the current that the copy passes already follows vdd. The bias block's ``ib_ring`` mirror has its drain on the ring's bias diode ``xmref``, one VSG below vdd, so its current rises by 27.8 %/V at tt and 26.3 %/V at ss, and the scaler and the copy pass it on (+29.0 %/V at the copy, which carries 38.5 of the 105.4 uA summing current). The summing current then moves by +11.2 %/V at tt (operating points at vdd +- 40 mV, ctrl 0.905 V). The fix is a cascode on the ``ib_ring`` output, or a reference for the ring that does not follow vdd, and then K_vdd measured at every corner. Open.
+
+**Q2. The supply bench's method.** The bench multiplies the regulator's AC response by the quasi-static K_vreg and adds the quasi-static K_vdd with its sign. The sum with signs is right, and the tone jitter J = K a abs(S) / (2 pi f_m f_0) is applied at the ring's output with S = 1 / (1 + G) of the loop at N = 32, which is the right node and transfer for a frequency disturbance in the ring. K_vdd is not flat, however. Most of it passes the ring's bias filter (160 kOhm, 10 pF to vdd), whose 100 kHz corner holds the copy's VSG against faster ripple in lock, while the quasi-static points run with the filter bypassed. An AC run of the ring's bias node vbn against vdd (tt, ctrl 0.905 V) shows the filter's corner, and the tone check, which runs with the filter in, reads 24.53 kHz of peak deviation at 1.5 MHz where the product predicts 463.38 kHz (-94.7 %, supply bench), so the bench fails. Scaling the whole of K_vdd by vbn's response gives 31.9 MHz/V at 100 kHz and 8.4 MHz/V at 1.5 MHz, and a tone jitter of 18.0 ps at 0.19 MHz (model estimate, by hand on the bench's figures). That scaling overstates the transient by 3.4 times at 1.5 MHz, so it bounds the figure rather than gives it, but at 100 kHz the filter passes two thirds of the DC path and both supply rows fail until Q1 is mended. The fix is to take K_vdd's frequency response into the product, for example from an AC run of vbn and vbp against vdd with the filter in, and to judge the tone check's phase as well as its magnitude, since the bench fits the phase and discards it. The loop that the bench builds also leaves out the ring's control pole that the bandwidth and margin rows include (W7). Open.
+
+**Q3. Start-up.** With the regulator of 27cd5d8 the reference filter is charged from vbg through the bandgap's 66 kOhm, and vreg is 0.82 V at the end of power-up (1.02 us after en), 1.25 V at 3 us and within 1 % only at 6.3 us (regulator bench's start-up deck at tt). A band search that counts each trial band at its window's mean vreg (ring runs at the mid tap, tt, on the ring as of 22:23 UTC) keeps band 8 at N = 16, whose settled mid-tap frequency is 0.6465 GHz, where the settled search keeps band 11 (0.5040 GHz), so lock needs ctrl near 0.66 V and the drift margin is gone. At N = 32 both searches keep band 4. The settling was not repeatable either: the same cells with a 3.18 kOhm load settled within 0.41 us after the bandgap overshot to 1.39 V. The regulator now charges the filter from a follower while ``bias_bypass`` is high, and vreg settles within 1 % in 419.5, 516.2 and 377.1 ns at tt, ss and ff and in 623.5 ns at ss, 1.71 V, -40 C (regulator bench), and the bench's ``check`` now fails a settling beyond 1000 ns. Mended in the working tree.
+
+**Q4. The scaler at ss.** At ss the ring's operating point with ctrl at 0.85 or 1.25 V holds the temperature scaler's mirror ``xmtm`` at 0.40 uA instead of 11.5 uA, with ``xmto`` in triode (0.073 V against a saturation voltage of 0.502 V), and the bias copy carries 68.3 uA where it carries 42.9 uA with ctrl at 0.45 V (operating points, in either order of ctrl). The ring as of 23:10 UTC did not do this. It must be shown whether the running ring takes this state, because it moves the ring's current by about a fifth and the scaler then no longer tracks temperature. Open.
+
+**Q5. The ring's frequency on vreg.** The plan and the datasheet expect the ring on vreg to run about 20 % faster at the same current. It runs slower: band 4 at the mid tap runs 0.9582 GHz on vreg and 1.1010 GHz bypassed (+14.9 %, supply bench), and the bypassed search keeps band 5 where the regulated one keeps band 4. The restart on a ``reg_bypass`` write covers the change, since the search runs again (case in ``tests/logic/ctrl_tb.sv``). After the bypass is released, vreg falls from 1.795 to 1.396 V within 1 % in 0.671 us at a 0.44 mA load (deck at tt), inside the 1.02 us of power-up, and setting the bypass draws up to 38.2 mA from vdd for about 10 ns while the decoupling charges. The ring's duty cycle at 1 GHz is 51.2 to 52.2 % on vreg and 47.2 to 47.9 % bypassed (supply bench's ring points at tt). Fix: correct the plan and the datasheet, and check the ring's reach on the new drawing. Open for the documents.
+
+**Q6. Regulator power.** The regulator bench reports 2.39 to 2.98 mW at ss, tt and ff as the supply power less the power delivered at vreg into its 2 mA load. That includes the drop of the load current across the pass device, which is part of the ring's own supply power. What the regulator and the bandgap add is 1.55 mW at the ring's 0.5 mA and 1.93 mW at 2 mA (operating points at tt), so the plan's 2 mW holds. With the loop's 4.00 mW from the sign-off run of c86ec7b the whole is about 5.6 mW against the specification's 24 mW. Fix: quote the regulator's power as what it adds at the ring's current, and let the loop bench's ``power_mw`` carry the row. Recorded.
+
+**Q7. Decoupling.** vreg carries 1171 pF at 1.40 V (AC run at 1 MHz with the regulator off, tt), from 24 thin-oxide devices of 500 by 10 um (0.12 mm2) under 24 MIM plates of 70 by 70 um. That is about four times the ring's drawn area (0.028 mm2) and 4.6 times C1. Inside the row's band the rejection is the loop's transconductance over the current that vdd injects, flat at 44.6 dB at 100 kHz and 47.2 dB at 10 MHz at the ring's 0.6 mA (supply bench's AC run). The capacitance sets the crossing (36 to 63 MHz at 4 mA, note on the regulator loop margin) below the amplifier's output pole near 80 MHz, and above the crossing it gives the rejection alone, 52.0 dB at 100 MHz. With the plan's 100 pF and the same amplifier the crossing would move up twelve times, and holding it would cost about 21.6 dB of rejection in the band, so the plan's 100 pF and 110 MHz describe a faster amplifier than the one built. Fix: the plan's budgets take the capacitor's area. Recorded.
+
+These were found to hold. The nfet mirror ``xmpm`` keeps 0.317 V above its saturation voltage at ss with ctrl at 1.25 V and vreg at 1.40 V, against the 0.1 V of G1, and the cascodes keep 0.118 V (``xmtk``) to 0.272 V (``xmvk``) at 1.71 V (operating points at ss). K_vreg is +694.3 MHz/V at the lock point (supply bench), close to the plan's f / vreg, so the vreg path alone gives 4.06 MHz/V and a tone jitter of 5.57 ps (model estimate, by hand on the bench's figures), which meets the 10 ps row and would need about 50 dB of rejection for the 3 ps stretch row. With the ring on vreg the calibration at tt keeps pump code 26 from a count difference of 56, and the model's loop has 1.234 MHz and 63.6 degrees at N = 32 (supply bench, model of the loop). The regulator's noise (12.52 nV/rtHz at 1 MHz, regulator bench at tt) through K_vreg and the loop's transfer adds about 1.9 ps in quadrature, so the jitter bench's 13.93 ps (sign-off run of c86ec7b, model estimate) would become about 14.05 ps against 15 ps, with the ring's own noise on vreg still to be measured. The least rejection at the bench's 2 mA is 43.04, 41.38 and 43.64 dB at tt, ss and ff, and 42.44 dB at ss, 1.71 V, -40 C, and the least margin 45.97 degrees (regulator bench). When ``bias_bypass`` falls, vreg steps by 0.91 mV (regulator bench at tt), which moves the ring by about 0.6 MHz. The controller's ``reg_bypass`` bit resets to 0, restarts the sequence only when it changes, and leaves en high, so the bandgap and the bias do not restart. The pass device keeps 0.085 V above saturation at 1.71 V and 4 mA at ss (regulator bench).
 
 Crossings
 ---------

@@ -196,3 +196,57 @@ def mim(name, w, l):
     via_stack(cell, x, y, MET1, MET3)
     pins["b"] = (x - 0.16, y - 0.16, x + 0.16, y + 0.16)
     return cell, pins
+
+
+def band(outline, half):
+    """Rectangles along a closed rectilinear outline, each edge grown by half on every side."""
+    corners = list(outline) + [outline[0]]
+    return [gdstk.rectangle((snap(min(a[0], b[0]) - half), snap(min(a[1], b[1]) - half)),
+                            (snap(max(a[0], b[0]) + half), snap(max(a[1], b[1]) + half)))
+            for a, b in zip(corners, corners[1:])]
+
+
+def edge_cuts(outline, size, pitch, margin):
+    """Cut centres along each edge of a closed outline, kept margin clear of the corners."""
+    corners = list(outline) + [outline[0]]
+    centres = []
+    for a, b in zip(corners, corners[1:]):
+        along = 1 if a[0] == b[0] else 0
+        low, high = sorted((a[along], b[along]))
+        places = spread(low + margin, high - margin, size, pitch)
+        first = snap(places[0])
+        for i in range(len(places)):
+            place = [a[0], a[1]]
+            place[along] = first + i * pitch
+            centres.append(tuple(place))
+    return centres
+
+
+def guard_ring(cell, outline, kind, avoid=(), ties=()):
+    """A tap ring along a closed rectilinear outline, p+ to the substrate or n+ in an n-well of its own.
+
+    Met1 runs along the ring except within 0.3 um of the polygons in avoid, and across the boxes in ties,
+    which are metal of the ring's own net. The tap and li run unbroken under any gap."""
+    def layer(shapes, target):
+        for polygon in gdstk.boolean(shapes, [], "or", layer=target[0], datatype=target[1]):
+            cell.add(polygon)
+
+    layer(band(outline, 0.205), TAP)
+    layer(band(outline, 0.33), PSDM if kind == "p" else NSDM)
+    if kind == "n":
+        layer(band(outline, 0.5), NWELL)
+    for x, y in edge_cuts(outline, 0.17, 0.34, 0.3):
+        rect(cell, LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    layer(band(outline, 0.165), LI)
+
+    # Keep met1 off foreign metal, then drop slivers and scraps
+    foreign = gdstk.boolean(list(avoid), [gdstk.rectangle(b[:2], b[2:]) for b in ties], "not")
+    metal = gdstk.boolean(band(outline, 0.165), gdstk.offset(foreign, 0.3, use_union=True), "not")
+    metal = gdstk.offset(gdstk.offset(metal, -0.08, use_union=True), 0.08, use_union=True)
+    metal = [polygon for polygon in metal if polygon.area() > 0.2]
+    layer(metal, MET1)
+    for x, y in edge_cuts(outline, 0.17, 0.36, 0.3):
+        corners = [(x + dx, y + dy) for dx in (-0.145, 0.145) for dy in (-0.145, 0.145)]
+        if all(gdstk.inside(corners, metal)):
+            rect(cell, MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    return metal

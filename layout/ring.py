@@ -6,8 +6,8 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (LABEL_PURPOSE, MET1, MET2, MET3, MET4, NWELL, PIN_PURPOSE, diffusion_resistor,
-                     mim, mos, poly_resistor, rect, tap_strip, via_stack)
+from devices import (LABEL_PURPOSE, MET1, MET2, MET3, MET4, NWELL, PIN_PURPOSE, SD, diffusion_resistor,
+                     guard_ring, mim, mos, poly_resistor, rect, snap, tap_strip, via_stack)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "ring.gds")
@@ -68,16 +68,31 @@ def tie_sources(pins):
 # Stage 1 sits between stages 2 and 3, so the long track goes to n2, whose bank lies right under the
 # stages, and n1 and n3 reach the banks to the left and right. The columns are centred so that those
 # two risers run about the same distance. The pfets are mirrored so that drains and gates face the tracks.
+# Each device is (width, length, fingers, low threshold), and the rows below follow their finger widths.
+SWITCH_P = (50, 0.35, 5, True)
+INPUT_P = (16, 0.35, 2, True)
+INPUT_N = (6, 0.15, 2, True)
+SWITCH_N = (60, 0.3, 6, True)
+DIODE_P = (9, 0.35, 1, True)
 STAGE_PITCH = 6.0
 BANK_PITCH = 25.8
 X0 = BANK_PITCH + 1.8
 STAGE_X = (X0 + STAGE_PITCH, X0, X0 + 2 * STAGE_PITCH)
-Y_SWITCH, Y_INPUT_P, Y_INPUT_N = 0.0, -11.9, -29.9
-Y_STARVE = Y_INPUT_N - 0.6 - 0.6 - 5.2
-NODE_TRACKS = {"n1": -21.6, "n2": -23.4, "n3": -25.2}
-VBP_TRACK, VBN_TRACK = 2.5, -38.6
+Y_SWITCH = 0.0
+Y_INPUT_P = Y_SWITCH - SWITCH_P[0] / SWITCH_P[2] - 1.9
+NODE_TRACKS = {f"n{k + 1}": Y_INPUT_P - INPUT_P[0] / INPUT_P[2] - 1.7 - 1.8 * k for k in range(3)}
+Y_INPUT_N = NODE_TRACKS["n3"] - 1.7 - INPUT_N[0] / INPUT_N[2]
+Y_STARVE = Y_INPUT_N - 2.0 - SWITCH_N[0] / SWITCH_N[2]
+VBP_TRACK, VBN_TRACK = Y_SWITCH + 2.5, Y_STARVE - 2.3
 TRACK_LEFT = X0 - 1.2
 WELL_LEFT = TRACK_LEFT - 1.3
+
+
+def stage_device(name, kind, size, x, y, **options):
+    """A device from its size entry, a pfet mirrored so that its drains and gate face the tracks."""
+    w, l, fingers, lvt = size
+    return place(device(mos, name, kind, w, l, fingers=fingers, lvt=lvt, **options), x, y, kind == "p")
+
 
 stage = {}
 node_x = {net: [] for net in NODE_TRACKS}
@@ -88,16 +103,16 @@ for k in range(3):
     # Place the stage
     # The input pair has no taps of its own and shares the well and substrate ties of the
     # starving devices, which leaves room for straight links between the stacked drains.
-    ps = place(device(mos, "ring_ps", "p", 50, 0.3, fingers=5), x, Y_SWITCH, mirror=True)
-    pi = place(device(mos, "ring_pi", "p", 16, 0.15, fingers=2, tap=False), x, Y_INPUT_P, mirror=True)
-    ni = place(device(mos, "ring_ni", "n", 6, 0.15, fingers=2, lvt=True, tap=False), x, Y_INPUT_N)
-    ns = place(device(mos, "ring_ns", "n", 8.8, 0.3, fingers=2), x, Y_STARVE)
+    ps = stage_device("ring_ps", "p", SWITCH_P, x, Y_SWITCH)
+    pi = stage_device("ring_pi", "p", INPUT_P, x, Y_INPUT_P, tap=False)
+    ni = stage_device("ring_ni", "n", INPUT_N, x, Y_INPUT_N, tap=False)
+    ns = stage_device("ring_ns", "n", SWITCH_N, x, Y_STARVE)
     stage[k] = (ps, pi, ni, ns)
 
     # Join the starving devices to the switches
-    rect(top, MET1, x + 0.62, pi["s"][1], x + 0.85, ps["d"][3])
-    rect(top, MET1, x + 0.03, ns["d"][3] + 0.3, x + 0.85, ni["s"][3])
-    rect(top, MET1, x + 0.62, ns["d"][1], x + 0.85, ns["d"][3] + 0.53)
+    rect(top, MET1, ps["d"][0], pi["s"][1], ps["d"][0] + 0.23, ps["d"][3])
+    rect(top, MET1, x + 0.03, ns["d"][3] + 0.3, ns["d"][0] + 0.23, ni["s"][3])
+    rect(top, MET1, ns["d"][0], ns["d"][1], ns["d"][0] + 0.23, ns["d"][3] + 0.53)
 
     # Tie supply-side sources
     tie_sources(ps)
@@ -123,17 +138,40 @@ for k in range(3):
     vwire(MET2, gate_x, middle(ns["g"])[1], VBN_TRACK, 0.3)
     via_stack(top, gate_x, VBN_TRACK, MET2, MET3)
 
-# Draw the output inverters
+# Place the pfet diode
+# It shares the vreg well with the stages and joins their vbp track directly.
 X_BUFFER = X0 + 2 * STAGE_PITCH + 4.8
+X_DIODE = X_BUFFER + 1.9
+diode = stage_device("xmpd", "p", DIODE_P, X_DIODE, Y_SWITCH)
+tie_sources(diode)
+for box in (diode["g"], diode["d"]):
+    bx, by = middle(box)
+    via_stack(top, bx, by, MET1, MET2)
+    vwire(MET2, bx, by, VBP_TRACK, 0.3)
+    via_stack(top, bx, VBP_TRACK, MET2, MET3)
+
+# Set out the guard rings beside the vreg well
+# The p+ ring sits between the vreg well and an n+ ring in its own well, which the vdd well beyond
+# merges with.
+diode_well = cells["xmpd"][0].get_polygons(layer=NWELL[0], datatype=NWELL[1])
+VREG_WELL_RIGHT = X_DIODE + max(point[0] for polygon in diode_well for point in polygon.points)
+P_RING_X = VREG_WELL_RIGHT + 0.9
+N_RING_X = VREG_WELL_RIGHT + 1.9
+
+# Draw the output inverters
+# The first one sits on vreg beside the stages. The second one sits on vdd outside the guard rings, so
+# nout crosses them on met3.
+X_BUFFER_OUT = N_RING_X + 1.5
 buffer = []
-for j, (p_width, p_fingers, n_width) in enumerate(((1.5, 1, 1), (6, 2, 2))):
-    x = X_BUFFER + 3.5 * j
+INVERTERS = (((1.5, 0.35, 1, True), (1, 0.15, 1, False)), ((6, 0.15, 2, False), (2, 0.15, 1, False)))
+for j, (p_size, n_size) in enumerate(INVERTERS):
+    x = (X_BUFFER, X_BUFFER_OUT)[j]
 
     # Align the pfet drains with those of the input pfets to keep the n3 gate link short
-    p_drop = 16 / 2 - p_width / p_fingers
-    pmos = place(device(mos, f"out_p{j + 1}", "p", p_width, 0.15, fingers=p_fingers), x, Y_INPUT_P - p_drop,
-                 mirror=True)
-    nmos = place(device(mos, f"out_n{j + 1}", "n", n_width, 0.15), x, Y_INPUT_N + 3.8 - n_width - 0.8)
+    p_drop = INPUT_P[0] / INPUT_P[2] - p_size[0] / p_size[2]
+    pmos = stage_device(f"out_p{j + 1}", "p", p_size, x, Y_INPUT_P - p_drop)
+    n_y = Y_INPUT_N + INPUT_N[0] / INPUT_N[2] - n_size[0] / n_size[2]
+    nmos = stage_device(f"out_n{j + 1}", "n", n_size, x, n_y)
     tie_sources(pmos)
     tie_sources(nmos)
     for box in (pmos["d"], nmos["d"], pmos["g"], nmos["g"]):
@@ -158,10 +196,10 @@ for net, y in NODE_TRACKS.items():
     hwire(MET3, min(node_x[net]), max(node_x[net]), y, 0.5)
 
 # Tie the inverters to the rails
-vdd_rail = stage[0][0]["b"]
+vreg_rail = stage[0][0]["b"]
 vss_rail = stage[0][3]["b"]
 for pmos, nmos, _, _ in buffer:
-    rect(top, MET1, pmos["b"][0], pmos["b"][1], pmos["b"][0] + 0.3, vdd_rail[3])
+    rect(top, MET1, pmos["b"][0], pmos["b"][1], pmos["b"][0] + 0.3, vreg_rail[3])
     rect(top, MET1, nmos["b"][0], vss_rail[1], nmos["b"][0] + 0.3, nmos["b"][3])
 
 # Run the stage bias tracks
@@ -170,10 +208,10 @@ hwire(MET3, TRACK_LEFT, X0 + 2 * STAGE_PITCH - 0.5, VBN_TRACK, 0.5)
 
 # Draw the band banks, one for each node
 BITS = ((2, 3, 1), (2, 6, 2), (4, 6, 4), (4, 12, 8))
-CAP_TOP = -40.6
-BAND_TRACKS = (-53.6, -54.4, -55.2, -56.0)
-SWITCH_GATE = -57.2
-BANK_VSS = -78.95
+CAP_TOP = VBN_TRACK - 2.0
+BAND_TRACKS = tuple(CAP_TOP - 13.0 - 0.8 * j for j in range(4))
+SWITCH_GATE = CAP_TOP - 16.6
+BANK_VSS = CAP_TOP - 38.35
 BANK_LEFT = -1.0
 GROUND_X = BANK_LEFT + BANK_PITCH - 0.6
 bank_right = BANK_LEFT + 3 * BANK_PITCH
@@ -235,70 +273,119 @@ for k in range(3):
     vwire(MET4, landing[k], turn_y, track_y, 0.4)
     via_stack(top, landing[k], track_y, MET3, MET4)
 
-for j, y in enumerate(BAND_TRACKS):
-    port(MET2, f"b{j}", (BANK_LEFT - 0.2, y - 0.15, BANK_LEFT + 0.8, y + 0.15))
 
 # Place the bias devices
-# The pfets share the switch row and the nfets the starving row. Mirror pairs are drawn from
-# fingers of one width (xmref as four of xmtm, xmcopy as twice xmpb), because the kit's threshold
-# depends on width. The nfets whose source is not vss sit right of the banks, to keep their met2
-# source lines clear of the plate vias, and every nfet sits where its links to the channel clear
-# those of the pfets above it. The small pfets start right of the nfets, because their links reach
-# down to the lowest channel tracks. Fingers of xmvm and xmvd stay at 12.8 um, because at 16 um
-# the far end of the diffusion lies more than 15 um from the well tap (LU.3). xmsum and xmpm keep
-# two fingers of 6 um, because as one finger of 12 um their threshold moved against that of the
-# starving devices, and the ring at -40 C slowed enough to cost 9 mV of drift margin at ss.
-P_ROW = (("xmpd", 9, 0.3, 1, "vbp", "vbp", "vdd"),
-         ("xmvm", 128, 1, 10, "vbn", "nvi", "vdd"),
-         ("xmvd", 128, 1, 10, "nvi", "nvi", "vdd"),
-         ("xmcopy", 15, 1, 2, "vbn", "pbf", "vdd"),
-         ("xmpb", 7.5, 1, 1, "pb", "pb", "vdd"),
-         ("xmbip", 0.84, 0.15, 1, "bypass_b", "bias_bypass", "vdd"),
-         ("xmbyp", 2, 0.15, 1, "pb", "bypass_b", "pbf"),
-         ("xmtm", 3, 1, 1, "tgate", "ib", "vdd"),
-         ("xmref", 12, 1, 4, "ib", "ib", "vdd"))
-N_ROW = (("xmbin", 0.42, 0.15, 1, "bypass_b", "bias_bypass", "vss", 56.6),
-         ("xmsum", 12, 5, 2, "vbn", "vbn", "vss", 58.7),
-         ("xmpm", 12, 5, 2, "vbp", "vbn", "vss", 70.8),
-         ("xmbyn", 1, 0.15, 1, "pb", "bias_bypass", "pbf", 82.9),
-         ("xmvi", 20, 1, 2, "nvi", "ctrl", "nvs", 85.2),
-         ("xmto", 5, 1, 1, "pb", "tgate", "tb", 92.3),
-         ("xmtd", 2, 1, 1, "tgate", "tgate", "ta", 95.5))
-CHANNEL = {"vbn": -10.0, "nvi": -10.9, "pb": -11.8, "tgate": -12.7, "ib": -13.6, "bypass_b": -14.5,
-           "bias_bypass": -15.4, "vbp": -16.3, "pbf": -17.2, "ctrl": -18.1}
-SOURCE_TRACKS = {"pbf": -41.2, "nvs": -40.6, "tb": -40.0, "ta": -39.4}
-PBF_TOP = 3.4
+# Each pfet is (name, width, length, fingers, low threshold, drain, gate, source), and each nfet adds the
+# least gap to its left neighbour. The pfets share the switch row and the nfets the starving row. Mirror
+# pairs are drawn from fingers of one width (xmcopy as twice xmpb), because the kit's threshold depends on
+# width. The nfets whose source is not vss sit right of the banks, to keep their met2 source lines clear
+# of the plate vias, and each nfet moves right until its links to the channel clear those of the pfets
+# above it. The small pfets start right of the nfets, because their links reach down to the lowest channel
+# tracks. Fingers of xmvm and xmvd stay at 12.8 um, because at 16 um the far end of the diffusion lies
+# more than 15 um from the well tap (LU.3). xmsum and xmpm are single fingers of 10 um, the finger width
+# of the starving nfets that they mirror into. The pfet cascodes take their sources down to the two top
+# channel tracks, which no nfet link reaches. The nfet cascodes take theirs up from the first source strip
+# to the bottom tracks.
+P_ROW = (("xmvm", 128, 1, 10, True, "nvc", "nvi", "vdd"),
+         ("xmvc", 96, 1, 8, True, "vbn", "ib", "nvc"),
+         ("xmvd", 128, 1, 10, True, "nvi", "nvi", "vdd"),
+         ("xmcopy", 15, 1, 2, True, "ncc", "pbf", "vdd"),
+         ("xmcc", 32, 1, 4, True, "vbn", "ib", "ncc"),
+         ("xmpb", 7.5, 1, 1, True, "pb", "pb", "vdd"),
+         ("xmbip", 0.84, 0.15, 1, False, "bypass_b", "bias_bypass", "vdd"),
+         ("xmbyp", 2, 0.15, 1, False, "pb", "bypass_b", "pbf"),
+         ("xmtm", 15, 4, 2, False, "tgate", "ib", "vdd"),
+         ("xmref", 12, 1, 4, False, "ib", "ib", "vdd"))
+N_ROW_LEFT = 56.6
+N_ROW = (("xmbin", 0.42, 0.15, 1, False, "bypass_b", "bias_bypass", "vss", 0),
+         ("xmsum", 10, 0.5, 1, True, "vbn", "vbn", "vss", 1.37),
+         ("xmpm", 10, 0.5, 1, True, "vbp", "vbn", "vss", 1.23),
+         ("xmbyn", 1, 0.15, 1, False, "pb", "bias_bypass", "pbf", 1.23),
+         ("xmvi", 20, 1, 2, True, "nvd", "ctrl", "nvs", 1.57),
+         ("xmvk", 80, 0.5, 8, True, "nvi", "vreg", "nvd", 1.57),
+         ("xmto", 5, 1, 1, True, "nto", "tgate", "tb", 1.57),
+         ("xmtk", 16, 0.5, 2, False, "pb", "vreg", "nto", 1.57),
+         ("xmtd", 2, 1, 1, True, "tgate", "tgate", "ta", 1.62))
+CHANNEL = {"nvc": -8.2, "ncc": -9.1, "vbn": -10.0, "nvi": -10.9, "pb": -11.8, "tgate": -12.7, "ib": -13.6,
+           "bypass_b": -14.5, "bias_bypass": -15.4, "vbp": -16.3, "pbf": -17.2, "ctrl": -18.1, "vreg": -19.0,
+           "nvd": -19.9, "nto": -20.8}
+SOURCE_TRACKS = {net: Y_STARVE - 4.9 + 0.6 * i for i, net in enumerate(("pbf", "nvs", "tb", "ta"))}
+PBF_TOP = Y_SWITCH + 3.4
 
 links = {net: [] for net in CHANNEL}
 drops = {net: [] for net in SOURCE_TRACKS}
-x = X_BUFFER + 6.7
-for name, w, l, fingers, drain, gate, source in P_ROW:
+
+
+def source_top(pins):
+    """The top of an nfet's first source strip, where a source that meets the channel leaves it."""
+    strip = pins["sources"][0]
+    return ((strip[0] + strip[2]) / 2, strip[3] - 0.16)
+
+
+def set_out_n_row(risers):
+    """Left ends of the nfets, each its gap or more from the last, where its links clear the risers."""
+    def clear(x, low, high):
+        return all(abs(x - rx) >= 0.65 or high + 0.4 < r_low or low - 0.4 > r_high
+                   for rx, r_low, r_high in risers)
+
+    places = []
+    x = N_ROW_LEFT
+    for name, w, l, fingers, lvt, drain, gate, source, gap in N_ROW:
+        pins = device(mos, name, "n", w, l, fingers=fingers, lvt=lvt)[1]
+        ends = [(middle(pins[key]), CHANNEL[net]) for key, net in (("d", drain), ("g", gate))]
+        if source not in SOURCE_TRACKS and source != "vss":
+            ends.append((source_top(pins), CHANNEL[source]))
+        x += gap
+        while not all(clear(x + px, min(py + Y_STARVE, y), max(py + Y_STARVE, y)) for (px, py), y in ends):
+            x += 0.05
+        x = snap(x)
+        places.append(x)
+        x += fingers * l + (fingers + 1) * SD
+    return places, x
+
+
+VREG_RISER, VBP_RISER, VBN_RISER = X_BUFFER_OUT + 2.1, X_BUFFER_OUT + 2.9, X_BUFFER_OUT + 3.7
+VREG_TRACK = middle(vreg_rail)[1]
+x = max(X_BUFFER + 10.45, VBN_RISER + 1.07)
+for name, w, l, fingers, lvt, drain, gate, source in P_ROW:
     if name == "xmcopy":
-        x = max(x, N_ROW[-1][-1] + 2.5)
-    tied = source == "vdd"
-    pins = place(device(mos, name, "p", w, l, fingers=fingers, tap=tied), x + 0.9, Y_SWITCH, mirror=True)
-    if tied:
+        # Set out the nfets under the pfets placed so far
+        risers = [(px, min(py, CHANNEL[net]), max(py, CHANNEL[net]))
+                  for net, ends in links.items() for px, py in ends]
+        risers += [(VREG_RISER, CHANNEL["vreg"], VREG_TRACK), (VBP_RISER, CHANNEL["vbp"], VBP_TRACK),
+                   (VBN_RISER, VBN_TRACK, CHANNEL["vbn"])]
+        n_row_x, n_row_right = set_out_n_row(risers)
+        x = max(x, n_row_right + 0.92)
+    drawn = device(mos, name, "p", w, l, fingers=fingers, lvt=lvt, tap=source != "pbf")
+    pins = place(drawn, x + 0.9, Y_SWITCH, mirror=True)
+    if source == "vdd":
         tie_sources(pins)
-    else:
+    elif source == "pbf":
         sx, sy = middle(pins["s"])
         via_stack(top, sx, sy, MET1, MET2)
         vwire(MET2, sx, sy, PBF_TOP, 0.3)
         via_stack(top, sx, PBF_TOP, MET2, MET3)
         pbf_top_left = sx
+    else:
+        # Take the source down from its last strip, clear of the drain and gate links
+        strip = pins["sources"][-1]
+        links[source].append(((strip[0] + strip[2]) / 2, middle(pins["s"])[1]))
     links[drain].append(middle(pins["d"]))
     links[gate].append(middle(pins["g"]))
     x = pins["d"][2] + 2.0 if "b" not in pins else max(pins["b"][2], pins["d"][2]) + 2.0
 p_row_right = x
 
-for name, w, l, fingers, drain, gate, source, x in N_ROW:
-    pins = place(device(mos, name, "n", w, l, fingers=fingers, lvt=name == "xmvi"), x, Y_STARVE)
+for (name, w, l, fingers, lvt, drain, gate, source, _), x in zip(N_ROW, n_row_x):
+    pins = place(device(mos, name, "n", w, l, fingers=fingers, lvt=lvt), x, Y_STARVE)
     if source == "vss":
         tie_sources(pins)
-    else:
+    elif source in SOURCE_TRACKS:
         for strip in pins["sources"]:
             sx = (strip[0] + strip[2]) / 2
             via_stack(top, sx, middle(pins["s"])[1], MET1, MET2)
             drops[source].append(sx)
+    else:
+        links[source].append(source_top(pins))
     links[drain].append(middle(pins["d"]))
     links[gate].append(middle(pins["g"]))
 
@@ -311,9 +398,9 @@ for net, ends in links.items():
         via_stack(top, px, y, MET2, MET3)
 
 # Run the channel tracks and carry the bias lines to the stages
-VBP_RISER, VBN_RISER = X_BUFFER + 5.8, X_BUFFER + 9.8
 links["vbp"].append((VBP_RISER, CHANNEL["vbp"]))
 links["vbn"].append((VBN_RISER, CHANNEL["vbn"]))
+links["vreg"].append((VREG_RISER, CHANNEL["vreg"]))
 X_FIELD = p_row_right + 1.5
 for net, ends in links.items():
     xs = [px for px, _ in ends]
@@ -326,6 +413,16 @@ vwire(MET2, VBN_RISER, CHANNEL["vbn"], VBN_TRACK, 0.3)
 via_stack(top, VBN_RISER, CHANNEL["vbn"], MET2, MET3)
 via_stack(top, VBN_RISER, VBN_TRACK, MET2, MET3)
 hwire(MET3, X0 + 2 * STAGE_PITCH, VBN_RISER, VBN_TRACK, 0.5)
+
+# Carry vreg to the channel for the nfet cascodes
+# It leaves the vreg rail on met3 between the last stage and the first inverter, where no met2 crosses
+# the rail.
+vreg_tap = X_BUFFER - 1.5
+via_stack(top, vreg_tap, VREG_TRACK, MET1, MET3)
+hwire(MET3, vreg_tap, VREG_RISER, VREG_TRACK, 0.5)
+vwire(MET2, VREG_RISER, CHANNEL["vreg"], VREG_TRACK, 0.3)
+via_stack(top, VREG_RISER, CHANNEL["vreg"], MET2, MET3)
+via_stack(top, VREG_RISER, VREG_TRACK, MET2, MET3)
 
 # Draw the resistor field
 # Long resistors are drawn as series segments, which the match merges back into one device.
@@ -348,9 +445,9 @@ def chain(function, args, count, x, pitch):
 
 
 resistor_ends = {}
-resistor_ends["ta"] = chain(poly_resistor, ("temp_ta", 6, True), 1, X_FIELD, 2.3)
-resistor_ends["tb"] = chain(diffusion_resistor, ("temp_tb", 0.5, 16), 5, X_FIELD + 2.3, 2.3)
-resistor_ends["nvs"] = chain(diffusion_resistor, ("degen_vi", 2, 14.6), 5, X_FIELD + 14.0, 3.8)
+resistor_ends["ta"] = chain(poly_resistor, ("temp_ta", 3, True), 1, X_FIELD, 2.3)
+resistor_ends["tb"] = chain(diffusion_resistor, ("temp_tb", 0.5, 11), 5, X_FIELD + 2.3, 2.3)
+resistor_ends["nvs"] = chain(diffusion_resistor, ("degen_vi", 2, 12), 5, X_FIELD + 14.0, 3.8)
 x_filter = X_FIELD + 34.0
 resistor_ends["pb"] = chain(poly_resistor, ("filter_r", 17, False), 10, x_filter, 2.3)
 
@@ -392,31 +489,114 @@ for net in ("ta", "tb", "nvs"):
     rect(top, MET1, end[0], middle(stage[0][3]["b"])[1], end[0] + 0.25, end[3])
 
 # Place the filter capacitor
-# Its bottom plate joins the pbf line on met3 directly, and its top plate reaches vdd on met4.
+# pbf takes the top plate, so the vdd bottom plate shields it from the substrate. The pbf line climbs
+# to met4 1.7 um short of the plate, because other met3 must keep 1.34 um from the cap (capm.11).
 X_CAP = pbf_x + 3.0
 place(device(mim, "filter_c", 70, 70), X_CAP, PBF_TOP + 0.25 - 70)
-hwire(MET3, pbf_top_left, X_CAP, PBF_TOP, 0.5)
+hwire(MET3, pbf_top_left, X_CAP - 1.7, PBF_TOP, 0.5)
+via_stack(top, X_CAP - 1.7, PBF_TOP, MET3, MET4)
+hwire(MET4, X_CAP - 1.7, X_CAP + 1.0, PBF_TOP, 0.6)
 cap_vdd = (p_row_right - 1.0, middle(stage[0][0]["b"])[1])
-via_stack(top, *cap_vdd, MET1, MET4)
-hwire(MET4, cap_vdd[0], X_CAP + 1.0, cap_vdd[1], 0.6)
+via_stack(top, *cap_vdd, MET1, MET3)
+hwire(MET3, cap_vdd[0], X_CAP + 1.0, cap_vdd[1], 0.6)
 
 # Tie the well beside the input pfets
 # The input pfets have no taps of their own, and the leftmost ones would otherwise lie more than
 # 15 um from a well tie.
 well_tie = tap_strip(top, WELL_LEFT + 0.5, WELL_LEFT + 0.91, Y_INPUT_P - 8.0, "n", Y_INPUT_P - 2.0)
-rect(top, MET1, well_tie[0], well_tie[1], well_tie[2], vdd_rail[3])
+rect(top, MET1, well_tie[0], well_tie[1], well_tie[2], vreg_rail[3])
 
-# Draw the supply rails and the shared well
-rect(top, MET1, well_tie[0], vdd_rail[1], p_row_right, vdd_rail[3])
-rect(top, MET1, GROUND_X - 0.15, vss_rail[1], pbf_x - 1.0, vss_rail[3])
-rect(top, NWELL, WELL_LEFT, stage[0][1]["d"][1] - 0.4, p_row_right - 0.5, vdd_rail[3] + 0.25)
+# Set out the guard rings
+# The p+ ring to vss encloses the stages, the first inverter, the pfet diode, xcdreg and
+# the banks. An n+ ring to vdd in its own well runs outside it all the way round, 1.5 um out.
+P_RING_TOP, N_RING_TOP = vreg_rail[3] + 0.89, vreg_rail[3] + 2.29
+P_RING_LEFT, N_RING_LEFT = BANK_LEFT - 1.2, BANK_LEFT - 2.7
+P_RING_BOTTOM, N_RING_BOTTOM = BANK_VSS - 1.45, BANK_VSS - 2.85
+P_RING_RIGHT, N_RING_RIGHT = bank_right + 1.1, bank_right + 2.6
+P_RING_STEP, N_RING_STEP = Y_STARVE - 3.4, Y_STARVE - 2.3
+p_ring = ((P_RING_LEFT, P_RING_TOP), (P_RING_X, P_RING_TOP), (P_RING_X, P_RING_STEP),
+          (P_RING_RIGHT, P_RING_STEP), (P_RING_RIGHT, P_RING_BOTTOM), (P_RING_LEFT, P_RING_BOTTOM))
+n_ring = ((N_RING_LEFT, N_RING_TOP), (N_RING_X, N_RING_TOP), (N_RING_X, N_RING_STEP),
+          (N_RING_RIGHT, N_RING_STEP), (N_RING_RIGHT, N_RING_BOTTOM), (N_RING_LEFT, N_RING_BOTTOM))
+vss_ties, vdd_ties = [], []
+
+# Draw the local decoupling
+# Each capacitor is (width, length, fingers), an nfet whose gate is the rail and whose drains, sources
+# and body are vss. xcdreg fills the room left of the stages and xcdvdd lies above the rings.
+VREG_DECAP = (40, 10, 2)
+VDD_DECAP = (40, 10, 4)
+DECAP_X = BANK_LEFT + 1.5
+DECAP_SPINE = P_RING_LEFT + 0.8
+
+
+def decap(name, size, x, y, mirror=False):
+    """Nfet gate capacitance to a supply, its drains, sources and body on vss."""
+    w, l, fingers = size
+    pins = place(device(mos, name, "n", w, l, fingers=fingers), x, y, mirror)
+    tie_sources(pins)
+    last = pins["sources"][-1]
+    rect(top, MET1, pins["d"][0], pins["d"][1], last[2], pins["d"][3])
+    rect(top, MET1, last[0], min(last[1], pins["d"][1]), last[2], max(last[3], pins["d"][3]))
+    return pins
+
+
+# Place xcdreg and tie its gate to the vreg rail
+vreg_decap = decap("xcdreg", VREG_DECAP, DECAP_X, vreg_rail[1] - 1.3 - (VREG_DECAP[0] / VREG_DECAP[2] + 0.58))
+spine_x, spine_y = middle(vreg_decap["g"])
+via_stack(top, spine_x, spine_y, MET1, MET2)
+vwire(MET2, spine_x, spine_y, middle(vreg_rail)[1], 0.3)
+via_stack(top, spine_x, middle(vreg_rail)[1], MET1, MET2)
+rect(top, MET1, DECAP_SPINE - 0.15, vreg_decap["b"][1], vreg_decap["b"][0] + 0.3, vreg_decap["b"][3])
+vss_ties.append(rect(top, MET1, DECAP_SPINE - 0.16, vss_rail[1], DECAP_SPINE + 0.16, P_RING_TOP + 0.165))
+
+# Place xcdvdd above the rings
+# The row is mirrored so that its gate head meets the n+ ring.
+VDD_DECAP_Y = N_RING_TOP + 1.5 + VDD_DECAP[0] / VDD_DECAP[2]
+vdd_decap = decap("xcdvdd", VDD_DECAP, DECAP_X - 0.5, VDD_DECAP_Y, mirror=True)
+head = vdd_decap["g"]
+vdd_ties.append(rect(top, MET1, head[0], N_RING_TOP - 0.165, head[2], head[3]))
+tap = vdd_decap["b"]
+
+# Carry the row's vss over the n+ ring to the p+ ring on met2
+rect(top, MET1, DECAP_SPINE - 0.15, tap[1], tap[0] + 0.3, tap[3])
+jumper_top = N_RING_TOP + 1.0
+rect(top, MET1, DECAP_SPINE - 0.15, jumper_top, DECAP_SPINE + 0.15, tap[3])
+via_stack(top, DECAP_SPINE, jumper_top, MET1, MET2)
+vwire(MET2, DECAP_SPINE, jumper_top, P_RING_TOP, 0.3)
+via_stack(top, DECAP_SPINE, P_RING_TOP, MET1, MET2)
+
+# Draw the supply rails and the wells
+# vreg and vdd share the row of tap rails, split at the guard rings.
+rect(top, MET1, spine_x - 0.16, vreg_rail[1], VREG_WELL_RIGHT - 0.3, vreg_rail[3])
+vdd_rail = rect(top, MET1, N_RING_X, vreg_rail[1], p_row_right, vreg_rail[3])
+vdd_ties.append(vdd_rail)
+vss_ties.append(rect(top, MET1, P_RING_LEFT, vss_rail[1], pbf_x - 1.0, vss_rail[3]))
+well_bottom = stage[0][1]["d"][1] - 0.4
+rect(top, NWELL, WELL_LEFT, well_bottom, VREG_WELL_RIGHT, vreg_rail[3] + 0.25)
+rect(top, NWELL, N_RING_X, well_bottom, p_row_right - 0.5, vreg_rail[3] + 0.25)
+
+# Tie the bank ground to the p+ ring
+for x in [BANK_LEFT + 0.3 + k * BANK_PITCH for k in range(3)] + [bank_right - 0.3]:
+    vss_ties.append(rect(top, MET1, x - 0.15, P_RING_BOTTOM - 0.165, x + 0.15, BANK_VSS + 0.15))
+
+# Run the band lines out past the rings
+for y in BAND_TRACKS:
+    hwire(MET2, N_RING_LEFT - 1.5, BANK_LEFT - 0.2, y, 0.3)
+
+# Draw the guard rings
+metal = top.get_polygons(layer=MET1[0], datatype=MET1[1])
+p_metal = guard_ring(top, p_ring, "p", metal, vss_ties)
+guard_ring(top, n_ring, "n", metal + p_metal, vdd_ties)
 
 # Label the ports
-port(MET1, "vdd", (TRACK_LEFT - 0.5, vdd_rail[1], TRACK_LEFT + 0.5, vdd_rail[3]))
+port(MET1, "vreg", (TRACK_LEFT - 0.5, vreg_rail[1], TRACK_LEFT + 0.5, vreg_rail[3]))
+port(MET1, "vdd", (vdd_rail[0] + 1.0, vdd_rail[1], vdd_rail[0] + 2.0, vdd_rail[3]))
 port(MET1, "vss", (TRACK_LEFT - 0.5, vss_rail[1], TRACK_LEFT + 0.5, vss_rail[3]))
 for net in ("ib", "ctrl", "bias_bypass"):
     left = min(px for px, _ in links[net])
     port(MET3, net, (left - 0.25, CHANNEL[net] - 0.25, left + 0.25, CHANNEL[net] + 0.25))
+for j, y in enumerate(BAND_TRACKS):
+    port(MET2, f"b{j}", (N_RING_LEFT - 1.65, y - 0.15, N_RING_LEFT - 0.65, y + 0.15))
 osc_x = buffer[1][2]
 port(MET2, "osc", (osc_x - 0.15, NODE_TRACKS["n1"] - 0.2, osc_x + 0.15, NODE_TRACKS["n1"] + 0.2))
 

@@ -6,6 +6,10 @@ xbybn byb reg_bypass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xbybp byb reg_bypass vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbbbn bbb bias_bypass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbbbp bbb bias_bypass vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bbd follows bias_bypass one inverter after bbb, so that the filter's switches open before
+* the start-up buffer turns off.
+xbbdn bbd bbb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbbdp bbd bbb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Run when enabled and not bypassed
 xrunn1 runb en rs vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -27,18 +31,48 @@ xrf4 rf3 vref vss sky130_fd_pr__res_xhigh_po_0p35 l=100
 xcf vref vss sky130_fd_pr__cap_mim_m3_1 w=53 l=53 $ about 5.6 pF
 xcfm vss vref vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58 $ about 16 pF in inversion
 
-* Short the filter at start-up
-* The PMOS well sits on vbg rather than vdd, so that no junction to a well on vdd touches
-* the 2.3 MOhm node.
-xbfp vbg bbb vref vbg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few kOhm at 1.2 V across gate and well, settles the 22 pF in about 0.2 us
-xbfn vbg bias_bypass vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the charge while vbg is still low
+* Start-up buffer
+* While bias_bypass is high, a follower charges the filter from vbg, so that the bandgap sees
+* only the follower's gate and settles as it would alone.
+xfa fd vbg fs vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ large for matching, since the offset sits on vref while bypassed
+xfb fo fo fs vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xfla fd fd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58 $ low threshold and low density hold fd near vref, against systematic offset
+xflb fo fd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58
+xft ft nb vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 x the bias, 100 uA, slews 22 pF by 1.2 V in 0.26 us
+xfs fs bbd ft vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfu fd bbd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the load off
+
+* Connect the buffer to the filter
+* Both PMOS wells sit on vbg rather than vdd, so that no junction to a well on vdd touches
+* the 2.3 MOhm node. Once bypass ends, xfh holds fo at vbg, so the open switches have no
+* voltage across them and leak nothing into vref.
+xbfp fo bbb vref vbg sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 1 kOhm, 0.1 V at the buffer's full current
+xbfn fo bias_bypass vref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the charge while vbg is still low
+xfh fo bbd vbg vbg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Copy the constant-gm current
 xbd ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 uA sunk at ib, 1 uA/um keeps |VGS| low at 1.71 V
-xbm bm ib vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:1
+xbm bm ibf vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1:1
 xbs bm run nb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, so xbm stays saturated at 1.71 V
 xbn nb nb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbo nb runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the tail off
+
+* Filter the copy's gate
+* The copy's gate is filtered against vdd, because the bias block's noise and its ripple from
+* vdd otherwise reach vreg through the tail. The resistors sit in an n-well on vdd, since their
+* capacitance to vss moved the gate against vdd. bias_bypass shorts them, so that the tail
+* starts with ib.
+xbr1 ib br1 vdd sky130_fd_pr__res_xhigh_po_0p35 l=100 $ about 570 kOhm each
+xbr2 br1 br2 vdd sky130_fd_pr__res_xhigh_po_0p35 l=100
+xbr3 br2 br3 vdd sky130_fd_pr__res_xhigh_po_0p35 l=100
+xbr4 br3 br4 vdd sky130_fd_pr__res_xhigh_po_0p35 l=100
+xbr5 br4 br5 vdd sky130_fd_pr__res_xhigh_po_0p35 l=100
+xbr6 br5 br6 vdd sky130_fd_pr__res_xhigh_po_0p35 l=100
+xbr7 br6 br7 vdd sky130_fd_pr__res_xhigh_po_0p35 l=100
+xbr8 br7 ibf vdd sky130_fd_pr__res_xhigh_po_0p35 l=100
+xbc vdd ibf vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ about 2 pF, a 17 kHz corner, kept small because ib must charge it at start-up
+xbbp ib bbb ibf vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbbn ib bias_bypass ibf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ conducts once ib has fallen a VSG below vdd, where the pfet hardly does
 
 * Error amplifier
 * L 2 on the pair for its flicker noise, which set vreg's noise at 1 MHz with L 0.5.
@@ -140,5 +174,10 @@ cw_dn dn vss 5f
 cw_gate gate vss 50f
 cw_dd dd vss 5f
 cw_nb nb vss 2f
+cw_ibf ibf vss 2f
+cw_fd fd vss 5f
+cw_fo fo vss 5f
+cw_fs fs vss 2f
+cw_bbd bbd vss 2f
 
 .ends regulator

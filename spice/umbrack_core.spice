@@ -1,13 +1,20 @@
 * Umbrack core
 .subckt umbrack_core vdd vss ref_in en cal loop_en bias_bypass t0 t1 b0 b1 b2 b3
-+ c0 c1 c2 c3 c4 p0 p1 p2 p3 p4 s clk_p clk_n ref fb up dn
++ c0 c1 c2 c3 c4 p0 p1 p2 p3 p4 s reg_bypass clk_p clk_n ref fb up dn
 
 * bias
-xbias vdd vss en ib_pump ib_ring ib_ladder ib_dcc bias
+xbias vdd vss en ib_pump ib_ring ib_ladder ib_dcc ib_reg bias
 cw_ib_pump ib_pump vss 5f
 cw_ib_ring ib_ring vss 8f
 cw_ib_ladder ib_ladder vss 5f
 cw_ib_dcc ib_dcc vss 8f
+cw_ib_reg ib_reg vss 5f
+
+* ring supply
+xref vdd vss en vbg reference
+xreg vdd vss en reg_bypass bias_bypass ib_reg vbg vreg regulator
+cw_vbg vbg vss 5f
+cw_vreg vreg vss 20f
 
 * reference path
 xrefrx vdd vss ref_in ref refrx
@@ -28,7 +35,7 @@ cw_ctrl_mid ctrl_mid vss 10f
 cw_ctrl ctrl vss 20f
 
 * oscillator
-xring vdd vss ctrl b0 b1 b2 b3 ib_ring bias_bypass osc ring
+xring vdd vss vreg ctrl b0 b1 b2 b3 ib_ring bias_bypass osc ring
 cw_osc osc vss 10f
 
 * divider

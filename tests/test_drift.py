@@ -124,3 +124,50 @@ def test_slowest_band_fail_counts_as_negative_margin():
 def test_fail_margin_only_for_end_bands():
     with pytest.raises(ValueError, match="band 7"):
         drift.fail_margin(7, 0.6e9, TAPS, 0.65e9, 0.7e9)
+
+
+def test_every_end_searched_once_and_locked_once():
+    pairs = drift.directions()
+    assert len(pairs) == 4
+    assert sorted(start for start, _ in pairs) == sorted(end for _, end in pairs)
+    assert len({start for start, _ in pairs}) == 4
+
+    # Each direction crosses both the temperature range and the supply range
+    for (start_temperature, start_supply), (end_temperature, end_supply) in pairs:
+        assert {start_temperature, end_temperature} == {drift.COLD, drift.HOT}
+        assert {start_supply, end_supply} == {drift.LOW, drift.HIGH}
+
+
+def test_both_pairings_both_ways():
+    pairs = set(drift.directions())
+    cold_low, hot_high = (drift.COLD, drift.LOW), (drift.HOT, drift.HIGH)
+    cold_high, hot_low = (drift.COLD, drift.HIGH), (drift.HOT, drift.LOW)
+    assert pairs == {(cold_low, hot_high), (hot_high, cold_low), (cold_high, hot_low), (hot_low, cold_high)}
+
+
+def test_end_labels():
+    assert drift.label((drift.COLD, drift.LOW)) == "cold_low"
+    assert drift.label((drift.HOT, drift.HIGH)) == "hot_high"
+    with pytest.raises(ValueError, match="27 C"):
+        drift.label((27.0, drift.LOW))
+
+
+def test_sources_follow_the_supply():
+    levels = drift.supply_levels(1.71)
+    assert levels["vdd"] == levels["ven"] == levels["vbyp"] == 1.71
+    assert levels["vpump"] == pytest.approx(1.01)
+    assert levels["vret"] == pytest.approx(0.855)
+    deck = drift.deck([(5, (drift.HOT, drift.HIGH), 0.85, 0.7e9)], "check")
+    assert "option temp=125" in deck
+    assert "alter vdd dc=1.89" in deck
+    # Band 5 sets bits 0 and 2 at the point's own supply
+    assert "alter vb0 dc=1.89" in deck and "alter vb1 dc=0.0" in deck and "alter vb2 dc=1.89" in deck
+
+
+@pytest.mark.parametrize("target, middle, end", [
+    (1.0e9, 0.9e9, 1.25),    # faster than the mid tap: the top of the window
+    (0.8e9, 0.9e9, 0.45),    # slower: the bottom
+    (0.9e9, 0.9e9, 1.25),
+])
+def test_window_end_on_the_target_side(target, middle, end):
+    assert drift.toward(target, middle) == end

@@ -241,8 +241,10 @@ def test_schematic_ring_groups_match_names():
     text = (bench.spice.ROOT / "spice" / "ring.spice").read_text()
     named = {net for nets in bench.subcircuit_devices(text, "ring").values() for net in nets}
     groups = bench.device_groups(text, named)
-    assert {name for name, group in groups.items() if group == "vtoi"} == {"xmvi", "xrvi", "xmvd", "xmvm"}
-    assert groups["xmcopy"] == groups["xmsum"] == groups["xrfilt"] == "bias_path"
+    # The V-to-I's two cascodes go with it, the bias copy's with the bias path
+    assert {name for name, group in groups.items() if group == "vtoi"} == {"xmvi", "xrvi", "xmvd", "xmvm", "xmvk",
+                                                                         "xmvc"}
+    assert groups["xmcopy"] == groups["xmcc"] == groups["xmsum"] == groups["xrfilt"] == "bias_path"
     assert groups["xmps1"] == groups["xs3_3"] == groups["xmop2"] == "ring"
 
 
@@ -255,3 +257,201 @@ def test_unknown_ring_device_fails():
 def test_ring_netlist_without_end_fails():
     with pytest.raises(bench.spice.SimulationError, match="ends"):
         bench.subcircuit_devices(".subckt ring a b\nX0 a b vss sky130_fd_pr__res_high_po_0p35 l=1\n", "ring")
+
+
+def test_cascode_bias_takes_its_neighbours_group():
+    text = """.subckt ring vdd vss vreg ctrl osc
+xmvm nc nvi vdd vdd sky130_fd_pr__pfet_01v8 w=128 l=1
+xmcas vbn vcas nc vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5
+xmcb vcas vcas vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1
+xmsum vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=5
+xmvi nvi ctrl nvs vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1
+xmps1 pt1 vbp vreg vreg sky130_fd_pr__pfet_01v8_lvt w=50 l=0.3
+xcd vreg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends ring
+"""
+    named = {net for nets in bench.subcircuit_devices(text, "ring").values() for net in nets}
+    groups = bench.device_groups(text, named)
+    print(f"groups with a cascode: {groups}")
+    assert groups == {"xmvm": "vtoi", "xmcas": "bias_path", "xmcb": "bias_path", "xmsum": "bias_path",
+                      "xmvi": "vtoi", "xmps1": "ring", "xcd": "ring"}
+
+
+@pytest.mark.parametrize("lines", [("xmq nq nvi vdd vdd", "xmr vbn nq vss vss"),
+                                   ("xmr vbn nq vss vss", "xmq nq nvi vdd vdd")])
+def test_unknown_net_between_groups_takes_the_first_in_order(lines):
+    devices = "\n".join(f"{line} sky130_fd_pr__nfet_01v8 w=1 l=1" for line in lines)
+    text = f".subckt ring vdd vss\n{devices}\nxms ns ns vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1\n" \
+           "xmt ns nq vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends ring\n"
+    named = {net for nets in bench.subcircuit_devices(text, "ring").values() for net in nets}
+    groups = bench.device_groups(text, named)
+    assert groups["xmq"] == "vtoi" and groups["xmr"] == "bias_path"
+    assert groups["xmt"] == groups["xms"] == "vtoi"
+
+
+def test_device_with_no_group_fails():
+    text = """.subckt ring vdd vss osc
+xmps1 pt1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.3
+xstray q1 q2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends ring
+"""
+    named = {net for nets in bench.subcircuit_devices(text, "ring").values() for net in nets}
+    with pytest.raises(bench.spice.SimulationError, match="xstray on q1 q2 vss"):
+        bench.device_groups(text, named)
+
+
+# Regulator and reference
+def test_supply_gain_from_two_rail_points():
+    low, high = (1.38, 0.986e9), (1.42, 1.014e9)
+    assert jitter.supply_gain(low, high) == pytest.approx(700e6, rel=1e-9)
+    assert jitter.supply_gain(high, low) == pytest.approx(700e6, rel=1e-9)
+
+    # A ring that slows as its rail rises keeps its sign
+    assert jitter.supply_gain((1.38, 1.014e9), (1.42, 0.986e9)) == pytest.approx(-700e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second, message", [
+    ((1.40, 1.0e9), (1.40, 1.1e9), "both"),
+    ((1.38, 1.0e9), (1.42, 1.0e9), "not connected"),
+    ((1.38, np.nan), (1.42, 1.0e9), "finite"),
+    ((1.38, 0.0), (1.42, 1.0e9), "positive"),
+])
+def test_supply_gain_bad_points_fail(first, second, message):
+    with pytest.raises(ValueError, match=message):
+        jitter.supply_gain(first, second)
+
+
+def test_cycle_mean_over_whole_cycles():
+    t = np.linspace(0, 20e-9, 4001)
+    current = 0.4e-3 + 0.3e-3 * np.sin(2 * math.pi * 1e9 * t) + 0.1e-3 * np.sin(2 * math.pi * 2e9 * t)
+    edges = np.arange(2, 18) * 1e-9 + 0.37e-9
+    assert jitter.cycle_mean(t, current, edges) == pytest.approx(0.4e-3, rel=1e-4)
+
+    # Part of a cycle would bias the mean
+    partial = jitter.cycle_mean(t, current, [2e-9, 2.25e-9])
+    assert partial == pytest.approx(0.4e-3 + 0.4e-3 / math.pi * 2, rel=1e-3)
+
+
+@pytest.mark.parametrize("edges, message", [([1e-9], "two"), ([1e-9, 30e-9], "outside"), ([2e-9, 1e-9], "two")])
+def test_cycle_mean_bad_edges_fail(edges, message):
+    t = np.linspace(0, 20e-9, 101)
+    with pytest.raises(ValueError, match=message):
+        jitter.cycle_mean(t, np.ones_like(t), edges)
+
+
+def test_flat_vreg_noise_gives_its_phase_density(cases):
+    # 3, 12 and 4 nV/rtHz from the reference, regulator and bias, 13 nV/rtHz in all. The parts that
+    # ngspice lists beside each device and the bias load's 1 nV/rtHz stay out of it.
+    frequency, density, parts = bench.read_supply_noise(cases / "jitter_supply_noise.txt")
+    assert density == pytest.approx(np.full(6, 169e-18), rel=1e-6)
+    assert parts["reference"] == pytest.approx(np.full(6, 9e-18), rel=1e-6)
+    assert parts["regulator"] == pytest.approx(np.full(6, 144e-18), rel=1e-6)
+    assert parts["bias"] == pytest.approx(np.full(6, 16e-18), rel=1e-6)
+
+    # 700 MHz/V turns it into K^2 S / f^2, -103.8 dBc/Hz at 1 MHz
+    k_vreg = 700e6
+    phase = jitter.control_phase_density(frequency, density, k_vreg)
+    assert phase[3] == pytest.approx(700e6 ** 2 * 169e-18 / 1e12, rel=1e-6)
+    assert jitter.dbc(phase[3]) == pytest.approx(-103.83, abs=0.01)
+    rms = jitter.budget(frequency, {"supply": phase}, CARRIER)["supply"]
+    expected = k_vreg * 13e-9 * math.sqrt(1 / 10e3 - 1 / 15e6) / (2 * math.pi * CARRIER)
+    print(f"13 nV/rtHz through 700 MHz/V, open loop: {rms * 1e12:.3f} ps")
+    assert rms == pytest.approx(expected, rel=1e-6)
+
+    # Half the gain gives half the jitter
+    half = jitter.budget(frequency, {"supply": jitter.control_phase_density(frequency, density, k_vreg / 2)},
+                         CARRIER)["supply"]
+    assert half == pytest.approx(rms / 2, rel=1e-9)
+
+
+def test_missing_vreg_noise_file_fails(tmp_path):
+    with pytest.raises(bench.spice.SimulationError, match="missing"):
+        bench.read_supply_noise(tmp_path / "jitter_supply_noise.txt")
+
+
+@pytest.mark.parametrize("name", ["empty.txt", "garbled.txt", "ragged.txt"])
+def test_bad_vreg_noise_file_fails(cases, name):
+    with pytest.raises(bench.spice.SimulationError):
+        bench.read_supply_noise(cases / name)
+
+
+def test_vreg_noise_without_the_reference_fails(tmp_path, cases):
+    # Drop the reference's vector and the frequency column before it
+    lines = (cases / "jitter_supply_noise.txt").read_text().splitlines()
+    names = lines[0].split()
+    dropped = {index for index, name in enumerate(names) if "xreference" in name}
+    keep = [index for index in range(len(names)) if index not in dropped and index + 1 not in dropped]
+    rows = [" ".join(line.split()[index] for index in keep) for line in lines]
+    (tmp_path / "noise.txt").write_text("\n".join(rows) + "\n")
+    with pytest.raises(bench.spice.SimulationError, match="reference"):
+        bench.read_supply_noise(tmp_path / "noise.txt")
+
+
+def test_noise_parts_are_not_sources():
+    names = ["frequency", "onoise_spectrum", "onoise_q.xreference.xq1.qpnp", "onoise_q.xreference.xq1.qpnp_ib",
+             "onoise_q.xreference.xq1.qpnp_1overf", "onoise.m.xregulator.xinr.mnfet",
+             "onoise.m.xregulator.xinr.mnfet.1overf", "onoise.m.xregulator.xinr.mnfet.rd",
+             "onoise_r.xbias.xrs.x0.rbody", "onoise_r.xbias.xrs.x0.rbody_thermal", "onoise_r.xbias.xrs.x0.rhead",
+             "onoise_rpump_load", "onoise_rpump_load_thermal"]
+    assert bench.noise_sources(names) == sorted([
+        "onoise_q.xreference.xq1.qpnp", "onoise.m.xregulator.xinr.mnfet", "onoise_r.xbias.xrs.x0.rbody",
+        "onoise_r.xbias.xrs.x0.rhead", "onoise_rpump_load"])
+
+
+def test_non_finite_vreg_noise_fails(cases):
+    with pytest.raises(bench.spice.SimulationError, match="not finite"):
+        bench.read_supply_noise(cases / "jitter_supply_noise_nan.txt")
+
+
+def rewrite_column(source, target, name, value):
+    """Write the case file with one column set to value."""
+    lines = source.read_text().splitlines()
+    index = lines[0].split().index(name)
+    rows = [lines[0]]
+    for line in lines[1:]:
+        words = line.split()
+        words[index] = value
+        rows.append(" ".join(words))
+    target.write_text("\n".join(rows) + "\n")
+
+
+def test_vreg_noise_that_misses_its_total_fails(tmp_path, cases):
+    # A total of 20 nV/rtHz, which the sources do not reach
+    rewrite_column(cases / "jitter_supply_noise.txt", tmp_path / "noise.txt", "onoise_spectrum", "2e-08")
+    with pytest.raises(bench.spice.SimulationError, match="miss onoise_spectrum"):
+        bench.read_supply_noise(tmp_path / "noise.txt")
+
+
+def test_vreg_noise_of_a_stray_block_fails(tmp_path, cases):
+    text = (cases / "jitter_supply_noise.txt").read_text().replace("xbias.xrs", "xpump.xrs")
+    (tmp_path / "noise.txt").write_text(text)
+    with pytest.raises(bench.spice.SimulationError, match="no supply block"):
+        bench.read_supply_noise(tmp_path / "noise.txt")
+
+
+@pytest.mark.parametrize("density, message", [
+    (np.array([169e-18, np.nan, 169e-18]), "NaN"),
+    (np.array([169e-18, np.inf, 169e-18]), "NaN"),
+    (np.array([169e-18, 169e-18]), "points"),
+    (None, "points"),
+    (np.array([169e-18, -1e-18, 169e-18]), "negative"),
+])
+def test_bad_vreg_density_fails(density, message):
+    frequency = np.array([1e4, 1e5, 1e6])
+    with pytest.raises(ValueError, match=message):
+        jitter.control_phase_density(frequency, density, 700e6)
+
+
+def test_non_finite_vreg_gain_fails():
+    frequency = np.array([1e4, 1e5, 1e6])
+    with pytest.raises(ValueError, match="finite"):
+        jitter.control_phase_density(frequency, np.full(3, 169e-18), math.nan)
+
+
+def test_silent_device_ranks_at_zero():
+    frequency = np.logspace(3, 8, 6)
+    assert bench.device_jitter(frequency, np.zeros(6)) == 0.0
+    level = bench.device_jitter(frequency, np.full(6, 1e-12) * (1e6 / frequency) ** 2)
+    assert level == pytest.approx(math.sqrt(1e-12 * 1e12 * (1 / 10e3 - 1 / 15e6)) / (2 * math.pi * CARRIER), rel=1e-6)
+    with pytest.raises(ValueError, match="positive"):
+        bench.device_jitter(frequency, np.array([1e-12, 0, 1e-12, 1e-12, 1e-12, 1e-12]))

@@ -433,3 +433,12 @@ def test_model_charge_with_too_few_or_garbled_shifts_fails(shifts, tmp_path, mon
     monkeypatch.setenv("UMBRACK_DIR", str(tmp_path))
     with pytest.raises(spice.SimulationError):
         run.model_charge(fitted(), 11, shifts)
+
+
+def test_ring_standing_still_is_stopped_and_a_short_run_is_not():
+    t = np.linspace(0, 20e-9, 401)
+    assert fit.stopped(t, np.full(t.size, 1e-4), 0.9)
+    # One edge is a run too short for a frequency, not a stopped ring
+    assert not fit.stopped(t, np.where(t > 15e-9, 1.8, 0.0), 0.9)
+    # A ring still settling toward the level has not stopped
+    assert not fit.stopped(t, 0.8 * t / t[-1], 0.9)

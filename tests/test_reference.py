@@ -107,3 +107,17 @@ def test_deck_runs_each_temperature_on_every_supply():
     for temperature, name in ((-40, "a.txt"), (27, "b.txt"), (125, "c.txt")):
         assert f"option temp={temperature}\n" in text
         assert f"wrdata {name} v(vbg0) i(vdd0) v(vbg1) i(vdd1) v(vbg2) i(vdd2)" in text
+
+
+def test_worst_mismatch_sample_in_either_direction():
+    error, worst = reference.worst_error([1.201, 1.187, 1.205], 1.2)
+    assert error == pytest.approx(0.013)
+    assert worst == 1
+    assert reference.worst_error([1.187, 1.214], 1.2) == (pytest.approx(0.014), 1)
+
+
+def test_mismatch_samples_without_draws_fail():
+    with pytest.raises(ValueError, match="not applied"):
+        reference.worst_error([1.2, 1.2, 1.2], 1.2)
+    with pytest.raises(ValueError, match="finite"):
+        reference.worst_error([1.2, math.nan], 1.2)

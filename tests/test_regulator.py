@@ -225,6 +225,19 @@ def test_record_still_moving_or_never_up_fails():
         regulator.settle_time(t, v, 100e-9)
 
 
+def test_release_step_takes_the_largest_departure():
+    # A 2 mV dip 1.2 us in that recovers, then a 0.5 mV rise that stays
+    t = np.linspace(0, 3e-6, 3001)
+    v = 1.4 - 0.002 * np.exp(-((t - 1.3e-6) / 20e-9) ** 2) + 0.0005 * (t > 2e-6)
+    step = regulator.release_step(t, v, 1.2e-6)
+    progress(f"release step: {step * 1e3:.3f} mV")
+    assert step == pytest.approx(0.002, rel=1e-3)
+
+    # A release outside the record fails
+    with pytest.raises(ValueError, match="outside"):
+        regulator.release_step(t, v, 4e-6)
+
+
 # Figures and checks
 
 def test_missing_figure_fails(tmp_path):
@@ -233,7 +246,7 @@ def test_missing_figure_fails(tmp_path):
 
 
 def good_figures():
-    return dict(vreg_v=1.40, vbg_v=1.2, dropout_v=0.1, vreg_bypass_v=1.68, vreg_off_v=0.0)
+    return dict(vreg_v=1.40, vbg_v=1.2, dropout_v=0.1, vreg_bypass_v=1.68, vreg_off_v=0.0, settle_ns=400.0)
 
 
 def test_checks_pass_a_good_regulator():
@@ -243,7 +256,7 @@ def test_checks_pass_a_good_regulator():
 def test_checks_fail_a_regulator_off_target():
     for key, value, words in (("vreg_v", 1.30, "within"), ("vbg_v", 1.15, "times vbg"),
                               ("dropout_v", -0.02, "saturation"), ("vreg_bypass_v", 1.50, "bypass"),
-                              ("vreg_off_v", 0.7, "not off")):
+                              ("vreg_off_v", 0.7, "not off"), ("settle_ns", 1200.0, "power-up")):
         figures = good_figures()
         figures[key] = value
         failures = regulator.check(figures)

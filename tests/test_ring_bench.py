@@ -53,18 +53,32 @@ def test_deck_sets_band_zero_and_top_of_window(monkeypatch):
     assert "xdcc vdd 0 osc ibd ret ret dp dn dcc" in text
 
 
-def test_loads_from_schematics_when_netlist_holds_ring_alone(monkeypatch, tmp_path):
+def test_cells_from_schematics_when_netlist_holds_ring_alone(monkeypatch, tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("* cells\n.subckt ring vdd vss ctrl b0 b1 b2 b3 ib bias_bypass osc\n.ends ring\n")
+    netlist.write_text("* cells\n.subckt ring vdd vss vreg ctrl b0 b1 b2 b3 ib bias_bypass osc\n.ends ring\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    assert ring.missing_loads() == ["prescaler", "dcc"]
+    assert ring.missing_cells() == ["prescaler", "dcc", "bias", "reference", "regulator"]
     text = ring.deck(VDD)
-    assert "spice/prescaler.spice\n" in text
-    assert "spice/dcc.spice\n" in text
+    for cell in ("prescaler", "dcc", "bias", "reference", "regulator"):
+        assert f"spice/{cell}.spice\n" in text
 
 
-def test_loads_not_repeated_when_netlist_holds_them(monkeypatch, tmp_path):
+def test_cells_not_repeated_when_netlist_holds_them(monkeypatch, tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("* cells\n.SUBCKT prescaler vdd vss osc mc pre\n.ends\n.subckt ring a b\n.ends\n")
+    netlist.write_text("* cells\n.SUBCKT prescaler vdd vss osc mc pre\n.ends\n.subckt ring a b\n.ends\n"
+                       ".subckt regulator a b\n.ends\n.subckt reference a b\n.ends\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    assert ring.missing_loads() == ["dcc"]
+    assert ring.missing_cells() == ["dcc", "bias"]
+
+
+def test_outside_signoff_the_deck_adds_only_what_run_does_not(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert ring.missing_cells() == ["prescaler", "dcc", "bias"]
+
+
+def test_deck_puts_the_ring_on_the_regulator(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    text = ring.deck(VDD)
+    assert "xring vddr 0 vreg_ring ctrl b0 b1 b2 b3 ib bias_bypass osc ring" in text
+    assert "xreg vdd 0 en reg_bypass bias_bypass ib_reg vbg vreg regulator" in text
+    assert "vreg_bypass reg_bypass 0 0" in text

@@ -62,6 +62,10 @@ def test_zero_noise_fails():
     ("onoise_r.xbias.xrs.x0.rhead", ("xbias.xrs", "total")),
     ("onoise_r.xbias.xrs.x0.rhead_1overf", ("xbias.xrs", "flicker")),
     ("onoise_r.xbias.xrs.x0.rhead_thermal", None),
+    ("onoise_q.xreference.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40", ("xreference.xq1", "total")),
+    ("onoise_q.xreference.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40_1overf", ("xreference.xq1", "flicker")),
+    ("onoise_q.xreference.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40_ic", None),
+    ("onoise_q.xreference.xq1.qsky130_fd_pr__pnp_05v5_w3p40l3p40_rb", None),
     ("onoise_spectrum", None),
     ("inoise_spectrum", None),
 ])

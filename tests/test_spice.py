@@ -105,3 +105,40 @@ def test_drawn_cell_fails_without_extraction(tmp_path, monkeypatch):
     monkeypatch.delenv("UMBRACK_SCHEMATIC", raising=False)
     with pytest.raises(spice.SimulationError, match="make extract"):
         spice.cell_file("ring")
+
+
+def test_ring_brings_its_supply_cells():
+    assert spice.with_supply(["bias", "ring"]) == ["bias", "ring", "reference", "regulator"]
+    assert spice.with_supply(["ring", "regulator"]) == ["ring", "regulator", "reference"]
+    assert spice.with_supply(["pump"]) == ["pump"]
+
+
+def test_ring_supply_lines():
+    lines = spice.ring_supply().splitlines()
+    assert "xref vdd 0 en vbg reference" in lines
+    assert "xreg vdd 0 en reg_bypass bias_bypass ib_reg vbg vreg regulator" in lines
+    assert "vreg_bypass reg_bypass 0 0" in lines
+    assert not any(line.startswith("xbias_reg") for line in lines)
+
+
+def test_ring_supply_with_its_own_bias_and_a_driven_bypass():
+    lines = spice.ring_supply(own_bias=True, reg_bypass="rb", bias_bypass="bypass_on").splitlines()
+    assert "xbias_reg vdd 0 en reg_pump reg_ring reg_ladder reg_dcc ib_reg bias" in lines
+    assert "xreg vdd 0 en rb bypass_on ib_reg vbg vreg regulator" in lines
+    assert not any(line.startswith("vreg_bypass") for line in lines)
+
+
+def test_signoff_netlist_stands_alone_with_the_ring(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert spice.netlist(["bias", "ring", "prescaler"]) == f".include {netlist.resolve()}\n"
+    assert ".subckt" not in spice.ring_supply(own_bias=True).lower()
+
+
+def test_each_supply_cell_included_once(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setenv("UMBRACK_SCHEMATIC", "1")
+    lines = spice.netlist(["bias", "reference", "ring", "regulator"]).splitlines()
+    assert len(lines) == len(set(lines)) == 4
+    assert sum("regulator.spice" in line for line in lines) == 1

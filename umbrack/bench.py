@@ -5,7 +5,7 @@ import sys
 
 from umbrack.spice import SimulationError
 
-BENCHES = ("osc", "pump", "dcc", "loop", "divider", "ctrl_cap", "drift", "model", "logic", "ring", "jitter", "flow", "crossing", "reference", "regulator")
+BENCHES = ("osc", "pump", "dcc", "loop", "divider", "ctrl_cap", "drift", "model", "logic", "ring", "jitter", "flow", "crossing", "reference", "regulator", "supply")
 
 
 def main(argv=None):

@@ -164,8 +164,55 @@ def ring_phase_density(frequency, sensitivity, white, flicker):
 
 
 def control_phase_density(frequency, control_density, kvco):
-    """Return the free-running phase density of a noise voltage density on ctrl (V^2/Hz)."""
-    return kvco ** 2 * np.asarray(control_density) / np.asarray(frequency) ** 2
+    """Return the free-running phase density of a noise voltage density (V^2/Hz) on a tuning node.
+
+    kvco is the ring's gain from that node in Hz/V: K_vco for ctrl, K_vreg for vreg.
+    """
+    frequency, (density,) = _grid(frequency, control_density)
+    if np.any(density < 0):
+        raise ValueError("a noise density can't be negative")
+    if not math.isfinite(kvco):
+        raise ValueError(f"the ring's gain must be finite, got {kvco}")
+    return kvco ** 2 * density / frequency ** 2
+
+
+def supply_gain(first, second):
+    """Return the ring's quasi-static sensitivity (Hz/V) to its rail from two (volts, hertz) points."""
+    (v1, f1), (v2, f2) = first, second
+    values = (v1, f1, v2, f2)
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"rail points must be finite, got {values}")
+    if f1 <= 0 or f2 <= 0:
+        raise ValueError(f"ring frequencies must be positive, got {f1} and {f2} Hz")
+    if v1 == v2:
+        raise ValueError(f"both rail points sit at {v1} V")
+    if f1 == f2:
+        raise ValueError(f"the ring does not move between {v1} and {v2} V, so its rail is not connected")
+    return (f2 - f1) / (v2 - v1)
+
+
+def cycle_mean(t, value, edges):
+    """Return the mean of a waveform over the whole cycles between its first and last edge."""
+    t = np.asarray(t, dtype=float)
+    value = np.asarray(value, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if t.ndim != 1 or value.shape != t.shape or t.size < 2:
+        raise ValueError("time and value must be one-dimensional, of one length, at least 2 points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(value))):
+        raise ValueError("time or value holds a NaN or an infinity")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time must rise")
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise ValueError("a mean over whole cycles needs at least two rising edges")
+    start, stop = edges[0], edges[-1]
+    if start < t[0] or stop > t[-1]:
+        raise ValueError(f"edges from {start:.4g} to {stop:.4g} s lie outside the record")
+
+    # Integrate by trapezoids, with the ends cut at the edges
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate([[start], t[inside], [stop]])
+    samples = np.interp(grid, t, value)
+    return float(np.sum((samples[1:] + samples[:-1]) * np.diff(grid)) / 2 / (stop - start))
 
 
 def pump_phase_density(density, floor, duty, icp):

@@ -58,10 +58,34 @@ def lock(rows, label, out):
     plt.close(figure)
 
 
+def supply_sensitivity(rows, label, out):
+    """Plot the ring's sensitivity to vdd against ripple frequency, regulated and bypassed."""
+    try:
+        frequency = [float(row["frequency_hz"]) for row in rows]
+        modes = {name: [float(row[f"{name}_mhz_per_v"]) for row in rows] for name in ("regulated", "bypass")}
+    except (KeyError, TypeError, ValueError) as error:
+        raise SystemExit(f"plots: the supply sensitivity rows are not frequency_hz, regulated_mhz_per_v and "
+                         f"bypass_mhz_per_v numbers ({error})") from None
+    figure, axes = plt.subplots(figsize=(5.5, 4), dpi=90)
+    axes.loglog(frequency, modes["regulated"], linewidth=1.2, label="regulated")
+    axes.loglog(frequency, modes["bypass"], linewidth=1.2, linestyle="--", label="reg_bypass")
+    axes.axvspan(100e3, 10e6, color="0.9", zorder=0, label="judged, 100 kHz to 10 MHz")
+    axes.axhline(7, color="0.4", linewidth=0.8, linestyle=":", label="row limit, 7 MHz/V")
+    axes.set_xlabel("ripple frequency on vdd (Hz)")
+    axes.set_ylabel("output frequency per volt (MHz/V)")
+    axes.set_title(f"Ring supply sensitivity at 1.0 GHz, open loop\n{label}", fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="plots")
     parser.add_argument("--osc", help="folder of an osc bench run")
     parser.add_argument("--loop", help="folder of a loop bench run")
+    parser.add_argument("--supply", help="folder of a supply bench run")
     parser.add_argument("--label", required=True, help="the run and the source, printed in each title")
     parser.add_argument("--loop-label", help="the source of the lock transient, if it differs")
     parser.add_argument("--out", default="doc/plots")
@@ -76,8 +100,12 @@ def main(argv=None):
     if args.loop:
         print(f"plotting the lock transient from {args.loop}", flush=True)
         lock(read(Path(args.loop) / "loop_cycles.csv"), args.loop_label or args.label, out / "lock.png")
-    if not (args.osc or args.loop):
-        parser.error("give --osc, --loop or both")
+    if args.supply:
+        print(f"plotting the supply sensitivity from {args.supply}", flush=True)
+        supply_sensitivity(read(Path(args.supply) / "supply_sensitivity.csv"), args.label,
+                           out / "supply_sensitivity.png")
+    if not (args.osc or args.loop or args.supply):
+        parser.error("give --osc, --loop, --supply or any of them")
     return 0
 
 

@@ -20,6 +20,9 @@ CORNERS = {
 # Drawn cells, simulated from their extraction outside signoff as in it
 DRAWN = ("ring",)
 
+# The ring's stages sit on vreg, so every deck that holds the ring also holds the bandgap and the regulator
+SUPPLY_CELLS = ("reference", "regulator")
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -123,11 +126,41 @@ def cell_file(cell):
     return extracted
 
 
+def with_supply(cells):
+    """Return the cells, with the bandgap and the regulator added after the ring when it is among them."""
+    cells = list(cells)
+    if "ring" in cells:
+        cells += [cell for cell in SUPPLY_CELLS if cell not in cells]
+    return cells
+
+
 def netlist(cells):
     """Return the include lines for the cells, signoff's netlist when it gave one."""
     if os.environ.get("SIGNOFF_NETLIST"):
         return f".include {Path(os.environ['SIGNOFF_NETLIST']).resolve()}\n"
-    return "".join(f".include {cell_file(cell)}\n" for cell in cells)
+    return "".join(f".include {cell_file(cell)}\n" for cell in with_supply(cells))
+
+
+def ring_supply(ib="ib_reg", en="en", bias_bypass="bias_bypass", vreg="vreg", supply="vdd", own_bias=False,
+                reg_bypass=None):
+    """Return the deck lines of the bandgap and the regulator that hold vreg.
+
+    own_bias adds a bias block of its own for the regulator's current, in a deck that has none,
+    with its other outputs loaded. reg_bypass names a net that the deck drives, and without it the
+    regulator runs with its bypass held low.
+    """
+    lines = []
+    if own_bias:
+        lines += [f"xbias_reg {supply} 0 {en} reg_pump reg_ring reg_ladder reg_dcc {ib} bias",
+                  "vreg_load reg_load 0 {vdd-0.7}"]
+        lines += [f"rreg_{name} reg_{name} reg_load 1k" for name in ("pump", "ring", "ladder", "dcc")]
+    if reg_bypass is None:
+        reg_bypass = "reg_bypass"
+        lines.append("vreg_bypass reg_bypass 0 0")
+    lines += [f"xref {supply} 0 {en} vbg reference",
+              f"xreg {supply} 0 {en} {reg_bypass} {bias_bypass} {ib} vbg {vreg} regulator",
+              "cw_vbg vbg 0 5f"]
+    return "\n".join(lines) + "\n"
 
 
 def run(name, body, cells, timeout=None):

@@ -10,14 +10,14 @@ The first bench runs gave 4 to 20 degrees of margin at the largest load, and 27.
 Measurement
 -----------
 
-umbrack/benches/regulator.py copies the regulator subcircuit from the netlist that the bench simulates and moves the gate on fb to a break node, closed through a 0 V source. A voltage and a current injection at every load (0.3, 1, 2 and 4 mA) give the loop gain by Middlebrook's double injection. The rejection comes from a second copy fed by a 1.2 V source, loaded by 2 mA, from 100 kHz to 10 MHz. The noise comes from .noise on vreg with the bandgap cell in front.
+umbrack/benches/regulator.py copies the regulator subcircuit from the netlist that the bench simulates and moves the gate on fb to a break node, closed through a 0 V source. A voltage and a current injection at every load (0.3, 1, 2 and 4 mA) give the loop gain by Middlebrook's double injection. The rejection comes from a second copy fed by a 1.2 V source, loaded by 2 mA, from 100 kHz to 10 MHz. The noise comes from .noise on vreg with the bandgap cell in front. Every copy takes ib from a bias block of its own on the copy's supply, as the core does.
 
 The ring's supply at 1 GHz was measured from the osc bench's decks on the drawn ring at tt: 0.96 mA at 1.04 GHz (band 3, ctrl 0.85 V), 1.42 mA at 2.06 GHz (band 0, ctrl 1.25 V) and 0.48 mA at 0.20 GHz (band 15, ctrl 0.45 V), all on vdd. The bench loads the regulator with 2 mA at 1 GHz, because the ring on vreg runs faster and is to be drawn again.
 
 Results
 -------
 
-Regulator bench, schematic regulator and bandgap, local runs in build/run/regulator/final-<corner>:
+Regulator bench, schematic regulator, bandgap and bias block, local runs in build/run/reg/final-<corner>:
 
 .. list-table::
    :header-rows: 1
@@ -28,46 +28,46 @@ Regulator bench, schematic regulator and bandgap, local runs in build/run/regula
      - ff
    * - vreg_v
      - 1.402
-     - 1.395
+     - 1.396
      - 1.398
    * - vbg_v (bandgap cell)
      - 1.201
-     - 1.194
+     - 1.195
      - 1.197
    * - rejection_min_db
-     - 43.19
-     - 41.51
-     - 43.78
+     - 43.04
+     - 41.38
+     - 43.64
    * - phase_margin_deg (least, at 4 mA)
-     - 51.4
-     - 57.6
-     - 49.6
+     - 51.74
+     - 59.11
+     - 49.78
    * - noise_nv_rthz_1mhz
      - 12.52
-     - 14.77
+     - 14.75
      - 10.99
    * - dropout_v (1.71 V, 4 mA)
      - 0.113
-     - 0.086
+     - 0.085
      - 0.144
    * - power_mw (2 mA load)
-     - 2.63
-     - 2.33
-     - 2.97
+     - 2.645
+     - 2.392
+     - 2.979
    * - settle_ns (with the bandgap)
-     - 6258
-     - 7408
-     - 5227
+     - 420
+     - 516
+     - 377
    * - settle_alone_ns (1.2 V source)
-     - 182
-     - 187
-     - 167
+     - 374
+     - 422
+     - 334
    * - vreg_bypass_v (1.71 V, 4 mA)
      - 1.677
      - 1.675
      - 1.680
 
-The rejection of 46 dB aimed for is missed at every corner (best 43.8 dB at ff). The noise at ss lies within 0.23 nV/rtHz of the 15 nV/rtHz budget. The power is above the 2 mW of the budget, because the tail current was raised to 500 uA for the pair's thermal noise, and xdd takes a tenth of the load current on top of the pass device.
+The rejection of 46 dB aimed for is missed at every corner (best 43.6 dB at ff), and the least rejection now lies at 100 kHz, where it is flat. The noise at ss lies within 0.25 nV/rtHz of the 15 nV/rtHz budget. The power is above the 2 mW of the budget, because the tail current was raised to 500 uA for the pair's thermal noise, and xdd takes a tenth of the load current on top of the pass device. The start-up buffer draws no current once bypass ends, and the filter on the bias copy draws none at all (notes on the regulator reference filter at start-up and on the regulator tail current from the bias block).
 
 Attempts
 --------
@@ -189,3 +189,56 @@ Each attempt is a bench run (or a scratch AC run where named) at the corner give
      - 14.77
 
 A cascode on the input pair, biased from two NMOS diodes, was tried in scratch AC runs at ss to stop o1's swing reaching vref. The diodes gave 1.05 V at 125 C, the pair left saturation and the loop's transconductance fell from 0.20 to 0.03 S, so the cascode was dropped. At ss the bandgap cell put 3.9 nV/rtHz on vreg at 1 MHz through the 6.5 kHz filter, which the 3 kHz filter halves.
+
+Attempts on the rejection aim and the power
+-------------------------------------------
+
+Each attempt below is one regulator bench run at the corner given, with the design of the results above and one change, in the run folder named. None was kept, because each lowered the phase margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - run
+     - rejection, dB
+     - margin, degrees
+     - noise, nV/rtHz
+     - power, mW
+   * - none (the design)
+     - build/run/reg/final-tt
+     - 43.04
+     - 51.74
+     - 12.52
+     - 2.645
+   * - loads xld and xlo W 80 L 1
+     - build/run/reg/aim1-tt
+     - 49.14
+     - 10.54
+     - 11.76
+     - 2.645
+   * - xdp W 20 L 1
+     - build/run/reg/aim2-tt
+     - 44.44
+     - 39.75
+     - 12.46
+     - 2.650
+   * - xdn W 10 L 0.6 and xds W 40 L 0.6
+     - build/run/reg/aim3-tt
+     - 43.95
+     - 48.42
+     - 12.24
+     - 2.650
+   * - none (the design)
+     - build/run/reg/final-ss
+     - 41.38
+     - 59.11
+     - 14.75
+     - 2.392
+   * - tail W 80, 400 uA
+     - build/run/reg/power1-ss
+     - 41.30
+     - 54.20
+     - 14.83
+     - 2.207
+
+The longer loads doubled the amplifier's gain, which raised the rejection but moved the loop's crossing up and the amplifier's output pole down. The longer xdp and the longer driver mirror cut the current that the supply injects, and their larger gates lowered the poles of o1 and dn. A gain that falls again before the crossing would raise only the flat part. Near 10 MHz the rejection is 44.7 dB at tt and 43.4 dB at ss (scratch AC runs with an ideal ib in build/run/reg/scratch), and raising it to 46 dB needs more decoupling to hold the crossing where the amplifier's output pole allows it.

@@ -30,12 +30,13 @@ vb1 b1 0 0
 vb2 b2 0 0
 vb3 b3 0 0
 vbyp bias_bypass 0 0
+venable en 0 {vdd}
 ipump ib_pump 0 10u
 iring ib_ring 0 40u
 xpump vdd 0 up upb dn dnb loop_en c0 c1 c2 c3 c4 ib_pump ctrl pump
-xring vdd 0 ctrl b0 b1 b2 b3 ib_ring bias_bypass osc ring
+xring vdd 0 vreg ctrl b0 b1 b2 b3 ib_ring bias_bypass osc ring
 cw_ctrl ctrl 0 20f
-.control
+{spice.ring_supply(own_bias=True)}.control
 ac lin 1 {FREQUENCY} {FREQUENCY}
 let cap = -imag(i(vctrl)) / (2 * pi * {FREQUENCY})
 echo "cap = $&cap"
@@ -51,7 +52,7 @@ def main(argv):
     caps = []
     for control in CONTROLS:
         print(f"ctrl load at {control} V", flush=True)
-        figures, _ = spice.run(f"ctrl_cap_{int(control * 100)}", deck(vdd, control), ["pump", "ring"])
+        figures, _ = spice.run(f"ctrl_cap_{int(control * 100)}", deck(vdd, control), ["pump", "ring", "bias"])
         if "cap" not in figures or math.isnan(figures["cap"]):
             raise spice.SimulationError(f"no capacitance measured at ctrl = {control} V")
         caps.append(figures["cap"])

@@ -37,7 +37,7 @@ def build():
     lines = [
         f"vdd vdd 0 {vdd}",
         f"ven en 0 {vdd}",
-        "xbias vdd 0 en vdd vdd ib_ladder vdd bias",
+        "xbias vdd 0 en vdd vdd ib_ladder vdd vdd bias",
         "cw_ib ib_ladder 0 20f",
         f"vcal cal 0 {vdd}",
         "vt1 t1 0 " + pwl([code[0] for code, _ in STEPS]),
@@ -51,7 +51,7 @@ def build():
 
     # Second copy with the buffer off, its output held by a source, for leakage
     lines += [
-        "xbias2 vdd 0 en vdd vdd ib2 vdd bias",
+        "xbias2 vdd 0 en vdd vdd ib2 vdd vdd bias",
         f"vhold hold 0 {HOLD_V}",
         "xladder2 vdd 0 0 0 0 ib2 hold ladder",
     ]

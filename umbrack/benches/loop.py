@@ -75,7 +75,7 @@ def levels(value, width, vdd):
 
 
 def preset_circuit():
-    """Return bias, ring and the ring's loads with ctrl from a bench source."""
+    """Return bias, ring on vreg and the ring's loads with ctrl from a bench source."""
     return """
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -87,8 +87,8 @@ vb3 b3 0 0
 vbyp bias_bypass 0 {vdd}
 vmc mc 0 0
 vret ret 0 {vdd/2}
-xbias vdd 0 en ib_pump ib_ring ib_ladder ib_dcc bias
-xring vdd 0 ctrl b0 b1 b2 b3 ib_ring bias_bypass osc ring
+xbias vdd 0 en ib_pump ib_ring ib_ladder ib_dcc ib_reg bias
+xring vdd 0 vreg ctrl b0 b1 b2 b3 ib_ring bias_bypass osc ring
 xprescaler vdd 0 osc mc pre prescaler
 xdcc vdd 0 osc ib_dcc ret ret dp dn dcc
 vpump ib_pump_load 0 {vdd-0.7}
@@ -99,12 +99,16 @@ cw_osc osc 0 10f
 cw_pre pre 0 4f
 cw_dp dp 0 4f
 cw_dn dn 0 4f
-"""
+""" + spice.ring_supply()
 
 
 def preset_sweep(points, vdd, tag, stop=PRESET_STOP, skip=PRESET_SKIP):
     """Return the frequency at each (band, ctrl) point, the ring fed by the bias block."""
-    body = preset_circuit() + ".option method=trap\n.control\noption numdgt=9\n"
+    body = preset_circuit()
+
+    # Hold n1 off the ring's balance point for the operating point, because a band whose stages all sit
+    # at that point in the operating point can stay there for the whole run
+    body += ".ic v(xring.n1)={vdd/2}\n.option method=trap\n.control\noption numdgt=9\n"
     for index, (band, control) in enumerate(points):
         for bit, level in enumerate(levels(band, 4, vdd)):
             body += f"alter vb{bit} dc={level}\n"
@@ -131,7 +135,7 @@ ven en 0 {vdd}
 vcal cal 0 {vdd}
 vt0 t0 0 0
 vt1 t1 0 0
-xbias vdd 0 en ib_pump ib_ring ib_ladder ib_dcc bias
+xbias vdd 0 en ib_pump ib_ring ib_ladder ib_dcc ib_reg bias
 xladder vdd 0 cal t0 t1 ib_ladder filter_mid ladder
 xlpf 0 ctrl filter_mid lpf
 vpump ib_pump_load 0 {vdd-0.7}
@@ -140,6 +144,7 @@ vring ib_ring_load 0 {vdd-0.7}
 rring ib_ring ib_ring_load 1k
 vdcc ib_dcc_load 0 {vdd-0.7}
 rdcc ib_dcc ib_dcc_load 1k
+rreg ib_reg ib_dcc_load 1k
 .control
 """
     for name, t0, t1 in (("mid", 0, 0), ("a", vdd, 0), ("b", 0, vdd)):
@@ -195,14 +200,15 @@ def presets(vdd):
     raise spice.SimulationError(f"no band reaches {TARGET / 1e9} GHz between ctrl {controls[0]} and {controls[-1]} V")
 
 
-def core_sources(vdd, band, code, reference, loop_on, bias_gate):
+def core_sources(vdd, band, code, reference, loop_on, bias_gate, reg_bypass=False):
     """Return the bench sources around the core, with the reference source given."""
     high = f"{vdd}"
 
-    # Start the ring's bias filter at its running level when it is known, and bypass it otherwise.
-    # The operating point holds the ring still, so its filter would take 1.6 us to reach the
-    # level of the running ring, and opening the bypass later would kick it.
-    bypass = "0" if bias_gate is not None else high
+    # Hold bias_bypass high, which shorts the ring's bias filter and drives the regulator's reference
+    # filter from its start-up follower. With both filters open, the whole core's operating point at ff
+    # did not converge and the transient op left vreg near 0 V. The filters pass their DC levels, which
+    # is all that the noiseless transistor loop sees.
+    bypass = high
     sources = [
         "vdd vdd 0 {vdd}",
         f"vref ref_src 0 {reference}",
@@ -213,6 +219,7 @@ def core_sources(vdd, band, code, reference, loop_on, bias_gate):
         f"vloop loop_en 0 pwl(0 0 {loop_on:.6e} 0 {loop_on + 100e-12:.6e} {high})" if loop_on is not None
         else "vloop loop_en 0 {vdd}",
         f"vbyp bias_bypass 0 {bypass}",
+        f"vreg_bypass reg_bypass 0 {high if reg_bypass else 0}",
         "vt0 t0 0 0",
         "vt1 t1 0 0",
     ]
@@ -243,11 +250,12 @@ def probe_reference(vdd, starts):
     return "pwl(" + " ".join(points) + ")"
 
 
-def loop_deck(vdd, band, code, control, reference, stop, loop_on, tag, bias_gate=None, corrector=None):
+def loop_deck(vdd, band, code, control, reference, stop, loop_on, tag, bias_gate=None, corrector=None,
+              reg_bypass=False):
     """Return the whole transistor loop with its bench sources."""
     instance = ("xcore vdd 0 ref_in en cal loop_en bias_bypass t0 t1 b0 b1 b2 b3 "
-                "c0 c1 c2 c3 c4 p0 p1 p2 p3 p4 s clk_p clk_n ref fb up dn umbrack_core")
-    body = f".include {CORE}\n" + core_sources(vdd, band, code, reference, loop_on, bias_gate)
+                "c0 c1 c2 c3 c4 p0 p1 p2 p3 p4 s reg_bypass clk_p clk_n ref fb up dn umbrack_core")
+    body = f".include {CORE}\n" + core_sources(vdd, band, code, reference, loop_on, bias_gate, reg_bypass)
     body += "cload_p clk_p 0 100f\ncload_n clk_n 0 100f\n" + instance + "\n"
     body += f".ic v(xcore.ctrl)={control:.5f} v(xcore.ctrl_mid)={control:.5f}\n"
     if bias_gate is not None:
@@ -284,16 +292,17 @@ vdd vdd 0 {{vdd}}
 vctrl ctrl 0 dc {control:.5f} ac 1
 {sources}
 vbyp bias_bypass 0 0
+ven en 0 {{vdd}}
 iring ib_ring 0 40u
-xring vdd 0 ctrl b0 b1 b2 b3 ib_ring bias_bypass osc ring
-.control
+xring vdd 0 vreg ctrl b0 b1 b2 b3 ib_ring bias_bypass osc ring
+{spice.ring_supply(own_bias=True)}.control
 ac lin 1 1meg 1meg
 let cap = -imag(i(vctrl)) / (2 * pi * 1meg)
 echo "cap = $&cap"
 quit
 .endc
 """
-    figures, _ = spice.run("ring_ctrl_load", body, ["ring"])
+    figures, _ = spice.run("ring_ctrl_load", body, ["ring", "bias"])
     if "cap" not in figures or not 0 < figures["cap"] < 1e-12:
         raise spice.SimulationError(f"ring ctrl load not measured or out of range: {figures.get('cap')}")
     return figures["cap"]
@@ -341,14 +350,16 @@ def model_deck(vdd, code, control, fit, ring_load, delay, stop, tag):
     body = run.includes() + run.digital_models(fit)
     body += core_sources(vdd, 0, code, reference, None, None)
     body += f"""
-xbias vdd 0 en ib_pump ib_ring ib_ladder ib_dcc bias
+xbias vdd 0 en ib_pump ib_ring ib_ladder ib_dcc ib_reg bias
 cw_ib_pump ib_pump 0 5f
 cw_ib_ring ib_ring 0 8f
 cw_ib_ladder ib_ladder 0 5f
 cw_ib_dcc ib_dcc 0 8f
+cw_ib_reg ib_reg 0 5f
 vbias_load bias_load 0 {{vdd - 0.7}}
 rring_load ib_ring bias_load 1k
 rdcc_load ib_dcc bias_load 1k
+rreg_load ib_reg bias_load 1k
 xrefrx vdd 0 ref_in ref refrx
 cw_ref ref 0 15f
 xpfd vdd 0 ref fb up upb dn dnb pfd

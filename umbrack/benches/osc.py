@@ -21,7 +21,7 @@ STEPS_PER_CYCLE = 50
 STRETCH = 1.3
 STRETCH_MEASURED = 1.2
 LOADS = ["prescaler", "dcc"]
-CELLS = ["ring"] + LOADS
+CELLS = ["ring", "bias"] + LOADS
 
 
 def guess_period(band, control):
@@ -45,11 +45,16 @@ def circuit(loads):
         "vb2 b2 0 0",
         "vb3 b3 0 0",
         "vbyp bias_bypass 0 0",
+        "ven en 0 {vdd}",
         f"iring ib 0 {IB_RING}",
-        "xring vddr 0 ctrl b0 b1 b2 b3 ib bias_bypass osc ring",
+        "vmreg vreg vreg_ring 0",
+        "xring vddr 0 vreg_ring ctrl b0 b1 b2 b3 ib bias_bypass osc ring",
         "cw_osc osc 0 10f",
         "cw_ib ib 0 8f",
     ]
+
+    # Hold vreg with the regulator on vdd, and probe the ring's share of its current
+    lines += spice.ring_supply(own_bias=True).splitlines()
 
     # Load osc with the prescaler and the corrector input
     if "prescaler" in loads:
@@ -100,14 +105,15 @@ def deck(points, vdd, tag, periods):
             body += f"alter vb{bit} dc={level}\n"
         body += f"alter vctrl dc={control}\n"
         body += f"tran {step:.4g} {stop:.4g} 0 {step:.4g}\n"
-        body += f"wrdata {tag}_{index}.txt v(osc) i(vddr)\n"
+        body += "let ring_current = i(vddr) - i(vmreg)\n"
+        body += f"wrdata {tag}_{index}.txt v(osc) ring_current\n"
         body += "destroy all\n"
     body += "quit\n.endc\n"
     return body
 
 
 def measure_point(path, vdd, period):
-    """Return frequency, duty and ring supply current of one waveform file."""
+    """Return frequency, duty and ring supply current (on vdd and through vreg) of one waveform file."""
     t, v, i = measure.load_waveform(path)
     skip = SETTLE_CYCLES * period
     frequency = measure.frequency(t, v, vdd / 2, skip=skip)

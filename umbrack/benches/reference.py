@@ -21,6 +21,11 @@ STUCK = 0.8 * TARGET
 # Mean over the last 200 ns, which must hold within 0.05 %
 FINAL_WINDOW = 200e-9
 FINAL_RIPPLE = 0.0005
+# Mismatch samples at the corner's own point, each a copy of the cell with its own draw
+MISMATCH_SAMPLES = 20
+MISMATCH_SEED = 1
+# A sample closer than this to the cell without mismatch means the draws were not applied
+MISMATCH_FLOOR = 1e-6
 
 
 def progress(text):
@@ -102,6 +107,39 @@ def deck(supplies, temperatures, names):
     return "\n".join(lines + control) + "\n"
 
 
+def mismatch_deck(supply, temperature, count, seed, name):
+    """Return count copies of the reference with mismatch on, one transient from en rising."""
+    lines = [
+        ".param MC_MM_SWITCH=1",
+        f".options seed={seed}",
+        f"vdd vdd 0 {supply}",
+        f"ven en 0 pwl(0 0 {EN_RISE:.4g} 0 {EN_RISE + 0.1e-9:.4g} {supply})",
+    ]
+    for index in range(count):
+        lines += [f"xref{index} vdd 0 en vbg{index} reference", f"cload{index} vbg{index} 0 {LOAD:.4g}"]
+    vectors = " ".join(f"v(vbg{index})" for index in range(count))
+    lines += [
+        ".control", "option method=trap", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+        f"option temp={temperature}",
+        f"tran {MAX_STEP:.4g} {STOP:.4g} 0 {MAX_STEP:.4g}",
+        f"wrdata {name} {vectors}",
+        "quit", ".endc",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def worst_error(values, nominal, floor=MISMATCH_FLOOR):
+    """Return the largest departure of the samples from the nominal value and its sample's index."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise ValueError(f"mismatch needs finite samples, got {values}")
+    errors = [abs(value - nominal) for value in values]
+    worst = max(range(len(errors)), key=errors.__getitem__)
+    if errors[worst] < floor:
+        raise ValueError("every sample equals the cell without mismatch, so the draws were not applied")
+    return errors[worst], worst
+
+
 def read_runs(path, count):
     """Return the time and the (vbg, supply current) pair of each of count references from a wrdata file."""
     columns = measure.load_waveform(path)
@@ -170,11 +208,33 @@ def main(argv):
         raise spice.SimulationError(f"settling at {supply} V, {temperature:g} C: {error}")
     spread = spread_percent(values[key] for key in values
                             if key[0] in SUPPLIES and key[1] in TEMPERATURES)
+
+    # Draw mismatch samples at the corner's own point
+    name = "reference_mismatch.txt"
+    (folder / name).unlink(missing_ok=True)
+    progress(f"running {MISMATCH_SAMPLES} mismatch samples, seed {MISMATCH_SEED}")
+    spice.run("reference_mismatch", mismatch_deck(supply, temperature, MISMATCH_SAMPLES, MISMATCH_SEED, name),
+              ["reference"])
+    try:
+        columns = measure.load_waveform(folder / name)
+        if len(columns) != 1 + MISMATCH_SAMPLES:
+            raise ValueError(f"{name}: {len(columns) - 1} vectors, expected {MISMATCH_SAMPLES}")
+        samples = []
+        for index, vbg in enumerate(columns[1:]):
+            samples.append(final_value(columns[0], vbg))
+            progress(f"mismatch sample {index}: vbg {samples[-1]:.5f} V")
+        error, worst = worst_error(samples, values[supply, temperature])
+    except (ValueError, FileNotFoundError) as failure:
+        raise spice.SimulationError(f"mismatch samples: {failure}")
+    progress(f"worst mismatch sample {worst}: {samples[worst]:.5f} V")
+
     print(f"vbg_v = {values[supply, temperature]:.5f}")
     print(f"vbg_spread_pct = {spread:.3f}")
     print(f"settle_ns = {settle * 1e9:.1f}")
     print(f"current_ua = {supply_current(t, current) * 1e6:.3f}")
     print(f"off_current_na = {supply_current(t, current, start=EN_RISE) * 1e9:.3f}")
+    print(f"vbg_mismatch_mv = {error * 1e3:.2f}")
+    print(f"vbg_mismatch_pct = {spread_percent(samples):.3f}")
     sys.stdout.flush()
     return 0
 

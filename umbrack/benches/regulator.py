@@ -12,7 +12,6 @@ from umbrack.benches import pump_amp
 
 VREG = 1.40
 VBG = 1.2
-IB = 20e-6
 # The drawn ring draws 0.96 mA from vdd at 1.04 GHz (band 3, ctrl 0.85 V, tt). The load is set at
 # twice that, because the ring on vreg runs faster and is to be drawn again with more stage current.
 LOAD_1GHZ = 2.0e-3
@@ -22,7 +21,13 @@ BAND = (1e5, 1e7)
 NOISE_AT = 1e6
 SETTLE_TOLERANCE = 0.01
 EN_RISE_NS = 100
-STOP_NS = 12000
+STOP_NS = 3000
+# The controller holds bias_bypass high for 32 reference cycles (1.02 us) of power-up before the
+# band search, so vreg must settle within this time of en
+SETTLE_LIMIT_NS = 1000
+RELEASE_NS = EN_RISE_NS + 1020
+# vbg is judged as in the reference bench
+VBG_TOLERANCE = 0.005
 # vreg may sit this far from 1.40 V, and this far from vbg times 1.4 / 1.2
 VREG_ERROR = 0.03
 RATIO_ERROR = 0.01
@@ -33,11 +38,19 @@ NOISE = "regulator_noise"
 SETTLE = "regulator_settle"
 SWEEP = "ac dec 40 1e3 1e10"
 CELL = "regulator"
-CELLS = ["regulator", "reference"]
+CELLS = ["bias", "regulator", "reference"]
 
 
 def progress(text):
     print(f"regulator: {text}", file=sys.stderr, flush=True)
+
+
+def bias(name, supply, ib):
+    """Return a bias block whose ib_reg output feeds ib, with its other outputs on the supply."""
+    unused = " ".join(f"{name}_{output}" for output in ("pump", "ring", "ladder", "dcc"))
+    lines = [f"xbias{name} {supply} 0 en {unused} {ib} bias"]
+    lines += [f"v{name}_{output} {name}_{output} {supply} 0" for output in ("pump", "ring", "ladder", "dcc")]
+    return lines
 
 
 def source_netlist():
@@ -134,6 +147,20 @@ def settle_time(t, v, start, tolerance=SETTLE_TOLERANCE):
     return float(t[last + 1] - start)
 
 
+def release_step(t, v, at):
+    """Return the largest departure of v from its value at time at, over the record after it."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape or len(t) < 2:
+        raise ValueError("time and value must be one-dimensional, of one length, at least 2 points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("time or value holds NaN or infinity")
+    if not t[0] < at < t[-1]:
+        raise ValueError(f"the release at {at:.3g} s lies outside the record")
+    before = float(np.interp(at, t, v))
+    return float(np.max(np.abs(v[t >= at] - before)))
+
+
 def read_real(path, count):
     """Return the columns of a wrdata file of count real vectors: x and each vector."""
     data = pump_amp.read_rows(path, 2 * count, "a curve")
@@ -168,7 +195,7 @@ def small_signal_deck(vdd, probe):
         f"ven en 0 {vdd}",
         "vby reg_bypass 0 0",
         "vbb bias_bypass 0 0",
-        f"iib ib 0 {IB}",
+        *bias("main", "vddb", "ib"),
         "xref vddb 0 en vbg reference",
         f"iload vreg 0 {LOAD_1GHZ}",
         f"xreg vdd 0 en reg_bypass bias_bypass ib vbg vreg {CELL}",
@@ -178,7 +205,7 @@ def small_signal_deck(vdd, probe):
         # Regulator alone for the rejection, from a 1.2 V reference
         f"vddj vddj 0 dc {vdd} ac 1",
         f"vbgj vbgj 0 {VBG}",
-        f"iibj ibj 0 {IB}",
+        *bias("rej", "vddj", "ibj"),
         f"iloadj vregj 0 {LOAD_1GHZ}",
         f"xrej vddj 0 en reg_bypass bias_bypass ibj vbgj vregj {CELL}",
         "cw_vregj vregj 0 20f",
@@ -186,7 +213,7 @@ def small_signal_deck(vdd, probe):
         # Regulator with its loop broken at the feedback gate
         f"vddl vddl 0 {vdd}",
         f"vbgl vbgl 0 {VBG}",
-        f"iibl ibl 0 {IB}",
+        *bias("loop", "vddl", "ibl"),
         f"iloadl vregl 0 {LOAD_1GHZ}",
         f"vbreak {pump_amp.BREAK} fbl dc 0 ac 0",
         "iinject 0 fbl dc 0 ac 0",
@@ -205,6 +232,14 @@ def small_signal_deck(vdd, probe):
         'echo "vreg_alone_v = $&v(vregj)"',
         f"let power = -i(vdd) * v(vdd) - v(vreg) * {LOAD_1GHZ}",
         'echo "power_w = $&power"',
+        "destroy all",
+
+        # Filter node against vbg while the start-up buffer holds it
+        f"alter vbb dc={vdd}",
+        "op",
+        "let offset = (v(xreg.vref) - v(vbg)) * 1e3",
+        'echo "filter_offset_mv = $&offset"',
+        "alter vbb dc=0",
         "destroy all",
     ]
 
@@ -264,25 +299,27 @@ def small_signal_deck(vdd, probe):
 
 
 def settle_deck(vdd):
-    """Return the start-up transient: en rises with bias_bypass high, the 1 GHz load as a resistor.
+    """Return the start-up transient: en rises with bias_bypass high, which falls 1.02 us later as
+    in the controller, with the 1 GHz load as a resistor.
 
-    One regulator takes vbg from the bandgap, which starts with en, and one from a 1.2 V source
-    that steps with en, so the regulator's own settling shows apart from the bandgap's.
+    One regulator takes vbg from the bandgap and ib from a bias block, both starting with en, as
+    in the core. A second takes vbg from a 1.2 V source that steps with en, so the regulator's own
+    settling shows apart from the bandgap's.
     """
     resistance = VREG / LOAD_1GHZ
     lines = [
         f"vdd vdd 0 {vdd}",
         f"ven en 0 pwl(0 0 {EN_RISE_NS}n 0 {EN_RISE_NS + 0.1}n {vdd})",
         "vby reg_bypass 0 0",
-        f"vbb bias_bypass 0 {vdd}",
-        f"iib ib 0 {IB}",
+        f"vbb bias_bypass 0 pwl(0 {vdd} {RELEASE_NS}n {vdd} {RELEASE_NS + 0.1}n 0)",
+        *bias("main", "vdd", "ib"),
         "xref vdd 0 en vbg reference",
         f"rload vreg 0 {resistance:.6g}",
         f"xreg vdd 0 en reg_bypass bias_bypass ib vbg vreg {CELL}",
         "cw_vbg vbg 0 5f",
         "cw_vreg vreg 0 20f",
         f"vbga vbga 0 pwl(0 0 {EN_RISE_NS}n 0 {EN_RISE_NS + 0.1}n {VBG})",
-        f"iiba iba 0 {IB}",
+        *bias("alone", "vdd", "iba"),
         f"rloada vrega 0 {resistance:.6g}",
         f"xrega vdd 0 en reg_bypass bias_bypass iba vbga vrega {CELL}",
         "cw_vrega vrega 0 20f",
@@ -290,7 +327,7 @@ def settle_deck(vdd):
         ".control",
         "option numdgt=9",
         f"tran 0.5n {STOP_NS}n 0 1n",
-        f"wrdata {SETTLE}.txt v(vreg) v(vrega)",
+        f"wrdata {SETTLE}.txt v(vreg) v(vrega) v(vbg)",
         "quit",
         ".endc",
     ]
@@ -299,7 +336,7 @@ def settle_deck(vdd):
 
 def evaluate(folder, raw):
     """Return the bench's figures from the printed values and the files in folder."""
-    for key in ("vreg_v", "vbg_v", "power_w", "pass_vds_v", "pass_vdsat_v", "vreg_bypass_v", "vreg_off_v"):
+    for key in ("vreg_v", "vbg_v", "power_w", "filter_offset_mv", "pass_vds_v", "pass_vdsat_v", "vreg_bypass_v", "vreg_off_v"):
         if key not in raw or not math.isfinite(raw[key]):
             raise ValueError(f"the deck printed no {key}")
     missing = [load for load in LOADS if raw.get(f"done_{int(round(load * 1e6))}") != 1]
@@ -325,14 +362,18 @@ def evaluate(folder, raw):
     frequency, (density,) = read_real(folder / f"{NOISE}.txt", 1)
     noise = density_at(frequency, density)
 
-    time, (vreg, alone) = read_real(folder / f"{SETTLE}.txt", 2)
+    time, (vreg, alone, vbg) = read_real(folder / f"{SETTLE}.txt", 3)
     settle = settle_time(time, vreg, EN_RISE_NS * 1e-9)
     settle_alone = settle_time(time, alone, EN_RISE_NS * 1e-9)
+    held = time < RELEASE_NS * 1e-9
+    settle_vbg = settle_time(time[held], vbg[held], EN_RISE_NS * 1e-9, VBG_TOLERANCE)
+    step = release_step(time, vreg, RELEASE_NS * 1e-9)
 
     return dict(vreg_v=raw["vreg_v"], vbg_v=raw["vbg_v"], rejection_min_db=rejection,
                 phase_margin_deg=margin, noise_nv_rthz_1mhz=noise * 1e9,
                 dropout_v=raw["pass_vds_v"] - raw["pass_vdsat_v"], power_mw=raw["power_w"] * 1e3,
-                settle_ns=settle * 1e9, settle_alone_ns=settle_alone * 1e9,
+                settle_ns=settle * 1e9, settle_alone_ns=settle_alone * 1e9, settle_vbg_ns=settle_vbg * 1e9,
+                release_step_mv=step * 1e3, filter_offset_mv=raw["filter_offset_mv"],
                 vreg_bypass_v=raw["vreg_bypass_v"], vreg_off_v=raw["vreg_off_v"])
 
 
@@ -351,6 +392,9 @@ def check(figures):
         failures.append(f"with en low vreg is {figures['vreg_off_v']:.3f} V, not off")
     if figures["dropout_v"] <= 0:
         failures.append("the pass device leaves saturation at the low supply and the largest load")
+    if figures["settle_ns"] > SETTLE_LIMIT_NS:
+        failures.append(f"vreg settles {figures['settle_ns']:.0f} ns after en, later than the "
+                        f"{SETTLE_LIMIT_NS} ns of power-up")
     return failures
 
 

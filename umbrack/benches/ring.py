@@ -11,6 +11,9 @@ from umbrack.benches import osc
 BAND = 0
 CONTROL = 1.25
 LOADS = ["prescaler", "dcc"]
+# Cells around the ring that a netlist of the ring alone lacks: its loads, and the bias block, bandgap
+# and regulator that hold vreg
+AROUND = LOADS + ["bias", *spice.SUPPLY_CELLS]
 # Run for a fixed time that still gives MIN_CYCLES periods after SETTLE at 0.5 GHz, because the
 # extracted ring may run at half its schematic's speed
 STOP = 24e-9
@@ -19,19 +22,19 @@ MAX_STEP = 8e-12
 MIN_CYCLES = 8
 
 
-def missing_loads():
-    """Return the loads that the given netlist does not define, to be taken from their schematics."""
+def missing_cells():
+    """Return the cells around the ring that the given netlist does not define, to be taken from their schematics."""
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not netlist:
-        return list(LOADS)
+        return [cell for cell in AROUND if cell not in spice.with_supply(["ring"])]
     text = Path(netlist).read_text(errors="replace")
-    return [cell for cell in LOADS
+    return [cell for cell in AROUND
             if not re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.IGNORECASE | re.MULTILINE)]
 
 
 def deck(vdd):
     """Return the ring in band 0 with ctrl at the top of the window, loaded as in the core."""
-    body = "".join(f".include {spice.ROOT / 'spice' / (cell + '.spice')}\n" for cell in missing_loads())
+    body = "".join(f".include {spice.ROOT / 'spice' / (cell + '.spice')}\n" for cell in missing_cells())
     body += osc.circuit(LOADS)
 
     # Start n1 at mid-supply, as the osc bench does, to avoid the plates' start kick

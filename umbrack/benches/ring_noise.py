@@ -3,7 +3,9 @@
 import argparse
 import math
 import os
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -22,13 +24,37 @@ OUTPUT = "v(xring.vbn, xring.vbp)"
 DEVICES = ("xmref", "xmsum", "xmpm", "xmpd", "xmcopy", "xmvi", "xmvd", "xmvm", "xmns1", "xmps1")
 
 
-def build(vdd):
+def ring_text():
+    """Return the netlist text that holds the ring this run simulates."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
+    return spice.cell_file("ring").read_text(errors="replace")
+
+
+def device_models(text, devices=DEVICES):
+    """Return the kit model of each named device of the ring subcircuit in a netlist."""
+    body = re.search(r"^\s*\.subckt\s+ring\s.*?^\s*\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if body is None:
+        raise spice.SimulationError("the netlist holds no ring subcircuit")
+    models = {}
+    for line in body.group(0).splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0].lower() in devices:
+            models[words[0].lower()] = words[5].lower()
+    missing = [device for device in devices if device not in models]
+    if missing:
+        raise spice.SimulationError(f"the ring subcircuit lacks {', '.join(missing)}")
+    return models
+
+
+def build(vdd, models=None):
     """Return the deck body: op at the mid tap, the ctrl transfer, then .noise."""
+    models = models or device_models(ring_text())
     lines = [
         ".options sparse",
         "vdd vdd 0 {vdd}",
         "ven en 0 {vdd}",
-        "xbias vdd 0 en ib_pump ib_ring ib_ladder ib_dcc bias",
+        "xbias vdd 0 en ib_pump ib_ring ib_ladder ib_dcc ib_reg bias",
         "cw_ib ib_ring 0 8f",
         "vpump ib_pump_load 0 {vdd-0.7}",
         "rpump ib_pump ib_pump_load 1k",
@@ -42,15 +68,14 @@ def build(vdd):
     for bit in range(4):
         level = vdd if (BAND >> bit) & 1 else 0.0
         lines.append(f"vb{bit} b{bit} 0 {level}")
-    lines.append("xring vdd 0 ctrl b0 b1 b2 b3 ib_ring bias_bypass osc ring")
+    lines.append("xring vdd 0 vreg ctrl b0 b1 b2 b3 ib_ring bias_bypass osc ring")
+    lines += spice.ring_supply().splitlines()
 
     control = [".control", "op", "let mid = v(tap)", 'echo "mid_tap_v = $&mid"', "alter vctrl dc = $&mid", "op"]
     for name in ("vbn", "vbp", "n1"):
         control += [f"let level = v(xring.{name})", f'echo "{name}_v = $&level"']
     for device in DEVICES:
-        kind = "pfet" if device in ("xmref", "xmpd", "xmcopy", "xmvd", "xmvm", "xmps1") else "nfet"
-        model = f"sky130_fd_pr__{kind}_01v8" + ("_lvt" if device == "xmvi" else "")
-        instance = f"@m.xring.{device}.m{model}"
+        instance = f"@m.xring.{device}.m{models[device]}"
         control += [f"let id = abs({instance}[id]) * 1e6", f"let gm = {instance}[gm] * 1e6",
                     f"let vds = abs({instance}[vds])", f"let vdsat = abs({instance}[vdsat])",
                     f'echo "op {device} id_ua = $&id gm_us = $&gm vds = $&vds vdsat = $&vdsat"']
@@ -118,6 +143,10 @@ def device_part(vector):
 
     # Name the device by block and instance, since the kit's resistors add an inner x0
     device = ".".join(parts[index] for index in instances[:2])
+
+    # Skip a bipolar transistor's parts, which ngspice lists beside its total
+    if len(rest) == 1 and rest[0].endswith(("_ib", "_ic", "_rb", "_rc", "_re")):
+        return None
     if len(rest) == 1 and not rest[0].endswith(("_1overf", "_thermal")):
         return device, "total"
     if (len(rest) == 2 and rest[1] == "1overf") or (len(rest) == 1 and rest[0].endswith("_1overf")):

@@ -176,6 +176,7 @@ rpump_load ib_pump bias_load 1k
 rladder_load ib_ladder bias_load 1k
 rring_load ib_ring bias_load 1k
 rdcc_load ib_dcc bias_load 1k
+rreg_load ib_reg bias_load 1k
 """
 
 
@@ -208,7 +209,7 @@ vmc mc 0 0
 vret ret 0 {{vdd/2}}
 iring ib_ring 0 {ib_ring:.6e}
 idcc ib_dcc 0 10u
-xring vdd 0 ctrl b0 b1 b2 b3 ib_ring bias_bypass osc ring
+xring vdd 0 vreg ctrl b0 b1 b2 b3 ib_ring bias_bypass osc ring
 xprescaler vdd 0 osc mc pre prescaler
 xdcc vdd 0 osc ib_dcc ret ret dp dn dcc
 rforce ib_ring force 1e12
@@ -217,7 +218,7 @@ cw_osc osc 0 10f
 cw_pre pre 0 4f
 cw_dp dp 0 4f
 cw_dn dn 0 4f
-.ic v(xring.n1)=0
+{spice.ring_supply(own_bias=True)}.ic v(xring.n1)=0
 .option method=trap
 .control
 option numdgt=9
@@ -252,11 +253,27 @@ echo "gate_on = $&gate_on"
     frequencies = []
     for index, point in enumerate(points):
         t, v = measure.load_waveform(spice.work_dir() / f"ring_{index}.txt")
+
+        # Count a ring that stands still at a low bias gate as stopped, because the gate also biases the
+        # cascodes of the V-to-I and of the copy, and below their threshold the ring has no current at all
+        if point[2] is not None and stopped(t, v, vdd / 2):
+            progress(f"ring stands still with the bias gate at {point[2]:.2f} V")
+            frequencies.append(0.0)
+            continue
         try:
             frequencies.append(measure.frequency(t, v, vdd / 2, skip=starts[index]))
         except ValueError as error:
             raise spice.SimulationError(f"ring point {point} gave no oscillation: {error}")
     return points, frequencies, figures["gate_on"]
+
+
+def stopped(t, v, level):
+    """Return True when a waveform never crosses level and stays within a tenth of it over its second half."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if len(measure.crossings(t, v, level, "rise")) or len(measure.crossings(t, v, level, "fall")):
+        return False
+    late = v[t >= t[-1] / 2]
+    return late.size > 1 and float(late.max() - late.min()) < 0.1 * level
 
 
 def fit_ring(points, frequencies, taps, vdd, gate_on):
@@ -316,9 +333,10 @@ vbyp_off bypass_off 0 0
 vbyp_on bypass_on 0 {{vdd}}
 iring_off ib_off 0 dc 40u ac 1u
 iring_on ib_on 0 dc 40u ac 1u
-xoff vdd 0 ctrl b0 b1 b2 b3 ib_off bypass_off osc_off ring
-xon vdd 0 ctrl b0 b1 b2 b3 ib_on bypass_on osc_on ring
-.control
+xoff vdd 0 vreg ctrl b0 b1 b2 b3 ib_off bypass_off osc_off ring
+xon vdd 0 vreg ctrl b0 b1 b2 b3 ib_on bypass_on osc_on ring
+ven en 0 {{vdd}}
+{spice.ring_supply(own_bias=True, bias_bypass="bypass_on")}.control
 ac dec 40 1k 1g
 let gain_off = abs(v(xoff.pbf))
 let gain_on = abs(v(xon.pbf))
@@ -331,7 +349,7 @@ echo "corner_on = $&corner_on"
 quit
 .endc
 """
-    figures, _ = spice.run("fit_ring_filter", body, ["ring"])
+    figures, _ = spice.run("fit_ring_filter", body, ["ring", "bias"])
     try:
         return 1 / (2 * math.pi * figures["corner_off"]), 1 / (2 * math.pi * figures["corner_on"])
     except KeyError as missing:
@@ -349,16 +367,17 @@ vb2 b2 0 0
 vb3 b3 0 0
 vbyp bias_bypass 0 0
 iring ib_ring 0 {ib_ring:.6e}
-xring vdd 0 ctrl b0 b1 b2 b3 ib_ring bias_bypass osc ring
+xring vdd 0 vreg ctrl b0 b1 b2 b3 ib_ring bias_bypass osc ring
 cw_osc osc 0 10f
-.control
+ven en 0 {{vdd}}
+{spice.ring_supply(own_bias=True)}.control
 """
     for index, control in enumerate(controls):
         body += (f"alter vctrl dc={control}\nac dec {POLE_POINTS} {POLE_LOW:.3g} {POLE_HIGH:.3g}\n"
                  f"wrdata pole_{index}.txt v(xring.vbn) v(xring.vbp)\ndestroy all\n")
     body += "quit\n.endc\n"
     progress(f"ring control pole at ctrl " + ", ".join(f"{c:.3f}" for c in controls) + " V")
-    spice.run("fit_control_pole", body, ["ring"])
+    spice.run("fit_control_pole", body, ["ring", "bias"])
     transfers = []
     for index in range(len(controls)):
         path = spice.work_dir() / f"pole_{index}.txt"
@@ -420,12 +439,13 @@ ven en 0 pulse({{vdd}} {{vdd}} 0 1n 1n 1 2)
 vcal cal 0 {{vdd}}
 vt0 t0 0 pulse(0 0 0 1n 1n 1 2)
 vt1 t1 0 0
-xbias vdd 0 en ib_pump ib_ring ib_ladder ib_dcc bias
+xbias vdd 0 en ib_pump ib_ring ib_ladder ib_dcc ib_reg bias
 xladder vdd 0 cal t0 t1 ib_ladder filter_mid ladder
 xlpf 0 ctrl filter_mid lpf
 vbias_load bias_load 0 {{vdd-0.7}}
 rpump_load ib_pump bias_load 1k
 rdcc_load ib_dcc bias_load 1k
+rreg_load ib_reg bias_load 1k
 cw_ctrl ctrl 0 20f
 cw_ctrl_mid filter_mid 0 10f
 vring_sense ib_ring ring_diode 0
@@ -508,7 +528,7 @@ vc2 c2 0 0
 vc3 c3 0 0
 vc4 c4 0 0
 vctrl ctrl 0 {mid}
-xbias vdd 0 en ib_pump ib_ring ib_ladder ib_dcc bias
+xbias vdd 0 en ib_pump ib_ring ib_ladder ib_dcc ib_reg bias
 xpfd vdd 0 ref fb up upb dn dnb pfd
 xpump vdd 0 up upb dn dnb loop_en c0 c1 c2 c3 c4 ib_pump ctrl pump
 cw_ib_pump ib_pump 0 5f
@@ -520,6 +540,7 @@ vbias_load bias_load 0 {{vdd-0.7}}
 rring_load ib_ring bias_load 1k
 rladder_load ib_ladder bias_load 1k
 rdcc_load ib_dcc bias_load 1k
+rreg_load ib_reg bias_load 1k
 .control
 option method=trap
 option numdgt=9
@@ -647,7 +668,7 @@ vfb_start fb_start 0 pulse(0 {vdd} 0.4n {EDGE} {EDGE} 0.4n 1)
 vloop loop_en 0 {{vdd}}
 vcal cal 0 0
 {sources}
-xbias vdd 0 en ib_pump ib_ring ib_ladder ib_dcc bias
+xbias vdd 0 en ib_pump ib_ring ib_ladder ib_dcc ib_reg bias
 xpfd vdd 0 ref fb up upb dn dnb pfd
 xpump vdd 0 up upb dn dnb loop_en c0 c1 c2 c3 c4 ib_pump pump_out pump
 vsense pump_out ctrl 0
@@ -662,6 +683,7 @@ vbias_load bias_load 0 {{vdd-0.7}}
 rring_load ib_ring bias_load 1k
 rladder_load ib_ladder bias_load 1k
 rdcc_load ib_dcc bias_load 1k
+rreg_load ib_reg bias_load 1k
 .ic v(ctrl)={mid} v(filter_mid)={mid}
 .control
 option method=trap
@@ -754,12 +776,12 @@ vb1 b1 0 0
 vb2 b2 0 0
 vb3 b3 0 {{vdd}}
 vbyp bias_bypass 0 0
-xbias vdd 0 en ib_pump ib_ring ib_ladder ib_dcc bias
+xbias vdd 0 en ib_pump ib_ring ib_ladder ib_dcc ib_reg bias
 xpump vdd 0 zero vdd zero vdd loop_en vdd vdd vdd vdd zero ib_pump ctrl pump
 xlpf 0 ctrl filter_mid lpf
 xladder vdd 0 cal zero zero ib_ladder filter_mid ladder
-xring vdd 0 ctrl b0 b1 b2 b3 ib_ring bias_bypass osc ring
-cw_ctrl ctrl 0 20f
+xring vdd 0 vreg ctrl b0 b1 b2 b3 ib_ring bias_bypass osc ring
+{spice.ring_supply()}cw_ctrl ctrl 0 20f
 cw_ctrl_mid filter_mid 0 10f
 vbias_load bias_load 0 {{vdd-0.7}}
 rdcc_load ib_dcc bias_load 1k

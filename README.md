@@ -2,7 +2,7 @@
 
 Umbrack is the transmit clock PLL of a 1 to 2 Gb/s serial-link PHY on SKY130. It multiplies a 31.25 MHz reference by an integer N from 16 to 32 and gives a differential 0.5 to 1.0 GHz clock whose duty cycle is corrected for a serializer that uses both edges. Every analog block is a hand-written SPICE subcircuit on the kit's devices, sized from gm/ID and delay tables that `umbrack/tables.py` makes from kit sweeps.
 
-The loop is an integer-N charge-pump PLL. A NAND-based tri-state phase-frequency detector, with a gain of I_cp/2π over ±2π, drives a steered charge pump whose replica amplifier matches its up and down currents. A second-order passive filter of res_high_po and cap_mim_m3_1 feeds a three-stage current-starved ring with a 4-bit MIM bank on each node. A TSPC divide-by-2/3 prescaler and a pulse-swallow counter close the loop, and a constant-gm reference biases the pump, ring, ladder and corrector. A SystemVerilog controller on the reference clock powers the core up, searches the oscillator band, calibrates the loop gain from two ladder taps and watches lock, and a behavioural model of the loop in ngspice, fitted to the transistor blocks at each corner, judges bandwidth, phase margin and cold start with the controller co-simulated in Icarus.
+The loop is an integer-N charge-pump PLL. A NAND-based tri-state phase-frequency detector, with a gain of I_cp/2π over ±2π, drives a steered charge pump whose replica amplifier matches its up and down currents. A second-order passive filter of res_high_po and cap_mim_m3_1 feeds a three-stage current-starved ring with a 4-bit MIM bank on each node. A TSPC divide-by-2/3 prescaler and a pulse-swallow counter close the loop, and a constant-gm reference biases the pump, ring, ladder, corrector and regulator. The ring's stages run from their own rail, vreg, which a low-dropout regulator holds at 1.40 V from a bandgap reference of the kit's vertical pnp, so that ripple and slow changes of vdd move the ring's frequency far less. The bias block, the ring's V-to-I and its mirrors stay on vdd. A SystemVerilog controller on the reference clock powers the core up, searches the oscillator band, calibrates the loop gain from two ladder taps and watches lock. Its `reg_bypass` bit turns the regulator's pass device fully on and runs the ring from vdd, for comparison and as a fallback. A behavioural model of the loop in ngspice, fitted to the transistor blocks at each corner, judges bandwidth, phase margin and cold start with the controller co-simulated in Icarus.
 
 The datasheet (`doc/datasheet.rst`) is the guide to using the IP: how to connect its supply, reference, load and controller, its ports and registers, the start-up sequence, and every result with its run and source.
 
@@ -10,13 +10,16 @@ The datasheet (`doc/datasheet.rst`) is the guide to using the IP: how to connect
 ref_in --50 ohm--> refrx --ref--+--> pfd --up/dn--> pump --ctrl--+--> ring + bank --osc--> dcc --> clkbuf --> clk_p, clk_n
                                 |     ^                    lpf --+        |
                                 |     +---fb---- counter <--- prescaler <--+
-                                +--> umbrack_ctrl (rtl/) --> en, cal, loop_en, bias_bypass, t0, t1, b0-b3, c0-c4, p0-p4, s
-bias (constant gm) --> pump, ring (through an RC filter), ladder, dcc      ladder --buffer--> ctrl (calibration only)
+                                +--> umbrack_ctrl (rtl/) --> en, cal, loop_en, bias_bypass, reg_bypass, t0, t1, b0-b3, c0-c4, p0-p4, s
+bias (constant gm) --> pump, ring (through an RC filter), ladder, dcc, regulator      ladder --buffer--> ctrl (calibration only)
+reference (bandgap) --vbg 1.2 V--> regulator --vreg 1.40 V--> ring stages, their starving pfets and first output inverter
 ```
 
 ## Results
 
-Every figure below is from one sign-off run (`.ci/run` on a clean clone of commit c86ec7b with an empty HOME and nothing else on the machine, 2026-12-23). The figures of the run of c86ec7b are those of the run of 747f1a0 in every row but the detector gain error, because only the pump bench's phase step changed between the two, and the plots drawn from the run of 747f1a0 stand for it. Figures of the bw, phase margin and lock time rows are from the behavioural model fitted to the transistor blocks at the corner, and jitter is a model estimate from the noise of the extracted ring and the schematic blocks and the ring's impulse sensitivity. Only the ring is drawn. Every bench simulates it from the extraction of its drawing ("extracted ring") and every other block from its schematic, and the lock rows also rest on the model's settling run, as described under Running it. Rows that are missed or not built stand in `signoff/pending`.
+Every figure below but those of the three rows of the supply-regulated ring is from one sign-off run (`.ci/run` on a clean clone of commit c86ec7b with an empty HOME and nothing else on the machine, 2026-12-23). The figures of the run of c86ec7b are those of the run of 747f1a0 in every row but the detector gain error, because only the pump bench's phase step changed between the two, and the plots drawn from the run of 747f1a0 stand for it. Figures of the bw, phase margin and lock time rows are from the behavioural model fitted to the transistor blocks at the corner, and jitter is a model estimate from the noise of the extracted ring and the schematic blocks and the ring's impulse sensitivity. Only the ring is drawn. Every bench simulates it from the extraction of its drawing ("extracted ring") and every other block from its schematic, and the lock rows also rest on the model's settling run, as described under Running it. Rows that are missed or not built stand in `signoff/pending`.
+
+The run of c86ec7b predates the supply-regulated ring, so in it the ring's stages ran from vdd on the earlier drawing, and its drift row took the temperature ends at the corner's own supply. The rows of the regulated ring (supply sensitivity, supply tone jitter, and the drift margin over the ends of temperature and supply) are from single-bench corner runs with the ring on vreg, named in their source column, and no sign-off run has judged them yet. Both supply rows are missed, because the path from vdd around the regulator to the ring's current rises with frequency and sets most of the sensitivity from about 1 MHz up, and the drift row is met. The datasheet's section on the supply-regulated ring gives the figures of the unregulated mode beside them.
 
 | figure | specification | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
@@ -26,7 +29,8 @@ Every figure below is from one sign-off run (`.ci/run` on a clean clone of commi
 | ring output duty, least and largest (%) | 40 to 60 | 49.47, 50.92 | 49.96, 52.24 | 49.70, 50.95 | osc | extracted ring |
 | highest frequency of the ring alone, band 0 (GHz) | at least 1.0 | 2.057 | 1.604 | 2.675 | ring | extracted ring |
 | divider exact for N = 16 to 32 at 1.1 x the top frequency | 1 (yes) | 1 | 1 | 1 | divider | extracted ring, schematic divider |
-| band drift margin (V) | at least 0 | 0.1490 | 0.0692 | 0.2699 | drift | extracted ring |
+| band drift margin, temperature ends at the corner's supply, ring on vdd (V) | at least 0 | 0.1490 | 0.0692 | 0.2699 | drift | extracted ring |
+| band drift margin, ends of temperature and supply, both pairings and directions (V) | at least 0 | +0.1836 | +0.1589 | +0.1815 | drift | schematic ring on vreg, corner runs of 2026-12-23 (tt, ff) and 2026-12-24 (ss) |
 | detector gain error over +-2 pi (%) | at most 10 | 2.074 | 4.497 | 0.7555 | pump | schematic |
 | detector and pump charge slope near lock over the held current | 0.9 to 1.1 | 1.028 | 1.007 | 1.033 | pump | schematic |
 | pump up/down mismatch (%) | at most 5 | 0.5245 | 0.4711 | 0.5001 | pump | schematic |
@@ -47,6 +51,8 @@ Every figure below is from one sign-off run (`.ci/run` on a clean clone of commi
 | model against transistors (%) | at most 20 (met at tt and ss, missed at ff) | 17.34 | 9.637 | 26.75 | loop | model and extracted ring |
 | loop, corrector and buffer power at 1.0 GHz (mW) | at most 24 | 3.9995 | | | loop | extracted ring |
 | integrated jitter, 10 kHz to 15 MHz (ps) | at most 15, stretch 12 (stretch missed) | 13.93 | | | jitter | model estimate, extracted ring |
+| supply sensitivity, 100 kHz to 10 MHz, open loop (MHz/V) | at most 7 | 44.57 | 34.05 | 36.88 | supply | extracted ring on vreg, corner runs of 2026-12-24 |
+| supply tone jitter, 10 mV peak, 100 kHz to 100 MHz (ps) | at most 10, stretch 3 | 11.88 | | | supply | model estimate, extracted ring on vreg, corner run of 2026-12-24 |
 | controller bench failures and cases | 0, at least 10 | 0, 15 | | | logic | RTL with the model |
 | unknown outputs after reset | 0 | 0 | | | logic | RTL in Icarus |
 | controller setup and hold slack, slow corner (ns) | at least 0 | 0.615, 0.631 | | | flow | routed controller |
@@ -70,12 +76,14 @@ The plots are drawn from the same run at tt by the commands under "Drawing the p
 | cell | file | function |
 |---|---|---|
 | bias | `spice/bias.spice` | beta-multiplier constant-gm reference with start-up and enable |
+| reference | `spice/reference.spice` | bandgap reference of the vertical pnp, 1.2 V, with start-up |
+| regulator | `spice/regulator.spice` | low-dropout regulator for the ring's stages, 1.40 V, with its reference filter, start-up follower, about 1.2 nF of decoupling and the bypass |
 | refrx | `spice/refrx.spice` | Schmitt-trigger reference receiver after the pad |
 | pfd | `spice/pfd.spice` | 9-gate NAND tri-state phase-frequency detector with a reset delay |
 | pump | `spice/pump.spice` | steered charge pump, replica amplifier, I_cp = code x 0.925 uA |
 | lpf | `spice/lpf.spice` | R = 12 kOhm, C1 = 51 pF, C2 to 1.47 pF with the ctrl load, the node between R and C1 brought out for the ladder |
 | ladder | `spice/ladder.spice` | mid tap and taps A and B with a unity-gain buffer onto the filter's node between R and C1 |
-| ring | `spice/ring.spice` | three starved inverters, V-to-I, 4-bit MIM bank per node, filtered bias gate, output inverter |
+| ring | `spice/ring.spice` | three starved inverters on vreg, cascoded V-to-I and bias copy on vdd, 4-bit MIM bank per node, filtered bias gate, output inverters |
 | prescaler | `spice/prescaler.spice` | TSPC divide-by-2/3 |
 | counter | `spice/counter.spice` | pulse-swallow programmable counter, N = 2P + S, retimed output |
 | dcc | `spice/dcc.spice` | single-to-differential, duty adjust and integrator |
@@ -104,6 +112,6 @@ The next command runs the tests, prints `signoff/pending`, and then runs `signof
 make check
 ```
 
-A single bench runs at one corner with `make osc CORNER=ss` (also `pump`, `dcc`, `divider`, `drift`, `model`, `logic`, `ctrl_cap`, `jitter` and `ring`). `make flow` runs the controller through the OpenROAD flow, and `make controller-picture` then draws it. `make crossings` runs each block's shortest bench at the four crossings of `doc/crossings.rst`, outside CI. `make tables` makes the kit tables again.
+A single bench runs at one corner with `make osc CORNER=ss` (also `supply`, `pump`, `dcc`, `divider`, `drift`, `model`, `logic`, `ctrl_cap`, `jitter` and `ring`). The bandgap and regulator benches have no make target, and run as `UMBRACK_CORNER=tt UMBRACK_DIR=build/run/regulator-tt python3 -m umbrack.bench regulator` (also `reference`). `make flow` runs the controller through the OpenROAD flow, and `make controller-picture` then draws it. `make crossings` runs each block's shortest bench at the four crossings of `doc/crossings.rst`, outside CI. `make tables` makes the kit tables again.
 
 Design notes, one per failure met on the way, are in `doc/notes/`. The findings of the design review and the tests that cover them are in `doc/design_review.rst`.
