@@ -343,7 +343,7 @@ What the regulator rejects
 
 A starved inverter's delay is C V / I, so a ring whose stages run from vdd follows every ripple and every slow change of the supply. On vreg the ring still moves by about f / vreg, 630 MHz/V at 1.0 GHz at tt (K_vreg at the lock point, supply bench), but the regulator attenuates what reaches vreg by at least 41.4 dB from 100 kHz to 10 MHz (regulator bench at ss). The bandgap removes slow changes of vdd, and below the loop's bandwidth (about 1.5 MHz at N = 32) the loop corrects what is left.
 
-The regulator cannot reject what reaches the ring around it. The bias block, the V-to-I's mirror and the ring's bias copy stay on vdd and feed the summing node vbn. The bias block's outputs are cascoded and its ring output is held by a small amplifier, so at DC the ring moves by only 3.32 MHz/V of vdd with vreg held, where it moved by 55.5 MHz/V before (ring sensitivity deck at tt, schematic, corner run of 2026-12-24). The path's transfer rises with frequency, though, and from about 1 MHz up it sets most of the ring's sensitivity. Which devices carry that rise is not yet known. The bias block's ring current is one candidate, since it follows vdd by 0.80 %/V at 100 kHz, 7.84 %/V at 1 MHz and 42.3 %/V at 10 MHz (AC run of the bias block at tt, schematic). At 1.5 MHz, near the loop's bandwidth, 3.6 MHz/V of the ring's sensitivity passes the regulator and 9.2 MHz/V goes around it (supply bench at tt, extracted ring, corner run of 2026-12-24).
+The regulator cannot reject what reaches the ring around it. The bias block, the V-to-I's mirror and the ring's bias copy stay on vdd and feed the summing node vbn. The bias block's outputs are cascoded and its ring output is held by a small amplifier, so at DC the ring moves by only 3.32 MHz/V of vdd with vreg held, where it moved by 55.5 MHz/V before (ring sensitivity deck at tt, schematic, corner run of 2026-12-24). The path's transfer rises with frequency, though, and from about 1 MHz up it sets most of the ring's sensitivity. An AC run at the lock point with vbn held traces most of that rise to the V-to-I's mirror. nvi follows vdd by charging about 80 fF to still nodes (the drain junction and gate overlap of the cascode xmvk) through xmvd, and xmvm copies that charging current into vbn through xmvc, about 6 uA per volt of vdd at 10 MHz (AC run at tt on the schematic and the extracted ring, 2026-12-24). A capacitor of about 120 fF from nvc to vss takes the same current back, and on the schematic at tt it brought the sensitivity to 4.93 MHz/V, but it is not yet in the ring or its drawing (note on the ring's summing node and the supply). At 1.5 MHz, near the loop's bandwidth, 3.6 MHz/V of the ring's sensitivity passes the regulator and 9.2 MHz/V goes around it (supply bench at tt, extracted ring, corner run of 2026-12-24).
 
 The supply bench finds the band and ctrl that the loop uses at N = 32 as the search and the calibration would, and measures K_vreg and K_vdd there by short transients with the other rail held. It takes the regulator's response from vdd to vreg from an AC run loaded by the ring's current. The path around the regulator is taken through vbn, whose AC response to vdd is scaled by the ring's gain from ctrl, and the part of the quasi-static K_vdd that vbn does not carry is added as it is. The sensitivity is the largest magnitude of the sum from 100 kHz to 10 MHz. The tone jitter is a model estimate, J = K a abs(S) / (2 pi f_m f_0) for a 10 mV peak tone from 100 kHz to 100 MHz, with the loop's transfer S at N = 32 after calibration. One open-loop transient with 10 mV tones at 1.5 and 10 MHz checks the product on the transistors, and the bench fails when either tone differs from it by more than 25 %.
 
@@ -467,7 +467,7 @@ The supply may sit anywhere from 1.71 to 1.89 V and drift after lock, and the te
 Results
 -------
 
-Every figure below but those of the three rows of the supply-regulated ring is from the sign-off run of c86ec7b (``.ci/run`` on a clean clone, 2026-12-23). The figures of the run of c86ec7b are those of the run of 747f1a0 in every row but the detector gain error, because only the pump bench's phase step changed between the two, and the plots and the tables below drawn from the run of 747f1a0 stand for it. The bench column names the bench, and each figure is printed in that bench's ``command.log`` at the corner under ``build/signoff/umbrack/spec/``, or under ``build/signoff/ring/spec/`` for the ring alone. The source column says whether the figure comes from the model, the schematic blocks or the extracted ring. Rows that are missed stand in ``signoff/pending`` with their attempts.
+The sign-off run of 7952a5b (``.ci/run`` on a clean clone, 2026-12-24), with the ring drawn again on vreg, is quoted row by row in the README's Results table, and it moved most rows of the ring and the loop. The table below has not yet been brought up to it. Every figure below but those of the three rows of the supply-regulated ring is from the sign-off run of c86ec7b (``.ci/run`` on a clean clone, 2026-12-23). The figures of the run of c86ec7b are those of the run of 747f1a0 in every row but the detector gain error, because only the pump bench's phase step changed between the two, and the plots and the tables below drawn from the run of 747f1a0 stand for it. The bench column names the bench, and each figure is printed in that bench's ``command.log`` at the corner under ``build/signoff/umbrack/spec/``, or under ``build/signoff/ring/spec/`` for the ring alone. The source column says whether the figure comes from the model, the schematic blocks or the extracted ring. Rows that are missed stand in ``signoff/pending`` with their attempts.
 
 The run of c86ec7b predates the supply-regulated ring, so in it the ring's stages ran from vdd on the earlier drawing, and its drift row took the temperature ends at the corner's own supply. The rows of the regulated ring (supply sensitivity, supply tone jitter, and the drift margin over the ends of temperature and supply) are from single-bench corner runs with the ring on vreg, named in their source column and under Supply-regulated ring, and no sign-off run has judged them yet.
 

@@ -17,50 +17,47 @@ reference (bandgap) --vbg 1.2 V--> regulator --vreg 1.40 V--> ring stages, their
 
 ## Results
 
-Every figure below but those of the three rows of the supply-regulated ring is from one sign-off run (`.ci/run` on a clean clone of commit c86ec7b with an empty HOME and nothing else on the machine, 2026-12-23). The figures of the run of c86ec7b are those of the run of 747f1a0 in every row but the detector gain error, because only the pump bench's phase step changed between the two, and the plots drawn from the run of 747f1a0 stand for it. Figures of the bw, phase margin and lock time rows are from the behavioural model fitted to the transistor blocks at the corner, and jitter is a model estimate from the noise of the extracted ring and the schematic blocks and the ring's impulse sensitivity. Only the ring is drawn. Every bench simulates it from the extraction of its drawing ("extracted ring") and every other block from its schematic, and the lock rows also rest on the model's settling run, as described under Running it. Rows that are missed or not built stand in `signoff/pending`.
-
-The run of c86ec7b predates the supply-regulated ring, so in it the ring's stages ran from vdd on the earlier drawing, and its drift row took the temperature ends at the corner's own supply. The rows of the regulated ring (supply sensitivity, supply tone jitter, and the drift margin over the ends of temperature and supply) are from single-bench corner runs with the ring on vreg, named in their source column, and no sign-off run has judged them yet. Both supply rows are missed, because the path from vdd around the regulator to the ring's current rises with frequency and sets most of the sensitivity from about 1 MHz up, and the drift row is met. The datasheet's section on the supply-regulated ring gives the figures of the unregulated mode beside them.
+Every figure below is from one sign-off run (`.ci/run` on a clean clone of commit 7952a5b with an empty HOME and nothing else on the machine, 2026-12-24). Figures of the bw, phase margin and lock time rows are from the behavioural model fitted to the transistor blocks at the corner, and jitter and the supply tone jitter are model estimates, the first from the noise of the extracted ring and the schematic blocks and the ring's impulse sensitivity, the second from the measured supply sensitivity and the loop's transfer. Only the ring is drawn. Every bench simulates it from the extraction of its drawing on vreg ("extracted ring") and every other block, the bandgap and the regulator among them, from its schematic, and the lock rows also rest on the model's settling run, as described under Running it. Both supply rows are missed, because the path from vdd around the regulator to the ring's summing node rises with frequency and sets most of the sensitivity from about 1 MHz up. Rows that are missed or not built stand in `signoff/pending`.
 
 | figure | specification | tt | ss | ff | bench | source |
 |---|---|---|---|---|---|---|
-| lowest frequency, band 15 (GHz) | at most 0.5 | 0.2041 | 0.1811 | 0.2170 | osc | extracted ring |
-| highest frequency, band 0 (GHz) | at least 1.0 | 2.0603 | 1.6032 | 2.6813 | osc | extracted ring |
-| least overlap of adjacent bands (%) | at least 10 | 81.22 | 72.87 | 85.84 | osc | extracted ring |
-| ring output duty, least and largest (%) | 40 to 60 | 49.47, 50.92 | 49.96, 52.24 | 49.70, 50.95 | osc | extracted ring |
-| highest frequency of the ring alone, band 0 (GHz) | at least 1.0 | 2.057 | 1.604 | 2.675 | ring | extracted ring |
-| divider exact for N = 16 to 32 at 1.1 x the top frequency | 1 (yes) | 1 | 1 | 1 | divider | extracted ring, schematic divider |
-| band drift margin, temperature ends at the corner's supply, ring on vdd (V) | at least 0 | 0.1490 | 0.0692 | 0.2699 | drift | extracted ring |
-| band drift margin, ends of temperature and supply, both pairings and directions (V) | at least 0 | +0.1836 | +0.1589 | +0.1815 | drift | schematic ring on vreg, corner runs of 2026-12-23 (tt, ff) and 2026-12-24 (ss) |
+| lowest frequency, band 15 (GHz) | at most 0.5 | 0.1885 | 0.1812 | 0.1935 | osc | extracted ring |
+| highest frequency, band 0 (GHz) | at least 1.0 | 1.5032 | 1.1783 | 1.9179 | osc | extracted ring |
+| least overlap of adjacent bands (%) | at least 10 | 84.0 | 76.53 | 86.12 | osc | extracted ring |
+| ring output duty, least and largest (%) | 40 to 60 | 49.53, 53.62 | 51.85, 58.19 | 48.22, 51.09 | osc | extracted ring |
+| highest frequency of the ring alone, band 0 (GHz) | at least 1.0 | 1.4984 | 1.1748 | 1.9118 | ring | extracted ring |
+| divider exact for N = 16 to 32 at 1.1 x the top frequency | 1 (yes) | 1.0 | 1.0 | 1.0 | divider | extracted ring, schematic divider |
+| band drift margin, ends of temperature and supply, both pairings and directions (V) | at least 0 | 0.1682 | 0.1642 | 0.2113 | drift | extracted ring |
 | detector gain error over +-2 pi (%) | at most 10 | 2.074 | 4.497 | 0.7555 | pump | schematic |
 | detector and pump charge slope near lock over the held current | 0.9 to 1.1 | 1.028 | 1.007 | 1.033 | pump | schematic |
 | pump up/down mismatch (%) | at most 5 | 0.5245 | 0.4711 | 0.5001 | pump | schematic |
 | pump mismatch, worst of 10 samples (%) | at most 5 | 2.185 | | | pump | schematic |
-| replica amplifier and dummy buffer phase margin (deg) | at least 45 | 80.03, 70.60 | 86.14, 69.31 | 74.66, 71.57 | pump | schematic |
+| replica amplifier and dummy buffer phase margin (deg) | at least 45 | 80.03, 70.6 | 86.14, 69.31 | 74.66, 71.57 | pump | schematic |
 | duty error at the buffer (%) | at most 2 | 0.573 | 1.062 | 0.749 | dcc | schematic |
 | duty error, worst of 10 samples (%) | at most 2 | 0.767 | | | dcc | schematic |
-| duty error at 1.0 GHz, ss, 1.71 V, -40 C (%) | at most 2 | 1.088 | | | crossing | schematic |
-| ladder settling at ss, 1.71 V, -40 C (ns) | at most 256 | 199.2 | | | crossing | schematic |
-| least bandwidth over N = 16 to 32 (MHz) | at least 1.0 | 1.343 | 1.366 | 1.364 | model | model |
-| largest bandwidth over N = 16 to 32 (MHz) | at most 2.5 | 1.490 | 1.5225 | 1.452 | model | model |
-| least phase margin (deg) | at least 55 | 59.54 | 57.01 | 59.43 | model | model |
-| longest cold start to lock (us) | at most 25 | 21.90 | 22.03 | 21.78 | model | model |
-| loop locked, N = 32 | 1 (yes) | 1 | 1 | 1 | loop | extracted ring and model |
-| static phase error (ps) | at most 100 | 23.04 | 24.02 | 24.94 | loop | extracted ring |
-| reference spur (dBc) | at most -32, stretch -35 | -77.42 | -71.15 | -60.20 | loop | extracted ring |
-| narrowband-FM prediction (dBc) | printed | -73.16 | -72.53 | -63.08 | loop | extracted ring |
-| model against transistors (%) | at most 20 (met at tt and ss, missed at ff) | 17.34 | 9.637 | 26.75 | loop | model and extracted ring |
-| loop, corrector and buffer power at 1.0 GHz (mW) | at most 24 | 3.9995 | | | loop | extracted ring |
-| integrated jitter, 10 kHz to 15 MHz (ps) | at most 15, stretch 12 (stretch missed) | 13.93 | | | jitter | model estimate, extracted ring |
-| supply sensitivity, 100 kHz to 10 MHz, open loop (MHz/V) | at most 7 | 44.57 | 34.05 | 36.88 | supply | extracted ring on vreg, corner runs of 2026-12-24 |
-| supply tone jitter, 10 mV peak, 100 kHz to 100 MHz (ps) | at most 10, stretch 3 | 11.88 | | | supply | model estimate, extracted ring on vreg, corner run of 2026-12-24 |
-| controller bench failures and cases | 0, at least 10 | 0, 15 | | | logic | RTL with the model |
-| unknown outputs after reset | 0 | 0 | | | logic | RTL in Icarus |
-| controller setup and hold slack, slow corner (ns) | at least 0 | 0.615, 0.631 | | | flow | routed controller |
-| controller setup and hold slack, fast corner (ns) | at least 0 | 1.802, 0.209 | | | flow | routed controller |
-| controller setup and hold slack, slow cold view (ns) | at least 0 | 0.072, 0.511 | | | flow | routed controller |
-| controller route violations | 0 | 0 | | | flow | routed controller |
+| duty error at 1.0 GHz, ss, 1.71 V, -40 C (%) | at most 2 | 1.088 |  |  | crossing | schematic |
+| ladder settling at ss, 1.71 V, -40 C (ns) | at most 256 | 197.4 |  |  | crossing | schematic |
+| least bandwidth over N = 16 to 32 (MHz) | at least 1.0 | 1.3541 | 1.2991 | 1.3767 | model | model |
+| largest bandwidth over N = 16 to 32 (MHz) | at most 2.5 | 1.5123 | 1.5385 | 1.5012 | model | model |
+| least phase margin (deg) | at least 55 | 60.5061 | 58.6071 | 60.1125 | model | model |
+| longest cold start to lock (us) | at most 25 | 21.904 | 22.032 | 21.904 | model | model |
+| loop locked, N = 32 | 1 (yes) | 1.0 | 1.0 | 1.0 | loop | extracted ring and model |
+| static phase error (ps) | at most 100 | 21.6932 | 24.2968 | 24.6741 | loop | extracted ring |
+| reference spur (dBc) | at most -32, stretch -35 | -86.5021 | -86.3001 | -74.0886 | loop | extracted ring |
+| narrowband-FM prediction (dBc) | printed | -98.7206 | -84.7128 | -75.8814 | loop | extracted ring |
+| model against transistors (%) | at most 20 (met at ss and ff, missed at tt) | 23.1208 | 6.5791 | 18.9185 | loop | model and extracted ring |
+| loop, corrector and buffer power at 1.0 GHz (mW) | at most 24 | 5.4927 |  |  | loop | extracted ring |
+| integrated jitter, 10 kHz to 15 MHz (ps) | at most 15, stretch 12 (stretch missed) | 13.3226 |  |  | jitter | model estimate, extracted ring |
+| supply sensitivity, 100 kHz to 10 MHz, open loop (MHz/V) | at most 7 (missed) | 44.5704 | 34.0457 | 36.8811 | supply | extracted ring, schematic regulator and bandgap |
+| supply tone jitter, 10 mV peak, 100 kHz to 100 MHz (ps) | at most 10, stretch 3 (missed) | 11.8752 |  |  | supply | model estimate, extracted ring |
+| controller bench failures and cases | 0, at least 10 (missed) | 2.0, 15.0 |  |  | logic | RTL with the model |
+| unknown outputs after reset | 0 | 0.0 |  |  | logic | RTL in Icarus |
+| controller setup and hold slack, slow corner (ns) | at least 0 | 0.6148, 0.6309 |  |  | flow | routed controller |
+| controller setup and hold slack, fast corner (ns) | at least 0 | 1.8019, 0.2094 |  |  | flow | routed controller |
+| controller setup and hold slack, slow cold view (ns) | at least 0 | 0.0723, 0.5114 |  |  | flow | routed controller |
+| controller route violations | 0 | 0.0 |  |  | flow | routed controller |
 
-The four planted faults (the pump's unit mirror at half ratio, the corrector's integrator inputs swapped, the band search keeping a bit on the wrong count and a via missing from the ring's drawing) were each caught by their checks. The run exited 0. The models configuration ended `SIGNOFF OPEN umbrack (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals`, with only model_agreement failing, at ff alone, which is listed in `signoff/pending` with its attempts. The drawn ring's configuration ended `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals`. The run took 121.8 CPU-minutes with the tests and the flow on 8 cores, within the 180 CPU-minutes that a 2-core CI allows. Only a last line of `SIGNOFF PASS` is signed off.
+In that run the drawn ring's configuration ended `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals`, with the via missing from the ring's drawing caught by LVS. The models configuration failed its spec check on four rows: model_agreement at tt (23.12 %), the controller bench (2 failures, where at N = 16 the band search keeps band 9 and the model's band table allows only band 10), supply_sensitivity at every corner and supply_jitter at tt. All four now stand in `signoff/pending` with their figures and attempts, as does the planted fault on the band search, which the failing controller bench can no longer show caught. The run's CPU total is given in the datasheet. Only a last line of `SIGNOFF PASS` is signed off.
 
 The plots are drawn from the same run at tt by the commands under "Drawing the plots" in the datasheet, except the ring's tuning curves and drawing, which are of ca34848 and unchanged since: the ring's tuning curves (osc bench, extracted ring), the settling run from a 1 ns reference step (loop bench, transistor bias, receiver, detector, pump, filter and ladder around the model's oscillator and divider), the phase noise by source (jitter bench, model estimate), the ring's drawing and the routed controller (flow bench).
 
