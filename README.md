@@ -57,7 +57,7 @@ Every figure below is from one sign-off run (`.ci/run` on a clean clone of commi
 | controller setup and hold slack, slow cold view (ns) | at least 0 | 0.0723, 0.5114 |  |  | flow | routed controller |
 | controller route violations | 0 | 0.0 |  |  | flow | routed controller |
 
-In that run the drawn ring's configuration ended `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals`, with the via missing from the ring's drawing caught by LVS. The models configuration failed its spec check on four rows: model_agreement at tt (23.12 %), the controller bench (2 failures, where at N = 16 the band search keeps band 9 and the model's band table allows only band 10), supply_sensitivity at every corner and supply_jitter at tt. All four now stand in `signoff/pending` with their figures and attempts, as does the planted fault on the band search, which the failing controller bench can no longer show caught. The figures above were read from the run's values while its planted faults were still being run, so its last line and its CPU total are not quoted here. Only a last line of `SIGNOFF PASS` is signed off.
+In that run the drawn ring's configuration ended `SIGNOFF PASS ring: 6 passed; not applicable: lef, rebuilt, goals`, with the via missing from the ring's drawing caught by LVS. The models configuration failed its spec check on four rows: model_agreement at tt (23.12 %), the controller bench (2 failures, where at N = 16 the band search keeps band 9 and the model's band table allows only band 10), supply_sensitivity at every corner and supply_jitter at tt. All four now stand in `signoff/pending` with their figures and attempts, as does the planted fault on the band search, which the failing controller bench can no longer show caught. The models configuration ended `SIGNOFF FAIL umbrack (not signed off): 1 passed; failed: spec, faults`, the faults check failing only on that band search fault, and .ci/run exited 2. The run took 234.5 CPU-minutes on 8 cores, over the 180 CPU-minutes that a 2-core CI allows, which `signoff/pending` lists too. Only a last line of `SIGNOFF PASS` is signed off.
 
 The plots are drawn from the same run at tt by the commands under "Drawing the plots" in the datasheet, except the ring's tuning curves and drawing, which are of ca34848 and unchanged since: the ring's tuning curves (osc bench, extracted ring), the settling run from a 1 ns reference step (loop bench, transistor bias, receiver, detector, pump, filter and ladder around the model's oscillator and divider), the phase noise by source (jitter bench, model estimate), the ring's drawing and the routed controller (flow bench).
 
