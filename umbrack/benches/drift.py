@@ -235,6 +235,17 @@ def fail_margin(band, target, taps, middle, reach):
     raise ValueError(f"band {band} can't set band_fail")
 
 
+
+def rising_points(controls, frequencies):
+    """Return ctrl and frequency sorted by ctrl, failing unless both are finite and rise together."""
+    if not (np.all(np.isfinite(controls)) and np.all(np.isfinite(frequencies))):
+        raise ValueError("ctrl or frequency holds NaN or infinity")
+    order = np.argsort(controls)
+    controls, frequencies = controls[order], frequencies[order]
+    if np.any(np.diff(controls) <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise ValueError("frequency must rise with ctrl at distinct points")
+    return controls, frequencies
+
 def solve(controls, frequencies, target):
     """Return the ctrl at which the band reaches target, by interpolation between measured points.
 
@@ -245,12 +256,7 @@ def solve(controls, frequencies, target):
     frequencies = np.asarray(frequencies, dtype=float)
     if controls.size < 2 or controls.size != frequencies.size:
         raise ValueError("solving needs at least two points of ctrl and frequency")
-    if not (np.all(np.isfinite(controls)) and np.all(np.isfinite(frequencies))):
-        raise ValueError("ctrl or frequency holds NaN or infinity")
-    order = np.argsort(controls)
-    controls, frequencies = controls[order], frequencies[order]
-    if np.any(np.diff(controls) <= 0) or np.any(np.diff(frequencies) <= 0):
-        raise ValueError("frequency must rise with ctrl at distinct points")
+    controls, frequencies = rising_points(controls, frequencies)
     k = int(np.clip(np.searchsorted(frequencies, target), 1, controls.size - 1))
     slope = (controls[k] - controls[k - 1]) / (frequencies[k] - frequencies[k - 1])
     return float(controls[k - 1] + (target - frequencies[k - 1]) * slope)

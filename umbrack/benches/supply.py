@@ -281,12 +281,7 @@ def solve_control(controls, frequencies, target, window=WINDOW):
     frequencies = np.asarray(frequencies, dtype=float)
     if controls.shape != (3,) or frequencies.shape != (3,):
         raise ValueError("a band's curve needs exactly three points: taps A, mid and B")
-    if not (np.all(np.isfinite(controls)) and np.all(np.isfinite(frequencies))):
-        raise ValueError("ctrl or frequency holds NaN or infinity")
-    order = np.argsort(controls)
-    controls, frequencies = controls[order], frequencies[order]
-    if np.any(np.diff(controls) <= 0) or np.any(np.diff(frequencies) <= 0):
-        raise ValueError("frequency must rise with ctrl at distinct points")
+    controls, frequencies = drift.rising_points(controls, frequencies)
     curve = np.polyfit(controls, frequencies, 2)
     roots = np.roots(curve - np.array([0.0, 0.0, target]))
     slope = np.polyder(curve)
